@@ -2,9 +2,16 @@ LEAVES := bias_mirror unit_cell latch_driver rdac ota clock_gen sc_network vset_
 XSCHEM_LEAVES := $(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(XSCHEM_LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists clean
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-all: netlists
+.PHONY: all netlists rtl gates clean
+
+all: netlists rtl gates
+
+rtl: build/rtl/dwa_cosim.vvp
+
+gates: build/netlist/dwa_gates.spice
 
 netlists: $(NETLISTS)
 
@@ -16,3 +23,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 clean:
 	rm -rf build
+
+build/rtl/dwa_cosim.vvp: rtl/dwa.sv rtl/dwa_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# the DWA pointer in the kit's cells, for the power bench
+build/netlist/dwa_gates.spice: rtl/dwa.sv scripts/dwa_gates.tcl scripts/gates_to_spice.py
+	@mkdir -p build/rtl build/netlist
+	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -c scripts/dwa_gates.tcl
+	python3 scripts/gates_to_spice.py build/rtl/dwa_gates.json $(KIT_CELLS)/spice/sg13g2_stdcell.spice dwa $@

@@ -1,5 +1,7 @@
 * dwa_logic: the DWA RTL in Icarus through d_cosim, driving the array through kit buffers
-* The bench defines the model dwa_rtl (d_cosim, simulation="ivlng") with the path of the compiled RTL.
+* netlist/logic_buffers.spice must be included too; $ROOT is the project root, which the sign-off command fills in.
+
+.model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa_cosim.vvp"]
 
 .subckt dwa_logic CLKL RST_N CODE0 CODE1 CODE2 CODE3 TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2
 + ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 TEST0 TEST1 TEST2 TEST3 TEST4 TEST5 TEST6 TEST7 VDDD VSS
@@ -21,20 +23,6 @@ Adrive [d_on0 d_on1 d_on2 d_on3 d_on4 d_on5 d_on6 d_on7 d_t0 d_t1 d_t2 d_t3 d_t4
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
 
 * BUFFERS
-Xb0 ON0 a_on0 VDDD VSS sg13g2_buf_1
-Xb1 ON1 a_on1 VDDD VSS sg13g2_buf_1
-Xb2 ON2 a_on2 VDDD VSS sg13g2_buf_1
-Xb3 ON3 a_on3 VDDD VSS sg13g2_buf_1
-Xb4 ON4 a_on4 VDDD VSS sg13g2_buf_1
-Xb5 ON5 a_on5 VDDD VSS sg13g2_buf_1
-Xb6 ON6 a_on6 VDDD VSS sg13g2_buf_1
-Xb7 ON7 a_on7 VDDD VSS sg13g2_buf_1
-Xt0 TEST0 a_t0 VDDD VSS sg13g2_buf_1
-Xt1 TEST1 a_t1 VDDD VSS sg13g2_buf_1
-Xt2 TEST2 a_t2 VDDD VSS sg13g2_buf_1
-Xt3 TEST3 a_t3 VDDD VSS sg13g2_buf_1
-Xt4 TEST4 a_t4 VDDD VSS sg13g2_buf_1
-Xt5 TEST5 a_t5 VDDD VSS sg13g2_buf_1
-Xt6 TEST6 a_t6 VDDD VSS sg13g2_buf_1
-Xt7 TEST7 a_t7 VDDD VSS sg13g2_buf_1
+Xbuf a_on0 a_on1 a_on2 a_on3 a_on4 a_on5 a_on6 a_on7 a_t0 a_t1 a_t2 a_t3 a_t4 a_t5 a_t6 a_t7
++ ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 TEST0 TEST1 TEST2 TEST3 TEST4 TEST5 TEST6 TEST7 VDDD VSS logic_buffers
 .ends

@@ -1,0 +1,23 @@
+* step: level 0 for 20 us, then level 8 for 25 us, VSET loaded with 2 pF
+.param vdd=1.2 vddd=1.2
+.include netlist/ranked_vset.spice
+.include netlist/dwa_logic_cosim.spice
+.include netlist/logic_buffers.spice
+.include chain_fixture.spice
+
+Vdda vdda_src 0 {vdd}
+Vddd vddd_src 0 {vddd}
+Cload VSET 0 2p
+
+* code 0, then 8 from the falling CLK edge at 20 us
+Vc0 c0_src 0 0
+Vc1 c1_src 0 0
+Vc2 c2_src 0 0
+Vc3 c3_src 0 pwl(0 0 20u 0 20.0005u {vddd})
+
+.control
+save v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
+tran 1n 45u
+wrdata step.dat v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
+.endc
+.end

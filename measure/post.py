@@ -1,0 +1,137 @@
+"""Post scripts of the benches: read what a run wrote in its folder and print 'name = number' lines."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from measure import waves
+from measure.waves import MeasureError
+
+CYCLE = 500e-9
+HALF_UNIT = 5e-6
+RIPPLE_WINDOW = (20e-6, 28e-6)
+STEP_AT = 20e-6
+STEP_LOW = (16e-6, 20e-6)
+STEP_HIGH = (41e-6, 45e-6)
+STATE_WINDOW = (10e-6, 45e-6)
+PSRR_WINDOW = (18e-6, 26e-6)
+PSRR_TONES = (1.5e6, 0.5e6)
+SUPPLY_RIPPLE = 0.05
+LEVELS_START = 1e-6
+LEVEL_LENGTH = 9 * CYCLE
+POWER_WINDOW = (2e-6, 6e-6)
+
+
+def printed_values(log_text, names):
+    """The last value that ngspice printed under each name, as 'name = number'."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log_text)
+        if not values:
+            raise MeasureError(f"the run printed no {name}")
+        try:
+            found[name] = float(values[-1])
+        except ValueError:
+            raise MeasureError(f"{name} = {values[-1]} is not a number") from None
+    return found
+
+
+def ripple(folder):
+    time, (vset, out2) = waves.read_wrdata(folder / "ripple.dat", 2)
+    return {
+        "vset_ripple_mv": 1e3 * waves.peak_to_peak(time, vset, *RIPPLE_WINDOW),
+        "out2_kick_mv": 1e3 * waves.peak_to_peak(time, out2, *RIPPLE_WINDOW),
+    }
+
+
+def step(folder):
+    time, (vset, dac, out1, out2) = waves.read_wrdata(folder / "step.dat", 4)
+    low, high = waves.mean(time, vset, *STEP_LOW), waves.mean(time, vset, *STEP_HIGH)
+    dac_low, dac_high = waves.mean(time, dac, *STEP_LOW), waves.mean(time, dac, *STEP_HIGH)
+    out1_min, out1_max = waves.extremes(time, out1, *STATE_WINDOW)
+    out2_min, out2_max = waves.extremes(time, out2, *STATE_WINDOW)
+    return {
+        "settle_us": 1e6 * waves.settling_time(time, vset, STEP_AT, low, high, 0.005),
+        "vset_error_mv": 1e3 * max(abs(low - 0.3), abs(high - 0.7)),
+        "vset_track_mv": 1e3 * max(abs(low - dac_low - 0.3), abs(high - dac_high - 0.3)),
+        "vset_level0_v": low,
+        "vset_level8_v": high,
+        "out1_min_v": out1_min,
+        "out1_max_v": out1_max,
+        "out2_min_v": out2_min,
+        "out2_max_v": out2_max,
+    }
+
+
+def psrr(folder):
+    time, (vset,) = waves.read_wrdata(folder / "psrr.dat", 1)
+    amplitudes = [waves.tone_amplitude(time, vset, tone, *PSRR_WINDOW) for tone in PSRR_TONES]
+    worst = max(amplitudes)
+    if worst <= 0:
+        raise MeasureError("VSET carries no component at either frequency")
+    return {
+        "psrr_db": 20 * math.log10(SUPPLY_RIPPLE / worst),
+        "vset_1p5mhz_uv": 1e6 * amplitudes[0],
+        "vset_0p5mhz_uv": 1e6 * amplitudes[1],
+    }
+
+
+def levels(folder):
+    time, (dac,) = waves.read_wrdata(folder / "levels.dat", 1)
+    found = []
+    for level in range(9):
+        change = LEVELS_START + level * LEVEL_LENGTH
+        found.append(waves.mean(time, dac, change + 2 * CYCLE, change + 10 * CYCLE))
+    figures = {f"dac_level{level}_v": value for level, value in enumerate(found)}
+    figures["inl_mv"] = 1e3 * waves.endpoint_inl(found)
+    return figures
+
+
+def power(folder):
+    time, (vdda, idda, vddd, iddd) = waves.read_wrdata(folder / "power.dat", 4)
+    watts = -(vdda * idda + vddd * iddd)
+    return {"power_mw": 1e3 * waves.mean(time, watts, *POWER_WINDOW)}
+
+
+def unit_match(folder):
+    names = [f"i_dac{unit}" for unit in range(8)]
+    currents = printed_values((folder / "run.log").read_text(errors="replace"), names)
+    return {"unit_sigma_pct": waves.sigma_over_mean_pct([currents[name] for name in names])}
+
+
+def atest(folder):
+    text = (folder / "run.log").read_text(errors="replace")
+    into_dac = printed_values(text, [f"i_dac{unit}" for unit in range(8)])
+    at_pin = printed_values(text, [f"i_atest{unit}" for unit in range(8)])
+    return {"atest_error_pct": waves.worst_relative_error_pct(list(at_pin.values()), list(into_dac.values()))}
+
+
+def driver(folder):
+    time, (into_dac, into_dump) = waves.read_wrdata(folder / "driver.dat", 2)
+    if waves.mean(time, into_dac + into_dump, time[0], time[-1]) < HALF_UNIT:
+        raise MeasureError("the two switch currents average under half a unit: a probe is reversed or the cell is off")
+    return {"both_off_ns": 1e9 * waves.time_below(time, into_dac, into_dump, HALF_UNIT)}
+
+
+BENCHES = {function.__name__: function for function in (ripple, step, psrr, levels, power, unit_match, atest, driver)}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,106 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from measure import post
+
+
+def write(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def run(monkeypatch, folder, bench, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main([bench])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    return code, {name: float(value) for name, value in printed.items()}
+
+
+def test_ripple_reads_peak_to_peak_in_millivolts(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 28e-6, 28001)
+    write(tmp_path / "ripple.dat", time, 0.525 + 0.6e-3 * np.sin(2 * np.pi * 1e6 * time), 0.525 + 5e-3 * np.sin(2 * np.pi * 2e6 * time))
+    code, figures = run(monkeypatch, tmp_path, "ripple", capsys)
+    assert code == 0
+    assert figures["vset_ripple_mv"] == pytest.approx(1.2, rel=1e-2)
+    assert figures["out2_kick_mv"] == pytest.approx(10, rel=1e-2)
+
+
+def test_step_figures_of_a_known_response(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 45e-6, 45001)
+    tau = 1e-6
+    vset = np.where(time < 20e-6, 0.302, 0.704 - 0.402 * np.exp(-(time - 20e-6) / tau))
+    dac = np.where(time < 20e-6, 0.0, 0.401)
+    write(tmp_path / "step.dat", time, vset, dac, 0.6 + 0 * time, vset)
+    code, figures = run(monkeypatch, tmp_path, "step", capsys)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(1e6 * tau * math.log(200), rel=1e-2)
+    assert figures["vset_error_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["vset_track_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("fast, slow", [(0.5e-3, 1e-3), (1e-3, 0.5e-3)])
+def test_psrr_takes_the_worse_tone(tmp_path, monkeypatch, capsys, fast, slow):
+    time = np.linspace(0, 26e-6, 52001)
+    vset = 0.5 + fast * np.sin(2 * np.pi * 1.5e6 * time) + slow * np.sin(2 * np.pi * 0.5e6 * time)
+    write(tmp_path / "psrr.dat", time, vset)
+    code, figures = run(monkeypatch, tmp_path, "psrr", capsys)
+    assert code == 0
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(50), abs=0.01)
+
+
+def test_levels_average_each_level_after_its_first_cycle(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 42e-6, 84001)
+    level = np.clip(np.floor((time - 1e-6 - 500e-9) / 4.5e-6), 0, 8)
+    dac = 0.05 * level
+    dac = np.where(level == 4, dac + 1.5e-3, dac)
+    write(tmp_path / "levels.dat", time, dac)
+    code, figures = run(monkeypatch, tmp_path, "levels", capsys)
+    assert code == 0
+    assert figures["inl_mv"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["dac_level8_v"] == pytest.approx(0.4, rel=1e-4)
+
+
+def test_power_is_positive_for_sourcing_supplies(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 6e-6, 601)
+    write(tmp_path / "power.dat", time, 1.2 + 0 * time, -200e-6 + 0 * time, 1.2 + 0 * time, -20e-6 + 0 * time)
+    code, figures = run(monkeypatch, tmp_path, "power", capsys)
+    assert code == 0
+    assert figures["power_mw"] == pytest.approx(0.264, rel=1e-6)
+
+
+def test_unit_match_from_the_run_log(tmp_path, monkeypatch, capsys):
+    shutil.copy("tests/cases/unit_match_run.log", tmp_path / "run.log")
+    code, figures = run(monkeypatch, tmp_path, "unit_match", capsys)
+    currents = [1.0, 1.01, 0.99, 1.0, 1.02, 0.98, 1.0, 1.0]
+    assert code == 0
+    assert figures["unit_sigma_pct"] == pytest.approx(100 * np.std(currents, ddof=1) / np.mean(currents), rel=1e-5)
+
+
+def test_unit_match_fails_on_a_missing_current(tmp_path, monkeypatch, capsys):
+    shutil.copy("tests/cases/unit_match_missing.log", tmp_path / "run.log")
+    code, _ = run(monkeypatch, tmp_path, "unit_match", capsys)
+    assert code == 1
+
+
+def test_driver_counts_the_gap_and_rejects_reversed_probes(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 40e-9, 4001)
+    falling = np.clip(10e-6 * (1 - (time - 10e-9) / 10e-9), 0, 10e-6)
+    late = np.clip(10e-6 * (time - 20e-9) / 10e-9, 0, 10e-6)
+    write(tmp_path / "driver.dat", time, falling, late)
+    code, figures = run(monkeypatch, tmp_path, "driver", capsys)
+    assert code == 0
+    assert figures["both_off_ns"] == pytest.approx(10, rel=1e-3)
+    write(tmp_path / "driver.dat", time, -falling, -late)
+    code, _ = run(monkeypatch, tmp_path, "driver", capsys)
+    assert code == 1
+
+
+def test_missing_file_and_unknown_bench_fail(tmp_path, monkeypatch, capsys):
+    code, _ = run(monkeypatch, tmp_path, "ripple", capsys)
+    assert code == 1
+    assert post.main(["nobench"]) == 2
