@@ -183,33 +183,34 @@ C {lab_pin.sym} 1520 30 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {CROSS-COUPLED OUTPUT STAGE} -40 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPO1
-l=0.5u
-w=0.3u
+l=2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 770 0 1 {name=l57 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} -20 800 0 0 {name=l58 sig_type=std_logic lab=A}
+C {lab_pin.sym} -20 800 0 0 {name=l58 sig_type=std_logic lab=GD}
 C {lab_pin.sym} 20 830 0 1 {name=l59 sig_type=std_logic lab=PO}
 C {lab_pin.sym} 20 800 0 1 {name=l60 sig_type=std_logic lab=VDDD}
-T {weak pull-up stack 0.3/0.5 um: the rising, turn-off edge starts only once the other gate is low and is slow, so the crossover stays near 0 V} -60 850 0 0 0.15 0.15 {}
+T {weak pull-up stack 0.15/2 um: the rising, turn-off edge starts only once the other gate is low and is slow, so the crossover stays near 0 V} -60 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPO2
-l=0.5u
-w=0.3u
+l=0.13u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 970 0 1 {name=l61 sig_type=std_logic lab=PO}
-C {lab_pin.sym} -20 1000 0 0 {name=l62 sig_type=std_logic lab=GD}
+C {lab_pin.sym} -20 1000 0 0 {name=l62 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 1030 0 1 {name=l63 sig_type=std_logic lab=GO}
 C {lab_pin.sym} 20 1000 0 1 {name=l64 sig_type=std_logic lab=VDDD}
+T {minimum gate device next to the output keeps the coupling from its gate small} -60 1050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNO1
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -219,10 +220,10 @@ C {lab_pin.sym} 20 1170 0 1 {name=l65 sig_type=std_logic lab=GO}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 1230 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {strong pull-down 1/0.13 um: the falling, turn-on edge is fast} -60 1250 0 0 0.15 0.15 {}
+T {strong pull-down 0.3/0.13 um: the falling, turn-on edge is fast} -60 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MNO2
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -233,32 +234,32 @@ C {lab_pin.sym} 280 1200 0 0 {name=l70 sig_type=std_logic lab=GD}
 C {lab_pin.sym} 320 1230 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1200 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MPD1
-l=0.5u
-w=0.3u
+l=2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 820 770 0 1 {name=l73 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 780 800 0 0 {name=l74 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 780 800 0 0 {name=l74 sig_type=std_logic lab=GO}
 C {lab_pin.sym} 820 830 0 1 {name=l75 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 820 800 0 1 {name=l76 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MPD2
-l=0.5u
-w=0.3u
+l=0.13u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 820 970 0 1 {name=l77 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 780 1000 0 0 {name=l78 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 780 1000 0 0 {name=l78 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 820 1030 0 1 {name=l79 sig_type=std_logic lab=GD}
 C {lab_pin.sym} 820 1000 0 1 {name=l80 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MND1
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -270,7 +271,7 @@ C {lab_pin.sym} 820 1230 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1200 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1200 0 0 {name=MND2
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was built, by reviewers who had no part in it. They worked cases by hand and ran nothing. A second reading of the plan added case S1. Each finding below has its fix and the bench or run that covers it. Where that bench is not built yet, the row says so and the item is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The branches that sample OTA2's output take about 30 fC from VSET at the start of ph2. With VSET driven by OTA2 directly this is an 11 mV step, so ripple reads about 12 mV and level 8 never settles into the 2 mV band.
+     - serious
+     - VSET is taken from OTA2 through an rppd and cap_cmim RC outside every loop. OTA2's own node carries about 2 pF so it never slews. The ripple budget carries a kick term.
+     - ripple and step benches at every corner; ripple also prints ``out2_kick_mv``, the peak-to-peak of OTA2's output.
+   * - R2
+     - With the damping around OTA2, charge balance puts the first integrator at 0.12 V for level 0. OTA1 clips and VSET rests near 0.40 V instead of 0.30 V.
+     - serious
+     - The damping sits around OTA1, so its output rests at VCM at DC. Cap spread stays under 1:12.
+     - function and function_typ rows (step bench), which also prints ``out1_min_v`` to ``out2_max_v``.
+   * - R3
+     - Level 0 held for only 8 us before the step leaves the biquad unsettled, so the level-0 average is 6 to 24 mV off.
+     - serious
+     - Level 0 is held for 20 us and averaged over its last eight cycles, then level 8 for 25 us. No ``.ic`` is used.
+     - step bench.
+   * - R4
+     - With 80 um² of M1 the worst of 30 samples of the 8-unit sigma exceeds 0.5% with about 17% probability.
+     - serious
+     - M1 is 160 um² in four segments of 10 um by 4 um at gm/Id near 11.
+     - unit_sigma row, 30 fixed-seed samples of the unit_match bench.
+   * - R5
+     - In test mode eight off NMOS paths see 0.2 V. At ff_hot they leak about 4 nA each, 0.3% of a unit.
+     - serious
+     - Each steering path is two minimum NMOS in series.
+     - atest row (30 samples at tt) and the project's atest_corners row at every corner.
+   * - R6
+     - The PSRR budget used the continuous-time filter and left out the OTA's direct path. Its own terms add to 27 dB.
+     - serious
+     - RC after OTA2, DAC-node ripple under 8 mV, OTA direct path under 2 mV before the RC.
+     - psrr row at every corner.
+   * - R7
+     - Clocked mismatch benches put CI near 48 minutes.
+     - serious
+     - unit_match and atest are static: CLK low, latches transparent, one operating point per state within one run. Faults aim at the short driver bench.
+     - the CI log's time for the whole run.
+   * - m1
+     - In ph1 OTA1's feedback factor rises to about 0.95, so its margin is lower than in ph2.
+     - minor
+     - Both phases are opened.
+     - stability row (ota_loop bench, four loops).
+   * - m2
+     - The DWA update shared the sampling edge.
+     - minor
+     - clk_logic rises with ph2, after ph1e has fallen.
+     - ripple bench, with supplies and ground through real impedances.
+   * - m3
+     - The logic's outputs are unknown before reset, which leaves GO and GD mid-rail.
+     - minor
+     - Every full-chain bench holds RST_N low for the first two cycles.
+     - the full-chain benches (``benches/chain_fixture.spice``).
+   * - m4
+     - The units switch one cycle after CODE changes.
+     - minor
+     - Each level is held for nine cycles and averaged over the last eight.
+     - levels bench.
+   * - m5
+     - At ss_cold a switch is off once its gate rises 0.1 V, so a gate-voltage crossover figure would miss the gap.
+     - minor
+     - ``both_off_ns`` is taken on the two switch currents.
+     - crossover row (driver bench) and its planted fault.
+   * - m6
+     - VSET overshoots to about 0.77 V at ss_hot.
+     - minor
+     - OTA swing is 0.25 to 0.80 V at 1.08 V and Q stays at 0.75 or below.
+     - step bench extremes at ss_hot.
+   * - m7
+     - The pipeline from CODE to VSET is 1.0 to 1.25 us.
+     - minor
+     - The settling budget carries it.
+     - settle row.
+   * - S1
+     - The filter's 0.3 to 0.6 us was defined with the 2 pF load attached. A filter with little capacitance of its own passes 3.5 to 4.2 mV of ripple into a 0.2 pF gate, and no bench loaded VSET lightly.
+     - serious
+     - The time constant must hold for every load from 0 to 2 pF and comes mostly from the filter's own capacitor. Ripple and psrr run with no external load, step and levels with 2 pF.
+     - ripple and psrr benches (VSET unloaded), and the project's filter_tau rows (vset_filter bench, 0 and 2 pF).
