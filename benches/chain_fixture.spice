@@ -4,10 +4,11 @@ Rvddd vddd_src VDDD 1
 Rvss VSS 0 1
 
 * REFERENCES
-Iref IREF 0 10u
-Vvcm vcm_src 0 0.6
+* The supplies and references ramp up over 200 ns from zero, and the run starts from there (uic).
+Iref IREF 0 pwl(0 0 200n 10u)
+Vvcm vcm_src 0 pwl(0 0 200n 0.6)
 Rvcm vcm_src VCM 50
-Vatest atest_src 0 0.2
+Vatest atest_src 0 pwl(0 0 200n 0.2)
 Ratest atest_src ATEST 50
 
 * CLOCK AND RESET

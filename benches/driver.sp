@@ -8,16 +8,8 @@ Vddd vddd_src 0 {vddd}
 Rddd vddd_src vddd 1
 
 * BIAS
-* Bench reference: 10 uA into a diode-connected copy of the unit source and cascode, and 10 uA into
-* the cascode gate diode, which sets about 0.2 V across M1 as the unit cell sees it.
-Iref vbp 0 10u
-Ipc vbpc 0 10u
-XMR1 rmid vbp vdda vdda sg13_lv_pmos w=10u l=4u ng=1 m=1
-XMR2 rmid vbp vdda vdda sg13_lv_pmos w=10u l=4u ng=1 m=1
-XMR3 rmid vbp vdda vdda sg13_lv_pmos w=10u l=4u ng=1 m=1
-XMR4 rmid vbp vdda vdda sg13_lv_pmos w=10u l=4u ng=1 m=1
-XMRC vbp vbpc rmid vdda sg13_lv_pmos w=10u l=0.5u ng=1 m=1
-XMRD vbpc vbpc vdda vdda sg13_lv_pmos w=3u l=2u ng=1 m=1
+Iref iref 0 10u
+Xbias iref vbp vbpc vbn vbnc vbpo vbpco vdda 0 bias_mirror
 
 * CONTROLS
 Vph1 ph1_src 0 {vddd}
@@ -47,23 +39,24 @@ tran 20p 2u 0 1n
 
 let vtop = 0.9*v(vddd)[0]
 let vbottom = 0.1*v(vddd)[0]
-meas tran go_fall_ns trig v(go) val=vtop fall=1 targ v(go) val=vbottom fall=1
-meas tran gd_rise_ns trig v(gd) val=vbottom rise=1 targ v(gd) val=vtop rise=1
-meas tran gd_fall_ns trig v(gd) val=vtop fall=1 targ v(gd) val=vbottom fall=1
-meas tran go_rise_ns trig v(go) val=vbottom rise=1 targ v(go) val=vtop rise=1
-let go_fall_ns = go_fall_ns*1e9
-let gd_rise_ns = gd_rise_ns*1e9
-let gd_fall_ns = gd_fall_ns*1e9
-let go_rise_ns = go_rise_ns*1e9
+meas tran go_fall_s trig v(go) val=vtop fall=1 targ v(go) val=vbottom fall=1
+meas tran gd_rise_s trig v(gd) val=vbottom rise=1 targ v(gd) val=vtop rise=1
+meas tran gd_fall_s trig v(gd) val=vtop fall=1 targ v(gd) val=vbottom fall=1
+meas tran go_rise_s trig v(go) val=vbottom rise=1 targ v(go) val=vtop rise=1
+let go_fall_ns = go_fall_s*1e9
+let gd_rise_ns = gd_rise_s*1e9
+let gd_fall_ns = gd_fall_s*1e9
+let go_rise_ns = go_rise_s*1e9
 print go_fall_ns gd_rise_ns gd_fall_ns go_rise_ns
 
-* Own check of the crossover: time that the two switch currents together stay under half a unit
+* OWN CROSSOVER CHECK
 let total = i(VIDAC) + i(VIDUMP)
 let below = total lt 5u
 let below_time = integ(below)
-meas tran both_off_check find below_time at=2u
-meas tran total_min min total from=0.2u to=2u
-print both_off_check total_min
+meas tran below_half_unit_s find below_time at=2u
+meas tran total_min_a min total from=0.2u to=2u
+let total_min_ua = total_min_a*1e6
+print total_min_ua
 
 wrdata driver.dat i(VIDAC) i(VIDUMP)
 .endc

@@ -5,8 +5,8 @@
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
 
-Vdda vdda_src 0 {vdd}
-Vddd vddd_src 0 {vddd}
+Vdda vdda_src 0 pwl(0 0 200n {vdd})
+Vddd vddd_src 0 pwl(0 0 200n {vddd})
 Cload VSET 0 2p
 
 * level k starts at 1 us + k * 4.5 us, on a falling CLK edge
@@ -19,7 +19,7 @@ Vc3 c3_src 0 pwl(0 0 37u 0 {37u+e} {h})
 
 .control
 save v(xdut.DAC)
-tran 1n 42u
+tran 5n 42u uic
 wrdata levels.dat v(xdut.DAC)
 .endc
 .end

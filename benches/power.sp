@@ -6,8 +6,8 @@
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
 
-Vdda vdda_src 0 {vdd}
-Vddd vddd_src 0 {vddd}
+Vdda vdda_src 0 pwl(0 0 200n {vdd})
+Vddd vddd_src 0 pwl(0 0 200n {vddd})
 Cload VSET 0 2p
 
 Vc0 c0_src 0 0
@@ -17,7 +17,7 @@ Vc3 c3_src 0 {vddd}
 
 .control
 save v(vdda_src) i(Vdda) v(vddd_src) i(Vddd)
-tran 1n 6u
+tran 5n 6u uic
 wrdata power.dat v(vdda_src) i(Vdda) v(vddd_src) i(Vddd)
 .endc
 .end

@@ -5,8 +5,9 @@
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
 
-Vdda vdda_src 0 dc {vdd} sin({vdd} 0.05 1.5meg)
-Vddd vddd_src 0 {vddd}
+Vdda vdda_ramp 0 pwl(0 0 200n {vdd})
+Vripple vdda_src vdda_ramp sin(0 0.05 1.5meg)
+Vddd vddd_src 0 pwl(0 0 200n {vddd})
 
 Vc0 c0_src 0 0
 Vc1 c1_src 0 0
@@ -15,7 +16,7 @@ Vc3 c3_src 0 0
 
 .control
 save v(VSET)
-tran 1n 26u
+tran 5n 26u uic
 wrdata psrr.dat v(VSET)
 .endc
 .end

@@ -5,8 +5,8 @@
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
 
-Vdda vdda_src 0 {vdd}
-Vddd vddd_src 0 {vddd}
+Vdda vdda_src 0 pwl(0 0 200n {vdd})
+Vddd vddd_src 0 pwl(0 0 200n {vddd})
 
 * code 4 with CODE0 toggling on each falling CLK edge from 1 us: 4, 5, 4, 5 ...
 Vc0 c0_src 0 pulse(0 {vddd} 1u 0.5n 0.5n 499.5n 1u)
@@ -16,7 +16,7 @@ Vc3 c3_src 0 0
 
 .control
 save v(VSET) v(xdut.xbq.out2)
-tran 1n 28u
+tran 5n 28u uic
 wrdata ripple.dat v(VSET) v(xdut.xbq.out2)
 .endc
 .end

@@ -5,8 +5,8 @@
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
 
-Vdda vdda_src 0 {vdd}
-Vddd vddd_src 0 {vddd}
+Vdda vdda_src 0 pwl(0 0 200n {vdd})
+Vddd vddd_src 0 pwl(0 0 200n {vddd})
 Cload VSET 0 2p
 
 * code 0, then 8 from the falling CLK edge at 20 us
@@ -17,7 +17,7 @@ Vc3 c3_src 0 pwl(0 0 20u 0 20.0005u {vddd})
 
 .control
 save v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
-tran 1n 45u
+tran 5n 45u uic
 wrdata step.dat v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
 .endc
 .end

@@ -183,7 +183,7 @@ C {lab_pin.sym} 1520 30 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {CROSS-COUPLED OUTPUT STAGE} -40 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPO1
-l=2u
+l=6u
 w=0.15u
 ng=1
 m=1
@@ -194,7 +194,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l57 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} -20 800 0 0 {name=l58 sig_type=std_logic lab=GD}
 C {lab_pin.sym} 20 830 0 1 {name=l59 sig_type=std_logic lab=PO}
 C {lab_pin.sym} 20 800 0 1 {name=l60 sig_type=std_logic lab=VDDD}
-T {weak pull-up stack 0.15/2 um: the rising, turn-off edge starts only once the other gate is low and is slow, so the crossover stays near 0 V} -60 850 0 0 0.15 0.15 {}
+T {weak pull-up 0.15/6 um gated by the other output: the turn-off edge starts only once the other gate is low and takes about 20 ns at tt} -60 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPO2
 l=0.13u
 w=0.15u
@@ -207,10 +207,10 @@ C {lab_pin.sym} 20 970 0 1 {name=l61 sig_type=std_logic lab=PO}
 C {lab_pin.sym} -20 1000 0 0 {name=l62 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 1030 0 1 {name=l63 sig_type=std_logic lab=GO}
 C {lab_pin.sym} 20 1000 0 1 {name=l64 sig_type=std_logic lab=VDDD}
-T {minimum gate device next to the output keeps the coupling from its gate small} -60 1050 0 0 0.15 0.15 {}
+T {minimum device next to the output: little gate coupling into GO and GD} -60 1050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNO1
-l=0.13u
-w=0.3u
+l=1.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -220,10 +220,10 @@ C {lab_pin.sym} 20 1170 0 1 {name=l65 sig_type=std_logic lab=GO}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 1230 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {strong pull-down 0.3/0.13 um: the falling, turn-on edge is fast} -60 1250 0 0 0.15 0.15 {}
+T {pull-down 0.15/1.5 um: turn-on edge near 1 ns, fast against the turn-off edge yet slow enough that the switch gate-drain feedthrough stays under half a unit} -60 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MNO2
-l=0.13u
-w=0.3u
+l=1.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -234,7 +234,7 @@ C {lab_pin.sym} 280 1200 0 0 {name=l70 sig_type=std_logic lab=GD}
 C {lab_pin.sym} 320 1230 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1200 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MPD1
-l=2u
+l=6u
 w=0.15u
 ng=1
 m=1
@@ -258,8 +258,8 @@ C {lab_pin.sym} 780 1000 0 0 {name=l78 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 820 1030 0 1 {name=l79 sig_type=std_logic lab=GD}
 C {lab_pin.sym} 820 1000 0 1 {name=l80 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MND1
-l=0.13u
-w=0.3u
+l=1.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -270,8 +270,8 @@ C {lab_pin.sym} 780 1200 0 0 {name=l82 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 820 1230 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1200 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1200 0 0 {name=MND2
-l=0.13u
-w=0.3u
+l=1.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -92,7 +92,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l21 sig_type=std_logic lab=COM}
 C {lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=GO}
 C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=DAC}
 C {lab_pin.sym} 20 200 0 1 {name=l24 sig_type=std_logic lab=VDDA}
-T {L 0.2 um, body at VDDA: Vt with body effect stays above the 0.45 V DAC top, so the switch stays saturated with its gate at 0 V} -60 250 0 0 0.15 0.15 {}
+T {W 2 um, L 0.2 um, body at VDDA: COM near 0.69 V at ss_cold, and Vt with body effect stays above the 0.45 V DAC top, so the switch stays saturated with its gate at 0 V} -60 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MSD
 l=0.2u
 w=2u
@@ -108,7 +108,7 @@ C {lab_pin.sym} 420 200 0 1 {name=l28 sig_type=std_logic lab=VDDA}
 T {DUMP STEERING} -40 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNV1
 l=0.13u
-w=0.15u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -118,10 +118,10 @@ C {lab_pin.sym} 20 570 0 1 {name=l29 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} -20 600 0 0 {name=l30 sig_type=std_logic lab=TESTB}
 C {lab_pin.sym} 20 630 0 1 {name=l31 sig_type=std_logic lab=NV}
 C {lab_pin.sym} 20 600 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {minimum devices, two in series: each off path leaks under 1 nA at ff_hot} -60 650 0 0 0.15 0.15 {}
+T {minimum length, two in series so each off path leaks little at ff_hot; w 0.6 um passes 10 uA into ATEST at 0.2 V at ss_cold with the dump near 0.3 V} -60 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNV2
 l=0.13u
-w=0.15u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -133,7 +133,7 @@ C {lab_pin.sym} 20 830 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNA1
 l=0.13u
-w=0.15u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -145,7 +145,7 @@ C {lab_pin.sym} 420 630 0 1 {name=l39 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 420 600 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MNA2
 l=0.13u
-w=0.15u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -1,0 +1,65 @@
+* unit_match: each unit switched on alone into the DAC node
+.param vdd=1.2 vddd=1.2
+.include netlist/unit_array.spice
+
+* SUPPLIES
+Vdda vdda_src 0 {vdd}
+Rdda vdda_src vdda 1
+Vddd vddd_src 0 {vddd}
+Rddd vddd_src vddd 1
+
+* BIAS
+Iref iref 0 10u
+Xbias iref vbp vbpc vbn vbnc vbpo vbpco vdda 0 bias_mirror
+
+* CONTROLS
+* PH1 is held high, as while CLK is low, so every latch is transparent.
+Vph1 ph1_src 0 {vddd}
+Rph1 ph1_src ph1 100
+Von0 on0_src 0 0
+Von1 on1_src 0 0
+Von2 on2_src 0 0
+Von3 on3_src 0 0
+Von4 on4_src 0 0
+Von5 on5_src 0 0
+Von6 on6_src 0 0
+Von7 on7_src 0 0
+Ron0 on0_src on0 100
+Ron1 on1_src on1 100
+Ron2 on2_src on2 100
+Ron3 on3_src on3 100
+Ron4 on4_src on4 100
+Ron5 on5_src on5 100
+Ron6 on6_src on6 100
+Ron7 on7_src on7 100
+Rtest0 test0 0 100
+Rtest1 test1 0 100
+Rtest2 test2 0 100
+Rtest3 test3 0 100
+Rtest4 test4 0 100
+Rtest5 test5 0 100
+Rtest6 test6 0 100
+Rtest7 test7 0 100
+
+* ARRAY AND LOAD
+Xarray vbp vbpc on0 on1 on2 on3 on4 on5 on6 on7 test0 test1 test2 test3 test4 test5 test6 test7
++ ph1 dac_array atest vdda vddd 0 unit_array
+VIDAC dac_array dac 0
+Xload dac 0 rdac
+Vatest atest_src 0 0.2
+Ratest atest_src atest 1
+
+.control
+set num_threads=1
+op
+set logic_high = $&v(vddd_src)
+
+foreach unit 0 1 2 3 4 5 6 7
+  alter von$unit dc = $logic_high
+  op
+  let i_dac$unit = i(VIDAC)
+  print i_dac$unit
+  alter von$unit dc = 0
+end
+.endc
+.end

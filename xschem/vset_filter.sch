@@ -1,0 +1,42 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -960 0 0 {name=p1 lab=IN}
+C {iopin.sym} -600 -920 0 0 {name=p2 lab=OUT}
+C {iopin.sym} -600 -880 0 0 {name=p3 lab=VSS}
+T {OUTPUT RC} -200 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
+w=1e-6
+l=196e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=OUT}
+T {51 kohm: tau 0.3 to 0.6 us for 0 to 2 pF over the res and cap corners} -60 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {3.75 pF} 240 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
+T {3.75 pF, split to keep each plate near 50 um} 540 50 0 0 0.15 0.15 {}
