@@ -7,9 +7,10 @@
 + ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 TEST0 TEST1 TEST2 TEST3 TEST4 TEST5 TEST6 TEST7 VDDD VSS
 
 * INPUT BRIDGES
+* One threshold, with no band between: an input inside a band reads X, and Verilog takes 0 to X and X to 1 as two rising edges.
 Asample [CLKL RST_N CODE0 CODE1 CODE2 CODE3 TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2]
 + [d_clk d_rst d_c0 d_c1 d_c2 d_c3 d_ten d_ts0 d_ts1 d_ts2] logic_in
-.model logic_in adc_bridge in_low={0.45*vddd} in_high={0.55*vddd}
+.model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 
 * RTL
 * d_cosim gives the first node of a list the top bit of the vector, so both lists run from the top bit down.
