@@ -5,7 +5,7 @@ NETLISTS := $(XSCHEM_LEAVES:%=build/netlist/%.spice)
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlists rtl gates test check clean
+.PHONY: all setup netlists rtl gates test check demo clean
 
 all: netlists rtl gates
 
@@ -21,11 +21,24 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
-test:
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in xschem ngspice iverilog yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
+
+test: setup
 	python3 -m pytest -q tests
 
+# the whole chain at tt, level 0 then level 8, and its plot
+demo: setup all
+	signoff sim signoff/ranked_vset.toml step --corner tt
+	python3 -m scripts.plot_vset build/signoff/ranked_vset.sim.step/spec/step/tt/step.dat build/vset_step.png "step bench, tt, schematic"
+	@echo "plot: build/vset_step.png"
+
 # the project's tests, then every sign-off configuration whole; the open items are printed last
-check: all test
+check: setup all test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -19,7 +19,7 @@ Vc3 c3_src 0 pwl(0 0 37u 0 {37u+e} {h})
 
 .control
 save v(xdut.DAC)
-tran 5n 42u uic
+tran 4n 42u uic
 wrdata levels.dat v(xdut.DAC)
 .endc
 .end

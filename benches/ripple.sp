@@ -16,7 +16,7 @@ Vc3 c3_src 0 0
 
 .control
 save v(VSET) v(xdut.xbq.out2)
-tran 5n 28u uic
+tran 4n 28u uic
 wrdata ripple.dat v(VSET) v(xdut.xbq.out2)
 .endc
 .end

@@ -17,7 +17,7 @@ Vc3 c3_src 0 pwl(0 0 20u 0 20.0005u {vddd})
 
 .control
 save v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
-tran 5n 45u uic
+tran 4n 45u uic
 wrdata step.dat v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
 .endc
 .end
