@@ -1,9 +1,34 @@
 # Design notes
 
-Failures met while building the chain, with their cause and fix.
+Failures met while building the chain, with their cause and fix. Figures are from the schematic with estimated wire loads.
 
-## Logic and netlisting
+## Unit cell and latch driver
+
+- **The first driver let the summed switch current dip below half a unit for 0.28 ns at tt.** Its 50 ps fall pushed about 22 uA through MSO's gate-drain capacitance into the DAC node, and the long pull-up beside the output coupled the other gate 0.2 to 0.36 V below ground, which pulled COM down. The long weak pull-up now sits on the VDDD side with a minimum device beside the output, and the pull-downs are 0.15/1.5 um for a turn-on edge near 1 ns. The lowest summed current is now 7.0 uA (ff_cold).
+- **ATEST read 16.5% low at ss_cold.** Two 0.15 um NMOS in series with their source at 0.2 V could not carry 10 uA with the gate at 1.08 V, so the dump rose to 0.96 V and the cascode left saturation. The steering devices are now 0.6 um wide at minimum L and the dump sits at 0.31 V at ss_cold. The worst ATEST error over corners is now 0.05% (ff_hot, leakage of about 0.6 nA per off path).
+- **In the static benches units 1 to 7 never switched on.** An `alter` that took its value from a vector lost it after the first `op`, because each `op` starts a new plot. The benches use a control-language variable instead.
+- **A planted fault that makes the pull-downs as weak as the pull-ups is not caught.** Each pull-up is gated by the other output, so a gate can only rise once the other has fallen, whatever the strengths. both_off_ns stays 0 at every corner under that fault. The fault stays in the configuration as a listed miss, and a second fault that swaps the pull-up and pull-down sizes is caught at ss_cold (0.21 ns) and ff_cold (1.49 ns).
+
+## Bias and OTA
+
+- **The bias had a zero-current state at ss_cold.** The VBN branch was cascoded by VBPC while VBPC's sink came from VBN. The VBN and VBNC branches are now fed from VBP alone.
+- **OTA gain was 53 dB with the fold sources in triode** and 33 dB at a 0.75 V output at ss_hot. The VBPCO diode left too little across the fold and cascode devices. It was resized and the fold and cascode devices widened.
+- **OTA1's phase margin was 29 deg at ss_cold in ph1.** Its output carried only the 0.2 pF sampling branch and wire, so with a feedback factor near 0.95 its unity-gain frequency reached the fold and mirror poles. A 1 pF cap_cmim from OUT1 to VSS in sc_network brings the worst margin over corners to 67 deg.
+- **The loop-gain bench first showed a rising phase.** The two injection copies of the OTA shared unbypassed bias nodes. Each copy now has its own bias mirror and supplies.
+- **IREF and VBP could not be one net with two port names** (xschem gives a net one name, so one port would float). A 10 kohm rppd joins them. It carries no DC current, so VBP equals the IREF voltage.
+
+## Switched-capacitor network and clock
+
+- **VSET sat 5.7 mV high with an ideal OTA.** The 2/4 um summing-node transmission gates injected a net PMOS charge of about 1.1 fC. They are now 1/1.3 um, sized so that the NMOS and PMOS channel charges cancel at tt, and 0.5/0.65 um on the second integrator.
+- **Non-overlap was only 2.4 ns at ff_hot.** The NMOS edge of the delay inverter, which sets the gap, was three times faster than its PMOS edge. The delay inverters are now 0.3/3 um NMOS and 1/2 um PMOS, giving 5.3 ns.
+- **A 100 kohm and 4 pF filter gives 0.70 us at ss_hot with 2 pF.** The rppd and the capacitor move 10% each over the corners. The filter is 51 kohm with 7.5 pF, which keeps 0.31 to 0.59 us over corners and loads.
+- **CLK to PH2 takes 20 to 28 ns, not the 2 to 3 ns of the first timing plan.** The clock generator's non-overlap delays and buffers set it. Nothing depends on the shorter figure, and the timing table in the README gives the measured one.
+
+## Full chain
 
 - **The DWA outputs stayed at zero in the first co-simulation.** d_cosim gives the first node of its input and output lists the top bit of the Verilog vector, so the clock landed on TEST_SEL2 and the logic never clocked. The node lists in `netlist/dwa_logic_cosim.spice` now run from the top bit down, and a 5 us run with code 5 gave the expected rotation (bits 0 to 4, then 5 to 1, then 2 to 6).
 - **In the full chain the DWA pointer stepped by two and left units on** (levels bench: level 1 climbed to four units, INL 149 mV; ripple 12.2 mV). The input bridges had a band from 0.45 to 0.55 VDDD in which an input reads X. The clock generator's CLKL edge put time points inside that band, and Verilog counts both 0 to X and X to 1 as rising edges. The bridges now have a single threshold at VDDD/2, and a 5 us probe of the chain showed one unit stepping round as expected.
 - **xschem kept the `.subckt` line of a leaf commented out** even with `top_subckt` set in the rc file, so the hand-written levels above could not instantiate it. The Makefile restores the `.subckt` and `.ends` lines and drops `.end` after netlisting.
+- **The full-chain operating point failed** (gmin and source stepping, then the transient fallback, with NaN on every node). The unit array with its latches and the switched-capacitor loop together gave Newton no foothold; the biquad alone converged only through the transient fallback. Every full-chain bench now powers up: supplies, IREF, VCM and ATEST ramp from zero over 200 ns and the run starts there (`uic`), with RST_N low for two cycles.
+- **A 45 us full-chain run took over 15 minutes.** The d_cosim instance makes ngspice lower trtol from 7 to 1 for the whole circuit. The option xtrtol=7 keeps the usual value, and with a 4 ns step ceiling a 45 us run takes about 10 minutes.
+- **The psrr run stopped with 'timestep too small' at 25.02 us at tt**, just after a CLK falling edge, with a 5 ns step ceiling. A 4 ns ceiling, or xtrtol=3, ran through. The benches use 4 ns.

@@ -1,0 +1,72 @@
+# ranked-vset
+
+ranked-vset is a reference DAC for dynamic voltage scaling. It sets the VSET input of an on-chip buck converter from a 2 MHz stream of nine-level codes, in IHP SG13G2 with 1.2 V sg13_lv devices. Eight PMOS unit current cells of 10 uA, chosen each cycle by data-weighted averaging (DWA), sum into a 5 kohm rppd, so the DAC node spans 0 to 0.4 V. A switched-capacitor biquad (f0 100 kHz, Q 0.69) with unity gain and a 0.3 V offset follows, and an RC outside its loop gives VSET, 0.3 to 0.7 V. The unit switches are driven by low-crossover latch drivers (strong pull-downs, weak gated pull-ups), so both switches of a cell are never off together.
+
+```
+ CODE[3:0] ─►┌──────────┐ ON[7:0]  ┌──────────────┐ GO/GD  ┌──────────────────┐  DAC   ┌──────────────┐   ┌──────────┐
+ RST_N ─────►│ dwa (SV) │─────────►│ latch_driver │───────►│ unit_cell ×8     │──┬────►│ sc_network   │──►│vset_filter├─► VSET
+ TEST_EN/SEL►│          │ TEST[7:0]│ ×8 (VDDD)    │        │ (VDDA)           │  │     │ 2 × ota      │   └──────────┘
+             └────▲─────┘─────────────────────────────────►│ dump ► VSS/ATEST │ rdac   └──────▲───────┘
+                  └──── CLKL ◄──── clock_gen ◄── CLK        └───────▲──────────┘ 5 kohm  PH1/PH2, VCM 0.6 V
+ IREF 10 uA ─────────────► bias_mirror ── VBP, VBPC ────────────────┘    VBN, VBNC, VBPO, VBPCO ──┘
+```
+
+## Results
+
+Figures of the first cut at the typical corner (tt, 1.2 V, 27 C), from the schematic with estimated wire loads. Each comes from the bench named in the run column, run through `signoff sim signoff/ranked_vset.toml BENCH --corner tt`. Results at the other corners, and every row still open, are listed in `signoff/pending` and in `doc/results.md`.
+
+RESULTS_TABLE
+
+![VSET step at tt](doc/vset_step.png)
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine (Python packages from `requirements.txt`, netlists, the compiled RTL and the gate-level logic):
+
+```
+make demo     # the whole chain at tt, level 0 then level 8; writes build/vset_step.png
+make check    # the tests: pytest on the measurement code, then `signoff run` on every configuration
+```
+
+`make check` is what `.ci/run` calls. It needs the tools of the machine: ngspice with d_cosim and Icarus (ivlng), xschem, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints at the end.
+
+## Ports
+
+| pin | kind | range | use |
+|---|---|---|---|
+| VDDA | supply | 1.08 to 1.32 V | bias, unit cells, OTAs |
+| VDDD | supply | 1.08 to 1.32 V | DWA logic, latch drivers, clock generator, switch gates |
+| VSS | ground | 0 V | one ground for both supplies |
+| IREF | input | 10 uA sunk by the tester | bias reference |
+| VCM | input | 0.6 V | OTA reference and offset branch |
+| CLK | input | 2 MHz, 50% | phases, logic clock and latch timing |
+| RST_N | input | active low | pointer to 0, every unit to its dump |
+| CODE[3:0] | input | 0 to 8 | level; 9 to 15 are taken as 8 |
+| TEST_EN, TEST_SEL[2:0] | input | static | steer unit TEST_SEL to ATEST |
+| ATEST | analog | held at 0.2 V | one unit's current in test mode |
+| VSET | output | 0.3 to 0.7 V | drives a MOS gate, 0 to 2 pF |
+
+## Timing
+
+| event | time in the 500 ns cycle |
+|---|---|
+| CODE changes | falling edge of CLK |
+| PH1 ends, the DAC node is sampled | rising edge of CLK plus about 15 ns |
+| PH2 and CLKL rise, DWA registers update | rising edge of CLK plus 20 ns (28 ns at ss_cold) |
+| PH2: transfer, OTA2's output updates | until the falling edge of CLK |
+| PH1: latches open, units switch, DAC node settles | from the falling edge of CLK plus the non-overlap (5 to 7 ns) |
+
+The units switch one cycle after CODE changes, and VSET starts to move 1.0 to 1.25 us after a code change.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics: bias_mirror, unit_cell, latch_driver, rdac, ota, clock_gen, sc_network, vset_filter |
+| `netlist/` | hand-written SPICE that connects cells: unit_array, biquad, the top ranked_vset, two views of the DWA logic |
+| `rtl/` | the DWA pointer in SystemVerilog and its d_cosim wrapper |
+| `benches/` | ngspice decks, one a bench |
+| `measure/` | post scripts that turn bench output into figures |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, test cases and the planted faults |
+| `doc/` | design review, design notes, results over corners |
