@@ -30,5 +30,5 @@ Failures met while building the chain, with their cause and fix. Figures are fro
 - **In the full chain the DWA pointer stepped by two and left units on** (levels bench: level 1 climbed to four units, INL 149 mV; ripple 12.2 mV). The input bridges had a band from 0.45 to 0.55 VDDD in which an input reads X. The clock generator's CLKL edge put time points inside that band, and Verilog counts both 0 to X and X to 1 as rising edges. The bridges now have a single threshold at VDDD/2, and a 5 us probe of the chain showed one unit stepping round as expected.
 - **xschem kept the `.subckt` line of a leaf commented out** even with `top_subckt` set in the rc file, so the hand-written levels above could not instantiate it. The Makefile restores the `.subckt` and `.ends` lines and drops `.end` after netlisting.
 - **The full-chain operating point failed** (gmin and source stepping, then the transient fallback, with NaN on every node). The unit array with its latches and the switched-capacitor loop together gave Newton no foothold; the biquad alone converged only through the transient fallback. Every full-chain bench now powers up: supplies, IREF, VCM and ATEST ramp from zero over 200 ns and the run starts there (`uic`), with RST_N low for two cycles.
-- **A 45 us full-chain run took over 15 minutes.** The d_cosim instance makes ngspice lower trtol from 7 to 1 for the whole circuit. The option xtrtol=7 keeps the usual value, and with a 4 ns step ceiling a 45 us run takes about 10 minutes.
-- **The psrr run stopped with 'timestep too small' at 25.02 us at tt**, just after a CLK falling edge, with a 5 ns step ceiling. A 4 ns ceiling, or xtrtol=3, ran through. The benches use 4 ns.
+- **A 45 us full-chain run took over 15 minutes.** The d_cosim instance makes ngspice lower trtol from 7 to 1 for the whole circuit. The option xtrtol raises it again (7 halved the run time), and with a 4 ns step ceiling and xtrtol=3 a 45 us run takes about 12 minutes.
+- **Full-chain runs stopped with 'timestep too small', cause unrecorded**, each time 20 to 26 ns after a CLK falling edge, where PH1 rises and the latches, the unit switches and the sampling switches all move at once: psrr at tt (5 ns step ceiling, xtrtol=7) and ripple at ss_cold (4 ns, xtrtol=7). The same decks ran through with a 3, 4 or 5 ns ceiling and xtrtol=3, so the failure depends on where the time points fall rather than on the circuit. The benches use a 4 ns ceiling and xtrtol=3, which cost about 15% more time than xtrtol=7.
