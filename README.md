@@ -15,7 +15,33 @@ ranked-vset is a reference DAC for dynamic voltage scaling. It sets the VSET inp
 
 Figures of the first cut at the typical corner (tt, 1.2 V, 27 C), from the schematic with estimated wire loads. Each comes from the bench named in the run column, run through `signoff sim signoff/ranked_vset.toml BENCH --corner tt`. Results at the other corners, and every row still open, are listed in `signoff/pending` and in `doc/results.md`.
 
-RESULTS_TABLE
+<!-- results: made by scripts/results_table.py -->
+From `signoff run signoff/ranked_vset.toml`, schematic.
+
+| row | figure | limit | tt | bench |
+|---|---|---|---|---|
+| ripple | vset_ripple_mv | at most 3 mV | not run | ripple |
+| settle | settle_us | at most 20 us | 13.27 | step |
+| psrr | psrr_db | at least 30 dB | 37.54 | psrr |
+| unit_sigma | unit_sigma_pct | at most 0.5 % | 0.2684, 30 samples | unit_match |
+| atest | atest_error_pct | at most 0.2 % | 0.003758, 30 samples | atest |
+| inl | inl_mv | at most 2 mV | 0.03993 | levels |
+| power | power_mw | at most 0.4 mW | 0.2078 | power |
+| sndr | sndr_db | at least 60 dB | not run | model |
+| function_typ | vset_error_mv | at most 10 mV | 2.217 | step |
+| function | vset_track_mv | at most 5 mV | 2.532 | step |
+| stability | phase_margin_deg | at least 60 deg | 72.12 | ota_loop |
+| model_agreement | settle_error_pct | at most 15 % | not run | model |
+| logic_bench | failures | at most 0 | not run | logic |
+| logic_reset | unknown_outputs | at most 0 | not run | logic |
+| slack_slow | slack_slow_ns | at least 0 ns | not run | flow |
+| slack_fast | slack_fast_ns | at least 0 ns | not run | flow |
+| routed | route_violations | at most 0 | not run | flow |
+| crossover | both_off_ns | at most 0 ns | 0 | driver |
+| atest_corners | atest_error_pct | at most 0.2 % | 0.001279 | atest |
+| filter_tau_unloaded | tau_unloaded_us | at least 0.3, at most 0.6 us | not run | vset_filter |
+| filter_tau_loaded | tau_loaded_us | at least 0.3, at most 0.6 us | not run | vset_filter |
+<!-- end of results -->
 
 ![VSET step at tt](doc/vset_step.png)
 
