@@ -14,6 +14,7 @@ Failures met while building the chain, with their cause and fix. Figures are fro
 - **The bias had a zero-current state at ss_cold.** The VBN branch was cascoded by VBPC while VBPC's sink came from VBN. The VBN and VBNC branches are now fed from VBP alone.
 - **OTA gain was 53 dB with the fold sources in triode** and 33 dB at a 0.75 V output at ss_hot. The VBPCO diode left too little across the fold and cascode devices. It was resized and the fold and cascode devices widened.
 - **OTA1's phase margin was 29 deg at ss_cold in ph1.** Its output carried only the 0.2 pF sampling branch and wire, so with a feedback factor near 0.95 its unity-gain frequency reached the fold and mirror poles. A 1 pF cap_cmim from OUT1 to VSS in sc_network brings the worst margin over corners to 67 deg.
+- **The function row missed at 125 C** (VSET 12.3 mV from the DAC node plus 0.3 V at ff_hot, 7.3 mV at ss_hot). The folded cascode gave only 47 to 60 dB there, because each stacked device needs about 0.155 V at 125 C and the ends of OTA2's swing (0.29 V at level 0, 0.76 V at level 8 at ss_hot) leave about 0.3 V for two devices. The network multiplies the input error by about 2 for OTA2 and 4.5 for OTA1. A scratch run with both OTAs replaced by an ideal 80 dB amplifier gave 0.51 mV at ff_hot, which confirmed the cause. Attempts, in order: a gain-boost amplifier on the NMOS cascode alone (ss_hot still about 50 dB at 0.77 V); that plus a lower VBNC (worse); that plus 2 um input pair and fold sources and wider PMOS cascodes (52 dB at 0.77 V at ss_hot, margin down to 61 deg); boosts on both cascodes with no compensation (phase margin -6.5 deg at ff_cold, because the boost loops crossed over near the OTA's own 20 MHz); both boosts slowed to 1 to 2 MHz with 1 pF on the NMOS boost output and 2.4 pF on the PMOS one (margin 66.7 deg, but -1.25 mV offset at ff_hot from unequal drain voltages in the boost mirrors); and the final design, with a 4 um NMOS mirror in the NMOS boost and a self-cascode mirror in the PMOS boost. The OTA now gives at least 76 dB from 0.28 to 0.77 V at every corner, its systematic offset is under 0.2 mV, it draws 35 uA at tt, and the function row reads 0.58 mV at ff_hot and 1.10 mV at ss_hot.
 - **The loop-gain bench first showed a rising phase.** The two injection copies of the OTA shared unbypassed bias nodes. Each copy now has its own bias mirror and supplies.
 - **IREF and VBP could not be one net with two port names** (xschem gives a net one name, so one port would float). A 10 kohm rppd joins them. It carries no DC current, so VBP equals the IREF voltage.
 
