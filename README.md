@@ -13,24 +13,24 @@ ranked-vset is a reference DAC for dynamic voltage scaling. It sets the VSET inp
 
 ## Results
 
-Figures of the first cut at the typical corner (tt, 1.2 V, 27 C), from the schematic with estimated wire loads. Each comes from the bench named in the run column, run through `signoff sim signoff/ranked_vset.toml BENCH --corner tt`. Results at the other corners, and every row still open, are listed in `signoff/pending` and in `doc/results.md`.
+Figures of the first cut at the typical corner (tt, 1.2 V, 27 C), from the schematic with estimated wire loads, taken from one whole run of `signoff run signoff/ranked_vset.toml`. The bench column names the deck in `benches/` that made each figure. Every transistor row is met at all five corners; `doc/results.md` gives each row at each corner, and `signoff/pending` lists what is not built yet. The rows with no figure belong to parts not built yet: the behavioural model, the logic's own bench and its flow.
 
 <!-- results: made by scripts/results_table.py -->
 From `signoff run signoff/ranked_vset.toml`, schematic.
 
 | row | figure | limit | tt | bench |
 |---|---|---|---|---|
-| ripple | vset_ripple_mv | at most 3 mV | not run | ripple |
-| settle | settle_us | at most 20 us | 13.27 | step |
-| psrr | psrr_db | at least 30 dB | 37.54 | psrr |
+| ripple | vset_ripple_mv | at most 3 mV | 1.486 | ripple |
+| settle | settle_us | at most 20 us | 13.02 | step |
+| psrr | psrr_db | at least 30 dB | 37.35 | psrr |
 | unit_sigma | unit_sigma_pct | at most 0.5 % | 0.2684, 30 samples | unit_match |
 | atest | atest_error_pct | at most 0.2 % | 0.003758, 30 samples | atest |
-| inl | inl_mv | at most 2 mV | 0.03993 | levels |
-| power | power_mw | at most 0.4 mW | 0.2078 | power |
+| inl | inl_mv | at most 2 mV | 0.03895 | levels |
+| power | power_mw | at most 0.4 mW | 0.2165 | power |
 | sndr | sndr_db | at least 60 dB | not run | model |
-| function_typ | vset_error_mv | at most 10 mV | 2.217 | step |
-| function | vset_track_mv | at most 5 mV | 2.532 | step |
-| stability | phase_margin_deg | at least 60 deg | 72.12 | ota_loop |
+| function_typ | vset_error_mv | at most 10 mV | 1.57 | step |
+| function | vset_track_mv | at most 5 mV | 0.1558 | step |
+| stability | phase_margin_deg | at least 60 deg | 71.83 | ota_loop |
 | model_agreement | settle_error_pct | at most 15 % | not run | model |
 | logic_bench | failures | at most 0 | not run | logic |
 | logic_reset | unknown_outputs | at most 0 | not run | logic |
@@ -39,11 +39,13 @@ From `signoff run signoff/ranked_vset.toml`, schematic.
 | routed | route_violations | at most 0 | not run | flow |
 | crossover | both_off_ns | at most 0 ns | 0 | driver |
 | atest_corners | atest_error_pct | at most 0.2 % | 0.001279 | atest |
-| filter_tau_unloaded | tau_unloaded_us | at least 0.3, at most 0.6 us | not run | vset_filter |
-| filter_tau_loaded | tau_loaded_us | at least 0.3, at most 0.6 us | not run | vset_filter |
+| filter_tau_unloaded | tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3823 | vset_filter |
+| filter_tau_loaded | tau_loaded_us | at least 0.3, at most 0.6 us | 0.4835 | vset_filter |
 <!-- end of results -->
 
 ![VSET step at tt](doc/vset_step.png)
+
+The plot is the step bench at tt from the same run (schematic): level 0 for 20 us, then level 8. VSET settles to 0.5% in 13.0 us and overshoots to 0.715 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
 
 ## Getting started
 
@@ -82,7 +84,22 @@ make check    # the tests: pytest on the measurement code, then `signoff run` on
 | PH2: transfer, OTA2's output updates | until the falling edge of CLK |
 | PH1: latches open, units switch, DAC node settles | from the falling edge of CLK plus the non-overlap (5 to 7 ns) |
 
-The units switch one cycle after CODE changes, and VSET starts to move 1.0 to 1.25 us after a code change.
+The units switch one cycle after CODE changes, and VSET starts to move about 1.3 us after a code change (step bench, tt).
+
+## Blocks
+
+| block | file | what it is |
+|---|---|---|
+| bias_mirror | `xschem/bias_mirror.sch` | wide-swing cascode PMOS mirror from IREF; a replica of the unit's four 10/4 um segments gives VBP, and branches give VBPC and the OTA biases; PMOS gate biases are decoupled to VDDA; 27 uA including IREF |
+| unit_cell | `xschem/unit_cell.sch` | four 10/4 um PMOS segments (160 um²), a 10/0.5 um cascode, 2/0.2 um switches to the DAC node and the dump, the dump steered to VSS or ATEST through two NMOS in series each |
+| latch_driver | `xschem/latch_driver.sch` | latch transparent in PH1, then a cross-coupled output stage with 0.15/1.5 um pull-downs and weak 0.15/6 um pull-ups gated by the other output: turn-on in about 1 ns, turn-off in about 20 ns |
+| rdac | `xschem/rdac.sch` | 5 kohm rppd, 2 um wide |
+| ota | `xschem/ota.sch` | NMOS-input folded cascode (input L 1 um) with gain-boosted output cascodes; at least 76 dB from 0.28 to 0.77 V at every corner, 35 uA at tt |
+| clock_gen | `xschem/clock_gen.sch` | non-overlapping PH1/PH2 with early phases and complements (5 to 7 ns apart), and CLKL for the logic |
+| sc_network | `xschem/sc_network.sch` | the biquad's cap_cmim branches (200 fF units, spread 7:1) and switches: a lossy first integrator, a lossless second, a 100 fF offset branch, 2 pF on OTA2's output and 1 pF on OTA1's |
+| vset_filter | `xschem/vset_filter.sch` | 51 kohm rppd and 7.5 pF cap_cmim: 0.31 to 0.59 us over corners for any load from 0 to 2 pF |
+| unit_array, biquad, ranked_vset | `netlist/*.spice` | connections only, with the estimated wire loads of the DAC node, the switch common nodes and both OTA outputs in separate subcircuits |
+| dwa | `rtl/dwa.sv` | DWA pointer: on each rising CLKL edge, units p to p+n-1 (mod 8) on and p becomes p+n; codes 9 to 15 taken as 8; test decode |
 
 ## Layout of the repository
 
