@@ -26,9 +26,13 @@ def read_wrdata(path, count):
     return time, [table[:, column] for column in range(1, 2 * count, 2)]
 
 
-def _window(time, value, start, stop):
+def _check_window(time, start, stop):
     if not start < stop or start < time[0] or stop > time[-1]:
         raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)")
+
+
+def _window(time, value, start, stop):
+    _check_window(time, start, stop)
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     return grid, np.interp(grid, time, value)
@@ -75,10 +79,9 @@ def tone_amplitude(time, value, frequency, start, stop, points=8192):
     periods = (stop - start) * frequency
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
         raise MeasureError(f"the window holds {periods:g} periods of {frequency:g} Hz, not a whole number")
+    _check_window(time, start, stop)
     grid = start + (stop - start) * np.arange(points) / points
-    samples = np.interp(grid, time, value) if start >= time[0] and stop <= time[-1] else None
-    if samples is None:
-        raise MeasureError("the window is not inside the run")
+    samples = np.interp(grid, time, value)
     phase = np.exp(-2j * np.pi * frequency * (grid - start))
     return float(2 * abs(np.mean(samples * phase)))
 
