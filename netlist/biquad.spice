@@ -1,3 +1,5 @@
+.include ota.spice
+
 .subckt biquad DAC VCM CLK VSET CLKL PH1 VBN VBNC VBPO VBPCO VDDA VDDD VSS
 Xclock CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CLKL VDDD VSS clock_gen
 Xnetwork DAC VCM SUM1 OUT1 SUM2 OUT2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD VSS sc_network
