@@ -1,5 +1,6 @@
-* driver: latch_driver with one unit_cell, both edges of ON
+* driver: unit 0 of unit_array switched by its latch driver, both edges of ON
 .param vdd=1.2 vddd=1.2
+.include netlist/unit_array.spice
 
 * SUPPLIES
 Vdda vdda_src 0 {vdd}
@@ -12,37 +13,51 @@ Iref iref 0 10u
 Xbias iref vbp vbpc vbn vbnc vbpo vbpco vdda 0 bias_mirror
 
 * CONTROLS
+* Units 1 to 7 stay on their dump to VSS. TEST0 steers unit 0's dump to ATEST, a pin that
+* carries that current alone, whereas the VSS pin also returns the drivers' supply current.
 Vph1 ph1_src 0 {vddd}
 Rph1 ph1_src ph1 100
-Von on_src 0 pwl(0 0 0.5u 0 0.5002u {vddd} 1.5u {vddd} 1.5002u 0)
-Ron on_src on 100
-Vtestb testb_src 0 {vddd}
-Rtestb testb_src testb 100
-Rtest test 0 100
+Von0 on0_src 0 pwl(0 0 0.5u 0 0.5002u {vddd} 1.5u {vddd} 1.5002u 0)
+Ron0 on0_src on0 100
+Ron1 on1 0 100
+Ron2 on2 0 100
+Ron3 on3 0 100
+Ron4 on4 0 100
+Ron5 on5 0 100
+Ron6 on6 0 100
+Ron7 on7 0 100
+Vtest0 test0_src 0 {vddd}
+Rtest0 test0_src test0 100
+Rtest1 test1 0 100
+Rtest2 test2 0 100
+Rtest3 test3 0 100
+Rtest4 test4 0 100
+Rtest5 test5 0 100
+Rtest6 test6 0 100
+Rtest7 test7 0 100
 
-* DEVICE UNDER TEST
-Xdrv on ph1 go gd vddd 0 latch_driver
-Xunit vbp vbpc go gd test testb dac_port atest com vdda vss_port unit_cell
-XCW com 0 cparasitic C=20f
+* ARRAY
+Xarray vbp vbpc on0 on1 on2 on3 on4 on5 on6 on7 test0 test1 test2 test3 test4 test5 test6 test7
++ ph1 dac_port atest_port vdda vddd 0 unit_array
 
 * LOADS
-* Zero-volt ammeters in the cell's DAC and VSS ports: the dump current returns through VSS.
+* Zero-volt ammeters in the array's DAC and ATEST pins. ATEST is held at 0 V, not at its
+* test-mode 0.2 V, so that the steered dump path (two NMOS into 0 V) matches the path to VSS.
 VIDAC dac_port dac 0
-VIDUMP vss_port 0 0
+VIDUMP atest_port 0 0
 Vdac dac 0 0.2
-Vatest atest 0 0.2
 
 .control
 set num_threads=1
-save i(VIDAC) i(VIDUMP) v(go) v(gd) v(vddd)
+save i(VIDAC) i(VIDUMP) v(xarray.go0) v(xarray.gd0) v(vddd)
 tran 20p 2u 0 1n
 
 let vtop = 0.9*v(vddd)[0]
 let vbottom = 0.1*v(vddd)[0]
-meas tran go_fall_s trig v(go) val=vtop fall=1 targ v(go) val=vbottom fall=1
-meas tran gd_rise_s trig v(gd) val=vbottom rise=1 targ v(gd) val=vtop rise=1
-meas tran gd_fall_s trig v(gd) val=vtop fall=1 targ v(gd) val=vbottom fall=1
-meas tran go_rise_s trig v(go) val=vbottom rise=1 targ v(go) val=vtop rise=1
+meas tran go_fall_s trig v(xarray.go0) val=vtop fall=1 targ v(xarray.go0) val=vbottom fall=1
+meas tran gd_rise_s trig v(xarray.gd0) val=vbottom rise=1 targ v(xarray.gd0) val=vtop rise=1
+meas tran gd_fall_s trig v(xarray.gd0) val=vtop fall=1 targ v(xarray.gd0) val=vbottom fall=1
+meas tran go_rise_s trig v(xarray.go0) val=vbottom rise=1 targ v(xarray.go0) val=vtop rise=1
 let go_fall_ns = go_fall_s*1e9
 let gd_rise_ns = gd_rise_s*1e9
 let gd_fall_ns = gd_fall_s*1e9

@@ -32,21 +32,5 @@ Xunit4 VBP VBPC GO4 GD4 TEST4 TESTB4 DAC ATEST COM4 VDDA VSS unit_cell
 Xunit5 VBP VBPC GO5 GD5 TEST5 TESTB5 DAC ATEST COM5 VDDA VSS unit_cell
 Xunit6 VBP VBPC GO6 GD6 TEST6 TESTB6 DAC ATEST COM6 VDDA VSS unit_cell
 Xunit7 VBP VBPC GO7 GD7 TEST7 TESTB7 DAC ATEST COM7 VDDA VSS unit_cell
-
-Xwires COM0 COM1 COM2 COM3 COM4 COM5 COM6 COM7 DAC VSS unit_array_wires
 .ends
 
-* WIRE LOADS
-* Estimates until the core is drawn: about 20 fF on each switch common node and 100 fF on
-* the DAC node; the extracted array replaces them.
-.subckt unit_array_wires COM0 COM1 COM2 COM3 COM4 COM5 COM6 COM7 DAC VSS
-XCW0 COM0 VSS cparasitic C=20f
-XCW1 COM1 VSS cparasitic C=20f
-XCW2 COM2 VSS cparasitic C=20f
-XCW3 COM3 VSS cparasitic C=20f
-XCW4 COM4 VSS cparasitic C=20f
-XCW5 COM5 VSS cparasitic C=20f
-XCW6 COM6 VSS cparasitic C=20f
-XCW7 COM7 VSS cparasitic C=20f
-XCWD DAC VSS cparasitic C=100f
-.ends
