@@ -17,7 +17,7 @@ Vc3 c3_src 0 {vddd}
 
 .control
 save v(vdda_src) i(Vdda) v(vddd_src) i(Vddd)
-tran 4n 6u uic
+tran 4n 4u uic
 wrdata power.dat v(vdda_src) i(Vdda) v(vddd_src) i(Vddd)
 .endc
 .end

@@ -16,7 +16,7 @@ Vc3 c3_src 0 0
 
 .control
 save v(VSET)
-tran 4n 26u uic
+tran 4n 14u uic
 wrdata psrr.dat v(VSET)
 .endc
 .end

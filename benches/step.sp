@@ -1,4 +1,4 @@
-* step: level 0 for 20 us, then level 8 for 25 us, VSET loaded with 2 pF
+* step: level 0 for 18 us, then level 8 for 22 us, VSET loaded with 2 pF
 .param vdd=1.2 vddd=1.2
 .include netlist/ranked_vset.spice
 .include netlist/dwa_logic_cosim.spice
@@ -9,15 +9,15 @@ Vdda vdda_src 0 pwl(0 0 200n {vdd})
 Vddd vddd_src 0 pwl(0 0 200n {vddd})
 Cload VSET 0 2p
 
-* code 0, then 8 from the falling CLK edge at 20 us
+* code 0, then 8 from the falling CLK edge at 18 us
 Vc0 c0_src 0 0
 Vc1 c1_src 0 0
 Vc2 c2_src 0 0
-Vc3 c3_src 0 pwl(0 0 20u 0 20.0005u {vddd})
+Vc3 c3_src 0 pwl(0 0 18u 0 18.0005u {vddd})
 
 .control
 save v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
-tran 4n 45u uic
+tran 4n 40u uic
 wrdata step.dat v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
 .endc
 .end

@@ -12,16 +12,16 @@ from measure.waves import MeasureError
 CYCLE = 500e-9
 HALF_UNIT = 5e-6
 RIPPLE_WINDOW = (20e-6, 28e-6)
-STEP_AT = 20e-6
-STEP_LOW = (16e-6, 20e-6)
-STEP_HIGH = (41e-6, 45e-6)
-STATE_WINDOW = (10e-6, 45e-6)
-PSRR_WINDOW = (18e-6, 26e-6)
+STEP_AT = 18e-6
+STEP_LOW = (14e-6, 18e-6)
+STEP_HIGH = (36e-6, 40e-6)
+STATE_WINDOW = (10e-6, 40e-6)
+PSRR_WINDOW = (8e-6, 14e-6)
 PSRR_TONES = (1.5e6, 0.5e6)
 SUPPLY_RIPPLE = 0.05
-LEVELS_START = 1e-6
-LEVEL_LENGTH = 9 * CYCLE
-POWER_WINDOW = (2e-6, 6e-6)
+LEVELS_START = 0.5e-6
+LEVEL_LENGTH = 8 * CYCLE
+POWER_WINDOW = (2e-6, 4e-6)
 
 
 def printed_values(log_text, names):
@@ -67,7 +67,7 @@ def step(folder):
 
 def psrr(folder):
     time, (vset,) = waves.read_wrdata(folder / "psrr.dat", 1)
-    amplitudes = [waves.tone_amplitude(time, vset, tone, *PSRR_WINDOW) for tone in PSRR_TONES]
+    amplitudes = [waves.tone_amplitude(time, vset, tone, *PSRR_WINDOW, hann=True) for tone in PSRR_TONES]
     worst = max(amplitudes)
     if worst <= 0:
         raise MeasureError("VSET carries no component at either frequency")
@@ -79,11 +79,16 @@ def psrr(folder):
 
 
 def levels(folder):
-    time, (dac,) = waves.read_wrdata(folder / "levels.dat", 1)
+    time, (dac, ph1) = waves.read_wrdata(folder / "levels.dat", 2)
+    opens = waves.rising_edges(time, ph1, 0.5 * ph1.max())
     found = []
     for level in range(9):
+        # the units take a new code at the PH1 after the one that follows its change
         change = LEVELS_START + level * LEVEL_LENGTH
-        found.append(waves.mean(time, dac, change + 2 * CYCLE, change + 10 * CYCLE))
+        later = opens[opens > change + CYCLE / 2]
+        if later.size == 0:
+            raise MeasureError(f"PH1 never opens the latches after level {level} is set")
+        found.append(waves.mean(time, dac, later[0], later[0] + LEVEL_LENGTH))
     figures = {f"dac_level{level}_v": value for level, value in enumerate(found)}
     figures["inl_mv"] = 1e3 * waves.endpoint_inl(found)
     return figures

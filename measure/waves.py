@@ -74,8 +74,12 @@ def settling_time(time, value, step_time, initial, final, band):
     return float(crossing - step_time)
 
 
-def tone_amplitude(time, value, frequency, start, stop, points=8192):
-    """Amplitude of one sine component, by a single-bin DFT over a window of whole periods."""
+def tone_amplitude(time, value, frequency, start, stop, points=8192, hann=False):
+    """Amplitude of one sine component, by a single-bin DFT over a window of whole periods.
+
+    The Hann window keeps a slow drift (a loop still settling) out of the bin, and is exact
+    for any tone with a whole number of periods in the window, other than the two next to it.
+    """
     periods = (stop - start) * frequency
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
         raise MeasureError(f"the window holds {periods:g} periods of {frequency:g} Hz, not a whole number")
@@ -83,7 +87,18 @@ def tone_amplitude(time, value, frequency, start, stop, points=8192):
     grid = start + (stop - start) * np.arange(points) / points
     samples = np.interp(grid, time, value)
     phase = np.exp(-2j * np.pi * frequency * (grid - start))
-    return float(2 * abs(np.mean(samples * phase)))
+    weight = 1 - np.cos(2 * np.pi * np.arange(points) / points) if hann else np.ones(points)
+    return float(2 * abs(np.mean(weight * samples * phase)))
+
+
+def rising_edges(time, value, threshold):
+    """Times at which the value crosses the threshold going up, interpolated."""
+    below = value < threshold
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    if index.size == 0:
+        raise MeasureError(f"the value never rises through {threshold:g}")
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
 def endpoint_inl(levels):

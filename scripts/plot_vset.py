@@ -17,7 +17,7 @@ def main(data_path, image_path, title):
     axes[0].plot(micro, vset, label="VSET")
     axes[0].plot(micro, dac + 0.3, label="DAC node + 0.3 V", linewidth=0.6)
     axes[0].set_ylabel("V")
-    axes[0].set_ylim(0.2, 0.8)
+    axes[0].set_ylim(min(0.2, vset.min() - 0.02), 0.8)
     axes[0].legend(loc="lower right")
     axes[0].set_title(title)
     axes[1].plot(micro, out1, label="OTA1 output")

@@ -31,10 +31,10 @@ def test_ripple_reads_peak_to_peak_in_millivolts(tmp_path, monkeypatch, capsys):
 
 
 def test_step_figures_of_a_known_response(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 45e-6, 45001)
+    time = np.linspace(0, 40e-6, 40001)
     tau = 1e-6
-    vset = np.where(time < 20e-6, 0.302, 0.704 - 0.402 * np.exp(-(time - 20e-6) / tau))
-    dac = np.where(time < 20e-6, 0.0, 0.401)
+    vset = np.where(time < 18e-6, 0.302, 0.704 - 0.402 * np.exp(-(time - 18e-6) / tau))
+    dac = np.where(time < 18e-6, 0.0, 0.401)
     write(tmp_path / "step.dat", time, vset, dac, 0.6 + 0 * time, vset)
     code, figures = run(monkeypatch, tmp_path, "step", capsys)
     assert code == 0
@@ -53,20 +53,39 @@ def test_psrr_takes_the_worse_tone(tmp_path, monkeypatch, capsys, fast, slow):
     assert figures["psrr_db"] == pytest.approx(20 * math.log10(50), abs=0.01)
 
 
-def test_levels_average_each_level_after_its_first_cycle(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 42e-6, 84001)
-    level = np.clip(np.floor((time - 1e-6 - 500e-9) / 4.5e-6), 0, 8)
+def levels_run(ph1_delay):
+    """DAC node and PH1 of the levels bench: each level is switched in 2 ns after PH1 rises."""
+    time = np.linspace(0, 37.05e-6, 370501)
+    in_cycle = np.mod(time, 500e-9)
+    ph1 = np.where((in_cycle > ph1_delay) & (in_cycle < 244e-9), 1.2, 0.0)
+    level = np.clip(np.floor((time - 1e-6 - ph1_delay - 2e-9) / 4e-6), 0, 8)
     dac = 0.05 * level
-    dac = np.where(level == 4, dac + 1.5e-3, dac)
-    write(tmp_path / "levels.dat", time, dac)
+    return time, np.where(level == 4, dac + 1.5e-3, dac), ph1
+
+
+@pytest.mark.parametrize("ph1_delay", [6e-9, 30e-9])
+def test_levels_average_eight_cycles_from_the_switching_edge(tmp_path, monkeypatch, capsys, ph1_delay):
+    time, dac, ph1 = levels_run(ph1_delay)
+    write(tmp_path / "levels.dat", time, dac, ph1)
     code, figures = run(monkeypatch, tmp_path, "levels", capsys)
     assert code == 0
-    assert figures["inl_mv"] == pytest.approx(1.5, rel=1e-3)
-    assert figures["dac_level8_v"] == pytest.approx(0.4, rel=1e-4)
+    assert figures["inl_mv"] == pytest.approx(1.5, abs=0.03)
+    assert figures["dac_level8_v"] == pytest.approx(0.4, abs=3e-5)
+    assert figures["dac_level1_v"] == pytest.approx(0.05, abs=3e-5)
+
+
+def test_levels_fail_without_ph1_or_with_ph1_stuck(tmp_path, monkeypatch, capsys):
+    time, dac, ph1 = levels_run(6e-9)
+    write(tmp_path / "levels.dat", time, dac)
+    code, _ = run(monkeypatch, tmp_path, "levels", capsys)
+    assert code == 1
+    write(tmp_path / "levels.dat", time, dac, 0 * ph1 + 1.2)
+    code, _ = run(monkeypatch, tmp_path, "levels", capsys)
+    assert code == 1
 
 
 def test_power_is_positive_for_sourcing_supplies(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 6e-6, 601)
+    time = np.linspace(0, 4e-6, 401)
     write(tmp_path / "power.dat", time, 1.2 + 0 * time, -200e-6 + 0 * time, 1.2 + 0 * time, -20e-6 + 0 * time)
     code, figures = run(monkeypatch, tmp_path, "power", capsys)
     assert code == 0

@@ -52,6 +52,32 @@ def test_tone_amplitude_separates_the_two_tones(fast, slow):
     assert waves.tone_amplitude(time, value, 0.5e6, 18e-6, 26e-6) == pytest.approx(slow, rel=1e-3)
 
 
+@pytest.mark.parametrize("hann", [False, True])
+def test_tone_amplitude_with_either_window_reads_a_lone_tone(hann):
+    time = np.linspace(0, 14e-6, 28001)
+    value = 0.5 + 1e-3 * np.sin(2 * np.pi * 0.5e6 * time + 1.0) + 2e-3 * np.sin(2 * np.pi * 1e6 * time)
+    assert waves.tone_amplitude(time, value, 0.5e6, 6e-6, 14e-6, hann=hann) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_hann_window_keeps_a_settling_tail_out_of_the_bin():
+    time = np.linspace(0, 14e-6, 28001)
+    tail = 10e-3 * np.exp(-(time - 6e-6) / 2.2e-6) * np.cos(2 * np.pi * 0.1e6 * (time - 6e-6))
+    value = 0.5 + 1e-3 * np.sin(2 * np.pi * 0.5e6 * time) + tail
+    plain = waves.tone_amplitude(time, value, 0.5e6, 8e-6, 14e-6)
+    windowed = waves.tone_amplitude(time, value, 0.5e6, 8e-6, 14e-6, hann=True)
+    assert abs(plain - 1e-3) > 0.08e-3
+    assert windowed == pytest.approx(1e-3, rel=0.015)
+
+
+def test_rising_edges_are_interpolated_and_falling_ones_ignored():
+    time = np.linspace(0, 2e-6, 2001)
+    value = np.sin(2 * np.pi * 1e6 * time)
+    edges = waves.rising_edges(time, value, 0.5)
+    assert edges == pytest.approx([1e-6 / 12, 1e-6 + 1e-6 / 12], abs=2e-10)
+    with pytest.raises(MeasureError):
+        waves.rising_edges(time, value, 1.5)
+
+
 def test_tone_amplitude_needs_whole_periods():
     time = np.linspace(0, 26e-6, 5201)
     with pytest.raises(MeasureError):
