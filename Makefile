@@ -1,4 +1,4 @@
-LEAVES := bias_mirror unit_cell latch_driver rdac ota clock_gen sc_network vset_filter
+LEAVES := bias_mirror unit_cell latch_driver rdac ota_core ota_boost_n ota_boost_p clock_gen sc_network vset_filter
 XSCHEM_LEAVES := $(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(XSCHEM_LEAVES:%=build/netlist/%.spice)
 
@@ -7,7 +7,7 @@ LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: all setup netlists rtl gates test check demo clean
 
-all: netlists rtl gates
+all: netlists rtl gates layout
 
 rtl: build/rtl/dwa_cosim.vvp
 
@@ -23,7 +23,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in xschem ngspice iverilog yosys signoff; do \
+	@for tool in xschem ngspice iverilog yosys magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
@@ -31,11 +31,11 @@ setup:
 test: setup
 	python3 -m pytest -q tests
 
-# the whole chain at tt, level 0 then level 8, and its plot
+# the whole chain at tt from power-up with code 8 (8 us, a few minutes), and its plot
 demo: setup all
-	signoff sim signoff/ranked_vset.toml step --corner tt
-	python3 -m scripts.plot_vset build/signoff/ranked_vset.sim.step/spec/step/tt/step.dat build/vset_step.png "step bench, tt, schematic"
-	@echo "plot: build/vset_step.png"
+	signoff sim sweeps/demo.toml demo --corner tt
+	python3 -m scripts.plot_vset build/signoff/demo.sim.demo/spec/demo/tt/demo.dat build/demo_vset.png "power-up with code 8, tt, schematic"
+	@echo "plot: build/demo_vset.png"
 
 # the project's tests, then every sign-off configuration whole; the open items are printed last
 check: setup all test
@@ -57,3 +57,26 @@ build/netlist/dwa_gates.spice: rtl/dwa.sv scripts/dwa_gates.tcl scripts/gates_to
 	@mkdir -p build/rtl build/netlist
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -c scripts/dwa_gates.tcl
 	python3 scripts/gates_to_spice.py build/rtl/dwa_gates.json $(KIT_CELLS)/spice/sg13g2_stdcell.spice dwa $@
+
+# the drawn core; Magic exits 0 even when the script stops, so the rule checks for the GDS
+.PHONY: layout layout-png
+layout:
+	@rm -f build/layout/unit_array.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/unit_array.tcl </dev/null
+	@test -s build/layout/unit_array.gds || { echo "layout/unit_array.tcl wrote no GDS" >&2; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/unit_array.gds doc/unit_array.png
+
+# SWEEPS OUTSIDE CI
+# Each writes its document in doc/. A figure that misses is recorded there, and only a run
+# that could not be made fails the target.
+SWEEP_CORES ?= 2
+
+.PHONY: crossed mismatch
+
+crossed: setup all
+	python3 -m scripts.crossed_table --cores $(SWEEP_CORES)
+
+mismatch: setup all
+	python3 -m scripts.mismatch_table --cores $(SWEEP_CORES)

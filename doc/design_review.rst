@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was built, by reviewers who had no part in it. They worked cases by hand and ran nothing. A second reading of the plan added case S1. Each finding below has its fix and the bench or run that covers it. Where that bench is not built yet, the row says so and the item is on ``signoff/pending``.
+The plan was read against the specification before any circuit was built. Its cases were worked out by hand, step by step, and nothing was simulated. A second reading of the plan added case S1, and a reading of the landed chain (its netlists, decks and waveforms) added cases B1 to B5. Each finding below has its fix and the bench or run that covers it. Where that bench is not built yet, the row says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was read against the specification before any circuit was built, by rev
      - In ph1 OTA1's feedback factor rises to about 0.95, so its margin is lower than in ph2.
      - minor
      - Both phases are opened.
-     - stability row (ota_loop bench, four loops).
+     - stability row (ota_loop bench, twelve loops).
    * - m2
      - The DWA update shared the sampling edge.
      - minor
@@ -87,3 +87,28 @@ The plan was read against the specification before any circuit was built, by rev
      - serious
      - The time constant must hold for every load from 0 to 2 pF and comes mostly from the filter's own capacitor. Ripple and psrr run with no external load, step and levels with 2 pF.
      - ripple and psrr benches (VSET unloaded), and the project's filter_tau rows (vset_filter bench, 0 and 2 pF).
+   * - B1
+     - Each OTA holds two gain-boost loops, and the stability bench opened only the two main loops. A boost loop with little margin would show only as a slow doublet in settling or as ringing at a corner no bench visits.
+     - serious
+     - Each boost amplifier is a leaf of its own, so the loop bench can cut the wire to its cascode gate without a source in the product. All twelve loops are opened in both phases, and the stability row holds the worst of them. No boost loop needed a change (85.5 deg or more).
+     - stability row (ota_loop bench, twelve loops) and the planted fault small_boost_cap.
+   * - B2
+     - No bench measured the clock's non-overlap, so a slip that made the phases overlap would only show as a wrong VSET.
+     - serious
+     - A clock bench loads clock_gen as in the chain and prints every gap. The project's nonoverlap row holds the least gap to 2 ns.
+     - nonoverlap row (clock bench) at every corner.
+   * - B3
+     - On a 2.0 GHz machine a full-chain deck costs about 47 CPU-seconds for each simulated microsecond, so the 45 us step and 42 us levels decks passed signoff's 30-minute limit for one run and CI ended in a fail.
+     - serious
+     - patience = 3 in every configuration. The full-chain decks were cut from 711 to 599 us in all, each window shown not to move its figure by more than a tenth of its margin.
+     - the CI log's time for the whole run, given in the README.
+   * - B4
+     - The function rows run without mismatch, and the OTA offsets reach VSET with noise gains of about 4.5 and 2, so a 1 mV input offset is a 4.5 mV error against the 5 mV row.
+     - serious
+     - A biquad-level bench of VSET minus the DAC node minus 0.3 V, run for 30 fixed-seed samples.
+     - ``make mismatch``, recorded in doc/mismatch.md.
+   * - B5
+     - The locked corners pair slow MOS with low supply and fast MOS with high supply and move the passives with the MOS. Fast MOS at 1.08 V and 125 C gives the OTA its least headroom and gain.
+     - serious
+     - Each block's shortest bench runs at the crossings that the supply and temperature ranges allow.
+     - ``make crossed``, recorded in doc/crossed.md.

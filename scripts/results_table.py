@@ -62,7 +62,7 @@ def corner_table(rows, values, run_name):
     lines = [
         "# Results over corners",
         "",
-        f"Made by scripts/results_table.py from the values of `{run_name}`. Every figure is from the schematic with estimated wire loads. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet or whose run gave no value at that corner; each such row is on `signoff/pending`.",
+        f"Made by scripts/results_table.py from the values of `{run_name}`. Every figure is from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet or whose run gave no value at that corner; each such row is on `signoff/pending`.",
         "",
         "| row | figure | limit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),
@@ -79,7 +79,7 @@ def readme_table(rows, values, run_name):
     for row in rows:
         found = values.get(row["name"], {}).get("tt", [])
         lines.append(f"| {row['name']} | {row['figure'].split('.')[1]} | {limit_text(row)} | {cell(row, found)} | {row['figure'].split('.')[0]} |")
-    return f"{MARKERS[0]}\nFrom `{run_name}`, schematic.\n\n" + "\n".join(lines) + f"\n{MARKERS[1]}"
+    return f"{MARKERS[0]}\nFrom `{run_name}`: the schematic, with the unit array extracted from its layout.\n\n" + "\n".join(lines) + f"\n{MARKERS[1]}"
 
 
 def main(csv_path, run_name, *config_paths):

@@ -80,9 +80,9 @@ make check    # the tests: pytest on the measurement code, then `signoff run` on
 |---|---|
 | CODE changes | falling edge of CLK |
 | PH1 ends, the DAC node is sampled | rising edge of CLK plus about 15 ns |
-| PH2 and CLKL rise, DWA registers update | rising edge of CLK plus 20 ns (28 ns at ss_cold) |
+| PH2 and CLKL rise, DWA registers update | rising edge of CLK plus 20 ns at tt (12 to 36 ns over the corners, clock bench) |
 | PH2: transfer, OTA2's output updates | until the falling edge of CLK |
-| PH1: latches open, units switch, DAC node settles | from the falling edge of CLK plus the non-overlap (5 to 7 ns) |
+| PH1: latches open, units switch, DAC node settles | from the falling edge of CLK plus the non-overlap (at least 3 ns, clock bench) |
 
 The units switch one cycle after CODE changes, and VSET starts to move about 1.3 us after a code change (step bench, tt).
 
@@ -94,8 +94,8 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 | unit_cell | `xschem/unit_cell.sch` | four 10/4 um PMOS segments (160 um²), a 10/0.5 um cascode, 2/0.2 um switches to the DAC node and the dump, the dump steered to VSS or ATEST through two NMOS in series each |
 | latch_driver | `xschem/latch_driver.sch` | latch transparent in PH1, then a cross-coupled output stage with 0.15/1.5 um pull-downs and weak 0.15/6 um pull-ups gated by the other output: turn-on in about 1 ns, turn-off in about 20 ns |
 | rdac | `xschem/rdac.sch` | 5 kohm rppd, 2 um wide |
-| ota | `xschem/ota.sch` | NMOS-input folded cascode (input L 1 um) with gain-boosted output cascodes; at least 76 dB from 0.28 to 0.77 V at every corner, 35 uA at tt |
-| clock_gen | `xschem/clock_gen.sch` | non-overlapping PH1/PH2 with early phases and complements (5 to 7 ns apart), and CLKL for the logic |
+| ota | `xschem/ota_core.sch`, `xschem/ota_boost_n.sch`, `xschem/ota_boost_p.sch`, `netlist/ota.spice` | NMOS-input folded cascode (input L 1 um) with gain-boosted output cascodes, each boost amplifier a leaf of its own so that the loop bench can open its loop; at least 76 dB from 0.28 to 0.77 V at every corner, 35 uA at tt |
+| clock_gen | `xschem/clock_gen.sch` | non-overlapping PH1/PH2 with early phases and complements (3.1 to 8.1 ns apart over the corners), and CLKL for the logic |
 | sc_network | `xschem/sc_network.sch` | the biquad's cap_cmim branches (200 fF units, spread 7:1) and switches: a lossy first integrator, a lossless second, a 100 fF offset branch, 2 pF on OTA2's output and 1 pF on OTA1's |
 | vset_filter | `xschem/vset_filter.sch` | 51 kohm rppd and 7.5 pF cap_cmim: 0.31 to 0.59 us over corners for any load from 0 to 2 pF |
 | unit_array, biquad, ranked_vset | `netlist/*.spice` | connections only, with the estimated wire loads of the DAC node, the switch common nodes and both OTA outputs in separate subcircuits |

@@ -15,6 +15,7 @@ Failures met while building the chain, with their cause and fix. Figures are fro
 - **OTA gain was 53 dB with the fold sources in triode** and 33 dB at a 0.75 V output at ss_hot. The VBPCO diode left too little across the fold and cascode devices. It was resized and the fold and cascode devices widened.
 - **OTA1's phase margin was 29 deg at ss_cold in ph1.** Its output carried only the 0.2 pF sampling branch and wire, so with a feedback factor near 0.95 its unity-gain frequency reached the fold and mirror poles. A 1 pF cap_cmim from OUT1 to VSS in sc_network brings the worst margin over corners to 67 deg.
 - **The function row missed at 125 C** (VSET 12.3 mV from the DAC node plus 0.3 V at ff_hot, 7.3 mV at ss_hot). The folded cascode gave only 47 to 60 dB there, because each stacked device needs about 0.155 V at 125 C and the ends of OTA2's swing (0.29 V at level 0, 0.76 V at level 8 at ss_hot) leave about 0.3 V for two devices. The network multiplies the input error by about 2 for OTA2 and 4.5 for OTA1. A scratch run with both OTAs replaced by an ideal 80 dB amplifier gave 0.51 mV at ff_hot, which confirmed the cause. Attempts, in order: a gain-boost amplifier on the NMOS cascode alone (ss_hot still about 50 dB at 0.77 V); that plus a lower VBNC (worse); that plus 2 um input pair and fold sources and wider PMOS cascodes (52 dB at 0.77 V at ss_hot, margin down to 61 deg); boosts on both cascodes with no compensation (phase margin -6.5 deg at ff_cold, because the boost loops crossed over near the OTA's own 20 MHz); both boosts slowed to 1 to 2 MHz with 1 pF on the NMOS boost output and 2.4 pF on the PMOS one (margin 66.7 deg, but -1.25 mV offset at ff_hot from unequal drain voltages in the boost mirrors); and the final design, with a 4 um NMOS mirror in the NMOS boost and a self-cascode mirror in the PMOS boost. The OTA now gives at least 76 dB from 0.28 to 0.77 V at every corner, its systematic offset is under 0.2 mV, it draws 35 uA at tt, and the function row reads 0.58 mV at ff_hot and 1.10 mV at ss_hot.
+- **The gain-boost loops were in no stability bench.** The wire from each boost amplifier to its cascode gate lay inside one leaf, so no bench could cut it without a source in the product. The OTA is now three leaves (ota_core, ota_boost_n, ota_boost_p) joined by the hand-written `ota`, with the same devices and sizes, and the loop bench's operating point at tt matched the flat cell on every node and branch current. ota_loop now opens all twelve loops in both phases. Each boost loop crosses 0 dB once, at 0.55 to 2.7 MHz, with 85.5 to 89.1 deg over the five corners, and stays in that range with the OTA output held at 0.28 V and at 0.77 V. OTA1's main loop in ph1 is still the worst loop (66.8 deg at ff_cold). No boost loop needed a change.
 - **The loop-gain bench first showed a rising phase.** The two injection copies of the OTA shared unbypassed bias nodes. Each copy now has its own bias mirror and supplies.
 - **IREF and VBP could not be one net with two port names** (xschem gives a net one name, so one port would float). A 10 kohm rppd joins them. It carries no DC current, so VBP equals the IREF voltage.
 
@@ -23,7 +24,9 @@ Failures met while building the chain, with their cause and fix. Figures are fro
 - **VSET sat 5.7 mV high with an ideal OTA.** The 2/4 um summing-node transmission gates injected a net PMOS charge of about 1.1 fC. They are now 1/1.3 um, sized so that the NMOS and PMOS channel charges cancel at tt, and 0.5/0.65 um on the second integrator.
 - **Non-overlap was only 2.4 ns at ff_hot.** The NMOS edge of the delay inverter, which sets the gap, was three times faster than its PMOS edge. The delay inverters are now 0.3/3 um NMOS and 1/2 um PMOS, giving 5.3 ns.
 - **A 100 kohm and 4 pF filter gives 0.70 us at ss_hot with 2 pF.** The rppd and the capacitor move 10% each over the corners. The filter is 51 kohm with 7.5 pF, which keeps 0.31 to 0.59 us over corners and loads.
-- **CLK to PH2 takes 20 to 28 ns, not the 2 to 3 ns of the first timing plan.** The clock generator's non-overlap delays and buffers set it. Nothing depends on the shorter figure, and the timing table in the README gives the measured one.
+- **CLK to PH2 takes 12 to 36 ns over the corners, not the 2 to 3 ns of the first timing plan.** The clock generator's non-overlap delays and buffers set it. The clock bench, loaded as in the chain, gives 12.3 ns at ff_cold and 36.4 ns at ss_hot. Nothing depends on the shorter figure, and the timing table in the README gives the measured one.
+- **Non-overlap was in no bench.** The clock bench now loads clock_gen with the sc_network's switch gates, eight latch drivers and 19 inverters with the input of the logic's flip-flop clock pin, and the project's nonoverlap row holds the least of six gaps to 2 ns at every corner. Two of the gaps run from the last of one phase's four gate signals to the first of the other's, because a transmission gate conducts while either of its gates does. The least gap is 3.06 ns at ff_cold.
+- **The first clock run was voided.** The control language kept the braces of `t_{$edge}`, so the checks looked for vectors that did not exist. The bench uses `t_$edge`. The same run took 9 minutes with 19 full flip-flops on CLKL; inverters with the same clock-pin input devices and a 1.2 us run left every figure within 1 ps at tt.
 
 ## Full chain
 
@@ -33,3 +36,28 @@ Failures met while building the chain, with their cause and fix. Figures are fro
 - **The full-chain operating point failed** (gmin and source stepping, then the transient fallback, with NaN on every node). The unit array with its latches and the switched-capacitor loop together gave Newton no foothold; the biquad alone converged only through the transient fallback. Every full-chain bench now powers up: supplies, IREF, VCM and ATEST ramp from zero over 200 ns and the run starts there (`uic`), with RST_N low for two cycles.
 - **A 45 us full-chain run took over 15 minutes.** The d_cosim instance makes ngspice lower trtol from 7 to 1 for the whole circuit. The option xtrtol raises it again (7 halved the run time), and with a 4 ns step ceiling and xtrtol=3 a 45 us run takes about 12 minutes.
 - **Full-chain runs stopped with 'timestep too small', cause unrecorded**, each time 20 to 26 ns after a CLK falling edge, where PH1 rises and the latches, the unit switches and the sampling switches all move at once: psrr at tt (5 ns step ceiling, xtrtol=7) and ripple at ss_cold (4 ns, xtrtol=7). The same decks ran through with a 3, 4 or 5 ns ceiling and xtrtol=3, so the failure depends on where the time points fall rather than on the circuit. The benches use a 4 ns ceiling and xtrtol=3, which cost about 15% more time than xtrtol=7.
+
+## CI time
+
+- **On a 2.0 GHz machine the step and levels decks passed the 30-minute limit of one run.** A full-chain deck costs about 47 CPU-seconds for each simulated microsecond there (44 with the extracted array, measured on the 14 us psrr deck at tt beside six other runs), so the 45 us step deck needed about 35 minutes. Every configuration now has `patience = 3`, and the full-chain decks were cut from 711 us to 599 us in all (ripple 28, step 40, psrr 14 and levels 37 us at five corners, power 4 us at tt).
+- **Benches share no results**, so the step and levels figures can't come from one run: each figure is named after its own bench. Each deck was shortened on its own instead:
+  - step holds level 0 for 18 us and level 8 for 22 us. The level-0 mean over 14 to 18 us is within 0.1 mV of its settled value at level 4.5 (ripple bench, tt).
+  - levels holds each code for eight cycles, not nine. The units take a code one cycle after it changes, so the level shows on the DAC node for exactly the eight cycles from one PH1 opening to the eighth after. The post script now averages from the PH1 edge on which the level arrives, read from the run, so that the window and the level share both ends.
+  - psrr reads its two tones from 8 to 14 us with a Hann window. VSET is still settling from power-up there, and the Hann window keeps that slow tail out of the 0.5 and 1.5 MHz bins. A plain window over 8 to 14 us gave 37.2 dB at tt, against 37.35 dB at 18 to 26 us.
+  - power averages 2 to 4 us; at full-scale code every unit stays on and the pointer returns to the same place each cycle.
+- **psrr from 6 to 14 us moved its figure by too much.** The Hann window over 6 to 14 us gave 36.50 dB at tt against 37.35 dB, more than a tenth of the 7.35 dB margin, because VSET is still 26 mV from its level at 6 us. The window starts at 8 us.
+- **The ripple window can't move earlier.** On the same tt run, the peak-to-peak over 18 to 26 us is 1.74 mV and over 16 to 24 us 1.82 mV, against 1.49 mV over 20 to 28 us, because VSET is still settling from power-up. The ripple deck stays at 28 us.
+
+No figure moved by more than a tenth of its margin. The old figures are those of the whole sign-off run of the first cut (doc/results.md before this change); the new ones are `signoff sim` runs of the new decks on the same schematic, and each psrr pair comes from one run read over both windows. All are from the schematic with estimated wire loads.
+
+| figure | corner | old | new | a tenth of the margin |
+|---|---|---|---|---|
+| settle_us | tt | 13.02 | 13.27 | 0.70 |
+| settle_us | ss_hot (worst) | 13.30 | 13.32 | 0.67 |
+| vset_error_mv | tt | 1.57 | 1.76 | 0.84 |
+| vset_track_mv | tt | 0.156 | 0.342 | 0.48 |
+| vset_track_mv | ss_hot (worst) | 1.101 | 1.303 | 0.39 |
+| psrr_db | tt | 37.353 | 37.361 | 0.74 |
+| psrr_db | ff_cold (worst) | 34.562 | 34.581 | 0.46 |
+| inl_mv | tt | 0.039 | 0.068 | 0.196 |
+| inl_mv | ff_hot (worst) | 0.062 | 0.120 | 0.194 |
