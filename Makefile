@@ -34,7 +34,7 @@ test: setup
 # the whole chain at tt from power-up with code 8 (8 us, a few minutes), and its plot
 demo: setup all
 	signoff sim sweeps/demo.toml demo --corner tt
-	python3 -m scripts.plot_vset build/signoff/demo.sim.demo/spec/demo/tt/demo.dat build/demo_vset.png "power-up with code 8, tt, schematic"
+	python3 -m scripts.plot_vset build/signoff/demo.sim.demo/spec/demo/tt/demo.dat build/demo_vset.png "power-up with code 8, tt, schematic with the extracted array"
 	@echo "plot: build/demo_vset.png"
 
 # the project's tests, then every sign-off configuration whole; the open items are printed last

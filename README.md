@@ -47,16 +47,32 @@ From `signoff run signoff/ranked_vset.toml`, schematic.
 
 The plot is the step bench at tt from the same run (schematic): level 0 for 20 us, then level 8. VSET settles to 0.5% in 13.0 us and overshoots to 0.715 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
 
+## Layout
+
+![unit_array as drawn](doc/unit_array.png)
+
+The unit array is drawn by `layout/unit_array.tcl`, one Magic script, and signed off on its own by `signoff/unit_array.toml` (DRC, LVS, a capacitance-only extraction, and unit_sigma on the extracted array). The 32 M1 segments sit in a 4 by 8 common centroid (rows ABCDDCBA, EFGHHGFE, EFGHHGFE, ABCDDCBA for units 0 to 7) inside a ring of dummy segments. Below it, each unit is one identical slice: its latch driver and test-select inverter on VDDD above the cascode, switches and dump steering on VDDA, so every unit sees the same COM, DAC and dump wiring. The array is 44222 um² and carries 2.33 pF of wiring capacitance in all (48 fF on the DAC node, 6.7 fF on each switch common node).
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine (Python packages from `requirements.txt`, netlists, the compiled RTL and the gate-level logic):
 
 ```
-make demo     # the whole chain at tt, level 0 then level 8; writes build/vset_step.png
+make demo     # the whole chain at tt from power-up with code 8; writes build/demo_vset.png
 make check    # the tests: pytest on the measurement code, then `signoff run` on every configuration
 ```
 
-`make check` is what `.ci/run` calls. It needs the tools of the machine: ngspice with d_cosim and Icarus (ivlng), xschem, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints at the end.
+The demo simulates 8 us of the whole chain and takes about 5 minutes on one core of a 2.0 GHz Xeon. Its plot, `build/demo_vset.png`, shows VSET, the DAC node and both integrator outputs.
+
+`make check` is what `.ci/run` calls. It needs the tools of the machine: ngspice with d_cosim and Icarus (ivlng), xschem, Magic, KLayout and Netgen (for the drawn array), Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints at the end.
+
+## Continuous integration
+
+`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 599 us in all: ripple 28, step 40, psrr 14 and levels 37 us, power 4 us. A full-chain deck costs about 50 CPU-seconds for each simulated microsecond on a 2.0 GHz Xeon (the 28 us ripple deck at tt took 1421 CPU-seconds beside four other runs), so they account for about 500 CPU-minutes. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
+
+<!-- ci time -->
+The last whole run is not recorded yet.
+<!-- end of ci time -->
 
 ## Ports
 
@@ -92,24 +108,27 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 |---|---|---|
 | bias_mirror | `xschem/bias_mirror.sch` | wide-swing cascode PMOS mirror from IREF; a replica of the unit's four 10/4 um segments gives VBP, and branches give VBPC and the OTA biases; PMOS gate biases are decoupled to VDDA; 27 uA including IREF |
 | unit_cell | `xschem/unit_cell.sch` | four 10/4 um PMOS segments (160 um²), a 10/0.5 um cascode, 2/0.2 um switches to the DAC node and the dump, the dump steered to VSS or ATEST through two NMOS in series each |
-| latch_driver | `xschem/latch_driver.sch` | latch transparent in PH1, then a cross-coupled output stage with 0.15/1.5 um pull-downs and weak 0.15/6 um pull-ups gated by the other output: turn-on in about 1 ns, turn-off in about 20 ns |
+| latch_driver | `xschem/latch_driver.sch` | latch transparent in PH1, then a cross-coupled output stage with 0.15/1.5 um pull-downs and weak 0.15/6 um pull-ups gated by the other output: turn-on in about 3 ns, turn-off in about 50 ns on the extracted array at tt |
 | rdac | `xschem/rdac.sch` | 5 kohm rppd, 2 um wide |
 | ota | `xschem/ota_core.sch`, `xschem/ota_boost_n.sch`, `xschem/ota_boost_p.sch`, `netlist/ota.spice` | NMOS-input folded cascode (input L 1 um) with gain-boosted output cascodes, each boost amplifier a leaf of its own so that the loop bench can open its loop; at least 76 dB from 0.28 to 0.77 V at every corner, 35 uA at tt |
 | clock_gen | `xschem/clock_gen.sch` | non-overlapping PH1/PH2 with early phases and complements (3.1 to 8.1 ns apart over the corners), and CLKL for the logic |
 | sc_network | `xschem/sc_network.sch` | the biquad's cap_cmim branches (200 fF units, spread 7:1) and switches: a lossy first integrator, a lossless second, a 100 fF offset branch, 2 pF on OTA2's output and 1 pF on OTA1's |
 | vset_filter | `xschem/vset_filter.sch` | 51 kohm rppd and 7.5 pF cap_cmim: 0.31 to 0.59 us over corners for any load from 0 to 2 pF |
-| unit_array, biquad, ranked_vset | `netlist/*.spice` | connections only, with the estimated wire loads of the DAC node, the switch common nodes and both OTA outputs in separate subcircuits |
+| unit_array | `netlist/unit_array.spice`, `layout/unit_array.tcl` | the eight unit cells, their latch drivers and test-select inverters; drawn by one Magic script and simulated extracted (capacitance only) in every bench |
+| biquad, ranked_vset | `netlist/*.spice` | connections only, with the estimated wire loads of both OTA outputs in a separate subcircuit |
 | dwa | `rtl/dwa.sv` | DWA pointer: on each rising CLKL edge, units p to p+n-1 (mod 8) on and p becomes p+n; codes 9 to 15 taken as 8; test decode |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics: bias_mirror, unit_cell, latch_driver, rdac, ota, clock_gen, sc_network, vset_filter |
-| `netlist/` | hand-written SPICE that connects cells: unit_array, biquad, the top ranked_vset, two views of the DWA logic |
+| `xschem/` | leaf cells as xschem schematics: bias_mirror, unit_cell, latch_driver, rdac, ota_core, ota_boost_n, ota_boost_p, clock_gen, sc_network, vset_filter |
+| `netlist/` | hand-written SPICE that connects cells: ota, unit_array, biquad, the top ranked_vset, two views of the DWA logic |
+| `layout/` | the Magic script that draws unit_array |
 | `rtl/` | the DWA pointer in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks, one a bench |
 | `measure/` | post scripts that turn bench output into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole IP, and the drawn array alone), the locked limits and the pending list |
+| `sweeps/` | configurations of the runs outside CI: crossed corners, the set-point under mismatch, the demo |
 | `tests/` | pytest tests of the measurement code, test cases and the planted faults |
-| `doc/` | design review, design notes, results over corners |
+| `doc/` | design review, design notes, results over corners, crossed corners, set-point mismatch, the drawn array |

@@ -37,6 +37,17 @@ Failures met while building the chain, with their cause and fix. Figures are fro
 - **A 45 us full-chain run took over 15 minutes.** The d_cosim instance makes ngspice lower trtol from 7 to 1 for the whole circuit. The option xtrtol raises it again (7 halved the run time), and with a 4 ns step ceiling and xtrtol=3 a 45 us run takes about 12 minutes.
 - **Full-chain runs stopped with 'timestep too small', cause unrecorded**, each time 20 to 26 ns after a CLK falling edge, where PH1 rises and the latches, the unit switches and the sampling switches all move at once: psrr at tt (5 ns step ceiling, xtrtol=7) and ripple at ss_cold (4 ns, xtrtol=7). The same decks ran through with a 3, 4 or 5 ns ceiling and xtrtol=3, so the failure depends on where the time points fall rather than on the circuit. The benches use a 4 ns ceiling and xtrtol=3, which cost about 15% more time than xtrtol=7.
 
+## Drawn array
+
+- **The kit's device generators ignore the box.** They draw every device at the origin, so the script draws each size once as a cell of its own and places it with `getcell`.
+- **Small devices broke spacing rules inside themselves.** On minimum-length and narrow devices the generator puts the gate via and contact closer than M2.b and M1.b to the drain's. Those devices take `viagate 0` and `gate_to_polycont 0.3`, with the gate on metal1.
+- **LVS failed on the estimated wire loads.** The ideal capacitors of the COM and DAC estimates sat inside unit_array. They are gone; the extracted array carries the drawn capacitance instead (6.7 fF on each COM, 48 fF on the DAC node).
+- **GO and GD first extracted at 37 fF**, 17 fF of it coupling between the two in adjacent columns. The quiet VSS and VDDD columns now run between them, with a free track, and the driver sits above the switches. GO and GD carry 19 and 23 fF.
+- **VDDA was shorted to VDDD and VSS** after that reorder, where the metal1 VDDA link crossed the driver's ties. It now runs round the left end of the slices.
+- **The driver's edges are slower on the extracted array**: about 3 ns on and 50 ns off at tt, against 1 and 20 ns on the schematic. The crossover row still reads 0 ns, with at least 7.4 uA of summed switch current against the 5 uA threshold.
+- **INL grew from 0.07 mV to 0.40 mV at tt** on the extracted array (levels bench). The levels bow down to the middle, and level k with DWA switches min(k, 8-k) units on and as many off in every cycle, so the error follows the number of switching events: about 40 fC a cycle at level 4, or 5 fC for each unit switched on or off. That is inside the budget's 0.6 mV for switching charge and well inside the 2 mV row.
+- **The driver fault that swaps the pull-up and pull-down sizes is no longer caught.** On the schematic it was caught at ss_cold and ff_cold only with the 20 fF estimate on COM; with the drawn 6.7 fF the summed switch current stays at 8.0 uA (ss_cold) and 6.4 uA (ff_cold). The fault now patches the layout script too, stays in the configuration, and is a listed miss.
+
 ## CI time
 
 - **On a 2.0 GHz machine the step and levels decks passed the 30-minute limit of one run.** A full-chain deck costs about 47 CPU-seconds for each simulated microsecond there (44 with the extracted array, measured on the 14 us psrr deck at tt beside six other runs), so the 45 us step deck needed about 35 minutes. Every configuration now has `patience = 3`, and the full-chain decks were cut from 711 us to 599 us in all (ripple 28, step 40, psrr 14 and levels 37 us at five corners, power 4 us at tt).
@@ -48,7 +59,7 @@ Failures met while building the chain, with their cause and fix. Figures are fro
 - **psrr from 6 to 14 us moved its figure by too much.** The Hann window over 6 to 14 us gave 36.50 dB at tt against 37.35 dB, more than a tenth of the 7.35 dB margin, because VSET is still 26 mV from its level at 6 us. The window starts at 8 us.
 - **The ripple window can't move earlier.** On the same tt run, the peak-to-peak over 18 to 26 us is 1.74 mV and over 16 to 24 us 1.82 mV, against 1.49 mV over 20 to 28 us, because VSET is still settling from power-up. The ripple deck stays at 28 us.
 
-No figure moved by more than a tenth of its margin. The old figures are those of the whole sign-off run of the first cut (doc/results.md before this change); the new ones are `signoff sim` runs of the new decks on the same schematic, and each psrr pair comes from one run read over both windows. All are from the schematic with estimated wire loads.
+No figure moved by more than a tenth of its margin. The old figures are those of the whole sign-off run of the first cut (doc/results.md before this change); the new ones are `signoff sim` runs of the new decks on the same schematic, and each psrr pair and the power pair come from one run read over both windows. All are from the schematic with estimated wire loads.
 
 | figure | corner | old | new | a tenth of the margin |
 |---|---|---|---|---|
@@ -61,3 +72,4 @@ No figure moved by more than a tenth of its margin. The old figures are those of
 | psrr_db | ff_cold (worst) | 34.562 | 34.581 | 0.46 |
 | inl_mv | tt | 0.039 | 0.068 | 0.196 |
 | inl_mv | ff_hot (worst) | 0.062 | 0.120 | 0.194 |
+| power_mw | tt | 0.2165 | 0.2168 | 0.018 |
