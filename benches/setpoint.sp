@@ -1,0 +1,71 @@
+* setpoint: VSET against the DAC node plus 0.3 V, biquad fed at level 4 from a bench current
+.param vdd=1.2 vddd=1.2
+.include netlist/biquad.spice
+
+* SUPPLIES AND GROUND
+Vdda vdda_src 0 pwl(0 0 200n {vdd})
+Rvdda vdda_src VDDA 1
+Vddd vddd_src 0 pwl(0 0 200n {vddd})
+Rvddd vddd_src VDDD 1
+Rvss VSS 0 1
+
+* REFERENCES
+* Supplies, IREF, VCM and the DAC current ramp up over 200 ns and the run starts there (uic).
+Iref IREF 0 pwl(0 0 200n 10u)
+Vvcm vcm_src 0 pwl(0 0 200n 0.6)
+Rvcm vcm_src VCM 50
+
+* CLOCK
+Vclk clk_src 0 pulse(0 {vddd} 250n 0.5n 0.5n 249.5n 500n)
+Rclk clk_src CLK 50
+
+* DAC NODE AT LEVEL 4
+* Four units' current into the real load; 100 fF stands in for the array on the node.
+Idac 0 DAC pwl(0 0 200n 40u)
+Xload DAC VSS rdac
+XCWD DAC VSS cparasitic C=100f
+
+* BIAS AND BIQUAD
+Xbias IREF VBP VBPC VBN VBNC VBPO VBPCO VDDA VSS bias_mirror
+Xbq DAC VCM CLK VSET CLKL PH1 VBN VBNC VBPO VBPCO VDDA VDDD VSS biquad
+Cload VSET 0 2p
+
+* PH1 LOAD
+* The eight latch drivers of the array, each holding its unit off.
+Xdrv0 VSS PH1 go0 gd0 VDDD VSS latch_driver
+Xdrv1 VSS PH1 go1 gd1 VDDD VSS latch_driver
+Xdrv2 VSS PH1 go2 gd2 VDDD VSS latch_driver
+Xdrv3 VSS PH1 go3 gd3 VDDD VSS latch_driver
+Xdrv4 VSS PH1 go4 gd4 VDDD VSS latch_driver
+Xdrv5 VSS PH1 go5 gd5 VDDD VSS latch_driver
+Xdrv6 VSS PH1 go6 gd6 VDDD VSS latch_driver
+Xdrv7 VSS PH1 go7 gd7 VDDD VSS latch_driver
+
+.control
+set num_threads=1
+save v(VSET) v(DAC) v(VCM) v(xbq.sum1) v(xbq.sum2)
+tran 4n 24u uic
+
+* LAST 8 CYCLES AND THE 8 BEFORE
+* VSET settles to about 0.02 mV of its final value 20 us after power-up at tt.
+meas tran vset_mean avg v(VSET) from=20u to=24u
+meas tran dac_mean avg v(DAC) from=20u to=24u
+meas tran vset_before avg v(VSET) from=16u to=20u
+meas tran dac_before avg v(DAC) from=16u to=20u
+let vset_offset_mv = 1e3*(vset_mean - dac_mean - 0.3)
+let vset_drift_mv = 1e3*((vset_mean - dac_mean) - (vset_before - dac_before))
+print vset_offset_mv vset_drift_mv
+
+* OTA INPUT ERRORS
+* Each summing node against VCM late in PH1 (CLK rises at 23.75 us) and late in PH2.
+meas tran sum1_ph1 find v(xbq.sum1) at=23.74u
+meas tran sum2_ph1 find v(xbq.sum2) at=23.74u
+meas tran vcm_ph1 find v(VCM) at=23.74u
+meas tran sum1_ph2 find v(xbq.sum1) at=23.99u
+meas tran sum2_ph2 find v(xbq.sum2) at=23.99u
+meas tran vcm_ph2 find v(VCM) at=23.99u
+let ota1_input_mv = 1e3*((sum1_ph1 - vcm_ph1) + (sum1_ph2 - vcm_ph2))/2
+let ota2_input_mv = 1e3*((sum2_ph1 - vcm_ph1) + (sum2_ph2 - vcm_ph2))/2
+print ota1_input_mv ota2_input_mv
+.endc
+.end

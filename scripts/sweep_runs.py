@@ -1,0 +1,107 @@
+"""Read the runs of a `signoff sim` sweep: what each run printed, which runs failed, and the rows that judge them."""
+
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from scripts.results_table import limit_text, meets  # noqa: F401 (used by the sweep tables)
+
+LABEL = re.compile(r"^(?P<bench>\S+) (?P<point>\S+)(?P<mismatch> mismatch)?: (?P<summary>.*)$")
+FIGURES = re.compile(r"^\w+=\S.*$")
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|interrupted due to error")
+
+
+class SweepError(Exception):
+    pass
+
+
+def load_config(path):
+    """A configuration with its included files added in, as signoff reads it."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"{path}: {error}") from None
+    included = table.pop("include", None)
+    if included:
+        for key, value in load_config(Path(included)).items():
+            if isinstance(value, list) and isinstance(table.get(key), list):
+                table[key] = table[key] + value
+            else:
+                table.setdefault(key, value)
+    return table
+
+
+def rows_by_name(config):
+    return {row["name"]: row for row in config.get("spec", [])}
+
+
+def folder_name(point):
+    """The folder in which signoff keeps the run of a point such as 'tt sample 3'."""
+    return re.sub(r"[^\w.+-]", "_", point)
+
+
+def read_outcomes(text):
+    """{(bench, point): fault text, or "" for a run that printed its figures}, from what `signoff sim` printed."""
+    if not text.strip():
+        raise SweepError("the sweep printed nothing")
+    outcomes = {}
+    for line in text.splitlines():
+        if line.startswith("SIGNOFF ERROR"):
+            raise SweepError(line)
+        match = LABEL.match(line)
+        if match:
+            summary = match["summary"].strip()
+            outcomes[(match["bench"], match["point"])] = "" if FIGURES.match(summary) else summary
+    return outcomes
+
+
+def printed(folder, name):
+    """The last value printed as 'name = number' by a run's post script, or else by ngspice."""
+    for log in ("post.log", "run.log"):
+        path = Path(folder) / log
+        if not path.exists():
+            continue
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"))
+        if found:
+            try:
+                value = float(found[-1])
+            except ValueError:
+                raise SweepError(f"{name} = {found[-1]} in {path} is not a number") from None
+            if not math.isfinite(value):
+                raise SweepError(f"{name} = {found[-1]} in {path} is not finite")
+            return value
+    raise SweepError(f"no line '{name} = number' in {folder}")
+
+
+def first_error(folder):
+    """The first line of a run's log that voids the run, or ""."""
+    path = Path(folder) / "run.log"
+    if not path.exists():
+        return f"{path} is missing"
+    for line in path.read_text(errors="replace").splitlines():
+        if ERROR_LINE.search(line):
+            return line.strip()[:160]
+    return ""
+
+
+def sweep(config, benches, out, cores, corners=None, samples=None):
+    """Run `signoff sim` and keep what it printed beside its folder, which signoff empties first."""
+    command = ["signoff", "sim", str(config), *benches, "-j", str(cores), "--out", str(out)]
+    if corners:
+        command += ["--corner", ",".join(corners)]
+    if samples:
+        command += ["--samples", str(samples)]
+    print(" ".join(command), flush=True)
+    lines = []
+    with subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            sys.stdout.write(line)
+            lines.append(line)
+    text = "".join(lines)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(f"{out}.log").write_text(text)
+    return text

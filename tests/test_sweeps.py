@@ -1,0 +1,245 @@
+import os
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from scripts import crossed_table, mismatch_table, sweep_runs
+from scripts.sweep_runs import SweepError
+
+ROWS = [
+    ({"name": "crossover", "figure": "driver.both_off_ns"}, {"name": "crossover", "figure": "driver.both_off_ns", "max": 0, "unit": "ns"}),
+    ({"name": "stability", "figure": "ota_loop.phase_margin_deg"}, {"name": "stability", "figure": "ota_loop.phase_margin_deg", "min": 60, "unit": "deg"}),
+    ({"name": "filter_tau_loaded", "figure": "vset_filter.tau_loaded_us"},
+     {"name": "filter_tau_loaded", "figure": "vset_filter.tau_loaded_us", "min": 0.3, "max": 0.6, "unit": "us"}),
+]
+
+
+def write_run(root, bench, point, run_log="", post_log=None):
+    folder = root / "spec" / bench / sweep_runs.folder_name(point)
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(run_log)
+    if post_log is not None:
+        (folder / "post.log").write_text(post_log)
+    return folder
+
+
+# READING THE RUNS
+
+def test_outcomes_tell_figures_from_faults():
+    text = ("driver ss_cold_1v32: go_fall_ns=0.87952, both_off_ns=0\n"
+            "ota_loop ff_hot_1v08: ngspice: Timestep too small; see build/crossed/blocks/spec/ota_loop/ff_hot_1v08/run.log\n"
+            "row crossover, met: 0 ns\n"
+            "Not a sign-off. Schematic of bias_mirror; runs in build/crossed/blocks/spec\n")
+    outcomes = sweep_runs.read_outcomes(text)
+    assert outcomes[("driver", "ss_cold_1v32")] == ""
+    assert outcomes[("ota_loop", "ff_hot_1v08")].startswith("ngspice: Timestep too small")
+    assert len(outcomes) == 2
+
+
+@pytest.mark.parametrize("text", ["", "SIGNOFF ERROR: deck of bench clock: there is no file benches/clock.sp\n"])
+def test_an_empty_or_refused_sweep_fails(text):
+    with pytest.raises(SweepError):
+        sweep_runs.read_outcomes(text)
+
+
+def test_post_figures_come_before_the_deck_and_the_last_one_counts(tmp_path):
+    folder = write_run(tmp_path, "driver", "tt", "both_off_ns = 9\ntotal_min_ua = 7.5\ntotal_min_ua = 7.0\n", "both_off_ns = 0.25\n")
+    assert sweep_runs.printed(folder, "both_off_ns") == 0.25
+    assert sweep_runs.printed(folder, "total_min_ua") == 7.0
+
+
+@pytest.mark.parametrize("log", ["phase_margin_deg = abc\n", "phase_margin_deg = nan\n", "pm_ota1_ph1 = 71\n"])
+def test_a_garbled_or_missing_figure_fails(tmp_path, log):
+    folder = write_run(tmp_path, "ota_loop", "tt", log)
+    with pytest.raises(SweepError):
+        sweep_runs.printed(folder, "phase_margin_deg")
+
+
+def test_a_missing_run_folder_fails(tmp_path):
+    with pytest.raises(SweepError):
+        sweep_runs.printed(tmp_path / "spec" / "driver" / "tt", "both_off_ns")
+    assert "missing" in sweep_runs.first_error(tmp_path / "spec" / "driver" / "tt")
+
+
+def test_included_rows_add_up(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    Path("limits.toml").write_text('[[spec]]\nname = "psrr"\nfigure = "psrr.psrr_db"\nmin = 30\n')
+    Path("config.toml").write_text('include = "limits.toml"\n[[spec]]\nname = "crossover"\nfigure = "driver.both_off_ns"\nmax = 0\n')
+    rows = sweep_runs.rows_by_name(sweep_runs.load_config("config.toml"))
+    assert rows["psrr"]["min"] == 30 and rows["crossover"]["max"] == 0
+
+
+# CROSSED CORNERS
+
+def test_crossed_figures_of_a_known_run_and_their_misses(tmp_path):
+    write_run(tmp_path, "driver", "ff_hot_1v08", "", "both_off_ns = 0.3\n")
+    write_run(tmp_path, "ota_loop", "ff_hot_1v08", "pm_ota1_ph1 = 48.5\nphase_margin_deg = 48.5\n")
+    write_run(tmp_path, "ota_loop", "sf_cold", "phase_margin_deg = 71.2\n")
+    outcomes = {("driver", "ff_hot_1v08"): "", ("ota_loop", "ff_hot_1v08"): "", ("ota_loop", "sf_cold"): ""}
+    results = {(bench, crossing): crossed_table.collect(outcomes, tmp_path, ROWS, bench, crossing) for bench, crossing in outcomes}
+    assert results[("driver", "ff_hot_1v08")] == {"crossover": 0.3}
+    assert results[("ota_loop", "ff_hot_1v08")] == {"stability": 48.5}
+    lines = crossed_table.table(results, ROWS, ["ff_hot_1v08", "sf_cold"], ["driver", "ota_loop"])
+    assert lines[0] == "| crossing | crossover (at most 0 ns) | stability (at least 60 deg) |"
+    assert lines[2] == "| ff_hot_1v08 | 0.3 (miss) | 48.5 (miss) |"
+    assert lines[3] == "| sf_cold | not run | 71.2 |"
+    failures, misses = crossed_table.problems(results, ROWS)
+    assert len(misses) == 2 and failures == []
+
+
+def test_a_failed_or_silent_run_is_a_failure(tmp_path):
+    outcomes = {("driver", "sf_hot"): "ngspice: Timestep too small; see run.log"}
+    failed = crossed_table.collect(outcomes, tmp_path, ROWS, "driver", "sf_hot")
+    silent = crossed_table.collect(outcomes, tmp_path, ROWS, "driver", "fs_hot")
+    assert isinstance(failed, SweepError) and "Timestep" in str(failed)
+    assert isinstance(silent, SweepError)
+    failures, _ = crossed_table.problems({("driver", "sf_hot"): failed, ("driver", "fs_hot"): silent}, ROWS)
+    assert len(failures) == 2
+
+
+def test_a_figure_missing_from_a_run_that_ran_is_a_failure(tmp_path):
+    write_run(tmp_path, "driver", "sf_hot", "go_fall_ns = 1\n", "")
+    results = {("driver", "sf_hot"): crossed_table.collect({("driver", "sf_hot"): ""}, tmp_path, ROWS, "driver", "sf_hot")}
+    failures, _ = crossed_table.problems(results, ROWS)
+    assert "crossover has no value" in failures[0]
+    assert crossed_table.table(results, ROWS, ["sf_hot"], ["driver"])[2] == "| sf_hot | no value |"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_chain_goes_to_the_least_margin_and_the_shortest_filter(order):
+    crossings = ["ss_hot_bcs", "ff_cold_1v08", "ff_hot_wcs"][::order]
+    results = {
+        ("ota_loop", "ss_hot_bcs"): {"stability": 66.0}, ("ota_loop", "ff_cold_1v08"): {"stability": 61.5}, ("ota_loop", "ff_hot_wcs"): {"stability": 70.0},
+        ("vset_filter", "ss_hot_bcs"): {"filter_tau_loaded": 0.40}, ("vset_filter", "ff_cold_1v08"): {"filter_tau_loaded": 0.39},
+        ("vset_filter", "ff_hot_wcs"): {"filter_tau_loaded": 0.58},
+    }
+    assert crossed_table.worst_crossings(results, ROWS, crossings) == ["ff_cold_1v08", "ss_hot_bcs"]
+
+
+def test_equal_filters_go_to_the_crossing_listed_first():
+    results = {("ota_loop", name): {"stability": 70.0} for name in ("a", "b", "c")}
+    results[("ota_loop", "c")] = {"stability": 65.0}
+    results |= {("vset_filter", name): {"filter_tau_loaded": 0.4} for name in ("a", "b", "c")}
+    assert crossed_table.worst_crossings(results, ROWS, ["c", "b", "a"]) == ["c", "b"]
+
+
+def test_a_sweep_row_needs_its_sign_off_row():
+    with pytest.raises(SweepError):
+        crossed_table.recorded_rows({"spec": [{"name": "nonoverlap", "figure": "clock.nonoverlap_ns"}]}, {"spec": [ROWS[0][1]]})
+
+
+def test_the_document_is_written_from_a_failed_sweep(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed_table, "OUT", tmp_path)
+    monkeypatch.setattr(crossed_table, "DOC", tmp_path / "crossed.md")
+    (tmp_path / "blocks.log").write_text("SIGNOFF ERROR: the configuration can't be read\n")
+    assert crossed_table.main(["--write-only"]) == 1
+    text = (tmp_path / "crossed.md").read_text()
+    assert "scripts/crossed_table.py" in text and "run failed" in text and "Not run" in text
+    assert "unit_array is simulated from its extracted layout" in text
+
+
+def test_a_missing_sweep_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed_table, "OUT", tmp_path)
+    monkeypatch.setattr(crossed_table, "DOC", tmp_path / "crossed.md")
+    with pytest.raises(OSError):
+        crossed_table.main(["--write-only"])
+
+
+def test_sweeps_simulate_what_the_sign_off_simulates():
+    sign_off = tomllib.loads(Path("signoff/ranked_vset.toml").read_text())
+    benches = {bench["name"]: bench for bench in sign_off["bench"]}
+    # The set-point bench holds no unit array, so the mismatch sweep needs no [[cell]] for it.
+    shared = {"sweeps/crossed.toml": ["library", "spice", "cell"], "sweeps/mismatch.toml": ["library", "spice"]}
+    for path, keys in shared.items():
+        sweep = tomllib.loads(Path(path).read_text())
+        for key in keys:
+            assert sweep.get(key) == sign_off.get(key), f"{path}: {key}"
+        for bench in sweep["bench"]:
+            if bench["name"] in benches:
+                assert bench == benches[bench["name"]], f"{path}: {bench['name']}"
+    crossed_table.recorded_rows(sweep_runs.load_config(crossed_table.CONFIG), sweep_runs.load_config(crossed_table.SIGN_OFF))
+
+
+# SET-POINT UNDER MISMATCH
+
+FUNCTION = {"name": "function", "figure": "step.vset_track_mv", "max": 5, "unit": "mV"}
+
+
+def write_sample(root, sample, offset, drift=0.01, ota1=0.3, ota2=-0.2):
+    log = f"vset_offset_mv = {offset}\nvset_drift_mv = {drift}\nota1_input_mv = {ota1}\nota2_input_mv = {ota2}\n"
+    return write_run(root, "setpoint", mismatch_table.sample_point(sample), log)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_sample_is_the_largest_magnitude(order):
+    assert mismatch_table.worst([1.5, -3.2][::order]) == -3.2
+    assert mismatch_table.worst([3.2, -1.5][::order]) == 3.2
+
+
+def test_mismatch_figures_of_known_samples(tmp_path):
+    for sample, offset in ((1, 1.0), (2, -2.0), (3, 4.0)):
+        write_sample(tmp_path, sample, offset)
+    values, failed, doubt = mismatch_table.collect("setpoint tt mismatch: vset_offset_mv=-2..4(sigma 3.06)\n", tmp_path, 3)
+    assert failed == {}
+    text = mismatch_table.document(values, failed, FUNCTION, 3)
+    assert "| vset_offset_mv | 1 | 3 | 4 | at most 5 mV in magnitude |" in text
+    assert "which meets the function row" in text
+
+
+def test_a_mismatch_miss_is_marked(tmp_path):
+    write_sample(tmp_path, 1, 0.5)
+    write_sample(tmp_path, 2, -6.25)
+    values, failed, doubt = mismatch_table.collect("setpoint tt mismatch: vset_offset_mv=-6.25..0.5(sigma 4.77)\n", tmp_path, 2)
+    text = mismatch_table.document(values, failed, FUNCTION, 2)
+    assert "| 2 | -6.25 (miss) |" in text
+    assert "The worst set-point error is -6.25 mV, which misses the function row." in text
+
+
+def test_a_failed_sample_is_written_as_a_failure(tmp_path):
+    write_sample(tmp_path, 1, 0.5)
+    write_run(tmp_path, "setpoint", mismatch_table.sample_point(2), "doAnalyses: TRAN:  Timestep too small\n")
+    write_sample(tmp_path, 3, 0.7)
+    values, failed, doubt = mismatch_table.collect("setpoint tt mismatch: 1 of 3 runs failed: ngspice: Timestep too small; see x\n", tmp_path, 3)
+    assert sorted(values) == [1, 3] and list(failed) == [2]
+    text = mismatch_table.document(values, failed, FUNCTION, 3)
+    assert "| 2 | run failed |" in text and "- sample 2: doAnalyses" in text
+
+
+@pytest.mark.parametrize("log", ["vset_offset_mv = x\n", ""])
+def test_a_garbled_or_missing_sample_figure_fails(tmp_path, log):
+    write_sample(tmp_path, 1, 0.5)
+    write_run(tmp_path, "setpoint", mismatch_table.sample_point(2), log)
+    values, failed, doubt = mismatch_table.collect("setpoint tt mismatch: vset_offset_mv=0.5\n", tmp_path, 2)
+    assert list(values) == [1] and list(failed) == [2]
+
+
+def test_failures_that_the_logs_do_not_show_fail_the_sweep(tmp_path):
+    write_sample(tmp_path, 1, 0.5)
+    write_sample(tmp_path, 2, 0.6)
+    values, failed, doubt = mismatch_table.collect("setpoint tt mismatch: 1 of 2 runs failed: the measure x found nothing\n", tmp_path, 2)
+    assert len(values) == 2 and failed == {} and "do not show" in doubt
+    with pytest.raises(SweepError):
+        mismatch_table.collect("Not a sign-off.\n", tmp_path, 2)
+
+
+def test_the_fit_recovers_known_gains():
+    inputs = [(1.0, 0.5), (-0.8, 0.2), (0.3, -1.1), (2.0, 0.9), (-1.5, -0.4)]
+    values = {sample: {"ota1_input_mv": one, "ota2_input_mv": two, "vset_offset_mv": 4.5 * one - 2.0 * two + 0.3}
+              for sample, (one, two) in enumerate(inputs, 1)}
+    fit = mismatch_table.contributions(values)
+    assert fit["gain1"] == pytest.approx(4.5) and fit["gain2"] == pytest.approx(-2.0) and fit["constant"] == pytest.approx(0.3)
+    assert fit["rest"] == pytest.approx(0, abs=1e-9)
+    assert mismatch_table.contributions(dict(list(values.items())[:3])) is None
+
+
+def test_a_sweep_keeps_what_signoff_printed(tmp_path, monkeypatch):
+    program = tmp_path / "bin" / "signoff"
+    program.parent.mkdir()
+    program.write_text('#!/bin/sh\necho "driver tt: both_off_ns=0"\necho "$@" >&2\n')
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
+    out = tmp_path / "build" / "blocks"
+    text = sweep_runs.sweep("sweeps/crossed.toml", ["driver"], out, 2, corners=["tt", "sf_hot"])
+    assert "driver tt: both_off_ns=0" in text and "--corner tt,sf_hot" in text and "-j 2" in text
+    assert (tmp_path / "build" / "blocks.log").read_text() == text
