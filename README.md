@@ -13,7 +13,7 @@ ranked-vset is a reference DAC for dynamic voltage scaling. It sets the VSET inp
 
 ## Results
 
-Figures of the first cut at the typical corner (tt, 1.2 V, 27 C), from the schematic with estimated wire loads, taken from one whole run of `signoff run signoff/ranked_vset.toml`. The bench column names the deck in `benches/` that made each figure. Every transistor row is met at all five corners; `doc/results.md` gives each row at each corner, and `signoff/pending` lists what is not built yet. The rows with no figure belong to parts not built yet: the behavioural model, the logic's own bench and its flow.
+Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml`, on the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it. The bench column names the deck in `benches/` that made each figure. `doc/results.md` gives each row at each corner, and `signoff/pending` lists what is open. The rows with no figure belong to parts not built yet: the behavioural model, the logic's own bench and its flow.
 
 <!-- results: made by scripts/results_table.py -->
 From `signoff run signoff/ranked_vset.toml`, schematic.
