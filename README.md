@@ -45,7 +45,7 @@ From `signoff run signoff/ranked_vset.toml`, schematic.
 
 ![VSET step at tt](doc/vset_step.png)
 
-The plot is the step bench at tt from the same run (schematic): level 0 for 20 us, then level 8. VSET settles to 0.5% in 13.0 us and overshoots to 0.715 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
+The plot is the step bench at tt from the same run (schematic with the extracted array): level 0 for 18 us, then level 8. VSET settles to 0.5% in 13.3 us and overshoots to 0.715 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
 
 ## Layout
 
