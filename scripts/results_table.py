@@ -62,7 +62,7 @@ def corner_table(rows, values, run_name):
     lines = [
         "# Results over corners",
         "",
-        f"Made by scripts/results_table.py from the values of `{run_name}`. Every figure is from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet or whose run gave no value at that corner; each such row is on `signoff/pending`.",
+        f"Made by scripts/results_table.py from the values of `{run_name}`. Every figure is from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet, which is on `signoff/pending`, or whose run gave no value at that corner.",
         "",
         "| row | figure | limit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),

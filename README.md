@@ -16,20 +16,20 @@ ranked-vset is a reference DAC for dynamic voltage scaling. It sets the VSET inp
 Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml`, on the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it. The bench column names the deck in `benches/` that made each figure. `doc/results.md` gives each row at each corner, and `signoff/pending` lists what is open. The rows with no figure belong to parts not built yet: the behavioural model, the logic's own bench and its flow.
 
 <!-- results: made by scripts/results_table.py -->
-From `signoff run signoff/ranked_vset.toml`, schematic.
+From `signoff run signoff/ranked_vset.toml`: the schematic, with the unit array extracted from its layout.
 
 | row | figure | limit | tt | bench |
 |---|---|---|---|---|
-| ripple | vset_ripple_mv | at most 3 mV | 1.486 | ripple |
-| settle | settle_us | at most 20 us | 13.02 | step |
-| psrr | psrr_db | at least 30 dB | 37.35 | psrr |
-| unit_sigma | unit_sigma_pct | at most 0.5 % | 0.2684, 30 samples | unit_match |
-| atest | atest_error_pct | at most 0.2 % | 0.003758, 30 samples | atest |
-| inl | inl_mv | at most 2 mV | 0.03895 | levels |
-| power | power_mw | at most 0.4 mW | 0.2165 | power |
+| ripple | vset_ripple_mv | at most 3 mV | 1.62 | ripple |
+| settle | settle_us | at most 20 us | 13.27 | step |
+| psrr | psrr_db | at least 30 dB | 37.37 | psrr |
+| unit_sigma | unit_sigma_pct | at most 0.5 % | 0.293, 30 samples | unit_match |
+| atest | atest_error_pct | at most 0.2 % | 0.003743, 30 samples | atest |
+| inl | inl_mv | at most 2 mV | 0.4042 | levels |
+| power | power_mw | at most 0.4 mW | 0.2186 | power |
 | sndr | sndr_db | at least 60 dB | not run | model |
-| function_typ | vset_error_mv | at most 10 mV | 1.57 | step |
-| function | vset_track_mv | at most 5 mV | 0.1558 | step |
+| function_typ | vset_error_mv | at most 10 mV | 1.784 | step |
+| function | vset_track_mv | at most 5 mV | 0.3734 | step |
 | stability | phase_margin_deg | at least 60 deg | 71.83 | ota_loop |
 | model_agreement | settle_error_pct | at most 15 % | not run | model |
 | logic_bench | failures | at most 0 | not run | logic |
@@ -38,10 +38,13 @@ From `signoff run signoff/ranked_vset.toml`, schematic.
 | slack_fast | slack_fast_ns | at least 0 ns | not run | flow |
 | routed | route_violations | at most 0 | not run | flow |
 | crossover | both_off_ns | at most 0 ns | 0 | driver |
-| atest_corners | atest_error_pct | at most 0.2 % | 0.001279 | atest |
+| atest_corners | atest_error_pct | at most 0.2 % | 0.001242 | atest |
 | filter_tau_unloaded | tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3823 | vset_filter |
 | filter_tau_loaded | tau_loaded_us | at least 0.3, at most 0.6 us | 0.4835 | vset_filter |
+| nonoverlap | nonoverlap_min_ns | at least 2 ns | not run | clock |
 <!-- end of results -->
+
+The nonoverlap row gave no figure in that run: its bench never uses the corner's vdd, and the row did not yet carry the reason (the clock generator runs on VDDD alone), so signoff voided it. The reason was added after the run. `signoff sim` runs of the clock bench give 4.79 ns at tt and 3.06 to 8.10 ns over the five corners (schematic).
 
 ![VSET step at tt](doc/vset_step.png)
 
@@ -71,7 +74,7 @@ The demo simulates 8 us of the whole chain and takes about 5 minutes on one core
 `.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 599 us in all: ripple 28, step 40, psrr 14 and levels 37 us, power 4 us. A full-chain deck costs about 50 CPU-seconds for each simulated microsecond on a 2.0 GHz Xeon (the 28 us ripple deck at tt took 1421 CPU-seconds beside four other runs), so they account for about 500 CPU-minutes. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
 
 <!-- ci time -->
-The last whole run is not recorded yet.
+The last whole run of `.ci/run`, in a clean clone on an 8-core 2.0 GHz Xeon, took 5989 s of wall time and 520 CPU-minutes (user and system time of every process it started); two sweeps outside CI shared the machine for its first hour. By the measured rate the full-chain decks account for about 490 of those CPU-minutes. On that machine the step deck costs 48.5 CPU-seconds for each simulated microsecond (1938 CPU-seconds for 40 us at tt, beside four other runs). The run ended SIGNOFF FAIL for the one reason given under Results, with every other failed item on the pending list; `signoff/unit_array.toml` ended SIGNOFF PASS.
 <!-- end of ci time -->
 
 ## Ports

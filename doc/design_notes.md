@@ -47,7 +47,7 @@ Failures met while building the chain, with their cause and fix. Figures are fro
 - **GO and GD first extracted at 37 fF**, 17 fF of it coupling between the two in adjacent columns. The quiet VSS and VDDD columns now run between them, with a free track, and the driver sits above the switches. GO and GD carry 19 and 23 fF.
 - **VDDA was shorted to VDDD and VSS** after that reorder, where the metal1 VDDA link crossed the driver's ties. It now runs round the left end of the slices.
 - **The driver's edges are slower on the extracted array**: about 3 ns on and 50 ns off at tt, against 1 and 20 ns on the schematic. The crossover row still reads 0 ns, with at least 7.4 uA of summed switch current against the 5 uA threshold.
-- **INL grew from 0.07 mV to 0.40 mV at tt** on the extracted array (levels bench). The levels bow down to the middle, and level k with DWA switches min(k, 8-k) units on and as many off in every cycle, so the error follows the number of switching events: about 40 fC a cycle at level 4, or 5 fC for each unit switched on or off. That is inside the budget's 0.6 mV for switching charge and well inside the 2 mV row.
+- **INL grew from 0.07 mV to 0.40 mV at tt** on the extracted array (levels bench). The levels bow down to the middle, and level k with DWA switches min(k, 8-k) units on and as many off in every cycle, so the error follows the number of switching events: about 40 fC a cycle at level 4, or 5 fC for each unit switched on or off. That is inside the budget's 0.6 mV for switching charge at tt. At the slow corners the slower edges cost more: 0.87 mV at ss_cold and 1.08 mV at ss_hot in the whole sign-off run, still inside the 2 mV row but past the budget's line for switching charge.
 - **The driver fault that swaps the pull-up and pull-down sizes is no longer caught.** On the schematic it was caught at ss_cold and ff_cold only with the 20 fF estimate on COM; with the drawn 6.7 fF the summed switch current stays at 8.0 uA (ss_cold) and 6.4 uA (ff_cold). The fault now patches the layout script too, stays in the configuration, and is a listed miss.
 
 ## CI time
