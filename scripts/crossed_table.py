@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from scripts import sweep_runs
+from scripts.results_table import limit_text, meets
 from scripts.sweep_runs import SweepError
 
 CONFIG = Path("sweeps/crossed.toml")
@@ -89,12 +90,12 @@ def listing(names):
 def cell_text(value, row):
     if isinstance(value, SweepError):
         return "no value"
-    return f"{value:.4g}" + ("" if sweep_runs.meets(row, value) else " (miss)")
+    return f"{value:.4g}" + ("" if meets(row, value) else " (miss)")
 
 
 def table(results, pairs, crossings, benches):
     shown = [(row, match) for row, match in pairs if bench_of(row) in benches]
-    lines = ["| crossing | " + " | ".join(f"{row['name']} ({sweep_runs.limit_text(match)})" for row, match in shown) + " |",
+    lines = ["| crossing | " + " | ".join(f"{row['name']} ({limit_text(match)})" for row, match in shown) + " |",
              "|---|" + "---|" * len(shown)]
     for crossing in crossings:
         cells = []
@@ -121,8 +122,8 @@ def problems(results, pairs):
             row, match = judged[name]
             if isinstance(value, SweepError):
                 found.append(f"- {bench} at {crossing}: {name} has no value ({value})")
-            elif not sweep_runs.meets(match, value):
-                misses.append(f"- {name} at {crossing}: {row['figure']} = {value:.4g}, {sweep_runs.limit_text(match)}")
+            elif not meets(match, value):
+                misses.append(f"- {name} at {crossing}: {row['figure']} = {value:.4g}, {limit_text(match)}")
     return found, misses
 
 

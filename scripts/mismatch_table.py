@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from scripts import sweep_runs
+from scripts.results_table import limit_text, meets
 from scripts.sweep_runs import SweepError
 
 CONFIG = Path("sweeps/mismatch.toml")
@@ -76,7 +77,7 @@ def summary(values, row):
     for name in FIGURES:
         numbers = [figures[name] for figures in values.values()]
         sigma = statistics.stdev(numbers) if len(numbers) > 1 else float("nan")
-        limit = sweep_runs.limit_text(row) + " in magnitude" if name == FIGURE else ""
+        limit = limit_text(row) + " in magnitude" if name == FIGURE else ""
         lines.append(f"| {name} | {statistics.fmean(numbers):.4g} | {sigma:.3g} | {worst(numbers):.4g} | {limit} |")
     return lines
 
@@ -94,7 +95,7 @@ def document(values, failed, row, samples, sweep_failure=""):
         "vset_drift_mv is its change from the 8 cycles before, about 0.2 mV from the tail of the damped approach. "
         "A 40 us run of the same bench at tt without mismatch moved the 20 to 24 us figure by only 0.02 mV, so 48 cycles are enough. "
         "ota1_input_mv and ota2_input_mv are each OTA's summing node less VCM late in both phases, which is the OTA's input error. "
-        f"The worst sample is judged in magnitude against the {JUDGING_ROW} row of {SIGN_OFF} ({sweep_runs.limit_text(row)}).",
+        f"The worst sample is judged in magnitude against the {JUDGING_ROW} row of {SIGN_OFF} ({limit_text(row)}).",
         "",
         f"This file is written by scripts/mismatch_table.py, which `make mismatch` runs (signoff sim of {CONFIG}, runs in {OUT}). "
         "Every figure is from the schematic with estimated wire loads.",
@@ -106,7 +107,7 @@ def document(values, failed, row, samples, sweep_failure=""):
         lines += [f"The sweep failed: {sweep_failure}", ""]
     if values:
         found = worst([figures[FIGURE] for figures in values.values()])
-        verdict = "meets" if sweep_runs.meets(row, abs(found)) else "misses"
+        verdict = "meets" if meets(row, abs(found)) else "misses"
         lines += [
             f"{len(values)} of {samples} samples ran. The worst set-point error is {found:.4g} mV, which {verdict} the {JUDGING_ROW} row.",
             "",
@@ -126,7 +127,7 @@ def document(values, failed, row, samples, sweep_failure=""):
     for sample in range(1, samples + 1):
         if sample in values:
             cells = [f"{values[sample][name]:.4g}" for name in FIGURES]
-            if not sweep_runs.meets(row, abs(values[sample][FIGURE])):
+            if not meets(row, abs(values[sample][FIGURE])):
                 cells[0] += " (miss)"
         else:
             cells = ["run failed"] + [""] * (len(FIGURES) - 1)

@@ -7,8 +7,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-from scripts.results_table import limit_text, meets  # noqa: F401 (used by the sweep tables)
-
 LABEL = re.compile(r"^(?P<bench>\S+) (?P<point>\S+)(?P<mismatch> mismatch)?: (?P<summary>.*)$")
 FIGURES = re.compile(r"^\w+=\S.*$")
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|interrupted due to error")
