@@ -54,7 +54,7 @@ The plot is the step bench at tt from the same run (schematic with the extracted
 
 ![unit_array as drawn](doc/unit_array.png)
 
-The unit array is drawn by `layout/unit_array.tcl`, one Magic script, and signed off on its own by `signoff/unit_array.toml` (DRC, LVS, a capacitance-only extraction, and unit_sigma on the extracted array). The 32 M1 segments sit in a 4 by 8 common centroid (rows ABCDDCBA, EFGHHGFE, EFGHHGFE, ABCDDCBA for units 0 to 7) inside a ring of dummy segments. Below it, each unit is one identical slice: its latch driver and test-select inverter on VDDD above the cascode, switches and dump steering on VDDA, so every unit sees the same COM, DAC and dump wiring. The array is 44222 um² and carries 2.33 pF of wiring capacitance in all (48 fF on the DAC node, 6.7 fF on each switch common node).
+The unit array is drawn by `layout/unit_array.tcl`, one Magic script, and signed off on its own by `signoff/unit_array.toml` (DRC, LVS, a capacitance-only extraction, and unit_sigma on the extracted array). The 32 M1 segments sit in a 4 by 8 common centroid (rows ABCDDCBA, EFGHHGFE, EFGHHGFE, ABCDDCBA for units 0 to 7) inside a ring of dummy segments. Below it, each unit is one identical slice: its latch driver and test-select inverter on VDDD above the cascode, switches and dump steering on VDDA, so every unit sees the same COM, DAC and dump wiring. The array is 44222 um² and carries 2.33 pF of wiring capacitance in all (48 fF on the DAC node, 6.7 fF on each switch common node), by the extraction of the last `signoff run signoff/unit_array.toml`; that run gave 0.293% unit sigma, worst of 30 samples, on the extracted array.
 
 ## Getting started
 
@@ -99,9 +99,9 @@ The last whole run of `.ci/run`, in a clean clone on an 8-core 2.0 GHz Xeon, too
 |---|---|
 | CODE changes | falling edge of CLK |
 | PH1 ends, the DAC node is sampled | rising edge of CLK plus about 15 ns |
-| PH2 and CLKL rise, DWA registers update | rising edge of CLK plus 20 ns at tt (12 to 36 ns over the corners, clock bench) |
+| PH2 and CLKL rise, DWA registers update | rising edge of CLK plus 20 ns at tt (12 to 36 ns over the corners; `signoff sim` of the clock bench, schematic) |
 | PH2: transfer, OTA2's output updates | until the falling edge of CLK |
-| PH1: latches open, units switch, DAC node settles | from the falling edge of CLK plus the non-overlap (at least 3 ns, clock bench) |
+| PH1: latches open, units switch, DAC node settles | from the falling edge of CLK plus the non-overlap (at least 3 ns; `signoff sim` of the clock bench, schematic) |
 
 The units switch one cycle after CODE changes, and VSET starts to move about 1.3 us after a code change (step bench, tt).
 
@@ -111,10 +111,10 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 |---|---|---|
 | bias_mirror | `xschem/bias_mirror.sch` | wide-swing cascode PMOS mirror from IREF; a replica of the unit's four 10/4 um segments gives VBP, and branches give VBPC and the OTA biases; PMOS gate biases are decoupled to VDDA; 27 uA including IREF |
 | unit_cell | `xschem/unit_cell.sch` | four 10/4 um PMOS segments (160 um²), a 10/0.5 um cascode, 2/0.2 um switches to the DAC node and the dump, the dump steered to VSS or ATEST through two NMOS in series each |
-| latch_driver | `xschem/latch_driver.sch` | latch transparent in PH1, then a cross-coupled output stage with 0.15/1.5 um pull-downs and weak 0.15/6 um pull-ups gated by the other output: turn-on in about 3 ns, turn-off in about 50 ns on the extracted array at tt |
+| latch_driver | `xschem/latch_driver.sch` | latch transparent in PH1, then a cross-coupled output stage with 0.15/1.5 um pull-downs and weak 0.15/6 um pull-ups gated by the other output: turn-on in about 3 ns, turn-off in about 50 ns at tt (`signoff sim` of the driver bench, extracted array) |
 | rdac | `xschem/rdac.sch` | 5 kohm rppd, 2 um wide |
 | ota | `xschem/ota_core.sch`, `xschem/ota_boost_n.sch`, `xschem/ota_boost_p.sch`, `netlist/ota.spice` | NMOS-input folded cascode (input L 1 um) with gain-boosted output cascodes, each boost amplifier a leaf of its own so that the loop bench can open its loop; at least 76 dB from 0.28 to 0.77 V at every corner, 35 uA at tt |
-| clock_gen | `xschem/clock_gen.sch` | non-overlapping PH1/PH2 with early phases and complements (3.1 to 8.1 ns apart over the corners), and CLKL for the logic |
+| clock_gen | `xschem/clock_gen.sch` | non-overlapping PH1/PH2 with early phases and complements (3.1 to 8.1 ns apart over the corners, `signoff sim` of the clock bench, schematic), and CLKL for the logic |
 | sc_network | `xschem/sc_network.sch` | the biquad's cap_cmim branches (200 fF units, spread 7:1) and switches: a lossy first integrator, a lossless second, a 100 fF offset branch, 2 pF on OTA2's output and 1 pF on OTA1's |
 | vset_filter | `xschem/vset_filter.sch` | 51 kohm rppd and 7.5 pF cap_cmim: 0.31 to 0.59 us over corners for any load from 0 to 2 pF |
 | unit_array | `netlist/unit_array.spice`, `layout/unit_array.tcl` | the eight unit cells, their latch drivers and test-select inverters; drawn by one Magic script and simulated extracted (capacitance only) in every bench |

@@ -26,6 +26,7 @@ Failures met while building the chain, with their cause and fix. Figures are fro
 - **A 100 kohm and 4 pF filter gives 0.70 us at ss_hot with 2 pF.** The rppd and the capacitor move 10% each over the corners. The filter is 51 kohm with 7.5 pF, which keeps 0.31 to 0.59 us over corners and loads.
 - **CLK to PH2 takes 12 to 36 ns over the corners, not the 2 to 3 ns of the first timing plan.** The clock generator's non-overlap delays and buffers set it. The clock bench, loaded as in the chain, gives 12.3 ns at ff_cold and 36.4 ns at ss_hot. Nothing depends on the shorter figure, and the timing table in the README gives the measured one.
 - **Non-overlap was in no bench.** The clock bench now loads clock_gen with the sc_network's switch gates, eight latch drivers and 19 inverters with the input of the logic's flip-flop clock pin, and the project's nonoverlap row holds the least of six gaps to 2 ns at every corner. Two of the gaps run from the last of one phase's four gate signals to the first of the other's, because a transmission gate conducts while either of its gates does. The least gap is 3.06 ns at ff_cold.
+- **The nonoverlap row was voided in the whole sign-off run.** signoff refuses a row whose bench never uses the corner's vdd unless the row gives a reason, and the clock bench has no VDDA: clock_gen and the switch gates run on VDDD alone. `signoff sim` does not make that check, so the one-bench runs had passed. The row now carries the reason, and a configuration holding only the clock bench and that row passed it at the five corners.
 - **The first clock run was voided.** The control language kept the braces of `t_{$edge}`, so the checks looked for vectors that did not exist. The bench uses `t_$edge`. The same run took 9 minutes with 19 full flip-flops on CLKL; inverters with the same clock-pin input devices and a 1.2 us run left every figure within 1 ps at tt.
 
 - **The set-point misses under mismatch.** Over 30 fixed-seed samples at tt (`make mismatch`), VSET less the DAC node less 0.3 V has a sigma of 4.55 mV and a worst sample of -9.12 mV, so 6 of the 29 samples that ran miss the function row's 5 mV. A least-squares fit over the samples gives 4.39 times OTA1's input error plus 1.9 times OTA2's: OTA1 alone accounts for 3.8 mV of the sigma, OTA2 for 1.8 mV and capacitor and switch mismatch for 0.5 mV. The input pairs give about 0.9 mV of offset sigma each. To bring the worst of 30 under 5 mV the set-point sigma must fall by about 2.5 times, which needs about six times the input-pair area in both OTAs, or integrators that cancel their offset (correlated double sampling around OTA1 at least). Neither is built yet, and the item stands on signoff/pending with its figure. Sample 28 stopped with 'timestep too small' at 4.5 us (node vdda, 4 ns step ceiling) and is recorded as a failed run. The same sample ran through with a 3 ns and a 5 ns ceiling in scratch runs outside the sweep and gave 5.65 mV both times, a seventh miss; samples 2 and 14 moved by under 0.005 mV between 4 and 5 ns.
