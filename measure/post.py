@@ -22,6 +22,10 @@ SUPPLY_RIPPLE = 0.05
 LEVELS_START = 0.5e-6
 LEVEL_LENGTH = 8 * CYCLE
 POWER_WINDOW = (2e-6, 4e-6)
+SEQUENCE_ABSENT = (1e-6, 6e-6)
+SEQUENCE_RESET = 7e-6
+SEQUENCE_FINAL = (22e-6, 24e-6)
+FULL_SCALE = 0.4
 
 
 def printed_values(log_text, names):
@@ -120,7 +124,27 @@ def driver(folder):
     return {"both_off_ns": 1e9 * waves.time_below(time, into_dac, into_dump, HALF_UNIT)}
 
 
-BENCHES = {function.__name__: function for function in (ripple, step, psrr, levels, power, unit_match, atest, driver)}
+def sequence(folder):
+    time, (vset, dac, idda, iddd) = waves.read_wrdata(folder / "sequence.dat", 4)
+    final = waves.mean(time, vset, *SEQUENCE_FINAL)
+    _, vset_absent_max = waves.extremes(time, vset, *SEQUENCE_ABSENT)
+    _, vset_peak = waves.extremes(time, vset, SEQUENCE_RESET, time[-1])
+
+    # valid once VSET stays within 0.5% of full scale (2 mV) of its final value
+    valid = waves.settling_time(time, vset, SEQUENCE_RESET, final - FULL_SCALE, final, 0.005)
+    return {
+        "vset_valid_us": 1e6 * valid,
+        "vset_final_v": final,
+        "vset_peak_v": vset_peak,
+        "vset_absent_v": waves.mean(time, vset, *SEQUENCE_ABSENT),
+        "vset_absent_max_v": vset_absent_max,
+        "dac_absent_v": waves.mean(time, dac, *SEQUENCE_ABSENT),
+        "idda_absent_ua": -1e6 * waves.mean(time, idda, *SEQUENCE_ABSENT),
+        "iddd_absent_ua": -1e6 * waves.mean(time, iddd, *SEQUENCE_ABSENT),
+    }
+
+
+BENCHES = {function.__name__: function for function in (ripple, step, psrr, levels, power, unit_match, atest, driver, sequence)}
 
 
 def main(arguments):

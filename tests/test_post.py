@@ -123,3 +123,40 @@ def test_missing_file_and_unknown_bench_fail(tmp_path, monkeypatch, capsys):
     code, _ = run(monkeypatch, tmp_path, "ripple", capsys)
     assert code == 1
     assert post.main(["nobench"]) == 2
+
+
+def sequence_run(folder, valid_at, dac_absent=0.2):
+    """One supply arriving near 6 us, reset at 7 us, VSET rising to 0.7 V as exp(-t/1 us) and within 2 mV at valid_at."""
+    time = np.linspace(0, 24e-6, 24001)
+    start = valid_at - 1e-6 * math.log(0.4 / 2e-3)
+    vset = np.where(time < start, 0.0, 0.7 - 0.4 * np.exp(-(time - start) / 1e-6))
+    dac = np.where(time < 6.2e-6, dac_absent, 0.4)
+    idda = np.where(time < 6.2e-6, -30e-6, -100e-6)
+    iddd = np.where(time < 6.2e-6, -1e-9, -20e-6)
+    write(folder / "sequence.dat", time, vset, dac, idda, iddd)
+
+
+def test_sequence_times_vset_from_reset(tmp_path, monkeypatch, capsys):
+    sequence_run(tmp_path, 15e-6)
+    code, figures = run(monkeypatch, tmp_path, "sequence", capsys)
+    assert code == 0
+    assert figures["vset_valid_us"] == pytest.approx(8.0, abs=0.01)
+    assert figures["vset_final_v"] == pytest.approx(0.7, abs=1e-4)
+    assert figures["dac_absent_v"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["idda_absent_ua"] == pytest.approx(30, rel=1e-3)
+    assert figures["iddd_absent_ua"] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_sequence_fails_when_vset_never_settles(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 24e-6, 24001)
+    vset = 0.5 + 0.01 * np.sin(2 * np.pi * 1e5 * time)
+    write(tmp_path / "sequence.dat", time, vset, vset, vset, vset)
+    code, _ = run(monkeypatch, tmp_path, "sequence", capsys)
+    assert code == 1
+
+
+def test_sequence_fails_on_a_missing_column(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 24e-6, 2401)
+    write(tmp_path / "sequence.dat", time, time, time)
+    code, _ = run(monkeypatch, tmp_path, "sequence", capsys)
+    assert code == 1
