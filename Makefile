@@ -5,13 +5,17 @@ NETLISTS := $(XSCHEM_LEAVES:%=build/netlist/%.spice)
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all setup netlists rtl gates test check demo clean
+.PHONY: all setup netlists rtl gates logic test check demo clean
 
 all: netlists rtl gates layout
 
 rtl: build/rtl/dwa_cosim.vvp
 
 gates: build/netlist/dwa_gates.spice
+
+# the DWA logic's self-checking testbench and reset test, as the sign-off logic bench runs them
+logic:
+	python3 -m scripts.logic_bench
 
 netlists: $(NETLISTS)
 
