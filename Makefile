@@ -77,10 +77,21 @@ layout-png: layout
 # that could not be made fails the target.
 SWEEP_CORES ?= 2
 
-.PHONY: crossed mismatch
+.PHONY: crossed mismatch sequence datasheet
 
 crossed: setup all
 	python3 -m scripts.crossed_table --cores $(SWEEP_CORES)
 
 mismatch: setup all
 	python3 -m scripts.mismatch_table --cores $(SWEEP_CORES)
+
+# both supply orders at power-up, whole chain at tt (about 20 CPU-minutes each)
+sequence: setup all
+	signoff sim sweeps/sequence.toml sequence_analog_first sequence_logic_first -j 2 --out build/sequence/runs
+
+# the datasheet's tables and plots, from a whole sign-off run (its spec folder) and the sequencing runs
+RUN ?= build/signoff/ranked_vset/spec
+RUN_NAME ?= signoff run signoff/ranked_vset.toml
+datasheet:
+	python3 -m scripts.datasheet --values $(RUN)/values.csv --run "$(RUN_NAME)" --sequence build/sequence/runs
+	python3 -m scripts.datasheet_plots --run $(RUN) --sequence build/sequence/runs --label "$(RUN_NAME)"

@@ -1,0 +1,116 @@
+# ranked-vset datasheet
+
+ranked-vset is a nine-level oversampled reference DAC that sets the VSET input of an on-chip buck converter, in IHP SG13G2 with 1.2 V sg13_lv devices. A 2 MHz stream of codes 0 to 8 selects eight PMOS unit current cells of 10 uA by data-weighted averaging (DWA). Their sum flows into a 5 kohm rppd, so the DAC node spans 0 to 0.4 V. A second-order switched-capacitor low-pass (f0 near 100 kHz, Q near 0.7) with unity gain and a 0.3 V offset follows, and a passive RC outside its loop gives VSET, 0.3 to 0.7 V. The unit switches are driven by low-crossover latch drivers with strong pull-downs and weak gated pull-ups, so both switches of a cell are never off together and the summed current never collapses while the DWA logic switches.
+
+## Block diagram
+
+```
+ CODE[3:0] ─►┌──────────┐ ON[7:0]  ┌──────────────┐ GO/GD  ┌──────────────────┐  DAC   ┌──────────────┐   ┌──────────┐
+ RST_N ─────►│ dwa (SV) │─────────►│ latch_driver │───────►│ unit_cell ×8     │──┬────►│ sc_network   │──►│vset_filter├─► VSET
+ TEST_EN/SEL►│          │ TEST[7:0]│ ×8 (VDDD)    │        │ (VDDA)           │  │     │ 2 × ota      │   └──────────┘
+             └────▲─────┘─────────────────────────────────►│ dump ► VSS/ATEST │ rdac   └──────▲───────┘
+                  └──── CLKL ◄──── clock_gen ◄── CLK        └───────▲──────────┘ 5 kohm  PH1/PH2, VCM 0.6 V
+ IREF 10 uA ─────────────► bias_mirror ── VBP, VBPC ────────────────┘    VBN, VBNC, VBPO, VBPCO ──┘
+```
+
+## Pins
+
+| pin | kind | range | use |
+|---|---|---|---|
+| VDDA | supply | 1.08 to 1.32 V | bias, unit cells, OTAs |
+| VDDD | supply | 1.08 to 1.32 V | DWA logic, latch drivers, clock generator, switch gates |
+| VSS | ground | 0 V | one ground for both supplies |
+| IREF | input | 10 uA, sunk | bias reference |
+| VCM | input | 0.6 V | OTA reference and offset branch |
+| CLK | input | 2 MHz, 50% | phases, logic clock and latch timing |
+| RST_N | input | active low | pointer to 0, every unit to its dump |
+| CODE[3:0] | input | 0 to 8 | level; 9 to 15 are taken as 8 |
+| TEST_EN, TEST_SEL[2:0] | input | static | steer unit TEST_SEL to ATEST |
+| ATEST | analog | held at 0.2 V | one unit's current in test mode |
+| VSET | output | 0.3 to 0.7 V | drives a MOS gate, 0 to 2 pF and up to 1 nA |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| VDDA, VDDD | 1.08 to 1.32 V, independent |
+| temperature | -40 to 125 C |
+| IREF | 10 uA from a source that stays out of saturation down to 0.6 V below VDDA |
+| VCM | 0.6 V from a source of 50 ohm or less |
+| CLK | 2 MHz, 50% duty cycle, VDDD swing |
+| CODE | changes at the falling edge of CLK |
+| VSET load | 0 to 2 pF, under 1 nA |
+
+The five corners of every table pair the process with the supply and temperature: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C), with the resistor, capacitor and bipolar models at their worst or best case to match. doc/crossed.md gives the shortest benches at the crossed corners.
+
+## Figures
+
+Every row of the specification and of the project, as judged by `signoff run signoff/ranked_vset.toml`. The column "from" says what was simulated: the model (the behavioural model in Python, its parameters taken from block simulations of the same corner), the schematic (transistor level, with estimated wire loads), the schematic with the unit array extracted from its layout (capacitance only), the RTL (Icarus) or the routed logic (OpenROAD, timed with a 5% derate). unit_sigma is also judged on the drawn array alone by `signoff run signoff/unit_array.toml`, with its DRC and LVS.
+
+<!-- figures: made by scripts/datasheet.py -->
+<!-- end of figures -->
+
+The noise in the SNDR figure is an estimate from the model's kT/C terms, drawn as seeded samples for every switched capacitor at the corner's temperature. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so no transistor run gives the noise of the clocked circuit.
+
+## Curves
+
+![VSET step](vset_step.png)
+
+VSET, the DAC node and both integrator outputs for a step from level 0 to level 8 at 18 us.
+
+![VSET ripple](vset_ripple.png)
+
+VSET and OTA2's output about their mean on a level-4.5 stream (codes 4 and 5 alternating) with the DWA running. The OTA2 output carries the kick of the sampling branches at each PH2, which the RC removes.
+
+![PSRR tones](psrr_tones.png)
+
+The spectrum of VSET with 50 mV at 1.5 MHz on VDDA and code 4, through a Hann window from 8 to 14 us. The marked points are the tones at 1.5 MHz and at its 0.5 MHz alias, with their rejection.
+
+![DAC-node levels and INL](dac_levels.png)
+
+The DAC node through the nine levels, each held eight cycles, and the distance of each level's mean from the endpoint line.
+
+![Model spectrum](model_spectrum.png)
+
+The model's output spectrum for a second-order modulator stream, with the in-band SNDR over 10 kHz.
+
+![Drawn unit array](unit_array.png)
+
+The unit array as drawn by `layout/unit_array.tcl`: 32 M1 segments in a 4 by 8 common centroid inside a ring of dummies, and eight identical unit slices below.
+
+## Modes
+
+| mode | pins | behaviour |
+|---|---|---|
+| normal | RST_N high, TEST_EN low | at each rising CLKL edge, units p to p+n-1 (mod 8) turn on for level n, and p becomes p+n mod 8; codes 9 to 15 act as 8 |
+| reset | RST_N low | the pointer returns to 0 and every unit is steered to its dump at once, without a clock; VSET falls to 0.3 V with the biquad's settling |
+| test | TEST_EN high | unit TEST_SEL is taken out of the DWA set and its current is steered to ATEST, which the tester holds at 0.2 V; the other seven units go on as in normal mode, so the DAC node carries one unit less whenever the pointer would have picked the unit under test |
+
+The logic is judged by `signoff run` on the RTL: a self-checking Icarus bench drives every code from every pointer position, random streams, reset mid-stream and test mode changing while running, and compares every cycle with the model's DWA rule; a reset test checks that no output is unknown after reset, before the first clock and from any state.
+
+## Timing
+
+| event | time in the 500 ns cycle |
+|---|---|
+| CODE changes | falling edge of CLK |
+| PH1 ends, the DAC node is sampled | rising edge of CLK plus about 15 ns |
+| PH2 and CLKL rise, DWA registers update | rising edge of CLK plus 12 to 36 ns over the corners (20 ns at tt) |
+| PH2: transfer, OTA2's output updates | until the falling edge of CLK |
+| PH1: latches open, units switch, DAC node settles | from the falling edge of CLK plus the non-overlap (at least 3 ns) |
+
+The units switch one cycle after CODE changes, and VSET starts to move about 1.3 us after a code change. The clock figures are from `signoff sim` of the clock bench at the five corners (schematic), the latency from the step bench at tt.
+
+## Power-up and supply sequencing
+
+<!-- sequence: made by scripts/datasheet.py -->
+<!-- end of sequence -->
+
+![Supply sequencing](sequence.png)
+
+## What was not run
+
+- Noise of the transistor circuit in a clocked run. The SNDR row uses the model's kT/C estimate.
+- Mismatch at corners other than tt. The mismatch rows and doc/mismatch.md run 30 fixed-seed samples at tt only.
+- The whole chain extracted. Only the unit array is drawn and extracted; every other block is simulated as a schematic with estimated wire loads.
+- Resistance of the drawn array's wiring. The extraction is capacitance only.
+- ESD, latch-up and the pad ring. The IP has no pads of its own.
