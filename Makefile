@@ -27,10 +27,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in xschem ngspice iverilog yosys magic signoff; do \
+	@for tool in xschem ngspice iverilog yosys magic openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME has no OpenROAD flow" >&2; exit 1; }
 
 test: setup
 	python3 -m pytest -q tests
@@ -61,6 +62,11 @@ build/netlist/dwa_gates.spice: rtl/dwa.sv scripts/dwa_gates.tcl scripts/gates_to
 	@mkdir -p build/rtl build/netlist
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -c scripts/dwa_gates.tcl
 	python3 scripts/gates_to_spice.py build/rtl/dwa_gates.json $(KIT_CELLS)/spice/sg13g2_stdcell.spice dwa $@
+
+# the DWA pointer through the stock OpenROAD flow, timed at the kit's slow and fast libraries
+.PHONY: flow
+flow:
+	python3 -m scripts.flow
 
 # the drawn core; Magic exits 0 even when the script stops, so the rule checks for the GDS
 .PHONY: layout layout-png

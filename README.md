@@ -56,6 +56,18 @@ The plot is the step bench at tt from the same run (schematic with the extracted
 
 The unit array is drawn by `layout/unit_array.tcl`, one Magic script, and signed off on its own by `signoff/unit_array.toml` (DRC, LVS, a capacitance-only extraction, and unit_sigma on the extracted array). The 32 M1 segments sit in a 4 by 8 common centroid (rows ABCDDCBA, EFGHHGFE, EFGHHGFE, ABCDDCBA for units 0 to 7) inside a ring of dummy segments. Below it, each unit is one identical slice: its latch driver and test-select inverter on VDDD above the cascode, switches and dump steering on VDDA, so every unit sees the same COM, DAC and dump wiring. The array is 44222 um² and carries 2.33 pF of wiring capacitance in all (48 fF on the DAC node, 6.7 fF on each switch common node), by the extraction of the last `signoff run signoff/unit_array.toml`; that run gave 0.293% unit sigma, worst of 30 samples, on the extracted array.
 
+## Logic flow
+
+`make flow` runs `scripts/flow.py`, which takes `rtl/dwa.sv` through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/` and writes everything under `build/flow`. The routed database is then timed in two OpenROAD sessions, one with the kit's slow library (1.08 V, 125 C) and one with its fast library (1.32 V, -40 C). Each reads the flow's own RC extraction of the final database and applies 5% early and late derates. The script prints the three figures of the flow bench:
+
+| figure | what it is | last run |
+|---|---|---|
+| slack_slow_ns | worst setup, hold, recovery or removal slack at the slow library | 0.914 |
+| slack_fast_ns | the same at the fast library | 0.2694 |
+| route_violations | detailed-route markers and antenna pin violations in the final database | 0 |
+
+The SDC times clk_logic at 500 ns. CODE, RST_N and the test pins change on the falling CLK edge, so they arrive 200 to 300 ns after CLKL, and the outputs must be ready 200 ns after CLKL, before the latch drivers open with PH1. Hold therefore binds between the registers only. The whole run, flow and timing, took 136 s of wall time and 156 CPU-seconds on two cores of the 2.0 GHz Xeon.
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine (Python packages from `requirements.txt`, netlists, the compiled RTL and the gate-level logic):
@@ -129,6 +141,7 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 | `netlist/` | hand-written SPICE that connects cells: ota, unit_array, biquad, the top ranked_vset, two views of the DWA logic |
 | `layout/` | the Magic script that draws unit_array |
 | `rtl/` | the DWA pointer in SystemVerilog and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow of the DWA pointer: configuration, SDC, track, routing and repair settings, and the timing session |
 | `benches/` | ngspice decks, one a bench |
 | `measure/` | post scripts that turn bench output into figures |
 | `signoff/` | the sign-off configurations (the whole IP, and the drawn array alone), the locked limits and the pending list |
