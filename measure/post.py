@@ -128,6 +128,7 @@ def sequence(folder):
     time, (vset, dac, idda, iddd) = waves.read_wrdata(folder / "sequence.dat", 4)
     final = waves.mean(time, vset, *SEQUENCE_FINAL)
     _, vset_absent_max = waves.extremes(time, vset, *SEQUENCE_ABSENT)
+    _, dac_absent_max = waves.extremes(time, dac, *SEQUENCE_ABSENT)
     _, vset_peak = waves.extremes(time, vset, SEQUENCE_RESET, time[-1])
 
     # valid once VSET stays within 0.5% of full scale (2 mV) of its final value
@@ -139,6 +140,7 @@ def sequence(folder):
         "vset_absent_v": waves.mean(time, vset, *SEQUENCE_ABSENT),
         "vset_absent_max_v": vset_absent_max,
         "dac_absent_v": waves.mean(time, dac, *SEQUENCE_ABSENT),
+        "dac_absent_max_v": dac_absent_max,
         "idda_absent_ua": -1e6 * waves.mean(time, idda, *SEQUENCE_ABSENT),
         "iddd_absent_ua": -1e6 * waves.mean(time, iddd, *SEQUENCE_ABSENT),
     }

@@ -31,6 +31,7 @@ SEQUENCE_FIGURES = [
     ("vset_absent_v", "VSET, mean while one supply is absent", "V"),
     ("vset_absent_max_v", "VSET, highest while one supply is absent", "V"),
     ("dac_absent_v", "DAC node, mean while one supply is absent", "V"),
+    ("dac_absent_max_v", "DAC node, highest while one supply is absent", "V"),
     ("idda_absent_ua", "VDDA current while one supply is absent", "uA"),
     ("iddd_absent_ua", "VDDD current while one supply is absent", "uA"),
     ("vset_valid_us", "VSET within 2 mV of its final value, from the release of RST_N", "us"),

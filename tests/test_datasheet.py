@@ -78,4 +78,5 @@ def test_sequencing_figures_are_read_from_the_post_log(tmp_path):
         (run / "post.log").write_text("".join(f"{figure} = {index + 0.5}\n" for index, (figure, _, _) in enumerate(datasheet.SEQUENCE_FIGURES)))
     table, failed = datasheet.sequence_table(tmp_path)
     assert not failed
-    assert "| 5.5 | 5.5 | us |" in table
+    valid = [figure for figure, _, _ in datasheet.SEQUENCE_FIGURES].index("vset_valid_us")
+    assert f"| {valid + 0.5:g} | {valid + 0.5:g} | us |" in table

@@ -143,6 +143,7 @@ def test_sequence_times_vset_from_reset(tmp_path, monkeypatch, capsys):
     assert figures["vset_valid_us"] == pytest.approx(8.0, abs=0.01)
     assert figures["vset_final_v"] == pytest.approx(0.7, abs=1e-4)
     assert figures["dac_absent_v"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["dac_absent_max_v"] == pytest.approx(0.2, rel=1e-3)
     assert figures["idda_absent_ua"] == pytest.approx(30, rel=1e-3)
     assert figures["iddd_absent_ua"] == pytest.approx(1e-3, rel=1e-3)
 

@@ -102,10 +102,29 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 
 ## Power-up and supply sequencing
 
+The two supplies may come up in either order. We ran the whole chain at tt in both orders with code 8 at the pins from the start. The supply that comes first ramps at 0 us, the other at 6 us, and RST_N is released 1 us after the second. IREF, VCM and ATEST follow VDDA, while CLK, RST_N and CODE follow VDDD.
+
 <!-- sequence: made by scripts/datasheet.py -->
+From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `build/sequence/runs`), schematic with the extracted array, code 8, 2 pF on VSET.
+
+| figure | VDDA first, VDDD 6 us later | VDDD first, VDDA 6 us later | unit |
+|---|---|---|---|
+| VSET, mean while one supply is absent | 0.496 | 0.000523 | V |
+| VSET, highest while one supply is absent | 0.5999 | 0.001061 | V |
+| DAC node, mean while one supply is absent | 0.434 | 2.137e-05 | V |
+| DAC node, highest while one supply is absent | 0.9415 | 0.02427 | V |
+| VDDA current while one supply is absent | 192.2 | 0.0003582 | uA |
+| VDDD current while one supply is absent | -0.02044 | 3.526 | uA |
+| VSET within 2 mV of its final value, from the release of RST_N | 13.27 | 13.77 | us |
+| VSET, highest after RST_N is released | 0.708 | 0.7217 | V |
+| VSET, final (code 8) | 0.7002 | 0.6996 | V |
 <!-- end of sequence -->
 
 ![Supply sequencing](sequence.png)
+
+- **VDDA up, VDDD absent.** The DAC node rests near 0.43 V, which is the whole array current in rdac, and rises to about 0.94 V for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped and the biquad holds whatever it last took in, so VSET drifts to between 0.5 and 0.6 V. A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 192 uA, and 20 nA flow from the circuit into the unpowered VDDD rail.
+- **VDDD up, VDDA absent.** Nothing flows in the analog blocks and VSET stays at ground (1 mV at most). VDDD draws a few uA for the clock generator and the logic.
+- **Both up, RST_N released.** VSET reaches its final value within 2 mV about 13.3 to 13.8 us after RST_N is released, with the step's overshoot of 8 to 22 mV. The figure grows with the level that VSET must travel, and the settle row (a level 0 to 8 step) bounds it at 20 us at every corner.
 
 ## What was not run
 
