@@ -1,0 +1,183 @@
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import waves
+from measure.waves import MeasureError
+from model import biquad, chain, decks, params, spice, units, vset_filter
+from model.dwa import UNITS
+from model.params import ParameterError
+from model.spice import SpiceError
+
+CAPACITORS = {"xcin": "cin_f", "xcfb": "cfb_f", "xcd": "cd_f", "xcoff": "coff_f", "xci1": "ci1_f",
+              "xcc": "cc_f", "xci2": "ci2_f", "xcl1": "cl1_f", "xcl2": "cl2_f"}
+DEFAULT_SEED = 1
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError(f"not set: {', '.join(missing)}")
+    seed = os.environ.get("SIGNOFF_SEED") or DEFAULT_SEED
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+            Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_TEMP"]), int(seed))
+
+
+def block_parameters(folder, header, netlist, temperature):
+    """Every model parameter from the block simulations at this corner."""
+    text = netlist.read_text()
+    network = spice.devices(text, "sc_network")
+    network_caps = [device for device in network if device[2] == "cap_cmim"]
+    filter_caps = [device for device in spice.devices(text, "vset_filter") if device[2] == "cap_cmim"]
+    if not filter_caps:
+        raise SpiceError("vset_filter holds no cap_cmim")
+
+    # CAPACITORS AND UNITS
+    caps_deck, cap_names = decks.capacitors(header, netlist, network_caps, filter_caps)
+    units_deck, unit_names = decks.units(header, netlist)
+    caps_log = spice.run(folder, "caps", caps_deck)
+    units_log = spice.run(folder, "units", units_deck)
+    found = spice.printed(caps_log, cap_names)
+    values = {}
+    for instance, name in CAPACITORS.items():
+        if f"c_{instance}" not in found:
+            raise SpiceError(f"sc_network has no capacitor {instance.upper()}")
+        values[name] = found[f"c_{instance}"]
+    values["filter_f"] = sum(value for key, value in found.items() if key.startswith("cf_"))
+    measured = spice.printed(units_log, unit_names)
+    alone = [measured[f"i_unit{unit}"] for unit in range(UNITS)]
+    levels = [measured[f"v_unit{unit}"] for unit in range(UNITS)]
+    values["unit_currents_a"] = alone
+    values["unit_voltages_v"] = levels
+    values["unit_conductance_s"] = units.output_conductance(alone, levels, measured["i_all"], measured["v_all"])
+
+    # RESISTORS, SWITCHES AND CLOCK
+    # Working levels at full scale: the DAC node with every unit on and OUT2 above it by the offset.
+    top = measured["v_all"]
+    out2_top = top + values["coff_f"] / values["cfb_f"] * decks.VCM
+    node_levels = {"DAC": top, "VCM": decks.VCM, "SUM1": decks.VCM, "SUM2": decks.VCM, "OUT1": decks.VCM,
+                   "OUT2": out2_top, "VSS": 0.0}
+    groups = decks.switch_groups(network)
+    unknown = sorted({outer for _inner, outer in groups} - set(node_levels))
+    if unknown:
+        raise SpiceError(f"sc_network switches to {', '.join(unknown)}, which has no working level")
+    resistors_deck, resistor_names = decks.resistors(header, netlist, groups, node_levels, measured["i_all"], out2_top)
+    clock_deck, clock_names = decks.clock(header, netlist, out2_top)
+    resistors_log = spice.run(folder, "resistors", resistors_deck)
+    clock_log = spice.run(folder, "clock", clock_deck)
+    found = spice.printed(resistors_log, resistor_names)
+    values["rdac_ohm"] = found.pop("rdac_ohm")
+    values["filter_ohm"] = found.pop("filter_ohm")
+    values["sample_switch_ohm"], values["transfer_switch_ohm"] = switch_resistances(groups, found)
+    values.update(spice.printed(clock_log, clock_names))
+
+    # OTAS
+    otas_deck, ota_names = decks.otas(header, netlist, measured["i_all"], out2_top)
+    found = spice.printed(spice.run(folder, "otas", otas_deck), ota_names)
+    for name in ("ota1_gain", "ota2_gain", "ota1_ugf_hz", "ota2_ugf_hz"):
+        values[name] = found[name]
+
+    # BENCH CONDITIONS
+    values.update(temperature_c=temperature, vcm_v=decks.VCM, clock_hz=decks.CLOCK_HZ,
+                  dac_node_f=decks.DAC_NODE_F, load_f=decks.LOAD_F)
+    params.save_mapping(values, folder / "parameters.json")
+    return params.load_file(folder / "parameters.json")
+
+
+def switch_resistances(groups, found):
+    """The DAC node's sampling switch, and the worst of the others."""
+    sample = [decks.switch_name(inner, outer) for inner, outer in groups if outer == "DAC"]
+    if len(sample) != 1:
+        raise SpiceError("sc_network needs exactly one switch group on the DAC node")
+    others = [found[decks.switch_name(inner, outer)] for inner, outer in groups if outer != "DAC"]
+    if not others:
+        raise SpiceError("sc_network has no transfer switch")
+    return found[sample[0]], max(others)
+
+
+def rest_state(parameters):
+    """Node voltages of the model at level 0, for the transistor step's .ic."""
+    net = biquad.network(parameters)
+    y1, y2 = biquad.dc_state(net, 0.0)
+    vcm = parameters.vcm_v
+    return {"out1": vcm + y1, "out2": vcm + y2, "vset": vcm + y2,
+            "sum1": vcm - y1 / parameters.ota1_gain, "sum2": vcm - y2 / parameters.ota2_gain}
+
+
+def figures(folder, header, netlist, temperature, seed):
+    parameters = block_parameters(folder, header, netlist, temperature)
+    process = spice.start(folder, "step", decks.step(header, netlist, rest_state(parameters)))
+    try:
+        # MODEL, while the transistors run
+        net = biquad.network(parameters)
+        f0, q = biquad.f0_and_q(net)
+        time, vset = chain.step(parameters, decks.STEP_S, decks.STOP_S, 0.0, decks.STEP_A)
+        model_settle, _, model_final = chain.settling(time, vset, decks.STEP_S)
+        sndr = chain.sndr(parameters, np.random.default_rng(seed))
+
+        # TRANSISTORS
+        spice.finish(folder, "step", process)
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    time, (vset,) = waves.read_wrdata(folder / "step.dat", 1)
+    settle, initial, final = chain.settling(time, vset, decks.STEP_S)
+    if settle <= 0:
+        raise MeasureError("the transistor step settled at once: VSET did not move")
+
+    currents = np.asarray(parameters.unit_currents_a)
+    return {
+        "settle_error_pct": 100 * abs(model_settle - settle) / settle,
+        "settle_us": 1e6 * settle,
+        "model_settle_us": 1e6 * model_settle,
+        "vset_level0_v": initial,
+        "vset_level8_v": final,
+        "model_vset_level8_v": model_final,
+        "sndr_db": sndr,
+        "biquad_q": q,
+        "biquad_f0_khz": 1e-3 * f0,
+        "ota1_gain_db": 20 * math.log10(parameters.ota1_gain),
+        "ota1_ugf_mhz": 1e-6 * parameters.ota1_ugf_hz,
+        "ota2_gain_db": 20 * math.log10(parameters.ota2_gain),
+        "ota2_ugf_mhz": 1e-6 * parameters.ota2_ugf_hz,
+        "unit_current_ua": 1e6 * currents.mean(),
+        "unit_spread_pct": 100 * (currents.max() - currents.min()) / currents.mean(),
+        "rdac_kohm": 1e-3 * parameters.rdac_ohm,
+        "filter_tau_us": 1e6 * vset_filter.time_constant(parameters),
+        "ph2_delay_ns": 1e9 * parameters.ph2_delay_s,
+    }
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def main():
+    try:
+        folder, header, netlist, temperature, seed = environment()
+        spice.write_spiceinit(folder)
+        found = figures(folder, header, netlist, temperature, seed)
+    except (SpiceError, ParameterError, MeasureError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    found["bench_cpu_s"] = cpu_seconds()
+    for name, value in found.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

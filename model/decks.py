@@ -1,0 +1,326 @@
+from pathlib import Path
+
+from model import spice
+from model.dwa import UNITS
+
+ROOT = Path(__file__).resolve().parent.parent
+BIQUAD = ROOT / "netlist" / "biquad.spice"
+
+# BENCH CONDITIONS
+VCM = 0.6
+IREF = 10e-6
+CLOCK_HZ = 2e6
+DAC_NODE_F = 100e-15          # stands in for the array on the DAC node, as in the set-point bench
+LOAD_F = 2e-12                # gate load on VSET
+STEP_A = 80e-6                # level 8 from the bench current source
+STEP_S = 2.5e-6
+STOP_S = 20e-6
+PROBE_V = 1e-3                # across a resistor or switch for its resistance
+
+PHASES = ("PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "PH2E", "PH2EB")
+NETWORK_PORTS = ("DAC", "VCM", "SUM1", "OUT1", "SUM2", "OUT2", *PHASES, "VDDD", "VSS")
+
+
+def head(title, header, netlist, biquad=False):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    if biquad:
+        # biquad.spice includes ota.spice by a path that ngspice takes from biquad.spice's own folder
+        lines.append(f".include {BIQUAD}")
+    return "\n".join(lines) + "\n"
+
+
+def supplies():
+    return """
+* SUPPLIES AND BIAS
+Vdda vdda_src 0 {vdd}
+Rvdda vdda_src VDDA 1
+Vddd vddd_src 0 {vddd}
+Rvddd vddd_src VDDD 1
+Iref IREF 0 %g
+Vvcm vcm_src 0 %g
+Rvcm vcm_src VCM 50
+Xbias IREF VBP VBPC VBN VBNC VBPO VBPCO VDDA 0 bias_mirror
+""" % (IREF, VCM)
+
+
+def held_phase(phase):
+    """Phase nets held at the DC levels of one clock phase."""
+    lines = []
+    for name in PHASES:
+        active = name.startswith(f"PH{phase}")
+        high = active != name.endswith("B")
+        lines.append(f"V{name} {name} 0 {{{'vddd' if high else 0}}}")
+    return "\n".join(lines) + "\n"
+
+
+# CAPACITORS
+
+def capacitors(header, netlist, network_caps, filter_caps, frequency=1e6):
+    """Each cap_cmim alone, driven by 1 V of AC: C = |Im(I)| / (2 pi f)."""
+    deck = head("model: every cap_cmim of sc_network and vset_filter alone", header, netlist)
+    prints = []
+    for prefix, caps in (("c", network_caps), ("cf", filter_caps)):
+        for instance, _nodes, _model, parameters in caps:
+            name = f"{prefix}_{instance.lower()}"
+            deck += f"V{name} p_{name} 0 dc 0 ac 1\nX{name} p_{name} 0 cap_cmim {parameters}\n"
+            prints.append(name)
+    deck += "\n.control\nac lin 1 %g %g\n" % (frequency, frequency)
+    for name in prints:
+        deck += f"let {name} = abs(imag(i(v{name})))/(2*pi*{frequency:g})\nprint {name}\n"
+    return deck + ".endc\n.end\n", prints
+
+
+# UNIT CURRENTS
+
+def units(header, netlist):
+    """Operating points of the extracted array into rdac: each unit alone, then all on."""
+    deck = head("model: unit currents of the extracted array, each alone and all on", header, netlist)
+    deck += supplies()
+    deck += "\n* CONTROLS\n* PH1 is held high, as while CLK is low, so every latch is transparent.\n"
+    deck += "Vph1 ph1_src 0 {vddd}\nRph1 ph1_src ph1 100\n"
+    for unit in range(UNITS):
+        deck += f"Von{unit} on{unit}_src 0 0\nRon{unit} on{unit}_src on{unit} 100\nRtest{unit} test{unit} 0 100\n"
+    ons = " ".join(f"on{unit}" for unit in range(UNITS))
+    tests = " ".join(f"test{unit}" for unit in range(UNITS))
+    deck += f"""
+* ARRAY AND LOAD
+Xarray VBP VBPC {ons} {tests}
++ ph1 dac_array atest VDDA VDDD 0 unit_array
+VIDAC dac_array dac 0
+Xload dac 0 rdac
+Vatest atest_src 0 0.2
+Ratest atest_src atest 1
+
+.control
+op
+set logic_high = $&v(vddd_src)
+foreach unit {' '.join(str(unit) for unit in range(UNITS))}
+  alter von$unit dc = $logic_high
+  op
+  let i_unit$unit = i(VIDAC)
+  let v_unit$unit = v(dac)
+  print i_unit$unit v_unit$unit
+  alter von$unit dc = 0
+end
+foreach unit {' '.join(str(unit) for unit in range(UNITS))}
+  alter von$unit dc = $logic_high
+end
+op
+let i_all = i(VIDAC)
+let v_all = v(dac)
+print i_all
+print v_all
+.endc
+.end
+"""
+    names = [f"i_unit{unit}" for unit in range(UNITS)] + [f"v_unit{unit}" for unit in range(UNITS)] + ["i_all", "v_all"]
+    return deck, names
+
+
+# RESISTORS AND SWITCHES
+
+def switch_groups(network_devices):
+    """Switches of sc_network grouped by the pair of nets that they join (a transmission gate is one group)."""
+    groups = {}
+    for instance, nodes, model, parameters in network_devices:
+        if len(nodes) != 4 or nodes[1] not in PHASES:
+            continue
+        drain, _gate, source, _bulk = nodes
+        inner, outer = (drain, source) if source in NETWORK_PORTS else (source, drain)
+        if outer not in NETWORK_PORTS or inner in NETWORK_PORTS:
+            raise spice.SpiceError(f"switch {instance} does not join a capacitor plate to a port of sc_network")
+        groups.setdefault((inner, outer), []).append((instance, nodes, model, parameters))
+    if not groups:
+        raise spice.SpiceError("sc_network holds no switch driven by a clock phase")
+    return groups
+
+
+def switch_name(inner, outer):
+    return f"ron_{inner.lower()}_{outer.lower()}"
+
+
+def resistors(header, netlist, groups, node_levels, rdac_current, out2_level):
+    """rdac at the level-8 current, vset_filter's resistor, and each switch group on, by operating point."""
+    deck = head("model: rdac, the vset_filter resistor and the sc_network switches", header, netlist)
+    deck += "Vddd VDDD 0 {vddd}\n"
+    deck += f"\n* RDAC\nIrdac 0 rdac_top {rdac_current:.9g}\nXrdac rdac_top 0 rdac\n"
+    deck += f"\n* VSET FILTER\nVfin fin 0 {out2_level:.9g}\nVfout fout 0 {out2_level - PROBE_V:.9g}\nXfilter fin fout 0 vset_filter\n"
+    deck += "\n* SWITCHES\n* Each group alone, its gates on and PROBE_V across it at its port's working level.\n"
+    names = ["rdac_ohm", "filter_ohm"]
+    for (inner, outer), devices in groups.items():
+        name = switch_name(inner, outer)
+        level = node_levels[outer]
+        deck += f"Vb_{name} b_{name} 0 {level:.9g}\nVa_{name} a_{name} 0 {level + PROBE_V:.9g}\n"
+        for instance, (drain, _gate, source, bulk), model, parameters in devices:
+            gate = "VDDD" if "nmos" in model else "0"
+            nets = {inner: f"a_{name}", outer: f"b_{name}"}
+            body = "0" if bulk == "VSS" else "VDDD"
+            deck += f"{instance}_{name} {nets[drain]} {gate} {nets[source]} {body} {model} {parameters}\n"
+        names.append(name)
+    deck += "\n.control\nop\n"
+    deck += "let rdac_ohm = v(rdac_top)/%.9g\nprint rdac_ohm\n" % rdac_current
+    deck += "let filter_ohm = %g/abs(i(vfout))\nprint filter_ohm\n" % PROBE_V
+    for name in names[2:]:
+        deck += f"let {name} = {PROBE_V:g}/abs(i(va_{name}))\nprint {name}\n"
+    return deck + ".endc\n.end\n", names
+
+
+# OTAS
+
+def otas(header, netlist, rdac_current, out2_level):
+    """Both OTAs open at AC in PH2 with their real loads, the summing nodes held at VCM.
+
+    Each OTA's inverting input sees the AC source through 1 F and its own output through 1 GH, so the
+    loop is closed at DC only. A level shift in the DC path sets OTA2's output to its level-8 value.
+    """
+    deck = head("model: DC gain and unity-gain frequency of both OTAs with their loads in PH2", header, netlist, biquad=True)
+    deck += supplies()
+    deck += f"""
+* NETWORK IN PH2
+{held_phase(2)}Idac 0 DAC {rdac_current:.9g}
+Xrdac DAC 0 rdac
+Vsum1 SUM1 VCM 0
+Vsum2 SUM2 VCM 0
+Xnetwork DAC VCM SUM1 OUT1 SUM2 OUT2 {' '.join(PHASES)} VDDD 0 sc_network
+Xfilter OUT2 VSET 0 vset_filter
+Xwire OUT1 OUT2 0 biquad_wire
+Cgate VSET 0 {LOAD_F:g}
+
+* OTAS
+Xota1 VCM INN1 OUT1 VBN VBNC VBPO VBPCO VDDA 0 ota
+Xota2 VCM INN2 OUT2 VBN VBNC VBPO VBPCO VDDA 0 ota
+Vshift1 OUT1 fb1 0
+Lfb1 fb1 INN1 1e9
+Cac1 INN1 ac1 1
+Vac1 ac1 0 dc 0 ac 1
+Vshift2 OUT2 fb2 {out2_level - VCM:.9g}
+Lfb2 fb2 INN2 1e9
+Cac2 INN2 ac2 1
+Vac2 ac2 0 dc 0 ac 1
+
+.control
+op
+let ota1_out_v = v(out1)
+let ota2_out_v = v(out2)
+print ota1_out_v
+print ota2_out_v
+ac dec 20 10 1g
+let gain1 = db(v(out1)/v(inn1))
+let gain2 = db(v(out2)/v(inn2))
+meas ac ota1_ugf_hz when gain1=0 cross=last
+meas ac ota2_ugf_hz when gain2=0 cross=last
+let ota1_gain = mag(v(out1)[0]/v(inn1)[0])
+let ota2_gain = mag(v(out2)[0]/v(inn2)[0])
+print ota1_gain
+print ota2_gain
+print ota1_ugf_hz
+print ota2_ugf_hz
+.endc
+.end
+"""
+    return deck, ["ota1_gain", "ota2_gain", "ota1_ugf_hz", "ota2_ugf_hz", "ota1_out_v", "ota2_out_v"]
+
+
+# CLOCK
+
+def clock(header, netlist, out2_level):
+    """Phase timing of clock_gen with the switch gates and latch drivers that it drives in the step."""
+    deck = head("model: phase timing of clock_gen with its loads", header, netlist)
+    deck += f"""Vddd vddd_src 0 {{vddd}}
+Rddd vddd_src VDDD 1
+Vclk clk_src 0 pulse(0 {{vddd}} 250n 0.5n 0.5n 249.5n 500n)
+Rclk clk_src CLK 50
+Xclock CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CLKL VDDD 0 clock_gen
+
+* NETWORK
+* The OTAs are left out, their outputs and summing nodes held through resistors.
+Vvcm vcm_src 0 {VCM:g}
+Rvcm vcm_src VCM 50
+Vdac DAC 0 0
+Vout1 out1_src 0 {VCM:g}
+Rout1 out1_src OUT1 1k
+Vout2 out2_src 0 {out2_level:.9g}
+Rout2 out2_src OUT2 1k
+Rsum1 VCM SUM1 10k
+Rsum2 VCM SUM2 10k
+Xnetwork DAC VCM SUM1 OUT1 SUM2 OUT2 {' '.join(PHASES)} VDDD 0 sc_network
+"""
+    for unit in range(UNITS):
+        deck += f"Xdrv{unit} 0 PH1 go{unit} gd{unit} VDDD 0 latch_driver\n"
+    deck += """
+.control
+save v(vddd_src) v(clk) v(ph1) v(ph2)
+tran 0.5n 0.8u
+let half = 0.5*v(vddd_src)[0]
+meas tran t_clk_rise when v(clk)=$&half rise=1
+meas tran t_ph2_rise when v(ph2)=$&half rise=1
+meas tran t_ph2_fall when v(ph2)=$&half fall=1
+meas tran t_ph1_rise when v(ph1)=$&half rise=1 td=0.4u
+meas tran t_ph1_fall when v(ph1)=$&half fall=1 td=0.7u
+let ph2_delay_s = t_ph2_rise - t_clk_rise
+let ph2_s = t_ph2_fall - t_ph2_rise
+let ph1_s = t_ph1_fall - t_ph1_rise
+print ph2_delay_s
+print ph2_s
+print ph1_s
+.endc
+.end
+"""
+    return deck, ["ph2_delay_s", "ph2_s", "ph1_s"]
+
+
+# TRANSISTOR STEP
+
+def step(header, netlist, initial):
+    """The biquad alone as in the set-point bench, its bench current stepping from 0 to level 8.
+
+    initial: node voltages of the model's level-0 rest state, for .ic on OUT1, OUT2, VSET and the
+    summing nodes.
+    """
+    deck = head("model: biquad step from level 0 to level 8 at a falling CLK edge", header, netlist, biquad=True)
+    deck += f"""
+* SUPPLIES AND REFERENCES
+Vdda vdda_src 0 {{vdd}}
+Rvdda vdda_src VDDA 1
+Vddd vddd_src 0 {{vddd}}
+Rvddd vddd_src VDDD 1
+Rvss VSS 0 1
+Iref IREF 0 {IREF:g}
+Vvcm vcm_src 0 {VCM:g}
+Rvcm vcm_src VCM 50
+
+* CLOCK
+* CLK falls on every multiple of 500 ns, and the step lands on one of those edges.
+Vclk clk_src 0 pulse(0 {{vddd}} 250n 0.5n 0.5n 249.5n 500n)
+Rclk clk_src CLK 50
+
+* DAC NODE
+Idac 0 DAC pwl(0 0 {STEP_S:g} 0 {STEP_S + 0.5e-9:g} {STEP_A:g})
+Xload DAC VSS rdac
+XCWD DAC VSS cparasitic C={DAC_NODE_F:g}
+
+* BIAS AND BIQUAD
+Xbias IREF VBP VBPC VBN VBNC VBPO VBPCO VDDA VSS bias_mirror
+Xbq DAC VCM CLK VSET CLKL PH1 VBN VBNC VBPO VBPCO VDDA VDDD VSS biquad
+Cload VSET 0 {LOAD_F:g}
+
+* PH1 LOAD
+"""
+    for unit in range(UNITS):
+        deck += f"Xdrv{unit} VSS PH1 go{unit} gd{unit} VDDD VSS latch_driver\n"
+    deck += f"""
+* START
+* The operating point is solved with the integrators at the model's level-0 rest state, so
+* a short level-0 run stands in for the long power-up of the set-point bench. The switches' charge
+* offset of about 1 mV on OUT2, which the model leaves out, builds up during that run.
+.ic v(xbq.out1)={initial['out1']:.6f} v(xbq.out2)={initial['out2']:.6f} v(VSET)={initial['vset']:.6f}
++ v(xbq.sum1)={initial['sum1']:.6f} v(xbq.sum2)={initial['sum2']:.6f}
+
+.control
+save v(VSET)
+tran 4n {STOP_S:g}
+wrdata step.dat v(VSET)
+.endc
+.end
+"""
+    return deck

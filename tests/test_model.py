@@ -1,0 +1,274 @@
+import dataclasses
+import json
+import math
+
+import numpy as np
+import pytest
+from scipy import constants
+
+from model import bench, biquad, chain, dac, decks, dwa, modulator, noise, params, spectrum, spice, units, vset_filter
+from model.params import ParameterError
+from model.spice import SpiceError
+from scripts import model_records
+
+UM2 = 1.5e-15                 # about the cap_cmim density, F/um^2; only ratios matter here
+
+
+def typical(**changes):
+    values = dict(
+        temperature_c=27.0, vcm_v=0.6, clock_hz=2e6, ph1_s=240e-9, ph2_s=240e-9, ph2_delay_s=20e-9,
+        unit_currents_a=[10e-6] * 8, unit_voltages_v=[0.05] * 8, unit_conductance_s=0.0,
+        rdac_ohm=5e3, dac_node_f=100e-15, sample_switch_ohm=3e3,
+        cin_f=11.5 ** 2 * UM2, cfb_f=11.5 ** 2 * UM2, cd_f=16.28 ** 2 * UM2, coff_f=8.12 ** 2 * UM2,
+        ci1_f=21.7 ** 2 * UM2, cc_f=11.5 ** 2 * UM2, ci2_f=17.65 ** 2 * UM2, cl1_f=1e-12, cl2_f=2e-12,
+        transfer_switch_ohm=10.0, ota1_gain=1e8, ota1_ugf_hz=1e10, ota2_gain=1e8, ota2_ugf_hz=1e10,
+        filter_ohm=50e3, filter_f=7.5e-12, load_f=2e-12)
+    values.update(changes)
+    return values
+
+
+# DWA
+
+def test_dwa_rotates_the_window_by_the_level():
+    rows = dwa.selections([3, 3, 3, 8, 0, 1])
+    on = [list(np.flatnonzero(row)) for row in rows]
+    assert on == [[0, 1, 2], [3, 4, 5], [0, 6, 7], list(range(8)), [], [1]]
+
+
+# BIQUAD
+
+@pytest.mark.parametrize("dac_v", [0.0, 0.4])
+@pytest.mark.parametrize("coff", [8.12 ** 2 * UM2, 4 ** 2 * UM2])
+def test_biquad_rests_at_the_dac_node_plus_the_offset(dac_v, coff):
+    parameters = params.load(typical(coff_f=coff))
+    net = biquad.network(parameters)
+    expected = dac_v + coff / parameters.cfb_f * parameters.vcm_v
+    assert biquad.dc_output(net, dac_v) == pytest.approx(expected, abs=1e-6)
+    assert biquad.dc_state(net, dac_v)[0] == pytest.approx(0, abs=1e-6)
+
+
+def test_biquad_poles_follow_the_capacitor_ratios():
+    p = params.load(typical())
+    ratio = p.cc_f / p.ci2_f
+    loss = p.ci1_f + p.cd_f
+    trace = (p.ci1_f - p.cfb_f * ratio) / loss + 1
+    determinant = (p.ci1_f - p.cfb_f * ratio) / loss + p.cfb_f * ratio / loss
+    expected = np.roots([1, -trace, determinant])
+    found = biquad.poles(biquad.network(p))
+    assert sorted(found, key=lambda z: z.imag) == pytest.approx(sorted(expected, key=lambda z: z.imag), abs=1e-6)
+    assert expected[0].real == pytest.approx(0.78, abs=0.005)
+    assert abs(expected[0].imag) == pytest.approx(0.17, abs=0.005)
+    f0, q = biquad.f0_and_q(biquad.network(p))
+    assert 1e-3 * f0 == pytest.approx(98, abs=1)
+    assert q == pytest.approx(0.69, abs=0.01)
+
+
+def test_smaller_damping_raises_q():
+    nominal = biquad.f0_and_q(biquad.network(params.load(typical())))[1]
+    small = biquad.f0_and_q(biquad.network(params.load(typical(cd_f=12.28 ** 2 * UM2))))[1]
+    assert small > 1.1 > 0.75 > nominal
+
+
+def test_finite_gain_leaves_a_small_error_on_the_rest_level():
+    ideal = biquad.dc_output(biquad.network(params.load(typical())), 0.4)
+    finite = biquad.dc_output(biquad.network(params.load(typical(ota1_gain=1e3, ota2_gain=1e3))), 0.4)
+    assert 1e-5 < abs(finite - ideal) < 1e-2
+
+
+def test_incomplete_settling_leaves_part_of_each_move():
+    p = params.load(typical(ota2_ugf_hz=2e6))
+    tau2 = biquad.transfer_time_constants(p)[1]
+    net = biquad.network(p)
+    quick = biquad.network(params.load(typical()))
+    moved = net.matrix[1, 0] / quick.matrix[1, 0]
+    assert moved == pytest.approx(1 - math.exp(-p.ph2_s / tau2), rel=1e-6)
+
+
+# DAC NODE
+
+def test_units_share_the_output_conductance():
+    currents, voltages = [10e-6] * 8, [0.05] * 8
+    conductance = 1e-9
+    all_on = (sum(currents) + conductance * sum(voltages)) * 5e3 / (1 + 8 * conductance * 5e3)
+    current = all_on / 5e3
+    assert units.output_conductance(currents, voltages, current, all_on) == pytest.approx(conductance, rel=1e-6)
+    p = params.load(typical(unit_conductance_s=conductance))
+    assert units.dac_voltage(p, np.ones((1, 8)))[0] == pytest.approx(all_on, rel=1e-9)
+
+
+def test_dac_node_keeps_what_cin_brings_from_vcm():
+    p = dataclasses.replace(params.load(typical()), ph1_s=2e-9)
+    tau = dac.sampling_time_constant(p)
+    level = 0.4
+    start = (p.dac_node_f * level + p.cin_f * p.vcm_v) / (p.dac_node_f + p.cin_f)
+    sampled = dac.sampled(p, [level, level])
+    assert sampled[1] - level == pytest.approx((start - level) * math.exp(-2e-9 / tau), rel=1e-9)
+    assert sampled[1] > level
+
+
+# NOISE
+
+def test_ktc_samples_have_the_power_of_kt_over_c():
+    capacitance, temperature = 200e-15, 27.0
+    samples = noise.ktc_voltages(capacitance, temperature, 200000, np.random.default_rng(5))
+    expected = constants.k * (temperature + constants.zero_Celsius) / capacitance
+    assert np.var(samples) == pytest.approx(expected, rel=0.02)
+
+
+def test_switched_charges_sum_every_branch_twice():
+    p = params.load(typical())
+    charges = noise.switched_charges(p, 100000, np.random.default_rng(7))
+    kt = constants.k * (p.temperature_c + constants.zero_Celsius)
+    assert np.var(charges[:, 0]) == pytest.approx(2 * kt * (p.cin_f + p.cfb_f + p.cd_f + p.coff_f), rel=0.03)
+    assert np.var(charges[:, 1]) == pytest.approx(2 * kt * p.cc_f, rel=0.03)
+
+
+# VSET FILTER AND STEP
+
+@pytest.mark.parametrize("low, high", [(0.3, 0.7), (0.7, 0.3)])
+def test_first_order_step_settles_in_tau_log_200(low, high):
+    tau, step = 0.5e-6, 2e-6
+    time = np.arange(0, 8e-6, 2e-9)
+    source = np.where(time < step, low, high)
+    vset = vset_filter.response(time, source, tau, low)
+    settle, initial, final = chain.settling(time, vset, step)
+    assert settle == pytest.approx(tau * math.log(200), rel=0.005)
+    assert (initial, final) == pytest.approx((low, high), abs=1e-4)
+
+
+def test_filter_follows_a_ramp_exactly():
+    tau = 0.5e-6
+    time = np.linspace(0, 5e-6, 51)
+    vset = vset_filter.response(time, 1e5 * time, tau, 0.0)
+    expected = 1e5 * (time - tau * (1 - np.exp(-time / tau)))
+    assert vset == pytest.approx(expected, abs=1e-9)
+
+
+def test_model_step_reaches_level_8_above_the_offset():
+    p = params.load(typical())
+    time, vset = chain.step(p, 2.5e-6, 30e-6, 0.0, 80e-6)
+    settle, initial, final = chain.settling(time, vset, 2.5e-6)
+    offset = p.coff_f / p.cfb_f * p.vcm_v
+    assert initial == pytest.approx(offset, abs=1e-4)
+    assert final == pytest.approx(0.4 + offset, abs=1e-3)
+    assert 10e-6 < settle < 14e-6
+
+
+# MODULATOR AND SNDR
+
+def test_modulator_mean_follows_a_constant_input():
+    codes = modulator.second_order(np.full(4000, 4.3))
+    assert codes.min() >= 0 and codes.max() <= 8
+    assert codes[100:].mean() == pytest.approx(4.3, abs=2e-3)
+    assert set(modulator.second_order(np.full(50, 9.0))) == {8}
+
+
+def test_sndr_of_a_sine_in_known_white_noise():
+    count, sample_hz, band_hz = 2 ** 18, 2e6, 10e3
+    tone_bin = spectrum.coherent_bin(3e3, sample_hz, count)
+    amplitude, sigma = 0.1, 1e-3
+    index = np.arange(count)
+    record = amplitude * np.sin(2 * np.pi * tone_bin * index / count) + np.random.default_rng(3).normal(0, sigma, count)
+    noise_bins = int(band_hz * count / sample_hz) - spectrum.DC_BINS - (2 * spectrum.TONE_BINS + 1)
+    expected = 10 * math.log10(amplitude ** 2 / 2 / (sigma ** 2 * noise_bins / (count / 2)))
+    assert spectrum.in_band_sndr(record, sample_hz, tone_bin, band_hz) == pytest.approx(expected, abs=0.3)
+
+
+def test_sndr_refuses_a_tone_outside_the_band():
+    with pytest.raises(ValueError):
+        spectrum.in_band_sndr(np.ones(4096), 2e6, 100, 10e3)
+
+
+# PARAMETERS
+
+def test_parameters_load_and_round_trip(tmp_path):
+    loaded = params.load(typical())
+    params.save(loaded, tmp_path / "parameters.json")
+    assert params.load_file(tmp_path / "parameters.json") == loaded
+
+
+@pytest.mark.parametrize("change", [
+    {"cd_f": None}, {"cd_f": "4e-13"}, {"cd_f": float("nan")}, {"cd_f": 4e-9}, {"ota1_gain": True},
+    {"unit_currents_a": [10e-6] * 7}, {"extra_f": 1e-12}])
+def test_a_bad_parameter_fails(change):
+    values = typical(**change)
+    if change.get("cd_f", 0) is None:
+        del values["cd_f"]
+    with pytest.raises(ParameterError):
+        params.load(values)
+
+
+def test_a_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(typical())[:-20])
+    with pytest.raises(ParameterError):
+        params.load_file(path)
+    path.write_text(json.dumps(typical(rdac_ohm=float("nan"))))
+    with pytest.raises(ParameterError):
+        params.load_file(path)
+
+
+# NGSPICE OUTPUT AND NETLIST
+
+def test_printed_values_are_read_and_garbled_ones_fail():
+    assert spice.printed("ota1_gain = 7.2e+04\n", ["ota1_gain"]) == {"ota1_gain": 7.2e4}
+    for text in ("ota1_gain = 7.2.4\n", "ota1_gain = nan\n", "ota2_gain = 1\n", "ota1_gain = \n"):
+        with pytest.raises(SpiceError):
+            spice.printed(text, ["ota1_gain"])
+
+
+def test_a_failed_run_is_found_in_its_log(tmp_path):
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+
+    class Done:
+        def wait(self):
+            return 0
+
+    with pytest.raises(SpiceError):
+        spice.finish(tmp_path, "run", Done())
+
+
+NETLIST = """* cells
+.subckt sc_network DAC VCM SUM1 OUT1 SUM2 OUT2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD VSS
+XMNIN TIN PH1 DAC VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XCIN B1 TIN cap_cmim w=11.5e-6
++ l=11.5e-6 m=1
+XMNB1S B1 PH2E SUM1 VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+XMPB1S SUM1 PH2EB B1 VDDD sg13_lv_pmos w=1.3u l=0.3u ng=1 m=1
+.ends sc_network
+"""
+
+
+def test_netlist_devices_and_switch_groups():
+    devices = spice.devices(NETLIST, "sc_network")
+    assert devices[1] == ("XCIN", ["B1", "TIN"], "cap_cmim", "w=11.5e-6 l=11.5e-6 m=1")
+    groups = decks.switch_groups(devices)
+    assert sorted(groups) == [("B1", "SUM1"), ("TIN", "DAC")]
+    assert len(groups[("B1", "SUM1")]) == 2
+    with pytest.raises(SpiceError):
+        spice.devices(NETLIST, "vset_filter")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_transfer_switch_is_the_highest(order):
+    groups = {("TIN", "DAC"): [], ("B1", "SUM1"): [], ("TD", "OUT1"): []}
+    found = {"ron_tin_dac": 3e3, **dict(list({"ron_b1_sum1": 5e3, "ron_td_out1": 9e3}.items())[::order])}
+    assert bench.switch_resistances(groups, found) == (3e3, 9e3)
+
+
+# RECORDS
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_records_pick_the_sample_with_the_widest_spread(order):
+    wide, narrow = np.array([10.2, 9.8] * 4) * 1e-6, np.array([10.05, 9.95] * 4) * 1e-6
+    samples = dict([(3, wide), (7, narrow)][::order])
+    assert model_records.worst(samples) == 3
+
+
+def test_records_read_a_tone_in_db_of_full_scale():
+    count, sample_hz = 2 ** 12, 2e6
+    tone_bin = 41
+    current = 80e-6 / 2 + 1e-6 * np.sin(2 * np.pi * tone_bin * np.arange(count) / count)
+    level, frequency = model_records.largest_tone(current, sample_hz, 80e-6, sample_hz / 2)
+    assert level == pytest.approx(20 * math.log10(1 / 80), abs=0.05)
+    assert frequency == pytest.approx(tone_bin * sample_hz / count)
