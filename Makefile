@@ -101,3 +101,12 @@ RUN_NAME ?= signoff run signoff/ranked_vset.toml
 datasheet:
 	python3 -m scripts.datasheet --values $(RUN)/values.csv --run "$(RUN_NAME)" --sequence build/sequence/runs
 	python3 -m scripts.datasheet_plots --run $(RUN) --sequence build/sequence/runs --label "$(RUN_NAME)"
+
+# BEHAVIOURAL MODEL RECORDS OUTSIDE CI
+# The model bench at tt and 30 unit_match mismatch samples (runs in build/model_records), then
+# doc/model_records.md and the datasheet's spectrum from the same parameters.
+.PHONY: model-records
+
+model-records: setup all
+	python3 -m scripts.model_records --cores $(SWEEP_CORES)
+	python3 -m scripts.plot_model_spectrum build/model_records/model/spec/model/tt/parameters.json doc/model_spectrum.png

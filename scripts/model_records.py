@@ -29,9 +29,19 @@ FIGURES = ("settle_us", "model_settle_us", "settle_error_pct", "sndr_db", "biqua
 
 # INPUTS
 
-def model_run():
-    """Parameters and printed figures of the model bench at tt, run here."""
-    text = sweep_runs.sweep(SIGN_OFF, ["model"], MODEL_OUT, 1, corners=["tt"])
+def sweep(benches, out, cores, reuse, **options):
+    """What `signoff sim` printed, from a new run or, with reuse, from the last one kept beside its folder."""
+    if reuse:
+        try:
+            return Path(f"{out}.log").read_text()
+        except OSError as error:
+            raise SweepError(f"no earlier run to reuse: {error}") from None
+    return sweep_runs.sweep(SIGN_OFF, benches, out, cores, **options)
+
+
+def model_run(reuse):
+    """Parameters and printed figures of the model bench at tt."""
+    text = sweep(["model"], MODEL_OUT, 1, reuse, corners=["tt"])
     fault = sweep_runs.read_outcomes(text).get(("model", "tt"))
     if fault is None or fault:
         raise SweepError(fault or "signoff printed nothing for the model bench at tt")
@@ -40,9 +50,9 @@ def model_run():
     return parameters, figures
 
 
-def mismatch_samples(cores):
+def mismatch_samples(cores, reuse):
     """{sample: eight unit currents} from unit_match over fixed-seed samples, and {sample: reason} for the rest."""
-    text = sweep_runs.sweep(SIGN_OFF, ["unit_match"], MISMATCH_OUT, cores, corners=["tt"], samples=SAMPLES)
+    text = sweep(["unit_match"], MISMATCH_OUT, cores, reuse, corners=["tt"], samples=SAMPLES)
     sweep_runs.read_outcomes(text)
     currents, failed = {}, {}
     names = [f"i_dac{unit}" for unit in range(dwa.UNITS)]
@@ -173,7 +183,7 @@ def write(parameters, figures, samples, failed, mismatch_error):
               "for inputs near 0 or 8.", ""]
     sets = [("as simulated", nominal)]
     if worst_sample:
-        sets.append((f"mismatch sample {worst_sample}", samples[worst_sample]))
+        sets.append((f"of mismatch sample {worst_sample}", samples[worst_sample]))
     lines += ["| input (levels) | units | largest in band | largest up to fs/2 |", "|---|---|---|---|"]
     for name, currents in sets:
         for level, (band_db, band_hz), (any_db, any_hz) in dwa_tones(parameters, np.asarray(currents)):
@@ -181,7 +191,8 @@ def write(parameters, figures, samples, failed, mismatch_error):
     lines.append("")
     lines += ["A slow input, a -6 dB sine near 1 kHz, gives an in-band SNDR of the DAC current of "
               + " and ".join(f"{slow_sine(parameters, np.asarray(currents)):.1f} dB with the units {name}"
-                             for name, currents in sets) + ".", ""]
+                             for name, currents in sets) + ".", "",
+              "Entries under -200 dB are the numerical floor of a pattern with no tone.", ""]
 
     # MISMATCH
     lines += ["## Unit errors under mismatch", ""]
@@ -207,9 +218,10 @@ def write(parameters, figures, samples, failed, mismatch_error):
 def main(arguments):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="read the runs of the last call instead of running again")
     options = parser.parse_args(arguments)
     try:
-        parameters, figures = model_run()
+        parameters, figures = model_run(options.reuse)
     except (SweepError, ParameterError, MeasureError) as error:
         DOC.write_text("# Behavioural model records\n\nThe model bench at tt could not be run, so no record was made: "
                        f"{error}\n")
@@ -217,7 +229,7 @@ def main(arguments):
         return 1
     samples, failed, mismatch_error = {}, {}, ""
     try:
-        samples, failed = mismatch_samples(options.cores)
+        samples, failed = mismatch_samples(options.cores, options.reuse)
     except SweepError as error:
         mismatch_error = str(error)
     write(parameters, figures, samples, failed, mismatch_error)

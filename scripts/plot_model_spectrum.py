@@ -52,7 +52,7 @@ def main(arguments):
     axes.set_ylim(-140, 5)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(Path(arguments[1]))
+    figure.savefig(Path(arguments[1]), metadata={"Description": "drawn by scripts/plot_model_spectrum.py"})
     print(f"wrote {arguments[1]}: SNDR {sndr:.2f} dB")
     return 0
 

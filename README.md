@@ -133,6 +133,36 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 | biquad, ranked_vset | `netlist/*.spice` | connections only, with the estimated wire loads of both OTA outputs in a separate subcircuit |
 | dwa | `rtl/dwa.sv` | DWA pointer: on each rising CLKL edge, units p to p+n-1 (mod 8) on and p becomes p+n; codes 9 to 15 taken as 8; test decode |
 
+## Behavioural model
+
+The `model` package runs the chain once a clock cycle: a second-order modulator (error feedback, NTF (1 - z^-1)^2, nine levels with clamping), the DWA pointer, the eight unit currents with their output conductance into rdac, the DAC node sampled in PH1 with the charge that CIN brings back from VCM, the discrete-time biquad with each OTA's finite gain and incomplete settling in PH2, and the VSET filter. kT/C noise is drawn with a fixed seed for every switched branch in both phases, so its noise figures are an estimate from those terms, not a noise simulation of the clocked circuit.
+
+The command bench `python3 -m model.bench` (bench `model`) takes every parameter from its own block simulations at the corner, through signoff's header and netlist, and writes them to `parameters.json` in its run folder. A missing, non-numeric, infinite or out-of-range parameter stops the bench.
+
+| parameter | block simulation |
+|---|---|
+| unit currents and output conductance | operating points of the extracted array into rdac, each unit alone and all on |
+| rdac | operating point at the all-on current |
+| capacitances | every cap_cmim of sc_network and vset_filter alone, AC at 1 MHz |
+| vset_filter resistance, switch on-resistance | operating points with 1 mV across each, at its working level |
+| OTA DC gain and unity-gain frequency | AC with each OTA open above DC, its PH2 load in place and OTA2 at its level-8 output |
+| phase timing | one cycle of clock_gen with the switch gates and latch drivers |
+
+The bench then runs the biquad alone as the set-point bench builds it, its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. `signoff sim` gave these figures on the schematic with the extracted array:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| settle_us (transistors) | 12.78 | 13.27 | 12.76 |
+| model_settle_us | 12.50 | 12.82 | 12.38 |
+| settle_error_pct (model_agreement, at most 15%) | 2.22 | 3.37 | 3.03 |
+| biquad_q (project row, 0.65 to 0.75) | 0.693 | 0.701 | 0.693 |
+| biquad_f0_khz | 98.6 | 97.3 | 98.7 |
+| sndr_db (stretch, at least 60 dB) | 61.97 | 62.08 | 61.63 |
+| ota1_gain_db, ota1_ugf_mhz | 97.3, 19.0 | 87.5, 12.9 | 101.7, 26.6 |
+| ota2_gain_db, ota2_ugf_mhz | 98.0, 14.5 | 87.6, 9.6 | 102.1, 20.8 |
+
+One bench run at tt used 412 CPU-seconds, nearly all of it in the transistor step. sndr_db is taken at -6 dBFS near 3 kHz over 2^16 cycles (Hann window, 3 bins left out above DC and on each side of the tone). `make model-records` (outside CI) writes doc/model_records.md, with SNDR against level, DWA tones and unit errors under mismatch, and the datasheet's spectrum, doc/model_spectrum.png.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -144,7 +174,8 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 | `flow/` | the OpenROAD flow of the DWA pointer: configuration, SDC, track, routing and repair settings, and the timing session |
 | `benches/` | ngspice decks, one a bench |
 | `measure/` | post scripts that turn bench output into figures |
+| `model/` | the behavioural model and its command bench |
 | `signoff/` | the sign-off configurations (the whole IP, and the drawn array alone), the locked limits and the pending list |
 | `sweeps/` | configurations of the runs outside CI: crossed corners, the set-point under mismatch, the demo |
-| `tests/` | pytest tests of the measurement code, test cases and the planted faults |
-| `doc/` | design review, design notes, results over corners, crossed corners, set-point mismatch, the drawn array |
+| `tests/` | pytest tests of the measurement code and the model, test cases and the planted faults |
+| `doc/` | design review, design notes, results over corners, crossed corners, set-point mismatch, the drawn array, the model's records |
