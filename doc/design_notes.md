@@ -76,3 +76,10 @@ No figure moved by more than a tenth of its margin. The old figures are those of
 | inl_mv | tt | 0.039 | 0.068 | 0.196 |
 | inl_mv | ff_hot (worst) | 0.062 | 0.120 | 0.194 |
 | power_mw | tt | 0.2165 | 0.2168 | 0.018 |
+
+## Behavioural model
+
+- **The clock timing deck took 58 CPU-seconds** with a 0.1 ns step over 1.3 us. The model needs the phase widths and the PH2 delay to a nanosecond or so, so the deck now runs one cycle (0.8 us) on ngspice's own step, in 19 CPU-seconds at tt.
+- **The transistor step is cut to 20 us.** The step lands at 2.5 us and the final level is the mean over the last 2 us, about 15.5 us after the step, while the envelope of the Q 0.69 response still decays with about 2.2 us. On the model at tt the cut moves the settling time from 12.30 us (a run 30 us past the step) to 12.50 us. The transistor figure and the model's are read over the same windows, so the cut enters both alike.
+- **The model leaves out the switches' charge.** On the transistors it lifts VSET by 1.1 mV at level 0 and 0.3 mV at level 8 at tt (0.3013 V and 0.6999 V against the model's 0.3003 V and 0.6996 V), 0.2% of the step, which the settling comparison takes as a small change of the band.
+- **The settling terms are small.** At tt the DAC node settles with 2.1 ns in a 240 ns PH1, and the first integrator with 31 ns (OTA and switches) in a 240 ns PH2, which leaves 4e-4 of each move; the second leaves 4e-6. The model keeps these terms, but at these values the biquad's response is set by its capacitor ratios.
