@@ -11,6 +11,8 @@ ranked-vset is a reference DAC for dynamic voltage scaling. It sets the VSET inp
  IREF 10 uA ─────────────► bias_mirror ── VBP, VBPC ────────────────┘    VBN, VBNC, VBPO, VBPCO ──┘
 ```
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating conditions, every figure over the corners, the main curves, the modes and the supply sequencing.
+
 ## Results
 
 Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml`, on the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it. The bench column names the deck in `benches/` that made each figure. `doc/results.md` gives each row at each corner, and `signoff/pending` lists what is open. The rows with no figure belong to parts not built yet: the behavioural model, the logic's own bench and its flow.
@@ -55,6 +57,15 @@ The plot is the step bench at tt from the same run (schematic with the extracted
 ![unit_array as drawn](doc/unit_array.png)
 
 The unit array is drawn by `layout/unit_array.tcl`, one Magic script, and signed off on its own by `signoff/unit_array.toml` (DRC, LVS, a capacitance-only extraction, and unit_sigma on the extracted array). The 32 M1 segments sit in a 4 by 8 common centroid (rows ABCDDCBA, EFGHHGFE, EFGHHGFE, ABCDDCBA for units 0 to 7) inside a ring of dummy segments. Below it, each unit is one identical slice: its latch driver and test-select inverter on VDDD above the cascode, switches and dump steering on VDDA, so every unit sees the same COM, DAC and dump wiring. The array is 44222 um² and carries 2.33 pF of wiring capacitance in all (48 fF on the DAC node, 6.7 fF on each switch common node), by the extraction of the last `signoff run signoff/unit_array.toml`; that run gave 0.293% unit sigma, worst of 30 samples, on the extracted array.
+
+## Logic
+
+`rtl/dwa.sv` is the only logic. `python3 -m scripts.logic_bench` (bench `logic`, also `make logic`) runs two Icarus testbenches on it:
+
+- `benches/logic/dwa_tb.sv` reads a vector file that `scripts/dwa_vectors.py` writes from the model's DWA rule (`model/dwa.py`): every code 0 to 15 from every pointer position, with test mode off and with each unit under test, then 3000 cycles of random codes from a fixed seed with reset pulses and test-mode changes mid-stream. It compares unit_on and unit_test after every rising clock edge and counts the failures.
+- `benches/logic/dwa_reset_tb.sv` asserts reset before the first clock with the inputs unknown, holds it through clock edges, and then, in each of 200 trials, asserts it at a random nanosecond of the clock period after a random run of codes with test mode mostly on. It counts the output bits that are still unknown after reset.
+
+The bench prints failures and unknown_outputs for the rows logic_bench and logic_reset, and fails when a tool, a count or a bench's last line is missing. The planted fault code9_clamp lets code 9 through the level clamp and is caught by logic_bench.
 
 ## Logic flow
 
@@ -172,10 +183,10 @@ One bench run at tt used 412 CPU-seconds, nearly all of it in the transistor ste
 | `layout/` | the Magic script that draws unit_array |
 | `rtl/` | the DWA pointer in SystemVerilog and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow of the DWA pointer: configuration, SDC, track, routing and repair settings, and the timing session |
-| `benches/` | ngspice decks, one a bench |
+| `benches/` | ngspice decks, one a bench, and the Icarus testbenches of the logic in `benches/logic/` |
 | `measure/` | post scripts that turn bench output into figures |
 | `model/` | the behavioural model and its command bench |
 | `signoff/` | the sign-off configurations (the whole IP, and the drawn array alone), the locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI: crossed corners, the set-point under mismatch, the demo |
+| `sweeps/` | configurations of the runs outside CI: crossed corners, the set-point under mismatch, supply sequencing, the demo |
 | `tests/` | pytest tests of the measurement code and the model, test cases and the planted faults |
-| `doc/` | design review, design notes, results over corners, crossed corners, set-point mismatch, the drawn array, the model's records |
+| `doc/` | the datasheet, design review, design notes, results over corners, crossed corners, set-point mismatch, the model's records, and the plots |
