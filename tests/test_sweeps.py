@@ -149,8 +149,10 @@ def test_a_missing_sweep_log_fails(tmp_path, monkeypatch):
 def test_sweeps_simulate_what_the_sign_off_simulates():
     sign_off = tomllib.loads(Path("signoff/ranked_vset.toml").read_text())
     benches = {bench["name"]: bench for bench in sign_off["bench"]}
-    # The set-point bench holds no unit array, so the mismatch sweep needs no [[cell]] for it.
-    shared = {"sweeps/crossed.toml": ["library", "spice", "cell"], "sweeps/mismatch.toml": ["library", "spice"]}
+    # The set-point bench holds no unit array, so the mismatch sweep needs no [[cell]] for it, and the
+    # offset bench holds only the OTA and its bias.
+    shared = {"sweeps/crossed.toml": ["library", "spice", "cell"], "sweeps/mismatch.toml": ["library", "spice"],
+              "sweeps/ota_offset.toml": ["spice"]}
     for path, keys in shared.items():
         sweep = tomllib.loads(Path(path).read_text())
         for key in keys:

@@ -187,6 +187,6 @@ One bench run at tt used 412 CPU-seconds, nearly all of it in the transistor ste
 | `measure/` | post scripts that turn bench output into figures |
 | `model/` | the behavioural model and its command bench |
 | `signoff/` | the sign-off configurations (the whole IP, and the drawn array alone), the locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI: crossed corners, the set-point under mismatch, supply sequencing, the demo |
+| `sweeps/` | configurations of the runs outside CI: crossed corners, the set-point under mismatch, supply sequencing, the offset of one OTA, the demo |
 | `tests/` | pytest tests of the measurement code and the model, test cases and the planted faults |
 | `doc/` | the datasheet, design review, design notes, results over corners, crossed corners, set-point mismatch, the model's records, and the plots |

@@ -31,6 +31,47 @@ Failures met while building the chain, with their cause and fix. Figures are fro
 
 - **The set-point misses under mismatch.** Over 30 fixed-seed samples at tt (`make mismatch`), VSET less the DAC node less 0.3 V has a sigma of 4.55 mV and a worst sample of -9.12 mV, so 6 of the 29 samples that ran miss the function row's 5 mV. A least-squares fit over the samples gives 4.39 times OTA1's input error plus 1.9 times OTA2's: OTA1 alone accounts for 3.8 mV of the sigma, OTA2 for 1.8 mV and capacitor and switch mismatch for 0.5 mV. The input pairs give about 0.9 mV of offset sigma each. To bring the worst of 30 under 5 mV the set-point sigma must fall by about 2.5 times, which needs about six times the input-pair area in both OTAs, or integrators that cancel their offset (correlated double sampling around OTA1 at least). Neither is built yet, and the item stands on signoff/pending with its figure. Sample 28 stopped with 'timestep too small' at 4.5 us (node vdda, 4 ns step ceiling) and is recorded as a failed run. The same sample ran through with a 3 ns and a 5 ns ceiling in scratch runs outside the sweep and gave 5.65 mV both times, a seventh miss; samples 2 and 14 moved by under 0.005 mV between 4 and 5 ns.
 
+## OTA offset
+
+The set-point spread comes from the offset of the OTAs, so we measured it on one OTA at a time. The ota_offset bench (sweeps/ota_offset.toml) holds both OTAs on one bias mirror, each in unity feedback at VCM with the biquad's output capacitance, and prints each output less VCM from an operating point. `signoff sim sweeps/ota_offset.toml ota_offset --corner tt --samples 30` takes under a minute.
+
+- **The first cut had 0.98 and 0.71 mV of offset sigma** (0.85 mV over all 60 OTAs of the 30 samples). To find the source, scratch runs of the same deck kept mismatch on one group of devices at a time (mm_ok=0 on the others), over 50 seeds for the first cut and 30 for the attempts. The table gives each group's share. The kit's Pelgrom coefficients (3.9 mV um for NMOS and 2.2 mV um for PMOS thresholds, plus 2 nm of L) with the pairs' gm referred to the input's 290 uS account for the first three rows: the fold sources enter with gm 305 uS and the mirror with 94 uS. The PMOS boost row is not a threshold of the main path. Its own offset of about 6.6 mV (MB1/MB2 are 1 um2) sets FOLDR against FOLDL, and the fold sources' 10.5 uS of gds at 0.13 V of Vds turns that into current. Tail, cascodes, NMOS boost and bias mirror give under 0.03 mV each.
+
+| group | first cut (mV) | attempt 1 (mV) | attempt 2 (mV) |
+|---|---|---|---|
+| input pair M1/M2 | 0.75 | 0.26 | 0.26 |
+| fold sources M4/M5 | 0.39 | 0.14 | 0.14 |
+| NMOS mirror M10/M11 | 0.41 | 0.22 | 0.28 |
+| PMOS boost amplifier | 0.41 | 0.18 | 0.11 |
+| whole OTA, 60 OTAs | 0.85 | 0.39 | 0.42 |
+
+- **Attempt 1 left too little phase margin.** Its worst loop kept 60.6 deg at ff_cold, inside the stability row but under the 62 deg that we asked of each attempt. M1/M2 went to 180/3 um (540 um2), M4/M5 to 216/3 um, M10/M11 to 20/4 um and MB1/MB2 to 4/1 um, each at its old W/L except M4/M5: at 3 um they carried 17% more than the 1 um VBPO diode sets, so W was cut from 252 to 216 um to keep 16 uA. gm/Id moved by under 5%, and the gain at 0.28 and 0.77 V rose by 1 to 4 dB at tt and ss_hot. Offset sigma fell to 0.39 and 0.38 mV, but the worst phase margin was 60.6 deg at ff_cold (tt 63.2, ss_cold 65.6, ss_hot 65.2, ff_hot 63.0). Estimated from the capacitances of the operating point, the mirror's 0.84 pF of gate capacitance put its pole near 18 MHz (70 MHz before), and M4 at 3 um next to the edge of saturation adds 74 fF of gate-drain capacitance to the fold node, whose pole fell from about 280 to 115 MHz. The input pair's 1.2 pF of gate capacitance lowered OTA1's crossover in ph2 from 17 to 9 MHz, which was not enough to keep clear of those poles. The nominal set-point read 0.25 mV.
+- **Attempt 2 met the margin but missed the psrr row, so the OTA stays as first cut.** The mirror went back to 16/3.2 um (51 um2), and the PMOS boost's pair (MB1/MB2, now 8/2 um) and the lower half of its mirror (MB8/MB9, now 2/8 um) were enlarged instead, which leaves the main signal path alone. Offset sigma is 0.44 and 0.40 mV. The worst phase margins are tt 66.3, ss_cold 68.8, ss_hot 68.1, ff_cold 63.7 and ff_hot 65.5 deg. The nominal set-point reads 0.35 mV. At ss_hot, where OTA2 crosses at 2.6 MHz, it reads -0.57 mV against -0.88 mV for the first cut (scratch runs of the same bench at that corner). The gain from 0.28 to 0.77 V stays at 79 dB or more at every corner (ff_hot 79.7 and 86.6 dB at the two ends).
+- **Attempt 3 missed the nominal set-point.** With M1/M2 at 180/4.8 um (864 um2, gm/Id 26) and M10/M11 at 19/3.8 um (72 um2), offset sigma was 0.40 and 0.36 mV and the margins held (tt 66.8, ss_cold 66.5, ss_hot 67.5, ff_cold 65.1, ff_hot 66.1 deg). The nominal set-point read 1.12 mV with a drift of -1.76 mV between the last two windows, so VSET was still approaching at 24 us. The input pair's gate capacitance on OTA2's summing node had cut its crossover in ph2 from 9.0 MHz in the first cut to 2.2 MHz at tt and 1.2 MHz at ff_hot, down at the boost loops' own 0.55 to 2.7 MHz.
+- **The set-point window reads slightly high on attempt 2.** Attempts 1 and 2 both drift by -0.62 mV between 16 to 20 and 20 to 24 us, against about +0.2 mV on the first cut. A 40 us scratch run of attempt 2 without mismatch settled at 0.24 mV (0.35 mV at 20 to 24 us, 0.21 to 0.25 mV in every window from 24 to 40 us), so the set-point bench now reads about 0.1 mV high rather than 0.02 mV.
+- **Sizing stops near 0.4 mV per OTA.** Each pair trades its offset against a pole at the current and gm/Id that the swing needs: the input pair against OTA2's crossover and the settling of VSET, the fold sources against the fold node, and the mirror against the mirror pole in OTA1's loop. The PMOS boost is the one cheap term. The 0.35 mV that keeps the worst of 30 samples under 5 mV with margin needs offset cancellation around OTA1 (correlated double sampling) or a loop that allows a larger mirror.
+
+Predicted from the 30 offset samples of attempt 2 and the fitted gains (4.39 times OTA1's offset plus 1.9 times OTA2's, less 0.47 mV), the set-point sigma is 1.95 mV (2.0 mV with the 0.51 mV of capacitor and switch mismatch), and the worst of those 30 draws is -3.76 mV. The same prediction from the first cut's offset samples gives a sigma of 4.63 mV and a worst of -8.89 mV, against 4.55 and -9.12 mV on the set-point bench. The set-point draws are not the same as the offset bench's, and the worst of 30 fresh draws is typically 2.3 sigma, or about 4.7 mV. One draw of 30 in three would still have a sample over 5 mV, so the function row is not yet assured.
+
+The set-point bench itself ran the first 10 of the 30 samples on attempt 2 (`signoff sim sweeps/mismatch.toml setpoint --corner tt --samples 10 -j 2`, about 9 minutes a pair of samples). Every sample meets the function row, the worst being 3.31 mV, with a sigma of 1.71 mV over the ten. On the first cut four of the same samples missed and their sigma was 4.90 mV. The samples use the same seeds as the first cut's. Samples 11 to 30 have not been run, and `make mismatch` has not been rerun, so the figures of the Set-point under mismatch document are still the first cut's.
+
+| sample | first cut (mV) | attempt 2 (mV) | attempt 2, OTA1 input (mV) | attempt 2, OTA2 input (mV) |
+|---|---|---|---|---|
+| 1 | -0.907 | -2.046 | -0.337 | 0.166 |
+| 2 | 6.611 (miss) | 1.431 | 0.708 | -0.524 |
+| 3 | 3.611 | -0.765 | -0.249 | 0.136 |
+| 4 | -1.539 | -0.733 | -0.337 | 0.093 |
+| 5 | -7.858 (miss) | -0.184 | -0.402 | 0.281 |
+| 6 | -0.357 | 0.941 | 0.298 | -0.194 |
+| 7 | 0.568 | 3.310 | 0.413 | 0.499 |
+| 8 | 0.649 | -0.844 | 0.103 | -0.331 |
+| 9 | 7.284 (miss) | 2.840 | 0.550 | -0.079 |
+| 10 | -6.396 (miss) | 0.098 | 0.179 | -0.056 |
+
+Every sample of attempt 2 drifts by -0.59 to -0.63 mV between the last two windows, as the nominal run does. The first cut's fit predicts these ten samples with a residual of 0.67 mV sigma and a mean of +0.47 mV, which is the shift of the nominal set-point.
+
+Before landing, attempt 2 was run on two full-chain benches at ff_cold, the corner of least PSRR, with `signoff sim signoff/ranked_vset.toml psrr --corner ff_cold` and the same for ripple (schematic with the extracted array). Ripple read 2.12 mV against 2.20 mV on the first cut, but psrr fell to 25.95 dB (2.52 mV at 1.5 MHz and 1.51 mV at the 0.5 MHz alias on VSET) against 34.58 dB on the first cut and the row's 30 dB. The cause was not traced in the time left. The enlarged fold sources and the PMOS boost both set how the fold nodes follow VDDA, so either may carry the supply into OUT2. Attempt 2 was therefore not landed, and the OTA keeps the first cut's sizes. The offset bench and these records stay. With three attempts recorded and each missing a row, the set-point under mismatch stays open on signoff/pending. Sizing alone reaches about 0.4 mV per OTA at best and then trades against stability, settling or supply rejection, so the fix that remains is offset cancellation around OTA1 (correlated double sampling), which changes the architecture and needs its own review.
+
 ## Full chain
 
 - **The DWA outputs stayed at zero in the first co-simulation.** d_cosim gives the first node of its input and output lists the top bit of the Verilog vector, so the clock landed on TEST_SEL2 and the logic never clocked. The node lists in `netlist/dwa_logic_cosim.spice` now run from the top bit down, and a 5 us run with code 5 gave the expected rotation (bits 0 to 4, then 5 to 1, then 2 to 6).
