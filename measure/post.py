@@ -2,12 +2,11 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 from measure import waves
-from measure.waves import MeasureError
+from measure.waves import MeasureError, printed_values
 
 CYCLE = 500e-9
 HALF_UNIT = 5e-6
@@ -26,20 +25,6 @@ SEQUENCE_ABSENT = (1e-6, 6e-6)
 SEQUENCE_RESET = 7e-6
 SEQUENCE_FINAL = (22e-6, 24e-6)
 FULL_SCALE = 0.4
-
-
-def printed_values(log_text, names):
-    """The last value that ngspice printed under each name, as 'name = number'."""
-    found = {}
-    for name in names:
-        values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log_text)
-        if not values:
-            raise MeasureError(f"the run printed no {name}")
-        try:
-            found[name] = float(values[-1])
-        except ValueError:
-            raise MeasureError(f"{name} = {values[-1]} is not a number") from None
-    return found
 
 
 def ripple(folder):

@@ -1,6 +1,7 @@
 """Figures computed from sampled waveforms and operating points."""
 
 import math
+import re
 
 import numpy as np
 
@@ -24,6 +25,23 @@ def read_wrdata(path, count):
     if np.any(np.diff(time) < 0) or not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: time runs backwards or a value is not finite")
     return time, [table[:, column] for column in range(1, 2 * count, 2)]
+
+
+def printed_values(log_text, names):
+    """The last value that ngspice printed under each name, as 'name = number'."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log_text)
+        if not values:
+            raise MeasureError(f"the run printed no {name}")
+        try:
+            value = float(values[-1])
+        except ValueError:
+            raise MeasureError(f"{name} = {values[-1]} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} = {values[-1]} is not finite")
+        found[name] = value
+    return found
 
 
 def _check_window(time, start, stop):

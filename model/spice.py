@@ -1,8 +1,10 @@
-import math
 import os
 import re
 import subprocess
 from pathlib import Path
+
+from measure import waves
+from measure.waves import MeasureError
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -55,19 +57,10 @@ def run(folder, name, deck):
 
 def printed(text, names):
     """The last value printed under each name as 'name = number'; missing or not finite raises."""
-    found = {}
-    for name in names:
-        values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-        if not values:
-            raise SpiceError(f"the run printed no {name}")
-        try:
-            value = float(values[-1])
-        except ValueError:
-            raise SpiceError(f"{name} = {values[-1]} is not a number") from None
-        if not math.isfinite(value):
-            raise SpiceError(f"{name} = {values[-1]} is not finite")
-        found[name] = value
-    return found
+    try:
+        return waves.printed_values(text, names)
+    except MeasureError as error:
+        raise SpiceError(str(error)) from None
 
 
 def subcircuit(netlist_text, name):

@@ -137,3 +137,14 @@ def test_read_wrdata_rejects_garbled_and_short_files(tmp_path):
             waves.read_wrdata(f"tests/cases/{name}", 1)
     with pytest.raises(MeasureError):
         waves.read_wrdata(tmp_path / "absent.dat", 1)
+
+
+def test_printed_values_take_the_last_print_of_each_name():
+    text = "i_dac0 = 1.0e-05\nother = 3\ni_dac0 = 9.98e-06\n"
+    assert waves.printed_values(text, ["i_dac0", "other"]) == {"i_dac0": 9.98e-06, "other": 3.0}
+
+
+@pytest.mark.parametrize("text", ["i_dac0 = nan\n", "i_dac0 = 1e-5x\n", "i_dac = 1e-5\n", ""])
+def test_printed_values_refuse_a_missing_or_garbled_value(text):
+    with pytest.raises(waves.MeasureError):
+        waves.printed_values(text, ["i_dac0"])
