@@ -7,21 +7,11 @@ import sys
 from pathlib import Path
 
 from scripts import sweep_runs
-from scripts.results_table import CORNERS, judged_at, limit_text, load_rows, load_values, meets, worst
+from scripts.results_table import CORNERS, judged_at, limit_text, load_rows, load_values, meets, source, worst
 from scripts.sweep_runs import SweepError
 
 DATASHEET = Path("doc/datasheet.md")
 CONFIGS = ["signoff/ranked_vset.limits.toml", "signoff/ranked_vset.toml"]
-
-SOURCES = {
-    "model": "model",
-    "logic": "RTL",
-    "flow": "routed logic",
-    "ota_loop": "schematic",
-    "vset_filter": "schematic",
-    "clock": "schematic",
-}
-ARRAY_SOURCE = "schematic, extracted array"
 
 SEQUENCES = {
     "sequence_analog_first": "VDDA first, VDDD 6 us later",
@@ -38,10 +28,6 @@ SEQUENCE_FIGURES = [
     ("vset_peak_v", "VSET, highest after RST_N is released", "V"),
     ("vset_final_v", "VSET, final (code 8)", "V"),
 ]
-
-
-def source(row):
-    return SOURCES.get(row["figure"].split(".")[0], ARRAY_SOURCE)
 
 
 def spread(row, found):

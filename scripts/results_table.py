@@ -9,6 +9,21 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MARKERS = ("<!-- results: made by scripts/results_table.py -->", "<!-- end of results -->")
 
+SOURCES = {
+    "model": "model",
+    "logic": "RTL",
+    "flow": "routed logic",
+    "ota_loop": "schematic",
+    "vset_filter": "schematic",
+    "clock": "schematic",
+}
+ARRAY_SOURCE = "schematic, extracted array"
+
+
+def source(row):
+    """What a row's bench simulates: the model, the RTL, the routed logic or transistors."""
+    return SOURCES.get(row["figure"].split(".")[0], ARRAY_SOURCE)
+
 
 def load_rows(config_paths):
     rows = []
@@ -62,7 +77,7 @@ def corner_table(rows, values, run_name):
     lines = [
         "# Results over corners",
         "",
-        f"Made by scripts/results_table.py from the values of `{run_name}`. Every figure is from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet, which is on `signoff/pending`, or whose run gave no value at that corner.",
+        f"Made by scripts/results_table.py from the values of `{run_name}`. The transistor figures are from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. The model's rows come from the behavioural model with its parameters from block simulations at each corner, the logic's from the RTL in Icarus and from the routed logic. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet, which is on `signoff/pending`, or whose run gave no value at that corner.",
         "",
         "| row | figure | limit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),
@@ -75,11 +90,11 @@ def corner_table(rows, values, run_name):
 
 
 def readme_table(rows, values, run_name):
-    lines = ["| row | figure | limit | tt | bench |", "|---|---|---|---|---|"]
+    lines = ["| row | figure | limit | tt | bench | from |", "|---|---|---|---|---|---|"]
     for row in rows:
         found = values.get(row["name"], {}).get("tt", [])
-        lines.append(f"| {row['name']} | {row['figure'].split('.')[1]} | {limit_text(row)} | {cell(row, found)} | {row['figure'].split('.')[0]} |")
-    return f"{MARKERS[0]}\nFrom `{run_name}`: the schematic, with the unit array extracted from its layout.\n\n" + "\n".join(lines) + f"\n{MARKERS[1]}"
+        lines.append(f"| {row['name']} | {row['figure'].split('.')[1]} | {limit_text(row)} | {cell(row, found)} | {row['figure'].split('.')[0]} | {source(row)} |")
+    return f"{MARKERS[0]}\nFrom `{run_name}`.\n\n" + "\n".join(lines) + f"\n{MARKERS[1]}"
 
 
 def main(csv_path, run_name, *config_paths):

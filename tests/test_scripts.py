@@ -55,3 +55,11 @@ def test_gates_follow_the_kit_pin_order_and_name_ports():
 def test_gates_refuse_unknown_cells_constants_and_open_pins(cells):
     with pytest.raises(ValueError):
         gates_to_spice.convert(netlist(cells), gates_to_spice.kit_ports(KIT), "dwa")
+
+
+def test_results_table_names_what_each_row_simulates():
+    assert results_table.source({"figure": "model.settle_error_pct"}) == "model"
+    assert results_table.source({"figure": "logic.failures"}) == "RTL"
+    assert results_table.source({"figure": "flow.slack_fast_ns"}) == "routed logic"
+    assert results_table.source({"figure": "ota_loop.phase_margin_deg"}) == "schematic"
+    assert results_table.source({"figure": "ripple.vset_ripple_mv"}) == "schematic, extracted array"
