@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from scripts import sweep_runs
-from scripts.results_table import CORNERS, judged_at, limit_text, load_rows, load_values, meets, source, worst
+from scripts.results_table import CORNERS, judged_at, limit_text, load_rows, load_values, meets, row_name, source, worst
 from scripts.sweep_runs import SweepError
 
 DATASHEET = Path("doc/datasheet.md")
@@ -75,8 +75,7 @@ def figures_table(rows, values, run_name):
         else:
             status = judgement(row, found)
             cells = [number(value) for value in values_of_row]
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} | {source(row)} |")
+        lines.append(f"| {row_name(row)} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} | {source(row)} |")
     return "\n".join(lines)
 
 

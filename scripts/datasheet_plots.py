@@ -35,7 +35,7 @@ def ripple(folder, path, title):
     axes.set_ylim(-6, 6)
     axes.set_xlabel("time (us)")
     axes.set_ylabel(f"mV about {mean:.4f} V")
-    axes.set_title(title)
+    axes.set_title(title, fontsize="medium")
     axes.legend(loc="upper right")
     save(figure, path)
 
@@ -57,7 +57,7 @@ def psrr(folder, path, title):
         axes.plot(1e-6 * tone, 1e6 * amplitude, "o", label=f"{tone / 1e6:g} MHz: {20 * np.log10(post.SUPPLY_RIPPLE / amplitude):.1f} dB")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("VSET amplitude (uV)")
-    axes.set_title(title)
+    axes.set_title(title, fontsize="medium")
     axes.legend(loc="upper right")
     save(figure, path)
 
@@ -71,7 +71,7 @@ def levels(folder, path, title):
     upper.plot(1e6 * time, dac, linewidth=0.5)
     upper.set_xlabel("time (us)")
     upper.set_ylabel("DAC node (V)")
-    upper.set_title(title)
+    upper.set_title(title, fontsize="medium")
     lower.bar(range(9), 1e3 * (found - line))
     lower.set_xlabel("level")
     lower.set_ylabel("from endpoint line (mV)")
@@ -89,7 +89,7 @@ def sequence(folders, path, title):
         axis.set_ylabel("V")
         axis.set_title(label, fontsize="medium")
         axis.legend(loc="lower right", fontsize="small")
-    axes[0].figure.suptitle(title)
+    axes[0].figure.suptitle(title, fontsize="medium")
     axes[-1].set_xlabel("time (us)")
     save(figure, path)
 

@@ -19,7 +19,7 @@ def main(data_path, image_path, title):
     axes[0].set_ylabel("V")
     axes[0].set_ylim(min(0.2, vset.min() - 0.02), 0.8)
     axes[0].legend(loc="lower right")
-    axes[0].set_title(title)
+    axes[0].set_title(title, fontsize="medium")
     axes[1].plot(micro, out1, label="OTA1 output")
     axes[1].plot(micro, out2, label="OTA2 output", linewidth=0.6)
     axes[1].set_ylabel("V")

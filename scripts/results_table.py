@@ -73,6 +73,10 @@ def judged_at(row):
     return ["tt"] if "samples" in row else CORNERS
 
 
+def row_name(row):
+    return row["name"] + (" (stretch)" if row.get("stretch") else "")
+
+
 def corner_table(rows, values, run_name):
     lines = [
         "# Results over corners",
@@ -85,7 +89,7 @@ def corner_table(rows, values, run_name):
     for row in rows:
         found = values.get(row["name"], {})
         cells = [cell(row, found.get(corner, [])) if corner in judged_at(row) else "" for corner in CORNERS]
-        lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells) + " |")
+        lines.append(f"| {row_name(row)} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -93,7 +97,7 @@ def readme_table(rows, values, run_name):
     lines = ["| row | figure | limit | tt | bench | from |", "|---|---|---|---|---|---|"]
     for row in rows:
         found = values.get(row["name"], {}).get("tt", [])
-        lines.append(f"| {row['name']} | {row['figure'].split('.')[1]} | {limit_text(row)} | {cell(row, found)} | {row['figure'].split('.')[0]} | {source(row)} |")
+        lines.append(f"| {row_name(row)} | {row['figure'].split('.')[1]} | {limit_text(row)} | {cell(row, found)} | {row['figure'].split('.')[0]} | {source(row)} |")
     return f"{MARKERS[0]}\nFrom `{run_name}`.\n\n" + "\n".join(lines) + f"\n{MARKERS[1]}"
 
 

@@ -15,38 +15,37 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating c
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml`, on the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it. The bench column names the deck in `benches/` that made each figure. `doc/results.md` gives each row at each corner, and `signoff/pending` lists what is open. The rows with no figure belong to parts not built yet: the behavioural model, the logic's own bench and its flow.
+Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner. The stretch row sndr reads 59.5 dB at ff_hot, under its 60 dB, and gates nothing.
 
 <!-- results: made by scripts/results_table.py -->
-From `signoff run signoff/ranked_vset.toml`: the schematic, with the unit array extracted from its layout.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit ac92bda`.
 
-| row | figure | limit | tt | bench |
-|---|---|---|---|---|
-| ripple | vset_ripple_mv | at most 3 mV | 1.62 | ripple |
-| settle | settle_us | at most 20 us | 13.27 | step |
-| psrr | psrr_db | at least 30 dB | 37.37 | psrr |
-| unit_sigma | unit_sigma_pct | at most 0.5 % | 0.293, 30 samples | unit_match |
-| atest | atest_error_pct | at most 0.2 % | 0.003743, 30 samples | atest |
-| inl | inl_mv | at most 2 mV | 0.4042 | levels |
-| power | power_mw | at most 0.4 mW | 0.2186 | power |
-| sndr | sndr_db | at least 60 dB | not run | model |
-| function_typ | vset_error_mv | at most 10 mV | 1.784 | step |
-| function | vset_track_mv | at most 5 mV | 0.3734 | step |
-| stability | phase_margin_deg | at least 60 deg | 71.83 | ota_loop |
-| model_agreement | settle_error_pct | at most 15 % | not run | model |
-| logic_bench | failures | at most 0 | not run | logic |
-| logic_reset | unknown_outputs | at most 0 | not run | logic |
-| slack_slow | slack_slow_ns | at least 0 ns | not run | flow |
-| slack_fast | slack_fast_ns | at least 0 ns | not run | flow |
-| routed | route_violations | at most 0 | not run | flow |
-| crossover | both_off_ns | at most 0 ns | 0 | driver |
-| atest_corners | atest_error_pct | at most 0.2 % | 0.001242 | atest |
-| filter_tau_unloaded | tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3823 | vset_filter |
-| filter_tau_loaded | tau_loaded_us | at least 0.3, at most 0.6 us | 0.4835 | vset_filter |
-| nonoverlap | nonoverlap_min_ns | at least 2 ns | not run | clock |
+| row | figure | limit | tt | bench | from |
+|---|---|---|---|---|---|
+| ripple | vset_ripple_mv | at most 3 mV | 1.62 | ripple | schematic, extracted array |
+| settle | settle_us | at most 20 us | 13.27 | step | schematic, extracted array |
+| psrr | psrr_db | at least 30 dB | 37.37 | psrr | schematic, extracted array |
+| unit_sigma | unit_sigma_pct | at most 0.5 % | 0.293, 30 samples | unit_match | schematic, extracted array |
+| atest | atest_error_pct | at most 0.2 % | 0.003743, 30 samples | atest | schematic, extracted array |
+| inl | inl_mv | at most 2 mV | 0.4042 | levels | schematic, extracted array |
+| power | power_mw | at most 0.4 mW | 0.2186 | power | schematic, extracted array |
+| sndr (stretch) | sndr_db | at least 60 dB | 61.97 | model | model |
+| function_typ | vset_error_mv | at most 10 mV | 1.784 | step | schematic, extracted array |
+| function | vset_track_mv | at most 5 mV | 0.3734 | step | schematic, extracted array |
+| stability | phase_margin_deg | at least 60 deg | 71.83 | ota_loop | schematic |
+| model_agreement | settle_error_pct | at most 15 % | 2.222 | model | model |
+| logic_bench | failures | at most 0 | 0 | logic | RTL |
+| logic_reset | unknown_outputs | at most 0 | 0 | logic | RTL |
+| slack_slow | slack_slow_ns | at least 0 ns | 0.914 | flow | routed logic |
+| slack_fast | slack_fast_ns | at least 0 ns | 0.2694 | flow | routed logic |
+| routed | route_violations | at most 0 | 0 | flow | routed logic |
+| crossover | both_off_ns | at most 0 ns | 0 | driver | schematic, extracted array |
+| atest_corners | atest_error_pct | at most 0.2 % | 0.001242 | atest | schematic, extracted array |
+| filter_tau_unloaded | tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3823 | vset_filter | schematic |
+| filter_tau_loaded | tau_loaded_us | at least 0.3, at most 0.6 us | 0.4835 | vset_filter | schematic |
+| nonoverlap | nonoverlap_min_ns | at least 2 ns | 4.786 | clock | schematic |
+| biquad_q | biquad_q | at least 0.65, at most 0.75 | 0.6933 | model | model |
 <!-- end of results -->
-
-The nonoverlap row gave no figure in that run: its bench never uses the corner's vdd, and the row did not yet carry the reason (the clock generator runs on VDDD alone), so signoff voided it. The reason was added after the run. `signoff sim` runs of the clock bench give 4.79 ns at tt and 3.06 to 8.10 ns over the five corners (schematic).
 
 ![VSET step at tt](doc/vset_step.png)
 
@@ -71,13 +70,13 @@ The bench prints failures and unknown_outputs for the rows logic_bench and logic
 
 `make flow` runs `scripts/flow.py`, which takes `rtl/dwa.sv` through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/` and writes everything under `build/flow`. The routed database is then timed in two OpenROAD sessions, one with the kit's slow library (1.08 V, 125 C) and one with its fast library (1.32 V, -40 C). Each reads the flow's own RC extraction of the final database and applies 5% early and late derates. The script prints the three figures of the flow bench:
 
-| figure | what it is | last run |
+| figure | what it is | CI run of ac92bda |
 |---|---|---|
 | slack_slow_ns | worst setup, hold, recovery or removal slack at the slow library | 0.914 |
 | slack_fast_ns | the same at the fast library | 0.2694 |
 | route_violations | detailed-route markers and antenna pin violations in the final database | 0 |
 
-The SDC times clk_logic at 500 ns. CODE, RST_N and the test pins change on the falling CLK edge, so they arrive 200 to 300 ns after CLKL, and the outputs must be ready 200 ns after CLKL, before the latch drivers open with PH1. Hold therefore binds between the registers only. The whole run, flow and timing, took 136 s of wall time and 156 CPU-seconds on two cores of the 2.0 GHz Xeon.
+The SDC times clk_logic at 500 ns. CODE, RST_N and the test pins change on the falling CLK edge, so they arrive 200 to 300 ns after CLKL, and the outputs must be ready 200 ns after CLKL, before the latch drivers open with PH1. Hold therefore binds between the registers only. `make flow`, flow and timing, took 136 s of wall time and 156 CPU-seconds on two cores of the 2.0 GHz Xeon.
 
 ## Getting started
 
@@ -94,10 +93,10 @@ The demo simulates 8 us of the whole chain and takes about 5 minutes on one core
 
 ## Continuous integration
 
-`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 599 us in all: ripple 28, step 40, psrr 14 and levels 37 us, power 4 us. A full-chain deck costs about 50 CPU-seconds for each simulated microsecond on a 2.0 GHz Xeon (the 28 us ripple deck at tt took 1421 CPU-seconds beside four other runs), so they account for about 500 CPU-minutes. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
+`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 599 us in all: ripple 28, step 40, psrr 14 and levels 37 us, power 4 us. A full-chain deck costs about 50 CPU-seconds for each simulated microsecond on a 2.0 GHz Xeon (the 28 us ripple deck at tt took 1421 CPU-seconds beside four other runs), so they account for about 500 CPU-minutes. The model bench at five corners runs a 20 us transistor step of the biquad alone (about 7 CPU-minutes a corner), and again at five corners under its planted fault, one corner after another. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
 
 <!-- ci time -->
-The last whole run of `.ci/run`, in a clean clone on an 8-core 2.0 GHz Xeon, took 5989 s of wall time and 520 CPU-minutes (user and system time of every process it started); two sweeps outside CI shared the machine for its first hour. By the measured rate the full-chain decks account for about 490 of those CPU-minutes. On that machine the step deck costs 48.5 CPU-seconds for each simulated microsecond (1938 CPU-seconds for 40 us at tt, beside four other runs). The run ended SIGNOFF FAIL for the one reason given under Results, with every other failed item on the pending list; `signoff/unit_array.toml` ended SIGNOFF PASS.
+The last whole run of `.ci/run`, in a clean clone of commit ac92bda with an empty HOME on an 8-core 2.0 GHz Xeon, took 6673 s of wall time and 608 CPU-minutes (user and system time of every process it started). By the measured rate the full-chain decks account for about 480 of those CPU-minutes, and everything else for about 128, or 21% of the whole. The spec group of `signoff/ranked_vset.toml` took 4436 s and its faults 1996 s, most of that the model bench under small_damping_cap at the five corners one after another. `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS.
 <!-- end of ci time -->
 
 ## Ports

@@ -118,6 +118,8 @@ No figure moved by more than a tenth of its margin. The old figures are those of
 | inl_mv | ff_hot (worst) | 0.062 | 0.120 | 0.194 |
 | power_mw | tt | 0.2165 | 0.2168 | 0.018 |
 
+- **The model's planted fault runs one corner after another.** signoff reruns a fault's row with one job, so small_damping_cap ran the model bench at the five corners in turn, 1996 s of the whole run's 6673 s (the .ci/run of commit ac92bda). The CPU budget holds: the full-chain decks take about 480 of the run's 608 CPU-minutes and everything else 21%.
+
 ## Behavioural model
 
 - **The clock timing deck took 58 CPU-seconds** with a 0.1 ns step over 1.3 us. The model needs the phase widths and the PH2 delay to a nanosecond or so, so the deck now runs one cycle (0.8 us) on ngspice's own step, in 19 CPU-seconds at tt.
