@@ -112,7 +112,7 @@ The unit array as drawn by `layout/unit_array.tcl`: 32 M1 segments in a 4 by 8 c
 | mode | pins | behaviour |
 |---|---|---|
 | normal | RST_N high, TEST_EN low | at each rising CLKL edge, units p to p+n-1 (mod 8) turn on for level n, and p becomes p+n mod 8; codes 9 to 15 act as 8 |
-| reset | RST_N low | the pointer returns to 0 and every unit is steered to its dump at once, without a clock; VSET falls to 0.3 V with the biquad's settling |
+| reset | RST_N low | the pointer and every unit_on and unit_test bit clear at once, without a clock; the units go to their dumps when the latches next open in PH1, and VSET then settles to 0.3 V like a step to level 0 |
 | test | TEST_EN high | unit TEST_SEL is taken out of the DWA set and its current is steered to ATEST, which the tester holds at 0.2 V; the other seven units go on as in normal mode, so the DAC node carries one unit less whenever the pointer would have picked the unit under test |
 
 The logic is judged by `signoff run` on the RTL: a self-checking Icarus bench drives every code from every pointer position, random streams, reset mid-stream and test mode changing while running, and compares every cycle with the model's DWA rule; a reset test checks that no output is unknown after reset, before the first clock and from any state.
