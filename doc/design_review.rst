@@ -105,8 +105,8 @@ The plan was read against the specification before any circuit was built. Its ca
    * - B4
      - The function rows run without mismatch, and the OTA offsets reach VSET with noise gains of about 4.5 and 2, so a 1 mV input offset is a 4.5 mV error against the 5 mV row.
      - serious
-     - A biquad-level bench of VSET minus the DAC node minus 0.3 V, run for 30 fixed-seed samples. It misses: the worst of 29 samples is -9.12 mV, mostly OTA1's input offset. Larger input pairs or offset-compensated integrators are not built yet, and the item is on ``signoff/pending``.
-     - ``make mismatch``, recorded in doc/mismatch.md.
+     - A biquad-level bench of VSET minus the DAC node minus 0.3 V, run for 30 fixed-seed samples. It misses: the worst of 29 samples is -9.12 mV, mostly OTA1's input offset. Three OTA sizings each missed another row (design notes, OTA offset), offset-compensated integrators are not built, and the item is on ``signoff/pending``.
+     - ``make mismatch``, recorded in doc/mismatch.md; the offset bench (``signoff sim sweeps/ota_offset.toml ota_offset --samples 30``) for each attempt.
    * - B5
      - The locked corners pair slow MOS with low supply and fast MOS with high supply and move the passives with the MOS. Fast MOS at 1.08 V and 125 C gives the OTA its least headroom and gain.
      - serious
