@@ -109,13 +109,34 @@ def rest_state(parameters):
             "sum1": vcm - y1 / parameters.ota1_gain, "sum2": vcm - y2 / parameters.ota2_gain}
 
 
+def block_figures(parameters):
+    """The biquad's poles and the block figures that set them, from the model alone."""
+    f0, q = biquad.f0_and_q(biquad.network(parameters))
+    currents = np.asarray(parameters.unit_currents_a)
+    return {
+        "biquad_q": q,
+        "biquad_f0_khz": 1e-3 * f0,
+        "ota1_gain_db": 20 * math.log10(parameters.ota1_gain),
+        "ota1_ugf_mhz": 1e-6 * parameters.ota1_ugf_hz,
+        "ota2_gain_db": 20 * math.log10(parameters.ota2_gain),
+        "ota2_ugf_mhz": 1e-6 * parameters.ota2_ugf_hz,
+        "unit_current_ua": 1e6 * currents.mean(),
+        "unit_spread_pct": 100 * (currents.max() - currents.min()) / currents.mean(),
+        "rdac_kohm": 1e-3 * parameters.rdac_ohm,
+        "filter_tau_us": 1e6 * vset_filter.time_constant(parameters),
+        "ph2_delay_ns": 1e9 * parameters.ph2_delay_s,
+    }
+
+
+def loop_figures(folder, header, netlist, temperature, seed):
+    return block_figures(block_parameters(folder, header, netlist, temperature))
+
+
 def figures(folder, header, netlist, temperature, seed):
     parameters = block_parameters(folder, header, netlist, temperature)
     process = spice.start(folder, "step", decks.step(header, netlist, rest_state(parameters)))
     try:
         # MODEL, while the transistors run
-        net = biquad.network(parameters)
-        f0, q = biquad.f0_and_q(net)
         time, vset = chain.step(parameters, decks.STEP_S, decks.STOP_S, 0.0, decks.STEP_A)
         model_settle, _, model_final = chain.settling(time, vset, decks.STEP_S)
         sndr = chain.sndr(parameters, np.random.default_rng(seed))
@@ -131,7 +152,6 @@ def figures(folder, header, netlist, temperature, seed):
     if settle <= 0:
         raise MeasureError("the transistor step settled at once: VSET did not move")
 
-    currents = np.asarray(parameters.unit_currents_a)
     return {
         "settle_error_pct": 100 * abs(model_settle - settle) / settle,
         "settle_us": 1e6 * settle,
@@ -140,17 +160,7 @@ def figures(folder, header, netlist, temperature, seed):
         "vset_level8_v": final,
         "model_vset_level8_v": model_final,
         "sndr_db": sndr,
-        "biquad_q": q,
-        "biquad_f0_khz": 1e-3 * f0,
-        "ota1_gain_db": 20 * math.log10(parameters.ota1_gain),
-        "ota1_ugf_mhz": 1e-6 * parameters.ota1_ugf_hz,
-        "ota2_gain_db": 20 * math.log10(parameters.ota2_gain),
-        "ota2_ugf_mhz": 1e-6 * parameters.ota2_ugf_hz,
-        "unit_current_ua": 1e6 * currents.mean(),
-        "unit_spread_pct": 100 * (currents.max() - currents.min()) / currents.mean(),
-        "rdac_kohm": 1e-3 * parameters.rdac_ohm,
-        "filter_tau_us": 1e6 * vset_filter.time_constant(parameters),
-        "ph2_delay_ns": 1e9 * parameters.ph2_delay_s,
+        **block_figures(parameters),
     }
 
 
@@ -162,11 +172,19 @@ def cpu_seconds():
     return total
 
 
-def main():
+# the whole model bench, or the block simulations and the model's biquad alone
+MODES = {"step": figures, "biquad": loop_figures}
+
+
+def main(arguments):
+    if len(arguments) > 1 or (arguments and arguments[0] not in MODES):
+        print(f"usage: python3 -m model.bench [{'|'.join(MODES)}]", file=sys.stderr)
+        return 2
+    mode = MODES[arguments[0] if arguments else "step"]
     try:
         folder, header, netlist, temperature, seed = environment()
         spice.write_spiceinit(folder)
-        found = figures(folder, header, netlist, temperature, seed)
+        found = mode(folder, header, netlist, temperature, seed)
     except (SpiceError, ParameterError, MeasureError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -180,4 +198,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -256,6 +256,34 @@ def test_worst_transfer_switch_is_the_highest(order):
     assert bench.switch_resistances(groups, found) == (3e3, 9e3)
 
 
+# COMMAND BENCH
+
+def test_block_figures_give_q_and_f0_of_the_capacitor_ratios():
+    found = bench.block_figures(params.load(typical()))
+    assert found["biquad_q"] == pytest.approx(0.69, abs=0.02)
+    assert found["biquad_f0_khz"] == pytest.approx(99, abs=2)
+    assert found["ota1_gain_db"] == pytest.approx(160)
+    assert found["unit_current_ua"] == pytest.approx(10)
+
+
+def test_the_small_damping_cap_raises_the_printed_q():
+    small = bench.block_figures(params.load(typical(cd_f=12.28 ** 2 * UM2)))
+    assert small["biquad_q"] > 0.75
+
+
+@pytest.mark.parametrize("arguments", [["loop"], ["biquad", "step"], ["STEP"]])
+def test_the_bench_refuses_an_unknown_mode(arguments, capsys):
+    assert bench.main(arguments) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_the_bench_fails_without_its_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(["biquad"]) == 1
+    assert bench.main([]) == 1
+
+
 # RECORDS
 
 @pytest.mark.parametrize("order", [1, -1])
