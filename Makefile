@@ -102,6 +102,12 @@ datasheet:
 	python3 -m scripts.datasheet --values $(RUN)/values.csv --run "$(RUN_NAME)" --sequence build/sequence/runs
 	python3 -m scripts.datasheet_plots --run $(RUN) --sequence build/sequence/runs --label "$(RUN_NAME)"
 
+# the precharge lines of the ripple and psrr decks, from the model with its parameters at tt
+.PHONY: precharge
+precharge: setup all
+	signoff sim signoff/ranked_vset.toml model_biquad --corner tt --out build/precharge
+	python3 -m scripts.precharge build/precharge/spec/model_biquad/tt/parameters.json
+
 # BEHAVIOURAL MODEL RECORDS OUTSIDE CI
 # The model bench at tt and 30 unit_match mismatch samples (runs in build/model_records), then
 # doc/model_records.md and the datasheet's spectrum from the same parameters.

@@ -4,18 +4,14 @@ Rvddd vddd_src VDDD 1
 Rvss VSS 0 1
 
 * REFERENCES
-* The supplies and references ramp up over 200 ns from zero, and the run starts from there (uic).
-Iref IREF 0 pwl(0 0 200n 10u)
-Vvcm vcm_src 0 pwl(0 0 200n 0.6)
+* Their sources are in chain_powerup.spice or chain_held.spice.
 Rvcm vcm_src VCM 50
-Vatest atest_src 0 pwl(0 0 200n 0.2)
 Ratest atest_src ATEST 50
 
 * CLOCK AND RESET
-* CLK starts low; RST_N is held low for the first two cycles.
+* CLK starts low.
 Vclk clk_src 0 pulse(0 {vddd} 250n 0.5n 0.5n 249.5n 500n)
 Rclk clk_src CLK 50
-Vrst rst_src 0 pwl(0 0 1u 0 1.0005u {vddd})
 Rrst rst_src RST_N 50
 
 * TEST PINS

@@ -4,6 +4,13 @@
 .include netlist/dwa_logic_cosim.spice
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
+.include chain_powerup.spice
+
+* SOLVER
+* reltol 3e-4 with a truncation tolerance of 10 takes about 55% of the time points of reltol
+* 1e-4 with xtrtol 3. Trapezoidal steps at 3e-4 let OUT2 drift by 2 mV at ff_cold, so the
+* method stays gear.
+.option method=gear reltol=3e-4 xtrtol=10
 
 Vdda vdda_src 0 pwl(0 0 200n {vdd})
 Vddd vddd_src 0 pwl(0 0 200n {vddd})

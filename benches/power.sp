@@ -5,6 +5,7 @@
 .include build/netlist/dwa_gates.spice
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
+.include chain_powerup.spice
 
 Vdda vdda_src 0 pwl(0 0 200n {vdd})
 Vddd vddd_src 0 pwl(0 0 200n {vddd})

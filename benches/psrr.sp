@@ -1,22 +1,37 @@
 * psrr: code 4, 50 mV at 1.5 MHz on VDDA, VSET with no external load
-.param vdd=1.2 vddd=1.2
+.param vdd=1.2 vddd=1.2 release=100n
 .include netlist/ranked_vset.spice
 .include netlist/dwa_logic_cosim.spice
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
+.include chain_held.spice
 
-Vdda vdda_ramp 0 pwl(0 0 200n {vdd})
-Vripple vdda_src vdda_ramp sin(0 0.05 1.5meg)
-Vddd vddd_src 0 pwl(0 0 200n {vddd})
+* SOLVER
+* reltol 3e-4 with a truncation tolerance of 10 takes about 55% of the time points of reltol
+* 1e-4 with xtrtol 3. Trapezoidal steps at 3e-4 let OUT2 drift by 2 mV at ff_cold, so the
+* method stays gear.
+.option method=gear reltol=3e-4 xtrtol=10
+
+Vdda vdda_dc 0 {vdd}
+Vripple vdda_src vdda_dc sin(0 0.05 1.5meg)
+Vddd vddd_src 0 {vddd}
 
 Vc0 c0_src 0 0
 Vc1 c1_src 0 0
 Vc2 c2_src 0 {vddd}
 Vc3 c3_src 0 0
 
+* PRECHARGE
+* The biquad starts one update before its level-4 rest state, so that the one sample of the
+* empty DAC node taken in reset brings it there (written by scripts/precharge.py from the model
+* at tt, make precharge). The Hann window from 1 us keeps what is left of the start out of
+* both tones.
+.ic v(xdut.xbq.out1)={0.599996+1.127560*unit_v} v(xdut.xbq.out2)={0.300287+3.519711*unit_v} v(VSET)={0.300287+3.999900*unit_v}
++ v(xdut.xbq.sum1)=0.6 v(xdut.xbq.sum2)=0.6
+
 .control
 save v(VSET)
-tran 4n 14u uic
+tran 4n 7u
 wrdata psrr.dat v(VSET)
 .endc
 .end

@@ -1,22 +1,37 @@
 * ripple: level-4.5 stream (codes 4 and 5 alternating), VSET with no external load
-.param vdd=1.2 vddd=1.2
+.param vdd=1.2 vddd=1.2 release=100n
 .include netlist/ranked_vset.spice
 .include netlist/dwa_logic_cosim.spice
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
+.include chain_held.spice
 
-Vdda vdda_src 0 pwl(0 0 200n {vdd})
-Vddd vddd_src 0 pwl(0 0 200n {vddd})
+* SOLVER
+* reltol 3e-4 with a truncation tolerance of 10 takes about 55% of the time points of reltol
+* 1e-4 with xtrtol 3. Trapezoidal steps at 3e-4 let OUT2 drift by 2 mV at ff_cold, so the
+* method stays gear.
+.option method=gear reltol=3e-4 xtrtol=10
 
-* code 4 with CODE0 toggling on each falling CLK edge from 1 us: 4, 5, 4, 5 ...
-Vc0 c0_src 0 pulse(0 {vddd} 1u 0.5n 0.5n 499.5n 1u)
+Vdda vdda_src 0 {vdd}
+Vddd vddd_src 0 {vddd}
+
+* code 4 with CODE0 toggling on each falling CLK edge from 0.5 us: 4, 5, 4, 5 ...
+Vc0 c0_src 0 pulse(0 {vddd} 0.5u 0.5n 0.5n 499.5n 1u)
 Vc1 c1_src 0 0
 Vc2 c2_src 0 {vddd}
 Vc3 c3_src 0 0
 
+* PRECHARGE
+* The biquad starts one update before its level-4.5 steady state, so that the one sample of the
+* empty DAC node taken in reset brings it there (written by scripts/precharge.py from the model
+* at tt, make precharge). unit_v leaves out rdac's temperature coefficient, so at 125 C the
+* start is about 4 mV low, and the window opens at 6 us, once that has settled.
+.ic v(xdut.xbq.out1)={0.599996+1.353144*unit_v} v(xdut.xbq.out2)={0.300287+3.911639*unit_v} v(VSET)={0.300287+4.487899*unit_v}
++ v(xdut.xbq.sum1)=0.6 v(xdut.xbq.sum2)=0.6
+
 .control
 save v(VSET) v(xdut.xbq.out2)
-tran 4n 28u uic
+tran 4n 14u
 wrdata ripple.dat v(VSET) v(xdut.xbq.out2)
 .endc
 .end

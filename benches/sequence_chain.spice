@@ -2,6 +2,10 @@
 * IREF, VCM and ATEST come from the analog domain and follow VDDA; CLK, RST_N and CODE
 * come from the logic domain and follow VDDD.
 
+* SOLVER
+* The sequencing runs keep the settings that they were recorded with.
+.option xtrtol=3
+
 * SUPPLIES AND GROUND
 Vdda vdda_src 0 pwl(0 0 {analog_on + 1n} 0 {analog_on + 201n} {vdd})
 Vddd vddd_src 0 pwl(0 0 {logic_on + 1n} 0 {logic_on + 201n} {vddd})

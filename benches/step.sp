@@ -1,23 +1,36 @@
-* step: level 0 for 18 us, then level 8 for 22 us, VSET loaded with 2 pF
-.param vdd=1.2 vddd=1.2
+* step: level 0 for 10 us, then level 8 for 20 us, VSET loaded with 2 pF
+.param vdd=1.2 vddd=1.2 release=1.0005u
 .include netlist/ranked_vset.spice
 .include netlist/dwa_logic_cosim.spice
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
+.include chain_held.spice
 
-Vdda vdda_src 0 pwl(0 0 200n {vdd})
-Vddd vddd_src 0 pwl(0 0 200n {vddd})
+* SOLVER
+* reltol 3e-4 with a truncation tolerance of 10 takes about 55% of the time points of reltol
+* 1e-4 with xtrtol 3. Trapezoidal steps at 3e-4 let OUT2 drift by 2 mV at ff_cold, so the
+* method stays gear.
+.option method=gear reltol=3e-4 xtrtol=10
+
+Vdda vdda_src 0 {vdd}
+Vddd vddd_src 0 {vddd}
 Cload VSET 0 2p
 
-* code 0, then 8 from the falling CLK edge at 18 us
+* code 0, then 8 from the falling CLK edge at 10 us
 Vc0 c0_src 0 0
 Vc1 c1_src 0 0
 Vc2 c2_src 0 0
-Vc3 c3_src 0 pwl(0 0 18u 0 18.0005u {vddd})
+Vc3 c3_src 0 pwl(0 0 10u 0 10.0005u {vddd})
+
+* START
+* The biquad starts at rest 10 mV below level 0 (the rest state of a DAC node at -10 mV), at
+* least the function rows' limit away from the level that they read. Reset keeps the DAC node
+* empty, as level 0 does, for its first two cycles.
+.ic v(xdut.xbq.out1)=0.6 v(xdut.xbq.out2)=0.29 v(VSET)=0.29 v(xdut.xbq.sum1)=0.6 v(xdut.xbq.sum2)=0.6
 
 .control
 save v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
-tran 4n 40u uic
+tran 4n 30u
 wrdata step.dat v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
 .endc
 .end

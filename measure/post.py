@@ -10,12 +10,12 @@ from measure.waves import MeasureError, printed_values
 
 CYCLE = 500e-9
 HALF_UNIT = 5e-6
-RIPPLE_WINDOW = (20e-6, 28e-6)
-STEP_AT = 18e-6
-STEP_LOW = (14e-6, 18e-6)
-STEP_HIGH = (36e-6, 40e-6)
-STATE_WINDOW = (10e-6, 40e-6)
-PSRR_WINDOW = (8e-6, 14e-6)
+RIPPLE_WINDOW = (6e-6, 14e-6)
+STEP_AT = 10e-6
+STEP_LOW = (6e-6, 10e-6)
+STEP_HIGH = (26e-6, 30e-6)
+STATE_WINDOW = (6e-6, 30e-6)
+PSRR_WINDOW = (1e-6, 7e-6)
 PSRR_TONES = (1.5e6, 0.5e6)
 SUPPLY_RIPPLE = 0.05
 LEVELS_START = 0.5e-6

@@ -9,7 +9,7 @@ from scipy import constants
 from model import bench, biquad, chain, dac, decks, dwa, modulator, noise, params, spectrum, spice, units, vset_filter
 from model.params import ParameterError
 from model.spice import SpiceError
-from scripts import model_records
+from scripts import model_records, precharge
 
 UM2 = 1.5e-15                 # about the cap_cmim density, F/um^2; only ratios matter here
 
@@ -300,3 +300,46 @@ def test_records_read_a_tone_in_db_of_full_scale():
     level, frequency = model_records.largest_tone(current, sample_hz, 80e-6, sample_hz / 2)
     assert level == pytest.approx(20 * math.log10(1 / 80), abs=0.05)
     assert frequency == pytest.approx(tone_bin * sample_hz / count)
+
+
+# PRECHARGE OF THE FULL-CHAIN DECKS
+
+def step_once(net, state, dac_v):
+    return net.matrix @ state + net.input * (dac_v - net.vcm_v) + net.constant
+
+
+@pytest.mark.parametrize("unit_v", [0.045, 0.055])
+def test_psrr_precharge_reaches_the_level_4_rest_after_the_empty_sample(unit_v):
+    net = biquad.network(params.load(typical()))
+    start = precharge.precharge(net, (4,), unit_v)
+    rest = biquad.dc_state(net, 4 * unit_v)
+    assert step_once(net, start, 0.0) == pytest.approx(rest, abs=1e-9)
+    assert abs(start[0] - rest[0]) > 0.02          # the empty sample moves OUT1 by tens of mV
+
+
+def test_ripple_precharge_lands_on_the_alternating_steady_state():
+    net = biquad.network(params.load(typical()))
+    unit_v = 0.05
+    state = step_once(net, precharge.precharge(net, (4, 5), unit_v), 0.0)
+    after_five = precharge.steady_state(net, (4, 5), unit_v)
+    assert state == pytest.approx(after_five, abs=1e-9)
+    assert step_once(net, step_once(net, state, 4 * unit_v), 5 * unit_v) == pytest.approx(after_five, abs=1e-9)
+    assert after_five[1] + net.vcm_v == pytest.approx(0.3 + 4.5 * unit_v, abs=3e-3)
+
+
+def test_precharge_lines_are_linear_in_the_unit_volts():
+    parameters = params.load(typical())
+    net = biquad.network(parameters)
+    found = precharge.coefficients(parameters, (4,))
+    offset, slope = found["out2"]
+    assert offset + slope * 0.05 == pytest.approx(net.vcm_v + precharge.precharge(net, (4,), 0.05)[1], abs=1e-9)
+    offset, slope = found["vset"]
+    assert offset + slope * 0.05 == pytest.approx(biquad.dc_output(net, 0.2), abs=1e-9)
+    assert "unit_v" in precharge.ic_lines(parameters, "ripple")
+
+
+def test_precharge_refuses_a_garbled_parameter_file(tmp_path, capsys):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(typical())[:-30])
+    assert precharge.main([str(path)]) == 1
+    assert "error" in capsys.readouterr().err

@@ -31,10 +31,10 @@ def test_ripple_reads_peak_to_peak_in_millivolts(tmp_path, monkeypatch, capsys):
 
 
 def test_step_figures_of_a_known_response(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 40e-6, 40001)
+    time = np.linspace(0, post.STEP_HIGH[1], 30001)
     tau = 1e-6
-    vset = np.where(time < 18e-6, 0.302, 0.704 - 0.402 * np.exp(-(time - 18e-6) / tau))
-    dac = np.where(time < 18e-6, 0.0, 0.401)
+    vset = np.where(time < post.STEP_AT, 0.302, 0.704 - 0.402 * np.exp(-(time - post.STEP_AT) / tau))
+    dac = np.where(time < post.STEP_AT, 0.0, 0.401)
     write(tmp_path / "step.dat", time, vset, dac, 0.6 + 0 * time, vset)
     code, figures = run(monkeypatch, tmp_path, "step", capsys)
     assert code == 0
