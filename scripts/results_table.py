@@ -11,6 +11,7 @@ MARKERS = ("<!-- results: made by scripts/results_table.py -->", "<!-- end of re
 
 SOURCES = {
     "model": "model",
+    "model_biquad": "model",
     "logic": "RTL",
     "flow": "routed logic",
     "ota_loop": "schematic",

@@ -59,6 +59,7 @@ def test_gates_refuse_unknown_cells_constants_and_open_pins(cells):
 
 def test_results_table_names_what_each_row_simulates():
     assert results_table.source({"figure": "model.settle_error_pct"}) == "model"
+    assert results_table.source({"figure": "model_biquad.biquad_q"}) == "model"
     assert results_table.source({"figure": "logic.failures"}) == "RTL"
     assert results_table.source({"figure": "flow.slack_fast_ns"}) == "routed logic"
     assert results_table.source({"figure": "ota_loop.phase_margin_deg"}) == "schematic"
