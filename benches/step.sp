@@ -1,4 +1,4 @@
-* step: level 0 for 10 us, then level 8 for 20 us, VSET loaded with 2 pF
+* step: level 0 for 9 us, then level 8 for 20 us, VSET loaded with 2 pF
 .param vdd=1.2 vddd=1.2 release=1.0005u
 .include netlist/ranked_vset.spice
 .include netlist/dwa_logic_cosim.spice
@@ -16,11 +16,11 @@ Vdda vdda_src 0 {vdd}
 Vddd vddd_src 0 {vddd}
 Cload VSET 0 2p
 
-* code 0, then 8 from the falling CLK edge at 10 us
+* code 0, then 8 from the falling CLK edge at 9 us
 Vc0 c0_src 0 0
 Vc1 c1_src 0 0
 Vc2 c2_src 0 0
-Vc3 c3_src 0 pwl(0 0 10u 0 10.0005u {vddd})
+Vc3 c3_src 0 pwl(0 0 9u 0 9.0005u {vddd})
 
 * START
 * The biquad starts at rest 10 mV below level 0 (the rest state of a DAC node at -10 mV), at
@@ -30,7 +30,7 @@ Vc3 c3_src 0 pwl(0 0 10u 0 10.0005u {vddd})
 
 .control
 save v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
-tran 4n 30u
+tran 4n 29u
 wrdata step.dat v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
 .endc
 .end

@@ -11,10 +11,10 @@ from measure.waves import MeasureError, printed_values
 CYCLE = 500e-9
 HALF_UNIT = 5e-6
 RIPPLE_WINDOW = (6e-6, 14e-6)
-STEP_AT = 10e-6
-STEP_LOW = (6e-6, 10e-6)
-STEP_HIGH = (26e-6, 30e-6)
-STATE_WINDOW = (6e-6, 30e-6)
+STEP_AT = 9e-6
+STEP_LOW = (5e-6, 9e-6)
+STEP_HIGH = (25e-6, 29e-6)
+STATE_WINDOW = (5e-6, 29e-6)
 PSRR_WINDOW = (1e-6, 7e-6)
 PSRR_TONES = (1.5e6, 0.5e6)
 SUPPLY_RIPPLE = 0.05

@@ -165,13 +165,13 @@ The bench then runs the biquad alone as the set-point bench builds it, its bench
 | settle_us (transistors) | 12.78 | 13.27 | 12.76 |
 | model_settle_us | 12.50 | 12.82 | 12.38 |
 | settle_error_pct (model_agreement, at most 15%) | 2.22 | 3.37 | 3.03 |
-| biquad_q (project row, 0.65 to 0.75) | 0.693 | 0.701 | 0.693 |
+| biquad_q (project row, 0.65 to 0.75; model_biquad prints the same) | 0.693 | 0.701 | 0.693 |
 | biquad_f0_khz | 98.6 | 97.3 | 98.7 |
 | sndr_db (stretch, at least 60 dB) | 61.97 | 62.08 | 61.63 |
 | ota1_gain_db, ota1_ugf_mhz | 97.3, 19.0 | 87.5, 12.9 | 101.7, 26.6 |
 | ota2_gain_db, ota2_ugf_mhz | 98.0, 14.5 | 87.6, 9.6 | 102.1, 20.8 |
 
-One bench run at tt used 412 CPU-seconds, nearly all of it in the transistor step. sndr_db is taken at -6 dBFS near 3 kHz over 2^16 cycles (Hann window, 3 bins left out above DC and on each side of the tone). `make model-records` (outside CI) writes doc/model_records.md, with SNDR against level, DWA tones and unit errors under mismatch, and the datasheet's spectrum, doc/model_spectrum.png.
+One bench run at tt used 412 CPU-seconds, nearly all of it in the transistor step. The project row biquad_q reads its figure from a second command bench, model_biquad (`python3 -m model.bench biquad`), which runs the same block simulations and the model's biquad without the step, in 28 to 41 CPU-seconds a corner (`signoff sim`, five corners), so that the planted fault small_damping_cap, which signoff reruns at the five corners one after another, stays short. sndr_db is taken at -6 dBFS near 3 kHz over 2^16 cycles (Hann window, 3 bins left out above DC and on each side of the tone). `make model-records` (outside CI) writes doc/model_records.md, with SNDR against level, DWA tones and unit errors under mismatch, and the datasheet's spectrum, doc/model_spectrum.png.
 
 ## Layout of the repository
 

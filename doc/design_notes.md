@@ -120,6 +120,66 @@ No figure moved by more than a tenth of its margin. The old figures are those of
 
 - **The model's planted fault runs one corner after another.** signoff reruns a fault's row with one job, so small_damping_cap ran the model bench at the five corners in turn, 1996 s of the whole run's 6673 s (the .ci/run of commit ac92bda). The CPU budget holds: the full-chain decks take about 480 of the run's 608 CPU-minutes and everything else 21%.
 
+### Within an hour on the 2.0 GHz machine
+
+The run of commit ac92bda took 111 minutes and 608 CPU-minutes, and its full-chain decks cost about 48 CPU-seconds for each simulated microsecond. The budget now is 60 minutes and 320 CPU-minutes for the whole run, of which the full-chain decks get 240 CPU-minutes and at most 450 us at five corners. We cut the decks on two levers, the solver and the windows, and moved the model's planted fault to a short bench. Every figure below was run with `signoff sim signoff/ranked_vset.toml BENCH` on the schematic with the extracted array.
+
+- **The model's fault reran the transistor step.** small_damping_cap failed biquad_q, which the model bench printed after its 20 us transistor step, so the fault cost five runs of the whole bench one after another. biquad_q and f0 now come from the bench model_biquad (`python3 -m model.bench biquad`), which runs the same block simulations and the model's biquad without the step: 28 to 41 CPU-seconds a corner. It gives the same Q as before at every corner (0.6933, 0.7231, 0.7014, 0.6933 and 0.6934). The model bench keeps the step for model_agreement and sndr.
+- **Solver settings.** Over the first 3 us of the demo deck at tt, eight runs side by side, each setting gave these counts and times:
+
+  | setting | Newton iterations | time points | analysis time (s) |
+  |---|---|---|---|
+  | gear, reltol 1e-4, xtrtol 3 (as landed) | 19591 | 5537 | 134 |
+  | gear, reltol 1e-4, xtrtol 7 | 16202 | 4292 | 123 |
+  | trap, reltol 1e-4, xtrtol 3 | 15727 | 4198 | 112 |
+  | gear, reltol 3e-4, xtrtol 3 | 15187 | 4036 | 119 |
+  | gear, reltol 3e-4, xtrtol 7 | 12300 | 2997 | 91 |
+  | trap, reltol 1e-4, xtrtol 7 | 13173 | 3259 | 91 |
+  | trap, reltol 3e-4, xtrtol 7 | 9204 | 2084 | 64 |
+
+  A deck's own `.option xtrtol` is ignored when the configuration's options already set it, so the configuration no longer sets xtrtol and each full-chain deck sets its own method, reltol and xtrtol.
+- **Trapezoidal steps at reltol 3e-4 were fastest but wrong at ff_cold.** They kept INL within 0.02 mV at tt and ss_hot, but at ff_cold OUT2 sat 2 mV high and wandered by 1 mV over 8 us with the DAC node and every unit switching correctly in every cycle. Ripple read 2.90 mV against 2.20 mV, and vset_track 3.21 mV against 1.12 mV. The same ripple deck at ff_cold with the landed settings read 2.165 mV, with gear at 3e-4 and xtrtol 7 2.147 mV, with trap at 1e-4 and xtrtol 7 2.170 mV, and with gear at 1e-4 and xtrtol 7 2.156 mV, so the drift was numerical. The decks use gear at reltol 3e-4 with xtrtol 7. Trap at 1e-4 with xtrtol 7 was as fast and as close, and gear was kept because every other bench and every landed figure use it.
+- **Settings that were not taken.** abstol 1e-10 with vntol 1e-5 on top of gear at 3e-4 left the time points of the ff_cold ripple run unchanged (12293 against 12332). xtrtol 10 cut them by 11% (10918), but ran no faster in wall time beside seven other runs and read ripple 0.011 mV lower at tt, where the margin against the old figure was already thin.
+- **ripple and psrr start one update before their steady state.** A full-chain operating point converges once the biquad's nodes are held by `.ic` (dynamic gmin stepping), so these decks start with the supplies up and the logic in reset. A start at the level itself did not hold: the two reset cycles put three samples of the empty DAC node into the biquad, and VSET fell 85 mV before it recovered (tt). The decks therefore release RST_N at 100 ns, which leaves one empty sample, and set OUT1, OUT2 and VSET to the state that this one sample carries into the steady state, from the model at tt (`scripts/precharge.py`, `make precharge`). The level scales with the corner's rppd sheet resistance. ngspice does not give `temper` to a `.param`, so the start leaves out rdac's temperature coefficient and is about 4 mV low at 125 C. At tt VSET is within 0.05 mV of its level from 3 us on.
+- **The old ripple window still held the power-up tail.** In the old deck at tt, the 1 us means of VSET rose by 0.15 mV from 20 us to 23 us and were flat after that, and the peak-to-peak over 24 to 28 us was 1.45 mV against the 1.62 mV of the 20 to 28 us window. A settled window therefore reads up to 0.17 mV lower at tt, where a tenth of the margin is 0.138 mV, and the new window reads 0.130 mV lower. The window runs from 6 to 14 us: at 125 C the 4 mV start needs until 6 us, and 5 to 13 us read 2.36 mV at ff_hot.
+- **psrr reads its tones from 1 to 7 us** with the Hann window, one sample after the first code.
+- **step starts 10 mV below level 0.** The biquad starts at the rest state of a DAC node at -10 mV (OUT2 and VSET at 0.29 V, OUT1 at VCM), which the two reset cycles leave alone because reset empties the DAC node just as level 0 does. Level 0 is averaged from 5 to 9 us, the step lands at 9 us and level 8 is averaged from 25 to 29 us. From that start VSET overshoots level 0 by about 0.6 mV at 8 us (tt), and the old window too read its level on the way down from an overshoot (0.2 mV above the settled level at tt). A first version with level 0 from 6 to 10 us and the step at 10 us read vset_track 0.637, 1.136, 1.509, 1.489 and 1.090 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, each within a tenth of its margin of the old figure (ff_cold by 0.371 against 0.388 mV), and was cut by 1 us to keep the decks clear of 240 CPU-minutes.
+- **levels and power are unchanged**, apart from the solver of levels. levels reads the DAC node, which a precharged biquad would not shorten, and power has no XSPICE device.
+
+The decks now simulate 439 us in all: levels 37.05, step 29, ripple 14 and psrr 7 us at five corners, power 4 us at tt. Old figures are those of the .ci/run of commit ac92bda (doc/results.md before this change). New figures are `signoff sim` runs of the new decks and settings at five corners. The worst corner is the old run's worst for that figure.
+
+| figure | corner | old | new | change | a tenth of the margin |
+|---|---|---|---|---|---|
+| vset_ripple_mv | tt | 1.62 | 1.490 | -0.130 | 0.138 |
+| vset_ripple_mv | ss_cold | 1.243 | 1.318 | +0.075 | 0.176 |
+| vset_ripple_mv | ss_hot | 1.256 | 1.218 | -0.038 | 0.174 |
+| vset_ripple_mv | ff_cold (worst) | 2.197 | 2.147 | -0.050 | 0.080 |
+| vset_ripple_mv | ff_hot | 2.046 | 2.029 | -0.017 | 0.095 |
+| settle_us | tt | 13.27 | 13.27 | +0.001 | 0.673 |
+| settle_us | ss_cold | 13.28 | 13.30 | +0.018 | 0.672 |
+| settle_us | ss_hot (worst) | 13.32 | 13.54 | +0.219 | 0.668 |
+| settle_us | ff_cold | 13.26 | 13.26 | +0.003 | 0.674 |
+| settle_us | ff_hot | 13.27 | 13.27 | -0.001 | 0.673 |
+| psrr_db | tt | 37.37 | 37.36 | -0.013 | 0.737 |
+| psrr_db | ss_cold | 39.76 | 39.77 | +0.013 | 0.976 |
+| psrr_db | ss_hot | 40.04 | 40.07 | +0.029 | 1.000 |
+| psrr_db | ff_cold (worst) | 34.58 | 34.58 | +0.001 | 0.458 |
+| psrr_db | ff_hot | 35.06 | 35.07 | +0.007 | 0.506 |
+| inl_mv | tt | 0.4042 | 0.370 | -0.034 | 0.160 |
+| inl_mv | ss_cold | 0.8671 | 0.899 | +0.032 | 0.113 |
+| inl_mv | ss_hot (worst) | 1.084 | 1.006 | -0.078 | 0.092 |
+| inl_mv | ff_cold | 0.1041 | 0.086 | -0.018 | 0.190 |
+| inl_mv | ff_hot | 0.1724 | 0.159 | -0.013 | 0.183 |
+| vset_track_mv | tt | 0.3734 | 0.354 | -0.020 | 0.463 |
+| vset_track_mv | ss_cold | 0.8641 | 1.124 | +0.260 | 0.414 |
+| vset_track_mv | ss_hot (worst) | 1.298 | 1.516 | +0.218 | 0.370 |
+| vset_track_mv | ff_cold | 1.118 | 1.221 | +0.103 | 0.388 |
+| vset_track_mv | ff_hot | 0.8325 | 0.817 | -0.016 | 0.417 |
+| vset_error_mv | tt | 1.784 | 1.757 | -0.027 | 0.822 |
+| power_mw | tt | 0.2186 | deck and settings unchanged | | 0.018 |
+
+No figure moved by a tenth of its margin. The closest were ripple at tt (0.130 against 0.138 mV, the old window's tail) and INL at ss_hot (0.078 against 0.092 mV). Every deck ran through at every corner.
+
 ## Behavioural model
 
 - **The clock timing deck took 58 CPU-seconds** with a 0.1 ns step over 1.3 us. The model needs the phase widths and the PH2 delay to a nanosecond or so, so the deck now runs one cycle (0.8 us) on ngspice's own step, in 19 CPU-seconds at tt.
