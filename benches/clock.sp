@@ -65,7 +65,7 @@ Xclkpin18 CLKPIN18 CLKL VDDD 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(vddd_src) v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb)
-tran 0.1n 1.2u 0 0.1n
+tran 0.1n 1.2u 0 0.5n
 let half = 0.5*v(vddd_src)[0]
 
 * EDGES

@@ -7,6 +7,10 @@
 .include chain_fixture.spice
 .include chain_powerup.spice
 
+* SOLVER
+* reltol 3e-4, as in the other full-chain decks; the gate-level logic has no XSPICE device
+.option reltol=3e-4
+
 Vdda vdda_src 0 pwl(0 0 200n {vdd})
 Vddd vddd_src 0 pwl(0 0 200n {vddd})
 Cload VSET 0 2p
@@ -18,7 +22,7 @@ Vc3 c3_src 0 {vddd}
 
 .control
 save v(vdda_src) i(Vdda) v(vddd_src) i(Vddd)
-tran 4n 4u uic
+tran 4n 3u uic
 wrdata power.dat v(vdda_src) i(Vdda) v(vddd_src) i(Vddd)
 .endc
 .end

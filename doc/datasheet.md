@@ -85,7 +85,7 @@ The transistor curves are the tt runs of the whole run named above (schematic wi
 
 ![VSET step](vset_step.png)
 
-VSET, the DAC node and both integrator outputs for a step from level 0 to level 8 at 18 us.
+VSET, the DAC node and both integrator outputs for a step from level 0 to level 8 at 9 us. The run starts with the biquad 10 mV below level 0.
 
 ![VSET ripple](vset_ripple.png)
 
@@ -93,7 +93,7 @@ VSET and OTA2's output about their mean on a level-4.5 stream (codes 4 and 5 alt
 
 ![PSRR tones](psrr_tones.png)
 
-The spectrum of VSET with 50 mV at 1.5 MHz on VDDA and code 4, through a Hann window from 8 to 14 us. The marked points are the tones at 1.5 MHz and at its 0.5 MHz alias, with their rejection.
+The spectrum of VSET with 50 mV at 1.5 MHz on VDDA and code 4, through a Hann window from 1 to 7 us. The marked points are the tones at 1.5 MHz and at its 0.5 MHz alias, with their rejection.
 
 ![DAC-node levels and INL](dac_levels.png)
 
