@@ -93,7 +93,7 @@ The demo simulates 8 us of the whole chain and takes about 5 minutes on one core
 
 ## Continuous integration
 
-`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 439 us in all: levels 37.05, step 29, ripple 14 and psrr 7 us, power 4 us. They run at reltol 3e-4 (gear, with the XSPICE truncation tolerance at 7), and step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, and its planted fault reruns the short model_biquad bench, one corner after another. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
+`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 438 us in all: levels 37.05, step 29, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 (gear, with the XSPICE truncation tolerance at 7), and step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, and its planted fault reruns the short model_biquad bench, one corner after another. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
 
 <!-- ci time -->
 The last whole run of `.ci/run`, in a clean clone of commit ac92bda with an empty HOME on an 8-core 2.0 GHz Xeon, took 6673 s of wall time and 608 CPU-minutes (user and system time of every process it started). By the measured rate the full-chain decks account for about 480 of those CPU-minutes, and everything else for about 128, or 21% of the whole. The spec group of `signoff/ranked_vset.toml` took 4436 s and its faults 1996 s, most of that the model bench under small_damping_cap at the five corners one after another. `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS.

@@ -144,9 +144,9 @@ The run of commit ac92bda took 111 minutes and 608 CPU-minutes, and its full-cha
 - **The old ripple window still held the power-up tail.** In the old deck at tt, the 1 us means of VSET rose by 0.15 mV from 20 us to 23 us and were flat after that, and the peak-to-peak over 24 to 28 us was 1.45 mV against the 1.62 mV of the 20 to 28 us window. A settled window therefore reads up to 0.17 mV lower at tt, where a tenth of the margin is 0.138 mV, and the new window reads 0.130 mV lower. The window runs from 6 to 14 us: at 125 C the 4 mV start needs until 6 us, and 5 to 13 us read 2.36 mV at ff_hot.
 - **psrr reads its tones from 1 to 7 us** with the Hann window, one sample after the first code.
 - **step starts 10 mV below level 0.** The biquad starts at the rest state of a DAC node at -10 mV (OUT2 and VSET at 0.29 V, OUT1 at VCM), which the two reset cycles leave alone because reset empties the DAC node just as level 0 does. Level 0 is averaged from 5 to 9 us, the step lands at 9 us and level 8 is averaged from 25 to 29 us. From that start VSET overshoots level 0 by about 0.6 mV at 8 us (tt), and the old window too read its level on the way down from an overshoot (0.2 mV above the settled level at tt). A first version with level 0 from 6 to 10 us and the step at 10 us read vset_track 0.637, 1.136, 1.509, 1.489 and 1.090 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, each within a tenth of its margin of the old figure (ff_cold by 0.371 against 0.388 mV), and was cut by 1 us to keep the decks clear of 240 CPU-minutes.
-- **levels and power are unchanged**, apart from the solver of levels. levels reads the DAC node, which a precharged biquad would not shorten, and power has no XSPICE device.
+- **levels keeps its deck** apart from the solver, because it reads the DAC node, which a precharged biquad would not shorten. power, which has no XSPICE device, was changed after the first whole run (below).
 
-The decks now simulate 439 us in all: levels 37.05, step 29, ripple 14 and psrr 7 us at five corners, power 4 us at tt. Old figures are those of the .ci/run of commit ac92bda (doc/results.md before this change). New figures are `signoff sim` runs of the new decks and settings at five corners. The worst corner is the old run's worst for that figure.
+The decks now simulate 438 us in all: levels 37.05, step 29, ripple 14 and psrr 7 us at five corners, power 3 us at tt. Old figures are those of the .ci/run of commit ac92bda (doc/results.md before this change). New figures are `signoff sim` runs of the new decks and settings at five corners. The worst corner is the old run's worst for that figure.
 
 | figure | corner | old | new | change | a tenth of the margin |
 |---|---|---|---|---|---|
@@ -176,9 +176,18 @@ The decks now simulate 439 us in all: levels 37.05, step 29, ripple 14 and psrr 
 | vset_track_mv | ff_cold | 1.118 | 1.221 | +0.103 | 0.388 |
 | vset_track_mv | ff_hot | 0.8325 | 0.817 | -0.016 | 0.417 |
 | vset_error_mv | tt | 1.784 | 1.757 | -0.027 | 0.822 |
-| power_mw | tt | 0.2186 | deck and settings unchanged | | 0.018 |
+| power_mw | tt | 0.2186 | 0.2192 | +0.001 | 0.018 |
+| nonoverlap_min_ns | tt | 4.786 | 4.783 | -0.003 | 0.279 |
+| nonoverlap_min_ns | ff_cold (worst) | 3.057 | 3.060 | +0.003 | 0.106 |
 
 No figure moved by a tenth of its margin. The closest were ripple at tt (0.130 against 0.138 mV, the old window's tail) and INL at ss_hot (0.078 against 0.092 mV). Every deck ran through at every corner.
+
+- **The first whole run missed the CPU budget.** The `.ci/run` of commit b88dc90 (clean clone, empty HOME, 8-core 2.0 GHz Xeon) took 2652 s and 327 CPU-minutes. Its full-chain runs took 221 CPU-minutes for 439 us (30 CPU-seconds a microsecond, from the time of each ngspice run on its own core), and everything else about 107: the model bench 31 (five transistor steps of about 300 CPU-seconds), atest 18 (35 runs, every operating point through gmin stepping), unit_match 11, the clock bench 8, the power deck 8 (484 s for 4 us of gate-level logic) and the rest in short benches, faults, the drawn array's configuration and the build. Two cuts followed:
+  - The clock bench ran 1.2 us on a 0.1 ns step ceiling, 90 s a corner. On a 0.5 ns ceiling it takes about 30 s, and nonoverlap_min_ns moved by 0.015 ns at most over the five corners (ss_cold) against a tenth of the margin of 0.106 ns at ff_cold.
+  - The power deck runs at reltol 3e-4 and stops at 3 us, with power averaged over 2 to 3 us. From the same run, the 2 to 4 us mean was 0.21866 mW and the 2 to 3 us mean 0.21915 mW, against 0.2186 mW before.
+- **How signoff spreads the runs.** It starts the runs in the order of the rows that read them, locked rows first, and not in the order of the benches in the configuration, so levels, the longest deck, starts after ripple, step and psrr have been given their cores. The spec group of the first whole run still ended in 2251 s, with all eight cores busy until the last levels runs, so nothing was changed there.
+- **Cuts that were tried and not taken.** The model bench's transistor step at reltol 3e-4 stopped with 'timestep too small' at ss_cold (9.26 us, node vdda) and saved only a tenth of its time elsewhere. The same step with trapezoidal steps moved settle_error_pct at ss_hot from 3.37 to 2.07%, more than a tenth of its margin (1.16). `.option noopiter` made the atest bench slower (23 s against 20 s at tt), because gmin stepping then starts from a worse point.
+
 
 ## Behavioural model
 
