@@ -185,6 +185,7 @@ No figure moved by a tenth of its margin. The closest were ripple at tt (0.130 a
 - **The first whole run missed the CPU budget.** The `.ci/run` of commit b88dc90 (clean clone, empty HOME, 8-core 2.0 GHz Xeon) took 2652 s and 327 CPU-minutes. Its full-chain runs took 221 CPU-minutes for 439 us (30 CPU-seconds a microsecond, from the time of each ngspice run on its own core), and everything else about 107: the model bench 31 (five transistor steps of about 300 CPU-seconds), atest 18 (35 runs, every operating point through gmin stepping), unit_match 11, the clock bench 8, the power deck 8 (484 s for 4 us of gate-level logic) and the rest in short benches, faults, the drawn array's configuration and the build. Two cuts followed:
   - The clock bench ran 1.2 us on a 0.1 ns step ceiling, 90 s a corner. On a 0.5 ns ceiling it takes about 30 s, and nonoverlap_min_ns moved by 0.015 ns at most over the five corners (ss_cold) against a tenth of the margin of 0.106 ns at ff_cold.
   - The power deck runs at reltol 3e-4 and stops at 3 us, with power averaged over 2 to 3 us. From the same run, the 2 to 4 us mean was 0.21866 mW and the 2 to 3 us mean 0.21915 mW, against 0.2186 mW before.
+- **The second whole run is still over the CPU budget.** The `.ci/run` of commit 5fab99b, with both cuts, took 2741 s and 333 CPU-minutes: 227 for the full-chain runs (438 us, 31 CPU-seconds a microsecond) and about 106 for everything else. The chain's runs each took 4 to 11% longer than in the first run (step 4471 s against 4112, ripple 2436 against 2201, atest 1304 against 1083), so the two cuts, about 8 CPU-minutes, were lost in the spread between runs. The wall time (46 minutes), the 450 us and the 240 CPU-minutes of the decks and the model fault's 2 CPU-minutes a corner are met. The 320 CPU-minutes of the whole run and the 80 of everything else are not. What is left to cut lies outside the full-chain decks: the model bench's 20 us transistor step (300 CPU-seconds a corner, and neither reltol 3e-4 nor trapezoidal steps held its figure), and the operating points of atest and unit_match, which each go through gmin stepping (about 1.2 s for each of 17 operating points in a run, 65 runs).
 - **How signoff spreads the runs.** It starts the runs in the order of the rows that read them, locked rows first, and not in the order of the benches in the configuration, so levels, the longest deck, starts after ripple, step and psrr have been given their cores. The spec group of the first whole run still ended in 2251 s, with all eight cores busy until the last levels runs, so nothing was changed there.
 - **Cuts that were tried and not taken.** The model bench's transistor step at reltol 3e-4 stopped with 'timestep too small' at ss_cold (9.26 us, node vdda) and saved only a tenth of its time elsewhere. The same step with trapezoidal steps moved settle_error_pct at ss_hot from 3.37 to 2.07%, more than a tenth of its margin (1.16). `.option noopiter` made the atest bench slower (23 s against 20 s at tt), because gmin stepping then starts from a worse point.
 
