@@ -87,7 +87,7 @@ make demo     # the whole chain at tt from power-up with code 8; writes build/de
 make check    # the tests: pytest on the measurement code, then `signoff run` on every configuration
 ```
 
-The demo simulates 8 us of the whole chain and takes about 5 minutes on one core of a 2.0 GHz Xeon. Its plot, `build/demo_vset.png`, shows VSET, the DAC node and both integrator outputs.
+The demo simulates 8 us of the whole chain at the full-chain decks' solver settings, and `make demo` took 221 s in all on the 2.0 GHz Xeon, beside two other runs. Its plot, `build/demo_vset.png`, shows VSET, the DAC node and both integrator outputs.
 
 `make check` is what `.ci/run` calls. It needs the tools of the machine: ngspice with d_cosim and Icarus (ivlng), xschem, Magic, KLayout and Netgen (for the drawn array), Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints at the end.
 
