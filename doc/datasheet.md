@@ -41,27 +41,27 @@ ranked-vset is a nine-level oversampled reference DAC that sets the VSET input o
 | CODE | changes at the falling edge of CLK |
 | VSET load | 0 to 2 pF, under 1 nA |
 
-The five corners of every table pair the process with the supply and temperature: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C), with the resistor, capacitor and bipolar models at their worst or best case to match. doc/crossed.md gives the shortest benches at the crossed corners.
+The five corners of every table pair the process with the supply and temperature: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C), with the resistor, capacitor and bipolar models at their worst or best case to match. doc/crossed.md gives the shortest benches at the crossed corners. Its ripple and psrr runs were made with the decks of commit ac92bda (from power-up, 28 and 14 us) and have not been run again with the present decks.
 
 ## Figures
 
 Every row of the specification and of the project, as judged by `signoff run signoff/ranked_vset.toml`. The column "from" says what was simulated: the model (the behavioural model in Python, its parameters taken from block simulations of the same corner), the schematic (transistor level, with estimated wire loads), the schematic with the unit array extracted from its layout (capacitance only), the RTL (Icarus) or the routed logic (OpenROAD, timed with a 5% derate). unit_sigma is also judged on the drawn array alone by `signoff run signoff/unit_array.toml`, with its DRC and LVS.
 
 <!-- figures: made by scripts/datasheet.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit ac92bda`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 5fab99b`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
 
 | row | figure | limit | least | typical | greatest | status | from |
 |---|---|---|---|---|---|---|---|
-| ripple | ripple.vset_ripple_mv | at most 3 mV | 1.243 | 1.62 | 2.197 | met | schematic, extracted array |
-| settle | step.settle_us | at most 20 us | 13.26 | 13.27 | 13.32 | met | schematic, extracted array |
-| psrr | psrr.psrr_db | at least 30 dB | 34.58 | 37.37 | 40.04 | met | schematic, extracted array |
+| ripple | ripple.vset_ripple_mv | at most 3 mV | 1.218 | 1.49 | 2.147 | met | schematic, extracted array |
+| settle | step.settle_us | at most 20 us | 13.26 | 13.27 | 13.54 | met | schematic, extracted array |
+| psrr | psrr.psrr_db | at least 30 dB | 34.58 | 37.36 | 40.07 | met | schematic, extracted array |
 | unit_sigma | unit_match.unit_sigma_pct | at most 0.5 % | 0.07572 | 0.1939 | 0.293 | met | schematic, extracted array |
 | atest | atest.atest_error_pct | at most 0.2 % | 0.001453 | 0.002516 | 0.003743 | met | schematic, extracted array |
-| inl | levels.inl_mv | at most 2 mV | 0.1041 | 0.4042 | 1.084 | met | schematic, extracted array |
-| power | power.power_mw | at most 0.4 mW | 0.2186 | 0.2186 | 0.2186 | met | schematic, extracted array |
+| inl | levels.inl_mv | at most 2 mV | 0.08598 | 0.3704 | 1.006 | met | schematic, extracted array |
+| power | power.power_mw | at most 0.4 mW | 0.2192 | 0.2192 | 0.2192 | met | schematic, extracted array |
 | sndr (stretch) | model.sndr_db | at least 60 dB | 59.53 | 61.97 | 64.19 | missed | model |
-| function_typ | step.vset_error_mv | at most 10 mV | 1.784 | 1.784 | 1.784 | met | schematic, extracted array |
-| function | step.vset_track_mv | at most 5 mV | 0.3734 | 0.3734 | 1.298 | met | schematic, extracted array |
+| function_typ | step.vset_error_mv | at most 10 mV | 1.757 | 1.757 | 1.757 | met | schematic, extracted array |
+| function | step.vset_track_mv | at most 5 mV | 0.3537 | 0.3537 | 1.516 | met | schematic, extracted array |
 | stability | ota_loop.phase_margin_deg | at least 60 deg | 66.83 | 71.83 | 75.01 | met | schematic |
 | model_agreement | model.settle_error_pct | at most 15 % | 1.51 | 2.222 | 4.701 | met | model |
 | logic_bench | logic.failures | at most 0 | 0 | 0 | 0 | met | RTL |
@@ -73,8 +73,8 @@ From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit ac92bda`. L
 | atest_corners | atest.atest_error_pct | at most 0.2 % | 0.000842 | 0.001242 | 0.04996 | met | schematic, extracted array |
 | filter_tau_unloaded | vset_filter.tau_unloaded_us | at least 0.3, at most 0.6 us | 0.307 | 0.3823 | 0.4716 | met | schematic |
 | filter_tau_loaded | vset_filter.tau_loaded_us | at least 0.3, at most 0.6 us | 0.3973 | 0.4835 | 0.5851 | met | schematic |
-| nonoverlap | clock.nonoverlap_min_ns | at least 2 ns | 3.057 | 4.786 | 8.097 | met | schematic |
-| biquad_q | model.biquad_q | at least 0.65, at most 0.75 | 0.6933 | 0.6933 | 0.7231 | met | model |
+| nonoverlap | clock.nonoverlap_min_ns | at least 2 ns | 3.06 | 4.783 | 8.096 | met | schematic |
+| biquad_q | model_biquad.biquad_q | at least 0.65, at most 0.75 | 0.6933 | 0.6933 | 0.7231 | met | model |
 <!-- end of figures -->
 
 The noise in the SNDR figure is an estimate from the model's kT/C terms, drawn as seeded samples for every switched capacitor at the corner's temperature. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so no transistor run gives the noise of the clocked circuit.
