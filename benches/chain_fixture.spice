@@ -1,3 +1,9 @@
+* SOLVER
+* reltol 3e-4 with the XSPICE truncation tolerance back at 7 takes about 60% of the time points
+* of reltol 1e-4 with xtrtol 3. Trapezoidal steps at 3e-4 let OUT2 drift by 2 mV at ff_cold,
+* so the method stays gear. xtrtol acts only where the logic runs through d_cosim.
+.option method=gear reltol=3e-4 xtrtol=7
+
 * SUPPLY AND GROUND IMPEDANCE
 Rvdda vdda_src VDDA 1
 Rvddd vddd_src VDDD 1

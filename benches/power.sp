@@ -7,10 +7,6 @@
 .include chain_fixture.spice
 .include chain_powerup.spice
 
-* SOLVER
-* reltol 3e-4, as in the other full-chain decks; the gate-level logic has no XSPICE device
-.option reltol=3e-4
-
 Vdda vdda_src 0 pwl(0 0 200n {vdd})
 Vddd vddd_src 0 pwl(0 0 200n {vddd})
 Cload VSET 0 2p

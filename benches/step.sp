@@ -6,12 +6,6 @@
 .include chain_fixture.spice
 .include chain_held.spice
 
-* SOLVER
-* reltol 3e-4 with the XSPICE truncation tolerance back at 7 takes about 60% of the time points
-* of reltol 1e-4 with xtrtol 3. Trapezoidal steps at 3e-4 let OUT2 drift by 2 mV at ff_cold,
-* so the method stays gear.
-.option method=gear reltol=3e-4 xtrtol=7
-
 Vdda vdda_src 0 {vdd}
 Vddd vddd_src 0 {vddd}
 Cload VSET 0 2p
