@@ -137,7 +137,7 @@ The run of commit ac92bda took 111 minutes and 608 CPU-minutes, and its full-cha
   | trap, reltol 1e-4, xtrtol 7 | 13173 | 3259 | 91 |
   | trap, reltol 3e-4, xtrtol 7 | 9204 | 2084 | 64 |
 
-  A deck's own `.option xtrtol` is ignored when the configuration's options already set it, so the configuration no longer sets xtrtol and each full-chain deck sets its own method, reltol and xtrtol.
+  A deck's own `.option xtrtol` is ignored when the configuration's options already set it, so the configuration no longer sets xtrtol, and the full-chain decks set their method, reltol and xtrtol in their shared fixture (benches/chain_fixture.spice).
 - **Trapezoidal steps at reltol 3e-4 were fastest but wrong at ff_cold.** They kept INL within 0.02 mV at tt and ss_hot, but at ff_cold OUT2 sat 2 mV high and wandered by 1 mV over 8 us with the DAC node and every unit switching correctly in every cycle. Ripple read 2.90 mV against 2.20 mV, and vset_track 3.21 mV against 1.12 mV. The same ripple deck at ff_cold with the landed settings read 2.165 mV, with gear at 3e-4 and xtrtol 7 2.147 mV, with trap at 1e-4 and xtrtol 7 2.170 mV, and with gear at 1e-4 and xtrtol 7 2.156 mV, so the drift was numerical. The decks use gear at reltol 3e-4 with xtrtol 7. Trap at 1e-4 with xtrtol 7 was as fast and as close, and gear was kept because every other bench and every landed figure use it.
 - **Settings that were not taken.** abstol 1e-10 with vntol 1e-5 on top of gear at 3e-4 left the time points of the ff_cold ripple run unchanged (12293 against 12332). xtrtol 10 cut them by 11% (10918), but ran no faster in wall time beside seven other runs and read ripple 0.011 mV lower at tt, where the margin against the old figure was already thin.
 - **ripple and psrr start one update before their steady state.** A full-chain operating point converges once the biquad's nodes are held by `.ic` (dynamic gmin stepping), so these decks start with the supplies up and the logic in reset. A start at the level itself did not hold: the two reset cycles put three samples of the empty DAC node into the biquad, and VSET fell 85 mV before it recovered (tt). The decks therefore release RST_N at 100 ns, which leaves one empty sample, and set OUT1, OUT2 and VSET to the state that this one sample carries into the steady state, from the model at tt (`scripts/precharge.py`, `make precharge`). The level scales with the corner's rppd sheet resistance. ngspice does not give `temper` to a `.param`, so the start leaves out rdac's temperature coefficient and is about 4 mV low at 125 C. At tt VSET is within 0.05 mV of its level from 3 us on.
