@@ -188,6 +188,16 @@ No figure moved by a tenth of its margin. The closest were ripple at tt (0.130 a
 - **The second whole run is still over the CPU budget.** The `.ci/run` of commit 5fab99b, with both cuts, took 2741 s and 333 CPU-minutes: 227 for the full-chain runs (438 us, 31 CPU-seconds a microsecond) and about 106 for everything else. The chain's runs each took 4 to 11% longer than in the first run (step 4471 s against 4112, ripple 2436 against 2201, atest 1304 against 1083), so the two cuts, about 8 CPU-minutes, were lost in the spread between runs. The wall time (46 minutes), the 450 us and the 240 CPU-minutes of the decks and the model fault's 2 CPU-minutes a corner are met. The 320 CPU-minutes of the whole run and the 80 of everything else are not. What is left to cut lies outside the full-chain decks: the model bench's 20 us transistor step (300 CPU-seconds a corner, and neither reltol 3e-4 nor trapezoidal steps held its figure), and the operating points of atest and unit_match, which each go through gmin stepping (about 1.2 s for each of 17 operating points in a run, 65 runs).
 - **How signoff spreads the runs.** It starts the runs in the order of the rows that read them, locked rows first, and not in the order of the benches in the configuration, so levels, the longest deck, starts after ripple, step and psrr have been given their cores. The spec group of the first whole run still ended in 2251 s, with all eight cores busy until the last levels runs, so nothing was changed there.
 - **Cuts that were tried and not taken.** The model bench's transistor step at reltol 3e-4 stopped with 'timestep too small' at ss_cold (9.26 us, node vdda) and saved only a tenth of its time elsewhere. The same step with trapezoidal steps moved settle_error_pct at ss_hot from 3.37 to 2.07%, more than a tenth of its margin (1.16). `.option noopiter` made the atest bench slower (23 s against 20 s at tt), because gmin stepping then starts from a worse point.
+- **The operating points of atest and unit_match fell to source stepping.** Each op of these decks starts cold. Direct Newton meets NaN there (`set ngdebug`: node vdda), and dynamic gmin stepping comes down to 1 pS and then fails its last step, the one that drops the diagonal conductance. In 12 of the 35 atest runs (68 ops) and 12 of the 30 unit_match runs (47 ops) ngspice then fell to true gmin stepping and source stepping, and such a run took up to 137 s against about 23 s. `.option gshunt=1e-12` leaves a 1 pS conductance from every node to ground, so that last step is the one that had just converged, and `noopiter` skips the direct try. Summed over the runs of `signoff sim signoff/ranked_vset.toml BENCH` at eight jobs, atest went from 1318 to 471 s (35 runs) and unit_match from 810 to 239 s (30 runs); the drawn array's configuration runs the same unit_match deck in 230 s. No op fell to source stepping. The unit currents moved by 6e-6 of themselves at tt, alike into the DAC node and at ATEST, so the figures, which are differences and ratios of these currents, barely moved:
+
+  | figure | run | old | new | change | a tenth of the margin |
+  |---|---|---|---|---|---|
+  | atest_error_pct | tt | 0.0012418 | 0.0012462 | +0.0000044 | 0.0199 |
+  | atest_error_pct | ff_hot (worst corner) | 0.049957 | 0.049969 | +0.000012 | 0.0150 |
+  | atest_error_pct | tt sample 1 (worst sample) | 0.0037425 | 0.0037445 | +0.0000019 | 0.0196 |
+  | unit_sigma_pct | tt sample 17 (worst sample) | 0.292952 | 0.292953 | +0.000001 | 0.0207 |
+
+  Over all 35 atest runs and 30 unit_match runs the largest change was 1.9e-5 % in each. Tried and not taken: gmin 1e-10 (16 s at tt sample 1, and 9.7 s with noopiter, but with noopiter at ff_hot every op fell to source stepping, 118 s); `optran` straight to a transient op (no answer in 300 s); and one DC sweep of a selector source through all 17 states, so that each state starts from the last (30 s at ff_hot, because each state still needed gmin stepping, and 59 s with ramped controls over 161 points). `noopiter` alone had made atest slower (above); with the shunt it saves a quarter (11.8 s against 15.8 s at tt sample 1, 14.3 against 23.6 s at ff_hot).
 
 
 ## Behavioural model
