@@ -1,7 +1,8 @@
 * SOLVER
 * reltol 3e-4 with the XSPICE truncation tolerance back at 7 takes about 60% of the time points
 * of reltol 1e-4 with xtrtol 3. Trapezoidal steps at 3e-4 let OUT2 drift by 2 mV at ff_cold,
-* so the method stays gear. xtrtol acts only where the logic runs through d_cosim.
+* so the method here is gear; levels and psrr, whose figures that drift does not reach, set trap
+* after this line. xtrtol acts only where the logic runs through d_cosim.
 .option method=gear reltol=3e-4 xtrtol=7
 
 * SUPPLY AND GROUND IMPEDANCE

@@ -6,6 +6,14 @@
 .include chain_fixture.spice
 .include chain_powerup.spice
 
+* SOLVER
+* Trapezoidal steps in place of the fixture's gear take about two thirds of the time. levels reads
+* the DAC node alone, which the drift of OUT2 that trap allows at ff_cold (chain_fixture.spice)
+* does not reach: INL moved by 0.097 mV at most (ss_hot, against a tenth of its margin of
+* 0.099 mV) and lies within 0.03 mV of the deck at reltol 1e-4 at every corner (design notes,
+* CI time).
+.option method=trap
+
 Vdda vdda_src 0 pwl(0 0 200n {vdd})
 Vddd vddd_src 0 pwl(0 0 200n {vddd})
 Cload VSET 0 2p

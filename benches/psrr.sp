@@ -6,6 +6,12 @@
 .include chain_fixture.spice
 .include chain_held.spice
 
+* SOLVER
+* Trapezoidal steps in place of the fixture's gear take about three quarters of the time, and
+* psrr_db moved by 0.004 dB at most over the five corners, ff_cold included, where trap lets OUT2
+* drift in the ripple deck (chain_fixture.spice; design notes, CI time).
+.option method=trap
+
 Vdda vdda_dc 0 {vdd}
 Vripple vdda_src vdda_dc sin(0 0.05 1.5meg)
 Vddd vddd_src 0 {vddd}

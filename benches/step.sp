@@ -1,4 +1,4 @@
-* step: level 0 for 9 us, then level 8 for 20 us, VSET loaded with 2 pF
+* step: level 0 for 9 us, then level 8 for 18 us, VSET loaded with 2 pF
 .param vdd=1.2 vddd=1.2 release=1.0005u
 .include netlist/ranked_vset.spice
 .include netlist/dwa_logic_cosim.spice
@@ -24,7 +24,7 @@ Vc3 c3_src 0 pwl(0 0 9u 0 9.0005u {vddd})
 
 .control
 save v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
-tran 4n 29u
+tran 4n 27u
 wrdata step.dat v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
 .endc
 .end

@@ -93,7 +93,7 @@ The demo simulates 8 us of the whole chain at the full-chain decks' solver setti
 
 ## Continuous integration
 
-`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 438 us in all: levels 37.05, step 29, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 (gear, with the XSPICE truncation tolerance at 7), and step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, and its planted fault reruns the short model_biquad bench, one corner after another. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
+`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 428 us in all: levels 37.05, step 27, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 with the XSPICE truncation tolerance at 7, step, ripple and power with gear, and levels and psrr, which read neither a level of OUT2 nor of VSET, with trapezoidal steps. step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, and its planted fault reruns the short model_biquad bench, one corner after another. atest and unit_match solve one operating point for each state with a 1 pS shunt on every node, so that none falls to source stepping. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
 
 <!-- ci time -->
 The last whole run of `.ci/run`, in a clean clone of commit 5fab99b with an empty HOME on an 8-core 2.0 GHz Xeon, took 2741 s of wall time and 333 CPU-minutes (user and system time of every process it started). Its full-chain runs took 227 CPU-minutes for 438 simulated us, 31 CPU-seconds for each microsecond (the time of each ngspice run on its own core, read from its run folder). Everything else took about 106 CPU-minutes: the model bench 30, atest 22, unit_match 12, the other benches 13, and about 30 in the planted faults, the drawn array's configuration, the build and pytest. The spec group of `signoff/ranked_vset.toml` took 2314 s and its faults 183 s. The whole run is inside the hour, and the full-chain decks are inside their 450 us and 240 CPU-minutes, but the run is 13 CPU-minutes over the 320 allowed, and everything else 26 over its 80 (design notes, CI time). `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. The commits after 5fab99b change documents, one comment in the configuration and the pending list, and move the full-chain decks' one solver line, unchanged, into their shared fixture; no whole run was made after them.

@@ -200,6 +200,41 @@ No figure moved by a tenth of its margin. The closest were ripple at tt (0.130 a
   Over all 35 atest runs and 30 unit_match runs the largest change was 1.9e-5 % in each. Tried and not taken: gmin 1e-10 (16 s at tt sample 1, and 9.7 s with noopiter, but with noopiter at ff_hot every op fell to source stepping, 118 s); `optran` straight to a transient op (no answer in 300 s); and one DC sweep of a selector source through all 17 states, so that each state starts from the last (30 s at ff_hot, because each state still needed gmin stepping, and 59 s with ramped controls over 161 points). `noopiter` alone had made atest slower (above); with the shunt it saves a quarter (11.8 s against 15.8 s at tt sample 1, 14.3 against 23.6 s at ff_hot).
 
 
+### Room under the budget on a slower machine
+
+- **The third whole run was slower, not cheaper.** The `.ci/run` of commit f414130 (clean clone, empty HOME, 8-core 2.0 GHz Xeon), with the node shunt in atest and unit_match, took 2788 s and 345 CPU-minutes (343.0 user, 2.1 system). atest fell from 22 to 9.1 CPU-minutes and unit_match from 12 to 4.2, but the same full-chain decks took 261 CPU-minutes for their 438 us (36 CPU-seconds a microsecond) against 227 in the run of 5fab99b: step 5068 s against 4471, ripple 2829 against 2436, and the model bench 37.5 CPU-minutes against 30. The machine ran about 15% slower, more than the 5% spread between runs that the kit notes give. Everything else took about 84 CPU-minutes: the model bench 37.5, atest 9.1, unit_match 4.2, model_biquad 3.3, ota_loop 3.3, the clock bench 2.9, the flow 2.4, the driver bench 2.0, and about 19 in the planted faults, the drawn array's configuration, the build and pytest. Both configurations ended as before (SIGNOFF OPEN with the two listed driver faults; SIGNOFF PASS). Three more cuts in the full-chain decks followed, each judged against that run's figures.
+- **levels takes trapezoidal steps.** levels reads the DAC node alone, and the drift of OUT2 that trapezoidal steps allow at ff_cold (above) does not reach it. `.option method=trap` after the fixture's line takes about 70% of gear's time (91 against 64 s in the solver table above); five levels runs side by side took 4206 s against 6151 s in the CI run. INL against the CI run of f414130 (gear, reltol 3e-4) and against the run of ac92bda (gear, reltol 1e-4, xtrtol 3):
+
+  | corner | reltol 1e-4 (ac92bda) | gear 3e-4 (f414130) | trap 3e-4 | change | a tenth of the margin |
+  |---|---|---|---|---|---|
+  | tt | 0.4042 | 0.3704 | 0.4218 | +0.051 | 0.163 |
+  | ss_cold | 0.8671 | 0.8991 | 0.8970 | -0.002 | 0.110 |
+  | ss_hot (worst) | 1.084 | 1.0057 | 1.1024 | +0.097 | 0.099 |
+  | ff_cold | 0.1041 | 0.0860 | 0.1162 | +0.030 | 0.191 |
+  | ff_hot | 0.1724 | 0.1590 | 0.1769 | +0.018 | 0.184 |
+
+  The change at ss_hot is within a tenth of its margin by 0.003 mV. Against the deck at reltol 1e-4, trap at 3e-4 lies within 0.030 mV at every corner, where gear at 3e-4 lay up to 0.078 mV away, so the change moves INL back toward the deck at reltol 1e-4.
+- **psrr takes trapezoidal steps.** Five psrr runs side by side took 933 s against 1288 s in the CI run, and psrr_db moved by 0.004 dB at most: 37.357 to 37.356 dB at tt, 39.773 to 39.772 at ss_cold, 40.069 to 40.068 at ss_hot, 34.581 to 34.583 at ff_cold (worst; a tenth of the margin 0.458) and 35.067 to 35.064 at ff_hot. ripple and step keep gear, because they read OUT2 and VSET, where trap drifted.
+- **step stops at 27 us** and reads level 8 from 23 to 27 us. Read from the CI run's own step data cut at 27 us, the figures move by less than half of a tenth of their margin:
+
+  | figure | corner | 25 to 29 us | 23 to 27 us | change | a tenth of the margin |
+  |---|---|---|---|---|---|
+  | settle_us | tt | 13.271 | 13.271 | 0.000 | 0.673 |
+  | settle_us | ss_hot (worst) | 13.539 | 13.354 | -0.185 | 0.646 |
+  | vset_error_mv | tt | 1.757 | 1.757 | 0.000 | 0.824 |
+  | vset_track_mv | tt | 0.354 | 0.354 | 0.000 | 0.465 |
+  | vset_track_mv | ss_cold | 1.124 | 1.054 | -0.070 | 0.388 |
+  | vset_track_mv | ss_hot (worst) | 1.516 | 1.362 | -0.154 | 0.348 |
+  | vset_track_mv | ff_cold | 1.221 | 1.221 | 0.000 | 0.378 |
+  | vset_track_mv | ff_hot | 0.817 | 0.817 | 0.000 | 0.418 |
+
+  A 2 us window from 25 to 27 us moved the figures more (vset_track at ss_hot by +0.119 mV, settle_us at ff_hot by +0.249 us) and was not taken. The decks now simulate 428 us: levels 37.05, step 27, ripple 14 and psrr 7 us at five corners, power 3 us at tt.
+- **Tried and not taken.**
+  - ripple from a precharge that follows the corner's temperature. A replica of rdac carrying 10 uA gave the DAC node's volts of one unit at the run's corner and temperature, and each biquad node was held to its precharge through a conductance that fell from 1 S to zero over the first nanosecond (`alterparam` with `reset` cannot serve: after `reset` the d_cosim instance found no co-simulator ports). At 125 C the start then lay 0.5 mV (ss_hot) and 1.7 mV (ff_hot) below the level, against 5.3 and 5.8 mV before, but no shorter window held every corner: over 4 to 12 us ripple read 2.258 mV at ff_cold against 2.147 (+0.111, a tenth of the margin 0.085), over 5 to 13 us 1.864 mV at ff_hot against 2.029 (-0.165 against 0.097), and even 6 to 14 us read 1.868 at ff_hot, because the old 125 C start still carried a 0.2 mV tail through the old window. The ripple deck keeps its start and its 6 to 14 us window.
+  - The model bench's transistor step with a 20 ns step ceiling in place of 4 ns: 15% fewer time points at tt (17296 against 20384) but the same CPU time within 4%, since the points it saves lie on quiet stretches. Stopping the step at 18 us moved settle_error_pct at ss_hot by 3.2 and at ff_hot by 1.9 (a tenth of the margin 1.16 and 1.03).
+  - The model bench's transistor step at trtol 14, twice the default: settle_error_pct moved by 0.02 at most at tt, ss_hot and ff_hot, and the step took about a seventh less time, but at ss_cold it stopped with 'timestep too small' at 17.26 us (node vdda), as reltol 3e-4 had at 9.26 us.
+  - atest as one DC sweep through its 17 states with the node shunt: each state still needed gmin stepping from the last (30 s at ff_hot against 14 s). `gminfactor` 100 and 1000 made the ops slower at tt (20 and 24 s against 14 s).
+
 ## Behavioural model
 
 - **The clock timing deck took 58 CPU-seconds** with a 0.1 ns step over 1.3 us. The model needs the phase widths and the PH2 delay to a nanosecond or so, so the deck now runs one cycle (0.8 us) on ngspice's own step, in 19 CPU-seconds at tt.
