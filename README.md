@@ -18,7 +18,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating c
 Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner. The stretch row sndr reads 59.5 dB at ff_hot, under its 60 dB, and gates nothing.
 
 <!-- results: made by scripts/results_table.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 5fab99b`.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 1f6502b`.
 
 | row | figure | limit | tt | bench | from |
 |---|---|---|---|---|---|
@@ -26,8 +26,8 @@ From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 5fab99b`.
 | settle | settle_us | at most 20 us | 13.27 | step | schematic, extracted array |
 | psrr | psrr_db | at least 30 dB | 37.36 | psrr | schematic, extracted array |
 | unit_sigma | unit_sigma_pct | at most 0.5 % | 0.293, 30 samples | unit_match | schematic, extracted array |
-| atest | atest_error_pct | at most 0.2 % | 0.003743, 30 samples | atest | schematic, extracted array |
-| inl | inl_mv | at most 2 mV | 0.3704 | levels | schematic, extracted array |
+| atest | atest_error_pct | at most 0.2 % | 0.003744, 30 samples | atest | schematic, extracted array |
+| inl | inl_mv | at most 2 mV | 0.4218 | levels | schematic, extracted array |
 | power | power_mw | at most 0.4 mW | 0.2192 | power | schematic, extracted array |
 | sndr (stretch) | sndr_db | at least 60 dB | 61.97 | model | model |
 | function_typ | vset_error_mv | at most 10 mV | 1.757 | step | schematic, extracted array |
@@ -40,7 +40,7 @@ From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 5fab99b`.
 | slack_fast | slack_fast_ns | at least 0 ns | 0.2694 | flow | routed logic |
 | routed | route_violations | at most 0 | 0 | flow | routed logic |
 | crossover | both_off_ns | at most 0 ns | 0 | driver | schematic, extracted array |
-| atest_corners | atest_error_pct | at most 0.2 % | 0.001242 | atest | schematic, extracted array |
+| atest_corners | atest_error_pct | at most 0.2 % | 0.001246 | atest | schematic, extracted array |
 | filter_tau_unloaded | tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3823 | vset_filter | schematic |
 | filter_tau_loaded | tau_loaded_us | at least 0.3, at most 0.6 us | 0.4835 | vset_filter | schematic |
 | nonoverlap | nonoverlap_min_ns | at least 2 ns | 4.783 | clock | schematic |
@@ -49,7 +49,7 @@ From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 5fab99b`.
 
 ![VSET step at tt](doc/vset_step.png)
 
-The plot is the step bench at tt from the same run (schematic with the extracted array). The run starts from an operating point with the biquad 10 mV below level 0, holds level 0 until 9 us and then level 8. VSET settles to 0.5% in 13.3 us and overshoots to 0.716 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
+The plot is the step bench at tt from the .ci/run of commit 5fab99b, whose step deck still ran to 29 us (schematic with the extracted array). The run starts from an operating point with the biquad 10 mV below level 0, holds level 0 until 9 us and then level 8. VSET settles to 0.5% in 13.3 us and overshoots to 0.716 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
 
 ## Layout
 
@@ -96,7 +96,7 @@ The demo simulates 8 us of the whole chain at the full-chain decks' solver setti
 `.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 428 us in all: levels 37.05, step 27, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 with the XSPICE truncation tolerance at 7, step, ripple and power with gear, and levels and psrr, which read neither a level of OUT2 nor of VSET, with trapezoidal steps. step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, and its planted fault reruns the short model_biquad bench, one corner after another. atest and unit_match solve one operating point for each state with a 1 pS shunt on every node, so that none falls to source stepping. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
 
 <!-- ci time -->
-The last whole run of `.ci/run`, in a clean clone of commit 5fab99b with an empty HOME on an 8-core 2.0 GHz Xeon, took 2741 s of wall time and 333 CPU-minutes (user and system time of every process it started). Its full-chain runs took 227 CPU-minutes for 438 simulated us, 31 CPU-seconds for each microsecond (the time of each ngspice run on its own core, read from its run folder). Everything else took about 106 CPU-minutes: the model bench 30, atest 22, unit_match 12, the other benches 13, and about 30 in the planted faults, the drawn array's configuration, the build and pytest. The spec group of `signoff/ranked_vset.toml` took 2314 s and its faults 183 s. The whole run is inside the hour, and the full-chain decks are inside their 450 us and 240 CPU-minutes, but the run is 13 CPU-minutes over the 320 allowed, and everything else 26 over its 80 (design notes, CI time). `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. The commits after 5fab99b change documents, one comment in the configuration and the pending list, and move the full-chain decks' one solver line, unchanged, into their shared fixture; no whole run was made after them.
+The last whole run of `.ci/run`, in a clean clone of commit 1f6502b with an empty HOME on an 8-core 2.0 GHz Xeon, took 2579 s of wall time and 292 CPU-minutes (user and system time of every process it started). Its full-chain runs took 211 CPU-minutes for 428 simulated us, 30 CPU-seconds for each microsecond (the time of each ngspice run on its own core, read from its run folder): step 76.5, levels 69.6, ripple 44.3, psrr 15.7 and power 4.7. Everything else took about 81 CPU-minutes: the model bench 36.4, atest 8.9, unit_match 4.4, ota_loop 3.6, model_biquad 3.1, the clock bench 3.1, the flow 2.5, the driver bench 2.2, and about 17 in the planted faults, the drawn array's configuration, the build and pytest. The spec group of `signoff/ranked_vset.toml` took 2295 s and its faults 187 s. The wall time, the whole run's 320 CPU-minutes and the full-chain decks' 450 us and 240 CPU-minutes are met; everything else is 1 CPU-minute over its 80 (design notes, CI time, and `signoff/pending`). `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. The run before it, of commit f414130 on the same kind of machine, took 345 CPU-minutes with the decks of 5fab99b, about 15% slower for the same decks than the run of 5fab99b; a machine of this kind can be that much slower, so the margins above are not large.
 <!-- end of ci time -->
 
 ## Ports

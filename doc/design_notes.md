@@ -234,6 +234,7 @@ No figure moved by a tenth of its margin. The closest were ripple at tt (0.130 a
   - The model bench's transistor step with a 20 ns step ceiling in place of 4 ns: 15% fewer time points at tt (17296 against 20384) but the same CPU time within 4%, since the points it saves lie on quiet stretches. Stopping the step at 18 us moved settle_error_pct at ss_hot by 3.2 and at ff_hot by 1.9 (a tenth of the margin 1.16 and 1.03).
   - The model bench's transistor step at trtol 14, twice the default: settle_error_pct moved by 0.02 at most at tt, ss_hot and ff_hot, and the step took about a seventh less time, but at ss_cold it stopped with 'timestep too small' at 17.26 us (node vdda), as reltol 3e-4 had at 9.26 us.
   - atest as one DC sweep through its 17 states with the node shunt: each state still needed gmin stepping from the last (30 s at ff_hot against 14 s). `gminfactor` 100 and 1000 made the ops slower at tt (20 and 24 s against 14 s).
+- **The fourth whole run.** The `.ci/run` of commit 1f6502b (clean clone, empty HOME, 8-core 2.0 GHz Xeon) took 2579 s and 292 CPU-minutes (289.9 user, 1.9 system). Its full-chain runs took 211 CPU-minutes for 428 us, 30 CPU-seconds a microsecond: step 76.5, levels 69.6, ripple 44.3, psrr 15.7 and power 4.7. Every figure that these decks printed at every corner equals the one given above for its setting (INL 0.4218, 0.8970, 1.1024, 0.1162 and 0.1769 mV; vset_track 1.054 mV at ss_cold and 1.362 at ss_hot; settle_us 13.35 at ss_hot). Everything else took about 81 CPU-minutes: the model bench 36.4, atest 8.9, unit_match 4.4, ota_loop 3.6, model_biquad 3.1, the clock bench 3.1, the flow 2.5, the driver bench 2.2, and about 17 in the faults, the drawn array's configuration, the build and pytest. The wall time, the whole run and the full-chain decks are within the budget; everything else is 1 CPU-minute over its 80, and stays on `signoff/pending`. The model bench's transistor step is nine tenths of its time and held its figure under no setting tried, so the next cuts lie in its block simulations, which the model, model_biquad and small_damping_cap runs repeat fifteen times: the ten unit operating points (16 s a corner, each from a cold gmin stepping) and the clock run on a 0.5 ns step ceiling (20 s a corner).
 
 ## Behavioural model
 

@@ -1,19 +1,19 @@
 # Results over corners
 
-Made by scripts/results_table.py from the values of `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 5fab99b`. The transistor figures are from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. The model's rows come from the behavioural model with its parameters from block simulations at each corner, the logic's from the RTL in Icarus and from the routed logic. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet, which is on `signoff/pending`, or whose run gave no value at that corner.
+Made by scripts/results_table.py from the values of `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 1f6502b`. The transistor figures are from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. The model's rows come from the behavioural model with its parameters from block simulations at each corner, the logic's from the RTL in Icarus and from the routed logic. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet, which is on `signoff/pending`, or whose run gave no value at that corner.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | ripple | ripple.vset_ripple_mv | at most 3 mV | 1.49 | 1.318 | 1.218 | 2.147 | 2.029 |
-| settle | step.settle_us | at most 20 us | 13.27 | 13.3 | 13.54 | 13.26 | 13.27 |
-| psrr | psrr.psrr_db | at least 30 dB | 37.36 | 39.77 | 40.07 | 34.58 | 35.07 |
+| settle | step.settle_us | at most 20 us | 13.27 | 13.29 | 13.35 | 13.26 | 13.27 |
+| psrr | psrr.psrr_db | at least 30 dB | 37.36 | 39.77 | 40.07 | 34.58 | 35.06 |
 | unit_sigma | unit_match.unit_sigma_pct | at most 0.5 % | 0.293, 30 samples |  |  |  |  |
-| atest | atest.atest_error_pct | at most 0.2 % | 0.003743, 30 samples |  |  |  |  |
-| inl | levels.inl_mv | at most 2 mV | 0.3704 | 0.8991 | 1.006 | 0.08598 | 0.159 |
+| atest | atest.atest_error_pct | at most 0.2 % | 0.003744, 30 samples |  |  |  |  |
+| inl | levels.inl_mv | at most 2 mV | 0.4218 | 0.897 | 1.102 | 0.1162 | 0.1769 |
 | power | power.power_mw | at most 0.4 mW | 0.2192 |  |  |  |  |
 | sndr (stretch) | model.sndr_db | at least 60 dB | 61.97 | 64.19 | 62.08 | 61.63 | 59.53 (miss) |
 | function_typ | step.vset_error_mv | at most 10 mV | 1.757 |  |  |  |  |
-| function | step.vset_track_mv | at most 5 mV | 0.3537 | 1.124 | 1.516 | 1.221 | 0.8165 |
+| function | step.vset_track_mv | at most 5 mV | 0.3537 | 1.054 | 1.362 | 1.221 | 0.8165 |
 | stability | ota_loop.phase_margin_deg | at least 60 deg | 71.83 | 69.95 | 75.01 | 66.83 | 69.45 |
 | model_agreement | model.settle_error_pct | at most 15 % | 2.222 | 1.51 | 3.366 | 3.034 | 4.701 |
 | logic_bench | logic.failures | at most 0 | 0 |  |  |  |  |
@@ -22,7 +22,7 @@ Made by scripts/results_table.py from the values of `signoff run signoff/ranked_
 | slack_fast | flow.slack_fast_ns | at least 0 ns | 0.2694 |  |  |  |  |
 | routed | flow.route_violations | at most 0 | 0 |  |  |  |  |
 | crossover | driver.both_off_ns | at most 0 ns | 0 | 0 | 0 | 0 | 0 |
-| atest_corners | atest.atest_error_pct | at most 0.2 % | 0.001242 | 0.003767 | 0.01958 | 0.000842 | 0.04996 |
+| atest_corners | atest.atest_error_pct | at most 0.2 % | 0.001246 | 0.003776 | 0.01959 | 0.000849 | 0.04997 |
 | filter_tau_unloaded | vset_filter.tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3823 | 0.4576 | 0.4716 | 0.307 | 0.3164 |
 | filter_tau_loaded | vset_filter.tau_loaded_us | at least 0.3, at most 0.6 us | 0.4835 | 0.5678 | 0.5851 | 0.3973 | 0.4094 |
 | nonoverlap | clock.nonoverlap_min_ns | at least 2 ns | 4.783 | 6.396 | 8.096 | 3.06 | 4.242 |
