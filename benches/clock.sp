@@ -29,38 +29,17 @@ Xnetwork DAC VCM SUM1 OUT1 SUM2 OUT2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDD
 
 * LATCH DRIVERS
 * Half of the units are on. The outputs drive nothing, because only the PH1 pins load the clock.
-Xdrv0 0 PH1 GO0 GD0 VDDD 0 latch_driver
-Xdrv1 VDDD PH1 GO1 GD1 VDDD 0 latch_driver
-Xdrv2 0 PH1 GO2 GD2 VDDD 0 latch_driver
-Xdrv3 VDDD PH1 GO3 GD3 VDDD 0 latch_driver
-Xdrv4 0 PH1 GO4 GD4 VDDD 0 latch_driver
-Xdrv5 VDDD PH1 GO5 GD5 VDDD 0 latch_driver
-Xdrv6 0 PH1 GO6 GD6 VDDD 0 latch_driver
-Xdrv7 VDDD PH1 GO7 GD7 VDDD 0 latch_driver
+* The drivers of each half see the same nets, so each half is one instance with m=4: it draws
+* the same charge from PH1 as four copies (within 0.2% at tt), at a quarter of the evaluations.
+Xdrv_off 0 PH1 GO_OFF GD_OFF VDDD 0 latch_driver m=4
+Xdrv_on VDDD PH1 GO_ON GD_ON VDDD 0 latch_driver m=4
 
 * LOGIC CLOCK LOAD
 * CLKL clocks the 19 registers of the gate-level DWA logic directly, its heaviest load in either
 * view of the logic. A register's clock pin is the input of a 0.74/1.12 um inverter, so 19 kit
-* inverters of that size stand in for the registers and keep the run short.
-Xclkpin0 CLKPIN0 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin1 CLKPIN1 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin2 CLKPIN2 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin3 CLKPIN3 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin4 CLKPIN4 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin5 CLKPIN5 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin6 CLKPIN6 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin7 CLKPIN7 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin8 CLKPIN8 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin9 CLKPIN9 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin10 CLKPIN10 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin11 CLKPIN11 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin12 CLKPIN12 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin13 CLKPIN13 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin14 CLKPIN14 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin15 CLKPIN15 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin16 CLKPIN16 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin17 CLKPIN17 CLKL VDDD 0 sg13g2_inv_1
-Xclkpin18 CLKPIN18 CLKL VDDD 0 sg13g2_inv_1
+* inverters of that size stand in for the registers and keep the run short, as one instance
+* with m=19.
+Xclkpin CLKPIN CLKL VDDD 0 sg13g2_inv_1 m=19
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ from model.dwa import UNITS
 
 ROOT = Path(__file__).resolve().parent.parent
 BIQUAD = ROOT / "netlist" / "biquad.spice"
+COLD_OP = ROOT / "benches" / "cold_op.spice"   # the node shunt of the decks whose ops start cold
 
 # BENCH CONDITIONS
 VCM = 0.6
@@ -53,6 +54,17 @@ def held_phase(phase):
     return "\n".join(lines) + "\n"
 
 
+def ph1_load(ground):
+    """The latch drivers of every unit on PH1, their ON inputs low, as one instance.
+
+    The drivers see the same nets, so one instance with m equal to the number of units draws the
+    same charge from PH1 as that many copies (within 0.2% at tt over a rise and a fall), at an
+    eighth of the device evaluations.
+    """
+    return (f"* PH1 LOAD\n"
+            f"Xdrv {ground} PH1 go gd VDDD {ground} latch_driver m={UNITS}\n")
+
+
 # CAPACITORS
 
 def capacitors(header, netlist, network_caps, filter_caps, frequency=1e6):
@@ -90,6 +102,9 @@ VIDAC dac_array dac 0
 Xload dac 0 rdac
 Vatest atest_src 0 0.2
 Ratest atest_src atest 1
+
+* SOLVER
+.include {COLD_OP}
 
 .control
 op
@@ -244,13 +259,14 @@ Rout2 out2_src OUT2 1k
 Rsum1 VCM SUM1 10k
 Rsum2 VCM SUM2 10k
 Xnetwork DAC VCM SUM1 OUT1 SUM2 OUT2 {' '.join(PHASES)} VDDD 0 sc_network
-"""
-    for unit in range(UNITS):
-        deck += f"Xdrv{unit} 0 PH1 go{unit} gd{unit} VDDD 0 latch_driver\n"
+{ph1_load("0")}"""
     deck += """
+* STEP CEILING
+* Between edges nothing moves, so the ceiling is 10 ns; at each edge the step falls to about
+* 0.15 ns on its own. A 0.5 ns ceiling took twice the time and moved ph2_delay_s by 4 ps at tt.
 .control
 save v(vddd_src) v(clk) v(ph1) v(ph2)
-tran 0.5n 0.8u
+tran 0.5n 0.8u 0 10n
 let half = 0.5*v(vddd_src)[0]
 meas tran t_clk_rise when v(clk)=$&half rise=1
 meas tran t_ph2_rise when v(ph2)=$&half rise=1
@@ -303,12 +319,7 @@ XCWD DAC VSS cparasitic C={DAC_NODE_F:g}
 Xbias IREF VBP VBPC VBN VBNC VBPO VBPCO VDDA VSS bias_mirror
 Xbq DAC VCM CLK VSET CLKL PH1 VBN VBNC VBPO VBPCO VDDA VDDD VSS biquad
 Cload VSET 0 {LOAD_F:g}
-
-* PH1 LOAD
-"""
-    for unit in range(UNITS):
-        deck += f"Xdrv{unit} VSS PH1 go{unit} gd{unit} VDDD VSS latch_driver\n"
-    deck += f"""
+{ph1_load("VSS")}
 * START
 * The operating point is solved with the integrators at the model's level-0 rest state, so
 * a short level-0 run stands in for the long power-up of the set-point bench. The switches' charge
