@@ -115,5 +115,5 @@ The plan was read against the specification before any circuit was built. Its ca
    * - C3
      - The CI budget did not add up: 450 us of full-chain decks at 48 CPU-seconds a microsecond is 360 CPU-minutes, more than the 300 left beside the other 128, and the whole run took 111 minutes on the 2.0 GHz machine against a 120-minute stop.
      - serious
-     - The full-chain decks run at reltol 3e-4 with xtrtol 7 (gear), about two thirds of the Newton iterations. step, ripple and psrr start from an operating point with the biquad set by ``.ic``: step 10 mV below level 0, ripple and psrr one update before their steady state, so the decks fall from 599 to 438 us. biquad_q comes from a model bench without the transistor step, which its planted fault reruns. Each figure stayed within a tenth of its margin at tt and at its worst corner (design notes, CI time). The whole run then took 46 minutes and 333 CPU-minutes, of which the decks took 227. atest and unit_match now shunt every node with 1 pS, so that no operating point falls to source stepping; levels and psrr take trapezoidal steps, which their figures allow, and step stops at 27 us, so the decks simulate 428 us. The run of commit 1f6502b took 43 minutes and 292 CPU-minutes, of which the decks took 211 (30 CPU-seconds a microsecond). Everything else took 81 CPU-minutes against its 80, so the case stays open on that item, with the model bench's block simulations as the next cut.
+     - The full-chain decks run at reltol 3e-4 with xtrtol 7 (gear), about two thirds of the Newton iterations. step, ripple and psrr start from an operating point with the biquad set by ``.ic``: step 10 mV below level 0, ripple and psrr one update before their steady state, so the decks fall from 599 to 438 us. biquad_q comes from a model bench without the transistor step, which its planted fault reruns. Each figure stayed within a tenth of its margin at tt and at its worst corner (design notes, CI time). The whole run then took 46 minutes and 333 CPU-minutes, of which the decks took 227. atest and unit_match now shunt every node with 1 pS, so that no operating point falls to source stepping; levels and psrr take trapezoidal steps, which their figures allow, and step stops at 27 us, so the decks simulate 428 us. The run of commit 1f6502b took 43 minutes and 292 CPU-minutes, of which the decks took 211 (30 CPU-seconds a microsecond). Everything else took 81 CPU-minutes against its 80. The model bench's transistor step and clock run, and the clock bench, then took the eight latch drivers, which share every net there, as one instance, and the model's unit operating points took the same node shunt. The run of commit 150d1bd took 36 minutes and 265 CPU-minutes, of which the decks took 206.5 (29 CPU-seconds a microsecond) and everything else 58.5, so every part of the budget is met.
      - the time of the whole ``.ci/run`` in the README (wall time, CPU-minutes and CPU-seconds per simulated microsecond, with the machine), and the figure table of the design notes.

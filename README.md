@@ -18,7 +18,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating c
 Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner. The stretch row sndr reads 59.5 dB at ff_hot, under its 60 dB, and gates nothing.
 
 <!-- results: made by scripts/results_table.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 1f6502b`.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 150d1bd`.
 
 | row | figure | limit | tt | bench | from |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 1f6502b`.
 | function_typ | vset_error_mv | at most 10 mV | 1.757 | step | schematic, extracted array |
 | function | vset_track_mv | at most 5 mV | 0.3537 | step | schematic, extracted array |
 | stability | phase_margin_deg | at least 60 deg | 71.83 | ota_loop | schematic |
-| model_agreement | settle_error_pct | at most 15 % | 2.222 | model | model |
+| model_agreement | settle_error_pct | at most 15 % | 2.198 | model | model |
 | logic_bench | failures | at most 0 | 0 | logic | RTL |
 | logic_reset | unknown_outputs | at most 0 | 0 | logic | RTL |
 | slack_slow | slack_slow_ns | at least 0 ns | 0.914 | flow | routed logic |
@@ -93,10 +93,10 @@ The demo simulates 8 us of the whole chain at the full-chain decks' solver setti
 
 ## Continuous integration
 
-`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 428 us in all: levels 37.05, step 27, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 with the XSPICE truncation tolerance at 7, step, ripple and power with gear, and levels and psrr, which read neither a level of OUT2 nor of VSET, with trapezoidal steps. step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, and its planted fault reruns the short model_biquad bench, one corner after another. atest and unit_match solve one operating point for each state with a 1 pS shunt on every node, so that none falls to source stepping. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
+`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 428 us in all: levels 37.05, step 27, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 with the XSPICE truncation tolerance at 7, step, ripple and power with gear, and levels and psrr, which read neither a level of OUT2 nor of VSET, with trapezoidal steps. step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, with the eight latch drivers on PH1 as one instance, and its planted fault reruns the short model_biquad bench, one corner after another. atest, unit_match and the model's unit currents solve one operating point for each state with a 1 pS shunt on every node, so that none falls to source stepping. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
 
 <!-- ci time -->
-The last whole run of `.ci/run`, in a clean clone of commit 1f6502b with an empty HOME on an 8-core 2.0 GHz Xeon, took 2579 s of wall time and 292 CPU-minutes (user and system time of every process it started). Its full-chain runs took 211 CPU-minutes for 428 simulated us, 30 CPU-seconds for each microsecond (the time of each ngspice run on its own core, read from its run folder): step 76.5, levels 69.6, ripple 44.3, psrr 15.7 and power 4.7. Everything else took about 81 CPU-minutes: the model bench 36.4, atest 8.9, unit_match 4.4, ota_loop 3.6, model_biquad 3.1, the clock bench 3.1, the flow 2.5, the driver bench 2.2, and about 17 in the planted faults, the drawn array's configuration, the build and pytest. The spec group of `signoff/ranked_vset.toml` took 2295 s and its faults 187 s. The wall time, the whole run's 320 CPU-minutes and the full-chain decks' 450 us and 240 CPU-minutes are met; everything else is 1 CPU-minute over its 80 (design notes, CI time, and `signoff/pending`). `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. The run before it, of commit f414130 on the same kind of machine, took 345 CPU-minutes with the decks of 5fab99b, about 15% slower for the same decks than the run of 5fab99b; a machine of this kind can be that much slower, so the margins above are not large.
+The last whole run of `.ci/run`, in a clean clone of commit 150d1bd with an empty HOME on an 8-core 2.0 GHz Xeon, took 2174 s of wall time and 265 CPU-minutes (user and system time of every process it started). Its full-chain runs took 206.5 CPU-minutes for 428 simulated us, 29 CPU-seconds for each microsecond (the time of each ngspice run on its own core, read from its run folder): step 72.3, levels 71.9, ripple 43.5, psrr 13.6 and power 5.2. Everything else took about 58.5 CPU-minutes: the model bench 18.6, atest 8.1, unit_match 3.8, ota_loop 3.3, the flow 2.4, the driver bench 2.2, model_biquad 1.3, the clock bench 1.1, the planted faults 12.9 (small_boost_cap 5.1, weak_pulldown 2.9, swapped_driver_sizes 2.5, small_damping_cap 2.4), the drawn array's configuration 4.3, and the build and pytest the rest. The spec group of `signoff/ranked_vset.toml` took 1891 s and its faults 173 s. The wall time, the whole run's 320 CPU-minutes, the full-chain decks' 450 us and 240 CPU-minutes, the 80 CPU-minutes of everything else and the model fault's 2 CPU-minutes a corner (model_biquad used 12 to 19 CPU-seconds a corner) are met (design notes, CI time). `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. Runs on this kind of machine have differed by up to 15% for the same decks (the run of commit f414130 against that of 5fab99b), which the margins above allow.
 <!-- end of ci time -->
 
 ## Ports
@@ -156,22 +156,22 @@ The command bench `python3 -m model.bench` (bench `model`) takes every parameter
 | capacitances | every cap_cmim of sc_network and vset_filter alone, AC at 1 MHz |
 | vset_filter resistance, switch on-resistance | operating points with 1 mV across each, at its working level |
 | OTA DC gain and unity-gain frequency | AC with each OTA open above DC, its PH2 load in place and OTA2 at its level-8 output |
-| phase timing | one cycle of clock_gen with the switch gates and latch drivers |
+| phase timing | one cycle of clock_gen with the switch gates and the eight latch drivers (one instance of m=8) |
 
-The bench then runs the biquad alone as the set-point bench builds it, its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. `signoff sim` gave these figures on the schematic with the extracted array:
+The bench then runs the biquad alone as the set-point bench builds it, with the eight latch drivers on PH1 as one instance of m=8 (they share every net there), its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. The .ci/run of commit 150d1bd gave these figures on the schematic with the extracted array:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | settle_us (transistors) | 12.78 | 13.27 | 12.76 |
 | model_settle_us | 12.50 | 12.82 | 12.38 |
-| settle_error_pct (model_agreement, at most 15%) | 2.22 | 3.37 | 3.03 |
+| settle_error_pct (model_agreement, at most 15%) | 2.20 | 3.37 | 3.03 |
 | biquad_q (project row, 0.65 to 0.75; model_biquad prints the same) | 0.693 | 0.701 | 0.693 |
 | biquad_f0_khz | 98.6 | 97.3 | 98.7 |
 | sndr_db (stretch, at least 60 dB) | 61.97 | 62.08 | 61.63 |
 | ota1_gain_db, ota1_ugf_mhz | 97.3, 19.0 | 87.5, 12.9 | 101.7, 26.6 |
 | ota2_gain_db, ota2_ugf_mhz | 98.0, 14.5 | 87.6, 9.6 | 102.1, 20.8 |
 
-One bench run at tt used 412 CPU-seconds, nearly all of it in the transistor step. The project row biquad_q reads its figure from a second command bench, model_biquad (`python3 -m model.bench biquad`), which runs the same block simulations and the model's biquad without the step, in 28 to 41 CPU-seconds a corner (`signoff sim`, five corners), so that the planted fault small_damping_cap, which signoff reruns at the five corners one after another, stays short. sndr_db is taken at -6 dBFS near 3 kHz over 2^16 cycles (Hann window, 3 bins left out above DC and on each side of the tone). `make model-records` (outside CI) writes doc/model_records.md, with SNDR against level, DWA tones and unit errors under mismatch, and the datasheet's spectrum, doc/model_spectrum.png.
+One bench run at tt used 221 CPU-seconds in the .ci/run of commit 150d1bd (209 to 245 at the five corners), nearly all of it in the transistor step. The project row biquad_q reads its figure from a second command bench, model_biquad (`python3 -m model.bench biquad`), which runs the same block simulations and the model's biquad without the step, in 12 to 18 CPU-seconds a corner (the same run), so that the planted fault small_damping_cap, which signoff reruns at the five corners one after another, stays short. sndr_db is taken at -6 dBFS near 3 kHz over 2^16 cycles (Hann window, 3 bins left out above DC and on each side of the tone). `make model-records` (outside CI) writes doc/model_records.md, with SNDR against level, DWA tones and unit errors under mismatch, and the datasheet's spectrum, doc/model_spectrum.png.
 
 ## Layout of the repository
 

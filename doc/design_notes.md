@@ -236,6 +236,34 @@ No figure moved by a tenth of its margin. The closest were ripple at tt (0.130 a
   - atest as one DC sweep through its 17 states with the node shunt: each state still needed gmin stepping from the last (30 s at ff_hot against 14 s). `gminfactor` 100 and 1000 made the ops slower at tt (20 and 24 s against 14 s).
 - **The fourth whole run.** The `.ci/run` of commit 1f6502b (clean clone, empty HOME, 8-core 2.0 GHz Xeon) took 2579 s and 292 CPU-minutes (289.9 user, 1.9 system). Its full-chain runs took 211 CPU-minutes for 428 us, 30 CPU-seconds a microsecond: step 76.5, levels 69.6, ripple 44.3, psrr 15.7 and power 4.7. Every figure that these decks printed at every corner equals the one given above for its setting (INL 0.4218, 0.8970, 1.1024, 0.1162 and 0.1769 mV; vset_track 1.054 mV at ss_cold and 1.362 at ss_hot; settle_us 13.35 at ss_hot). Everything else took about 81 CPU-minutes: the model bench 36.4, atest 8.9, unit_match 4.4, ota_loop 3.6, model_biquad 3.1, the clock bench 3.1, the flow 2.5, the driver bench 2.2, and about 17 in the faults, the drawn array's configuration, the build and pytest. The wall time, the whole run and the full-chain decks are within the budget; everything else is 1 CPU-minute over its 80, and stays on `signoff/pending`. The model bench's transistor step is nine tenths of its time and held its figure under no setting tried, so the next cuts lie in its block simulations, which the model, model_biquad and small_damping_cap runs repeat fifteen times: the ten unit operating points (16 s a corner, each from a cold gmin stepping) and the clock run on a 0.5 ns step ceiling (20 s a corner).
 
+### Everything else under its 80 CPU-minutes
+
+The run of commit 1f6502b left everything outside the full-chain decks at about 81 CPU-minutes. The model bench was 36.4 of them, and its block simulations run fifteen times in a CI run: in the model and model_biquad benches and in the planted fault small_damping_cap, at five corners each. Each change below was run with `signoff sim signoff/ranked_vset.toml BENCH` at five corners, on the schematic with the extracted array, and compared with the CI run of 1f6502b.
+
+- **The model's unit operating points take the node shunt.** The ten cold ops of the units deck went through dynamic gmin stepping each, as atest's did. The shunt and `noopiter` now come from one include, benches/cold_op.spice, which atest, unit_match and the units deck share. The units deck took 10 s against 14 s at tt. The mean unit current moved by about 1e-5 of itself at most, in the six digits printed (10.0095 to 10.0096 uA at ff_hot).
+- **The model's clock run takes a 10 ns step ceiling.** Between edges nothing moves, and at each edge ngspice cuts the step to about 0.15 ns on its own: of 705 accepted points at tt, 626 lie within 50 ns after the three CLK edges. The analysis took 8.8 s against 16.5 s on the 0.5 ns ceiling. ph2_delay_ns moved by 0.035 ns at most (ss_hot, 36.361 to 36.396), and ph1_s and ph2_s by 0.005 ns at tt. The model reads these times for its sampling windows and its update instant, 240 ns and 12.8 us long, so neither model figure moved (below).
+- **The latch drivers are one instance where they share every net.** The model's transistor step hangs the eight latch drivers on PH1, each holding its unit off, and they are 176 of its devices. Without them the same step at tt took 175 s against 420 s, for the same 100 thousand Newton iterations, so they cost three fifths of the step. They see the same nets, so one instance with `m=8` stands for all eight. Over one rise and one fall of PH1 at tt, on a 0.02 ns step ceiling, eight copies drew 14.222 and 10.715 fC per volt from PH1, and one instance with m=8 drew 14.254 and 10.715. The model's clock run takes the same instance. The clock bench holds four drivers on and four off, now one instance of m=4 each, and its 19 register-pin inverters one instance of m=19. The full-chain decks keep every driver, because there each unit has its own code.
+
+| figure | corner | 1f6502b | new | change | a tenth of the margin |
+|---|---|---|---|---|---|
+| settle_error_pct | tt | 2.2215 | 2.1977 | -0.024 | 1.278 |
+| settle_error_pct | ss_cold | 1.5104 | 1.5564 | +0.046 | 1.349 |
+| settle_error_pct | ss_hot | 3.3665 | 3.3660 | -0.000 | 1.163 |
+| settle_error_pct | ff_cold | 3.0343 | 3.0343 | +0.000 | 1.197 |
+| settle_error_pct | ff_hot (worst) | 4.7012 | 4.7012 | +0.000 | 1.030 |
+| biquad_q | ss_cold (worst) | 0.723095 | 0.723093 | -0.000002 | 0.0027 |
+| nonoverlap_min_ns | tt | 4.7826 | 4.7826 | 0.000 | 0.278 |
+| nonoverlap_min_ns | ff_cold (worst) | 3.0600 | 3.0590 | -0.001 | 0.106 |
+| nonoverlap_min_ns | ss_cold | 6.3958 | 6.3980 | +0.002 | 0.440 |
+
+sndr_db printed the same six digits at every corner (61.966, 64.195, 62.079, 61.627 and 59.525 dB), and biquad_q moved by at most 4e-6 at every corner. The model bench took 230 CPU-seconds at tt against 412 (198 to 256 at the five corners), and the clock bench 13 s a corner against 37.
+
+- **Tried and not taken.**
+  - ota_loop with the node shunt and `noopiter`. At tt each of its two ops of the 24 loop copies fell from 12 s to 5 s, and every loop gain moved by about 1e-6 of itself, but at ss_cold dynamic and true gmin stepping both failed, then source stepping, and the op went on as a transient op for more than 10 minutes before it was stopped. With the shunt alone the ss_cold run took 35.9 s against 36.9 s, and with `noopiter` alone 124 s. ota_loop keeps its deck.
+  - The model's transistor step with level 0 held 1.5 us in place of 2.5 us, stopping at 19 us so that the time after the step stays the same. settle_error_pct moved by 0.08 at most (ss_cold, 1.511 to 1.587), but the bench took 438 CPU-seconds at tt against 412, because the level-0 run is quiet and costs little.
+  - The model's clock run at reltol 3e-3: 2.1 s, but ph2_delay moved by 1.3 ns at tt (20.09 to 18.79 ns).
+- **The fifth whole run.** The `.ci/run` of commit 150d1bd (clean clone, empty HOME, 8-core 2.0 GHz Xeon) took 2174 s and 265 CPU-minutes (263.1 user, 1.8 system). Its full-chain runs took 206.5 CPU-minutes for 428 us, 29 CPU-seconds a microsecond: step 72.3, levels 71.9, ripple 43.5, psrr 13.6 and power 5.2, with the same decks as the run of 1f6502b. Everything else took about 58.5 CPU-minutes: the model bench 18.6 (36.4 before), atest 8.1, unit_match 3.8, ota_loop 3.3, the flow 2.4, the driver bench 2.2, model_biquad 1.3 (3.1), the clock bench 1.1 (3.1), the planted faults 12.9 (small_boost_cap 5.1, weak_pulldown 2.9, swapped_driver_sizes 2.5, small_damping_cap 2.4), the drawn array's configuration 4.3, and the build and pytest the rest. small_damping_cap moved biquad_q to 1.163 to 1.182 at the five corners, in 12 to 19 CPU-seconds a corner. Every figure of the results table (doc/results.md, every row at every corner) equals that of the run of 1f6502b except model_agreement and nonoverlap, whose figures are in the table above. `signoff/ranked_vset.toml` ended SIGNOFF OPEN with the two listed driver faults, and `signoff/unit_array.toml` SIGNOFF PASS. Every part of the budget is met: 36 of 60 minutes, 265 of 320 CPU-minutes, 206.5 of 240 CPU-minutes and 428 of 450 us for the decks, and 58.5 of 80 CPU-minutes for everything else, so a run 15% slower, as that of f414130 was, would still fit.
+
 ## Behavioural model
 
 - **The clock timing deck took 58 CPU-seconds** with a 0.1 ns step over 1.3 us. The model needs the phase widths and the PH2 delay to a nanosecond or so, so the deck now runs one cycle (0.8 us) on ngspice's own step, in 19 CPU-seconds at tt.

@@ -1,6 +1,6 @@
 # Results over corners
 
-Made by scripts/results_table.py from the values of `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 1f6502b`. The transistor figures are from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. The model's rows come from the behavioural model with its parameters from block simulations at each corner, the logic's from the RTL in Icarus and from the routed logic. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet, which is on `signoff/pending`, or whose run gave no value at that corner.
+Made by scripts/results_table.py from the values of `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 150d1bd`. The transistor figures are from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. The model's rows come from the behavioural model with its parameters from block simulations at each corner, the logic's from the RTL in Icarus and from the routed logic. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet, which is on `signoff/pending`, or whose run gave no value at that corner.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -15,7 +15,7 @@ Made by scripts/results_table.py from the values of `signoff run signoff/ranked_
 | function_typ | step.vset_error_mv | at most 10 mV | 1.757 |  |  |  |  |
 | function | step.vset_track_mv | at most 5 mV | 0.3537 | 1.054 | 1.362 | 1.221 | 0.8165 |
 | stability | ota_loop.phase_margin_deg | at least 60 deg | 71.83 | 69.95 | 75.01 | 66.83 | 69.45 |
-| model_agreement | model.settle_error_pct | at most 15 % | 2.222 | 1.51 | 3.366 | 3.034 | 4.701 |
+| model_agreement | model.settle_error_pct | at most 15 % | 2.198 | 1.556 | 3.366 | 3.034 | 4.701 |
 | logic_bench | logic.failures | at most 0 | 0 |  |  |  |  |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  |  |  |
 | slack_slow | flow.slack_slow_ns | at least 0 ns | 0.914 |  |  |  |  |
@@ -25,5 +25,5 @@ Made by scripts/results_table.py from the values of `signoff run signoff/ranked_
 | atest_corners | atest.atest_error_pct | at most 0.2 % | 0.001246 | 0.003776 | 0.01959 | 0.000849 | 0.04997 |
 | filter_tau_unloaded | vset_filter.tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3823 | 0.4576 | 0.4716 | 0.307 | 0.3164 |
 | filter_tau_loaded | vset_filter.tau_loaded_us | at least 0.3, at most 0.6 us | 0.4835 | 0.5678 | 0.5851 | 0.3973 | 0.4094 |
-| nonoverlap | clock.nonoverlap_min_ns | at least 2 ns | 4.783 | 6.396 | 8.096 | 3.06 | 4.242 |
+| nonoverlap | clock.nonoverlap_min_ns | at least 2 ns | 4.783 | 6.398 | 8.096 | 3.059 | 4.242 |
 | biquad_q | model_biquad.biquad_q | at least 0.65, at most 0.75 | 0.6933 | 0.7231 | 0.7014 | 0.6933 | 0.6934 |
