@@ -29,8 +29,9 @@ Xnetwork DAC VCM SUM1 OUT1 SUM2 OUT2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDD
 
 * LATCH DRIVERS
 * Half of the units are on. The outputs drive nothing, because only the PH1 pins load the clock.
-* The drivers of each half see the same nets, so each half is one instance with m=4: it draws
-* the same charge from PH1 as four copies (within 0.2% at tt), at a quarter of the evaluations.
+* The drivers of each half see the same nets, so each half is one instance with m=4, at a
+* quarter of the evaluations. Eight drivers held off drew 14.22 fC/V from PH1 over a rise at tt
+* and one instance of m=8 14.25 (design notes, CI time).
 Xdrv_off 0 PH1 GO_OFF GD_OFF VDDD 0 latch_driver m=4
 Xdrv_on VDDD PH1 GO_ON GD_ON VDDD 0 latch_driver m=4
 

@@ -58,8 +58,8 @@ def ph1_load(ground):
     """The latch drivers of every unit on PH1, their ON inputs low, as one instance.
 
     The drivers see the same nets, so one instance with m equal to the number of units draws the
-    same charge from PH1 as that many copies (within 0.2% at tt over a rise and a fall), at an
-    eighth of the device evaluations.
+    same charge from PH1 as that many copies (eight: 14.25 against 14.22 fC/V over a rise at tt,
+    10.715 over a fall), at an eighth of the device evaluations.
     """
     return (f"* PH1 LOAD\n"
             f"Xdrv {ground} PH1 go gd VDDD {ground} latch_driver m={UNITS}\n")
