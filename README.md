@@ -18,7 +18,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating c
 Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner. The stretch row sndr reads 59.5 dB at ff_hot, under its 60 dB, and gates nothing.
 
 <!-- results: made by scripts/results_table.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 150d1bd`.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit f1c87a3`.
 
 | row | figure | limit | tt | bench | from |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The demo simulates 8 us of the whole chain at the full-chain decks' solver setti
 `.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 428 us in all: levels 37.05, step 27, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 with the XSPICE truncation tolerance at 7, step, ripple and power with gear, and levels and psrr, which read neither a level of OUT2 nor of VSET, with trapezoidal steps. step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, with the eight latch drivers on PH1 as one instance, and its planted fault reruns the short model_biquad bench, one corner after another. atest, unit_match and the model's unit currents solve one operating point for each state with a 1 pS shunt on every node, so that none falls to source stepping. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
 
 <!-- ci time -->
-The last whole run of `.ci/run`, in a clean clone of commit 150d1bd with an empty HOME on an 8-core 2.0 GHz Xeon, took 2174 s of wall time and 265 CPU-minutes (user and system time of every process it started). Its full-chain runs took 206.5 CPU-minutes for 428 simulated us, 29 CPU-seconds for each microsecond (the time of each ngspice run on its own core, read from its run folder): step 72.3, levels 71.9, ripple 43.5, psrr 13.6 and power 5.2. Everything else took about 58.5 CPU-minutes: the model bench 18.6, atest 8.1, unit_match 3.8, ota_loop 3.3, the flow 2.4, the driver bench 2.2, model_biquad 1.3, the clock bench 1.1, the planted faults 12.9 (small_boost_cap 5.1, weak_pulldown 2.9, swapped_driver_sizes 2.5, small_damping_cap 2.4), the drawn array's configuration 4.3, and the build and pytest the rest. The spec group of `signoff/ranked_vset.toml` took 1891 s and its faults 173 s. The wall time, the whole run's 320 CPU-minutes, the full-chain decks' 450 us and 240 CPU-minutes, the 80 CPU-minutes of everything else and the model fault's 2 CPU-minutes a corner (model_biquad used 12 to 19 CPU-seconds a corner) are met (design notes, CI time). `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. Runs on this kind of machine have differed by up to 15% for the same decks (the run of commit f414130 against that of 5fab99b), which the margins above allow.
+The last whole run of `.ci/run`, in a clean clone of commit f1c87a3 with an empty HOME on an 8-core 2.0 GHz Xeon, took 2068 s of wall time and 247 CPU-minutes (user and system time of every process it started). Its full-chain runs took 189 CPU-minutes for 428 simulated us, 26.5 CPU-seconds for each microsecond (the time of each ngspice run on its own core, read from its run folder): levels 71.2, step 64.2, ripple 36.9, psrr 11.7 and power 5.3. Everything else took about 58 CPU-minutes: the model bench 18.3, atest 6.9, unit_match 3.5, ota_loop 3.3, the flow 2.3, the driver bench 2.2, model_biquad 1.3, the clock bench 1.1, the planted faults 12.8 (small_boost_cap 5.7, weak_pulldown 2.5, swapped_driver_sizes 2.5, small_damping_cap 2.1), the drawn array's configuration 4.8, and the build and pytest the rest. The spec group of `signoff/ranked_vset.toml` took 1758 s and its faults 195 s. The run before it, of commit 150d1bd with the same decks, took 2174 s and 265 CPU-minutes, 206.5 of them in the full-chain runs, and gave the same figures. The wall time, the whole run's 320 CPU-minutes, the full-chain decks' 450 us and 240 CPU-minutes, the 80 CPU-minutes of everything else and the model fault's 2 CPU-minutes a corner (model_biquad used 12 to 19 CPU-seconds a corner) are met (design notes, CI time). `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. Runs on this kind of machine have differed by up to 15% for the same decks (the run of commit f414130 against that of 5fab99b), which the margins above allow.
 <!-- end of ci time -->
 
 ## Ports
