@@ -21,11 +21,12 @@ Idac 0 DAC 40u
 Xrdac DAC 0 rdac
 Vout1 out1_src 0 0.6
 Rout1 out1_src OUT1 1k
+Roa1 out1_src OA1 1k
 Vout2 out2_src 0 0.5
 Rout2 out2_src OUT2 1k
 Rsum1 VCM SUM1 10k
 Rsum2 VCM SUM2 10k
-Xnetwork DAC VCM SUM1 OUT1 SUM2 OUT2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD 0 sc_network
+Xnetwork DAC VCM SUM1 OUT1 OA1 SUM2 OUT2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD 0 sc_network
 
 * LATCH DRIVERS
 * Half of the units are on. The outputs drive nothing, because only the PH1 pins load the clock.

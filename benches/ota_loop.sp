@@ -31,9 +31,9 @@ VPH2E PH2E 0 {phase == 2 ? vddd : 0}
 VPH2EB PH2EB 0 {phase == 2 ? 0 : vddd}
 
 XBIAS IREF VBP VBPC VBN VBNC VBPO VBPCO VDDA 0 bias_mirror
-XNETWORK DAC VCM SUM1 Y_ota1 SUM2 Y_ota2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD 0 sc_network
+XNETWORK DAC VCM SUM1 OUT1 Y_ota1 SUM2 Y_ota2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD 0 sc_network
 XFILTER Y_ota2 VSET 0 vset_filter
-XWIRE Y_ota1 Y_ota2 0 biquad_wire
+XWIRE Y_ota1 OUT1 Y_ota2 0 biquad_wire
 CGATE VSET 0 2p
 
 * OTA1
@@ -60,9 +60,11 @@ ICUT_boostn_ota2 0 X_boostn_ota2 dc 0 ac {brk == 5 && inject == 2 ? 1 : 0}
 VCUT_boostp_ota2 Y_boostp_ota2 X_boostp_ota2 dc 0 ac {brk == 6 && inject == 1 ? 1 : 0}
 ICUT_boostp_ota2 0 X_boostp_ota2 dc 0 ac {brk == 6 && inject == 2 ? 1 : 0}
 
-* The summing nodes see only capacitors in either phase. The inductors close the main loops at
-* DC so that each OTA finds its operating point, and are open circuits above a few hertz.
+* The summing nodes see only capacitors in either phase, and OUT1 floats in ph1. The inductors
+* close the main loops at DC so that each OTA finds its operating point, and are open circuits
+* above a few hertz.
 LDC1 Y_ota1 SUM1 1e9
+LDC1OUT Y_ota1 OUT1 1e9
 LDC2 Y_ota2 SUM2 1e9
 .ends
 
@@ -94,6 +96,12 @@ XA_boostp_ota2_ph1 loop_copy phase=1 brk=6 inject=1
 XB_boostp_ota2_ph1 loop_copy phase=1 brk=6 inject=2
 XA_boostp_ota2_ph2 loop_copy phase=2 brk=6 inject=1
 XB_boostp_ota2_ph2 loop_copy phase=2 brk=6 inject=2
+
+* SOLVER
+* With OTA1's output switched between SUM1 and OUT1 the first Newton run of the 24 copies ends
+* in a singular matrix and every fallback fails, though each copy alone solves at once. Going
+* straight to gmin stepping solves the whole deck.
+.option noopiter
 
 .control
 set num_threads=1

@@ -8,6 +8,7 @@ C {ipin.sym} -600 -960 0 0 {name=p1 lab=DAC}
 C {ipin.sym} -600 -920 0 0 {name=p2 lab=VCM}
 C {iopin.sym} -600 -880 0 0 {name=p3 lab=SUM1}
 C {iopin.sym} -600 -840 0 0 {name=p4 lab=OUT1}
+C {iopin.sym} -600 -820 0 0 {name=p17 lab=OA1}
 C {iopin.sym} -600 -800 0 0 {name=p5 lab=SUM2}
 C {iopin.sym} -600 -760 0 0 {name=p6 lab=OUT2}
 C {ipin.sym} -600 -720 0 0 {name=p7 lab=PH1}
@@ -133,14 +134,14 @@ C {lab_pin.sym} 320 750 0 1 {name=l32 sig_type=std_logic lab=VDDD}
 T {DAMPING BRANCH} -200 850 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1000 0 0 {name=CD
 model=cap_cmim
-w=16.28e-6
-l=16.28e-6
+w=13.72e-6
+l=13.72e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 600 970 0 0 {name=l33 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 600 1030 0 0 {name=l34 sig_type=std_logic lab=TD}
-T {400 fF: pole radius 0.8 with CI1} 540 1050 0 0 0.15 0.15 {}
+T {285 fF: pole radius 0.8 with CI1 and the 0.896 that OUT1 keeps in ph1} 540 1050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNDS
 l=0.3u
 w=1u
@@ -241,7 +242,7 @@ C {lab_pin.sym} 280 1750 0 0 {name=l62 sig_type=std_logic lab=PH1B}
 C {lab_pin.sym} 320 1780 0 1 {name=l63 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 320 1750 0 1 {name=l64 sig_type=std_logic lab=VDDD}
 T {OTA1 SUMMING NODE} -200 1850 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MNB1R
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MNB1U
 l=0.3u
 w=1u
 ng=1
@@ -251,10 +252,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1970 0 1 {name=l65 sig_type=std_logic lab=B1}
 C {lab_pin.sym} -20 2000 0 0 {name=l66 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 20 2030 0 1 {name=l67 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 20 2030 0 1 {name=l67 sig_type=std_logic lab=SUM1}
 C {lab_pin.sym} 20 2000 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {TG 1/1.3 um: NMOS and PMOS channel charge cancel at tt, 0.9 pF settles in 25 ns at ss_cold} -60 2050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2000 0 0 {name=MPB1R
+T {TG 1/1.3 um: NMOS and PMOS channel charge cancel at tt, and the ph2 gate takes back what this one leaves} -60 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2000 0 0 {name=MPB1U
 l=0.3u
 w=1.3u
 ng=1
@@ -264,7 +265,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 1970 0 1 {name=l69 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 280 2000 0 0 {name=l70 sig_type=std_logic lab=PH1EB}
-C {lab_pin.sym} 320 2030 0 1 {name=l71 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 320 2030 0 1 {name=l71 sig_type=std_logic lab=SUM1}
 C {lab_pin.sym} 320 2000 0 1 {name=l72 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=MNB1S
 l=0.3u
@@ -441,4 +442,55 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1200 2470 0 0 {name=l121 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 1200 2530 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {1 pF on OUT1 keeps OTA1's unity-gain frequency below its fold and mirror poles in ph1, where its feedback factor is near 0.95} 1140 2550 0 0 0.15 0.15 {}
+T {1 pF on OUT1: the floating OUT1 keeps 0.896 of its charge when CC joins it in ph1, and the kick of each branch stays small in ph2} 1140 2550 0 0 0.15 0.15 {}
+T {OTA1 OUTPUT} -200 3850 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MNUG
+l=0.3u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3970 0 1 {name=l123 sig_type=std_logic lab=OA1}
+C {lab_pin.sym} -20 4000 0 0 {name=l124 sig_type=std_logic lab=PH1E}
+C {lab_pin.sym} 20 4030 0 1 {name=l125 sig_type=std_logic lab=SUM1}
+C {lab_pin.sym} 20 4000 0 1 {name=l126 sig_type=std_logic lab=VSS}
+T {TG 2/2.6 um: unity-gain loop in ph1, channel charges cancel at tt} -60 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=MPUG
+l=0.3u
+w=2.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 3970 0 1 {name=l127 sig_type=std_logic lab=OA1}
+C {lab_pin.sym} 280 4000 0 0 {name=l128 sig_type=std_logic lab=PH1EB}
+C {lab_pin.sym} 320 4030 0 1 {name=l129 sig_type=std_logic lab=SUM1}
+C {lab_pin.sym} 320 4000 0 1 {name=l130 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4250 0 0 {name=MNO1
+l=0.3u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 4220 0 1 {name=l133 sig_type=std_logic lab=OA1}
+C {lab_pin.sym} -20 4250 0 0 {name=l134 sig_type=std_logic lab=PH2E}
+C {lab_pin.sym} 20 4280 0 1 {name=l135 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 20 4250 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {TG 2/2.6 um: OTA1 onto OUT1 in ph2, channel charges cancel at tt} -60 4300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4250 0 0 {name=MPO1
+l=0.3u
+w=2.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 4220 0 1 {name=l137 sig_type=std_logic lab=OA1}
+C {lab_pin.sym} 280 4250 0 0 {name=l138 sig_type=std_logic lab=PH2EB}
+C {lab_pin.sym} 320 4280 0 1 {name=l139 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 320 4250 0 1 {name=l140 sig_type=std_logic lab=VDDD}
