@@ -49,6 +49,7 @@ def block_parameters(folder, header, netlist, temperature):
             raise SpiceError(f"sc_network has no capacitor {instance.upper()}")
         values[name] = found[f"c_{instance}"]
     values["filter_f"] = sum(value for key, value in found.items() if key.startswith("cf_"))
+    values["out1_wire_f"] = spice.wire_capacitance(decks.BIQUAD.read_text(), "biquad_wire", "OUT1")
     measured = spice.printed(units_log, unit_names)
     alone = [measured[f"i_unit{unit}"] for unit in range(UNITS)]
     levels = [measured[f"v_unit{unit}"] for unit in range(UNITS)]
@@ -61,9 +62,9 @@ def block_parameters(folder, header, netlist, temperature):
     top = measured["v_all"]
     out2_top = top + values["coff_f"] / values["cfb_f"] * decks.VCM
     node_levels = {"DAC": top, "VCM": decks.VCM, "SUM1": decks.VCM, "SUM2": decks.VCM, "OUT1": decks.VCM,
-                   "OUT2": out2_top, "VSS": 0.0}
+                   "OA1": decks.VCM, "OUT2": out2_top, "VSS": 0.0}
     groups = decks.switch_groups(network)
-    unknown = sorted({outer for _inner, outer in groups} - set(node_levels))
+    unknown = sorted({outer for _inner, outer, _phase in groups} - set(node_levels))
     if unknown:
         raise SpiceError(f"sc_network switches to {', '.join(unknown)}, which has no working level")
     resistors_deck, resistor_names = decks.resistors(header, netlist, groups, node_levels, measured["i_all"], out2_top)
@@ -82,6 +83,11 @@ def block_parameters(folder, header, netlist, temperature):
     for name in ("ota1_gain", "ota2_gain", "ota1_ugf_hz", "ota2_ugf_hz"):
         values[name] = found[name]
 
+    # OTA1 NOISE IN PH1
+    # The switches and rdac are left out, because noise.py draws their sampled noise as kT/C.
+    noise_log = spice.run(folder, "ota1_noise", decks.ota1_noise(header, netlist, measured["i_all"], out2_top))
+    values["ota1_sampled_noise_v"] = amplifier_noise(spice.noise_sources(noise_log))
+
     # BENCH CONDITIONS
     values.update(temperature_c=temperature, vcm_v=decks.VCM, clock_hz=decks.CLOCK_HZ,
                   dac_node_f=decks.DAC_NODE_F, load_f=decks.LOAD_F)
@@ -91,13 +97,21 @@ def block_parameters(folder, header, netlist, temperature):
 
 def switch_resistances(groups, found):
     """The DAC node's sampling switch, and the worst of the others."""
-    sample = [decks.switch_name(inner, outer) for inner, outer in groups if outer == "DAC"]
+    sample = [decks.switch_name(*group) for group in groups if group[1] == "DAC"]
     if len(sample) != 1:
         raise SpiceError("sc_network needs exactly one switch group on the DAC node")
-    others = [found[decks.switch_name(inner, outer)] for inner, outer in groups if outer != "DAC"]
+    others = [found[decks.switch_name(*group)] for group in groups if group[1] != "DAC"]
     if not others:
         raise SpiceError("sc_network has no transfer switch")
     return found[sample[0]], max(others)
+
+
+def amplifier_noise(sources):
+    """Root sum of squares of every noise source outside sc_network and rdac."""
+    kept = [value for name, value in sources.items() if ".xnetwork." not in name and ".xrdac." not in name]
+    if not kept or len(kept) == len(sources):
+        raise SpiceError("the noise run names no source in both the amplifier and the network")
+    return math.sqrt(sum(value ** 2 for value in kept))
 
 
 def rest_state(parameters):
@@ -113,6 +127,7 @@ def block_figures(parameters):
     """The biquad's poles and the block figures that set them, from the model alone."""
     f0, q = biquad.f0_and_q(biquad.network(parameters))
     currents = np.asarray(parameters.unit_currents_a)
+    offset1, offset2 = biquad.offset_gains(parameters)
     return {
         "biquad_q": q,
         "biquad_f0_khz": 1e-3 * f0,
@@ -120,6 +135,10 @@ def block_figures(parameters):
         "ota1_ugf_mhz": 1e-6 * parameters.ota1_ugf_hz,
         "ota2_gain_db": 20 * math.log10(parameters.ota2_gain),
         "ota2_ugf_mhz": 1e-6 * parameters.ota2_ugf_hz,
+        "ota1_offset_gain": offset1,
+        "ota2_offset_gain": offset2,
+        "ota1_sampled_noise_uv": 1e6 * parameters.ota1_sampled_noise_v,
+        "out1_share": biquad.share(parameters),
         "unit_current_ua": 1e6 * currents.mean(),
         "unit_spread_pct": 100 * (currents.max() - currents.min()) / currents.mean(),
         "rdac_kohm": 1e-3 * parameters.rdac_ohm,

@@ -11,6 +11,7 @@ class Network:
     input: np.ndarray
     constant: np.ndarray
     noise: np.ndarray             # states moved by one coulomb into SUM1 and into SUM2
+    sample: np.ndarray            # states moved by one volt more on SUM1 when PH1 opens
     clock_hz: float
     vcm_v: float
 
@@ -19,6 +20,18 @@ def summing_node_f(parameters):
     """Every capacitor on SUM1 in PH2."""
     p = parameters
     return p.cin_f + p.cfb_f + p.cd_f + p.coff_f + p.ci1_f
+
+
+def out1_node_f(parameters):
+    """Every capacitor on OUT1 in PH1, while it floats."""
+    p = parameters
+    return p.ci1_f + p.cl1_f + p.out1_wire_f + p.cc_f
+
+
+def share(parameters):
+    """Part of OUT1's distance from VCM that it keeps in PH1, when CC joins it."""
+    p = parameters
+    return (p.ci1_f * (1 + 1 / p.ota1_gain) + p.cl1_f + p.out1_wire_f) / out1_node_f(p)
 
 
 def transfer_time_constants(parameters):
@@ -34,34 +47,61 @@ def transfer_time_constants(parameters):
     return ota1 + switches1, ota2 + switches2
 
 
-def network(parameters):
+def network(parameters, offsets=(0.0, 0.0)):
+    """The biquad's cycle from PH1 to the end of PH2.
+
+    offsets: input offsets (o1, o2) of OTA1 and OTA2 in volts, each taken at the non-inverting input,
+    so that an OTA's output is A (VCM + o - SUM).
+    """
     p = parameters
+    offset1, offset2 = offsets
     tau1, tau2 = transfer_time_constants(p)
     left1, left2 = math.exp(-p.ph2_s / tau1), math.exp(-p.ph2_s / tau2)
+    csum = summing_node_f(p)
+
+    # OUT1 IN PH1
+    # v = share y1 + shift + couple s, where s is any more on SUM1 than OTA1 in unity gain leaves
+    kept = np.array([share(p), 0.0])
+    shift = -p.ci1_f * offset1 / ((1 + p.ota1_gain) * out1_node_f(p))
+    couple = p.ci1_f / out1_node_f(p)
 
     # SECOND INTEGRATOR
-    # CI2 (y2 - e2) - CC e2 = CI2 (y2' - e2') + CC y1', with e = -y/A at the summing node
+    # (CI2 + (CC + CI2)/A2) y2' = CC v + CI2 (1 + 1/A2) y2 + CC o2
     gain2 = p.ci2_f + (p.cc_f + p.ci2_f) / p.ota2_gain
-    row2 = (1 - left2) * np.array([p.cc_f, p.ci2_f * (1 + 1 / p.ota2_gain)]) / gain2 + left2 * np.array([0.0, 1.0])
     noise2 = (1 - left2) / gain2
+    from_v2 = p.cc_f * noise2
+    row2 = from_v2 * kept + np.array([0.0, (1 - left2) * p.ci2_f * (1 + 1 / p.ota2_gain) / gain2 + left2])
+    constant2 = from_v2 * shift + p.cc_f * offset2 * noise2
+    sample2 = from_v2 * couple
 
     # FIRST INTEGRATOR
-    # (CI1 + CD + Csum/A1) y1 = CI1 (1 + 1/A1) y1' + CIN d - CFB y2 + COFF VCM
-    gain1 = p.ci1_f + p.cd_f + summing_node_f(p) / p.ota1_gain
-    own = np.array([p.ci1_f * (1 + 1 / p.ota1_gain), 0.0])
-    row1 = (1 - left1) * (own - p.cfb_f * row2) / gain1 + left1 * np.array([1.0, 0.0])
-    input1 = (1 - left1) * p.cin_f / gain1
-    constant1 = (1 - left1) * p.coff_f * p.vcm_v / gain1
+    # (CI1 + CD + Csum/A1) y1' = CI1 v + CIN d - CFB y2' + COFF VCM + Csum o1/(1 + A1) - Csum s
+    # OUT1 starts PH2 from v, so the part left unsettled keeps v rather than y1.
+    gain1 = p.ci1_f + p.cd_f + csum / p.ota1_gain
     noise1 = (1 - left1) / gain1
+    from_v1 = p.ci1_f * noise1 + left1
+    row1 = from_v1 * kept - p.cfb_f * noise1 * row2
+    input1 = p.cin_f * noise1
+    constant1 = (from_v1 * shift - p.cfb_f * noise1 * constant2
+                 + noise1 * (p.coff_f * p.vcm_v + csum * offset1 / (1 + p.ota1_gain)))
+    sample1 = from_v1 * couple - p.cfb_f * noise1 * sample2 - csum * noise1
 
     return Network(
         matrix=np.array([row1, row2]),
         input=np.array([input1, 0.0]),
-        constant=np.array([constant1, 0.0]),
-        noise=np.array([[noise1, -(1 - left1) * p.cfb_f * noise2 / gain1], [0.0, noise2]]),
+        constant=np.array([constant1, constant2]),
+        noise=np.array([[noise1, -p.cfb_f * noise1 * noise2], [0.0, noise2]]),
+        sample=np.array([sample1, sample2]),
         clock_hz=p.clock_hz,
         vcm_v=p.vcm_v,
     )
+
+
+def offset_gains(parameters):
+    """VSET at DC per volt of input offset of OTA1 and of OTA2."""
+    rest = dc_state(network(parameters), parameters.vcm_v)[1]
+    return tuple(dc_state(network(parameters, offsets), parameters.vcm_v)[1] - rest
+                 for offsets in ((1.0, 0.0), (0.0, 1.0)))
 
 
 def poles(net):
@@ -88,16 +128,19 @@ def dc_output(net, dac_v):
     return net.vcm_v + dc_state(net, dac_v)[1]
 
 
-def run(net, dac_v, state=None, charges=None):
+def run(net, dac_v, state=None, charges=None, samples=None):
     """States (y1, y2) after each PH2, for the DAC node sampled in each PH1.
 
     charges: optional (cycles, 2) noise charges into SUM1 and SUM2 in each cycle.
+    samples: optional (cycles,) noise voltages on SUM1 as PH1 opens.
     """
     d = np.asarray(dac_v, dtype=float) - net.vcm_v
     x = dc_state(net, dac_v[0]) if state is None else np.asarray(state, dtype=float)
     drive = np.outer(d, net.input) + net.constant
     if charges is not None:
         drive = drive + np.asarray(charges) @ net.noise.T
+    if samples is not None:
+        drive = drive + np.outer(samples, net.sample)
     states = np.empty((d.size, 2))
     matrix = net.matrix
     for index in range(d.size):

@@ -61,7 +61,8 @@ def vset_samples(parameters, levels, rng, with_noise=True):
     node = units.dac_voltage(p, dwa.selections(codes))
     net = biquad.network(p)
     charges = noise.switched_charges(p, len(codes), rng) if with_noise else None
-    states = biquad.run(net, dac.sampled(p, node), charges=charges)
+    samples = noise.ota1_samples(p, len(codes), rng) if with_noise else None
+    states = biquad.run(net, dac.sampled(p, node), charges=charges, samples=samples)
     out2 = p.vcm_v + states[:, 1]
     return vset_filter.sampled(out2, 1 / p.clock_hz, vset_filter.time_constant(p), out2[0])
 

@@ -19,7 +19,8 @@ STOP_S = 20e-6
 PROBE_V = 1e-3                # across a resistor or switch for its resistance
 
 PHASES = ("PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "PH2E", "PH2EB")
-NETWORK_PORTS = ("DAC", "VCM", "SUM1", "OUT1", "SUM2", "OUT2", *PHASES, "VDDD", "VSS")
+NETWORK_PORTS = ("DAC", "VCM", "SUM1", "OUT1", "OA1", "SUM2", "OUT2", *PHASES, "VDDD", "VSS")
+NETWORK = "Xnetwork " + " ".join(NETWORK_PORTS[:-1]) + " 0 sc_network"
 
 
 def head(title, header, netlist, biquad=False):
@@ -135,23 +136,32 @@ print v_all
 # RESISTORS AND SWITCHES
 
 def switch_groups(network_devices):
-    """Switches of sc_network grouped by the pair of nets that they join (a transmission gate is one group)."""
+    """Switches of sc_network grouped by the nets that they join and the phase that closes them.
+
+    A transmission gate is one group. A switch from a capacitor plate to a port is keyed (plate,
+    port); one between two ports (OTA1's output to SUM1 or to OUT1) is keyed from the later port
+    in NETWORK_PORTS, so (OA1, SUM1).
+    """
     groups = {}
     for instance, nodes, model, parameters in network_devices:
         if len(nodes) != 4 or nodes[1] not in PHASES:
             continue
-        drain, _gate, source, _bulk = nodes
-        inner, outer = (drain, source) if source in NETWORK_PORTS else (source, drain)
-        if outer not in NETWORK_PORTS or inner in NETWORK_PORTS:
-            raise spice.SpiceError(f"switch {instance} does not join a capacitor plate to a port of sc_network")
-        groups.setdefault((inner, outer), []).append((instance, nodes, model, parameters))
+        drain, gate, source, _bulk = nodes
+        ports = [node for node in (drain, source) if node in NETWORK_PORTS]
+        if not ports:
+            raise spice.SpiceError(f"switch {instance} joins no port of sc_network")
+        if len(ports) == 2:
+            inner, outer = sorted(ports, key=NETWORK_PORTS.index, reverse=True)
+        else:
+            inner, outer = (drain, source) if source in NETWORK_PORTS else (source, drain)
+        groups.setdefault((inner, outer, gate.removesuffix("B")), []).append((instance, nodes, model, parameters))
     if not groups:
         raise spice.SpiceError("sc_network holds no switch driven by a clock phase")
     return groups
 
 
-def switch_name(inner, outer):
-    return f"ron_{inner.lower()}_{outer.lower()}"
+def switch_name(inner, outer, phase):
+    return f"ron_{inner.lower()}_{outer.lower()}_{phase.lower()}"
 
 
 def resistors(header, netlist, groups, node_levels, rdac_current, out2_level):
@@ -162,8 +172,8 @@ def resistors(header, netlist, groups, node_levels, rdac_current, out2_level):
     deck += f"\n* VSET FILTER\nVfin fin 0 {out2_level:.9g}\nVfout fout 0 {out2_level - PROBE_V:.9g}\nXfilter fin fout 0 vset_filter\n"
     deck += "\n* SWITCHES\n* Each group alone, its gates on and PROBE_V across it at its port's working level.\n"
     names = ["rdac_ohm", "filter_ohm"]
-    for (inner, outer), devices in groups.items():
-        name = switch_name(inner, outer)
+    for (inner, outer, phase), devices in groups.items():
+        name = switch_name(inner, outer, phase)
         level = node_levels[outer]
         deck += f"Vb_{name} b_{name} 0 {level:.9g}\nVa_{name} a_{name} 0 {level + PROBE_V:.9g}\n"
         for instance, (drain, _gate, source, bulk), model, parameters in devices:
@@ -187,6 +197,8 @@ def otas(header, netlist, rdac_current, out2_level):
 
     Each OTA's inverting input sees the AC source through 1 F and its own output through 1 GH, so the
     loop is closed at DC only. A level shift in the DC path sets OTA2's output to its level-8 value.
+    OTA1 drives OA1, which PH2 joins to OUT1. Its gain is read on OUT1, the node that CI1 feeds
+    back from, so the unity-gain frequency includes the output switch.
     """
     deck = head("model: DC gain and unity-gain frequency of both OTAs with their loads in PH2", header, netlist, biquad=True)
     deck += supplies()
@@ -196,13 +208,13 @@ def otas(header, netlist, rdac_current, out2_level):
 Xrdac DAC 0 rdac
 Vsum1 SUM1 VCM 0
 Vsum2 SUM2 VCM 0
-Xnetwork DAC VCM SUM1 OUT1 SUM2 OUT2 {' '.join(PHASES)} VDDD 0 sc_network
+{NETWORK}
 Xfilter OUT2 VSET 0 vset_filter
-Xwire OUT1 OUT2 0 biquad_wire
+Xwire OA1 OUT1 OUT2 0 biquad_wire
 Cgate VSET 0 {LOAD_F:g}
 
 * OTAS
-Xota1 VCM INN1 OUT1 VBN VBNC VBPO VBPCO VDDA 0 ota
+Xota1 VCM INN1 OA1 VBN VBNC VBPO VBPCO VDDA 0 ota
 Xota2 VCM INN2 OUT2 VBN VBNC VBPO VBPCO VDDA 0 ota
 Vshift1 OUT1 fb1 0
 Lfb1 fb1 INN1 1e9
@@ -236,6 +248,45 @@ print ota2_ugf_hz
     return deck, ["ota1_gain", "ota2_gain", "ota1_ugf_hz", "ota2_ugf_hz", "ota1_out_v", "ota2_out_v"]
 
 
+def ota1_noise(header, netlist, rdac_current, out2_level):
+    """OTA1 in unity gain through the network held in PH1: noise on SUM1, which PH1 samples.
+
+    The floating OUT1 and SUM2 get their DC level through 1 GH, which adds no noise. The band runs
+    from 1 kHz, below which the double sampling cancels the noise, to 10 GHz, past all of it.
+    """
+    deck = head("model: noise of OTA1 in unity gain on SUM1 with its load in PH1", header, netlist, biquad=True)
+    deck += supplies()
+    deck += f"""
+* NETWORK IN PH1
+{held_phase(1)}Idac 0 DAC {rdac_current:.9g}
+Xrdac DAC 0 rdac
+{NETWORK}
+Xfilter OUT2 VSET 0 vset_filter
+Xwire OA1 OUT1 OUT2 0 biquad_wire
+Cgate VSET 0 {LOAD_F:g}
+Vout2 OUT2 0 {out2_level:.9g}
+Lout1 OUT1 VCM 1e9
+Lsum2 SUM2 VCM 1e9
+
+* OTA1 IN UNITY GAIN
+Xota1 VCM SUM1 OA1 VBN VBNC VBPO VBPCO VDDA 0 ota
+
+* NOISE REFERENCE
+* ngspice needs an input source with an AC value; this one drives nothing.
+Vref ref 0 dc 0 ac 1
+Cref ref 0 1p
+
+.control
+op
+noise v(SUM1) Vref dec 20 1k 10g 1
+setplot noise2
+print all
+.endc
+.end
+"""
+    return deck
+
+
 # CLOCK
 
 def clock(header, netlist, out2_level):
@@ -254,11 +305,12 @@ Rvcm vcm_src VCM 50
 Vdac DAC 0 0
 Vout1 out1_src 0 {VCM:g}
 Rout1 out1_src OUT1 1k
+Roa1 out1_src OA1 1k
 Vout2 out2_src 0 {out2_level:.9g}
 Rout2 out2_src OUT2 1k
 Rsum1 VCM SUM1 10k
 Rsum2 VCM SUM2 10k
-Xnetwork DAC VCM SUM1 OUT1 SUM2 OUT2 {' '.join(PHASES)} VDDD 0 sc_network
+{NETWORK}
 {ph1_load("0")}"""
     deck += """
 * STEP CEILING

@@ -27,3 +27,12 @@ def switched_charges(parameters, cycles, rng):
     for _phase in range(2):
         into_sum2 += p.cc_f * ktc_voltages(p.cc_f, p.temperature_c, cycles, rng)
     return np.column_stack((into_sum1, into_sum2))
+
+
+def ota1_samples(parameters, cycles, rng):
+    """OTA1's broadband noise on SUM1 as PH1 opens, in volts, one sample a cycle.
+
+    OTA1 is in unity gain through PH1, so its noise is sampled with every branch on SUM1 and
+    moves the floating OUT1 through CI1. The network's sample vector carries both into the states.
+    """
+    return parameters.ota1_sampled_noise_v * rng.standard_normal(cycles)

@@ -38,6 +38,7 @@ class Parameters:
     ci2_f: float
     cl1_f: float
     cl2_f: float
+    out1_wire_f: float            # wire on OUT1, from biquad_wire
     transfer_switch_ohm: float    # worst transmission gate at its own voltage
 
     # OTAS
@@ -45,6 +46,7 @@ class Parameters:
     ota1_ugf_hz: float
     ota2_gain: float
     ota2_ugf_hz: float
+    ota1_sampled_noise_v: float   # rms on SUM1 in unity gain in PH1, from .noise
 
     # VSET FILTER
     filter_ohm: float
@@ -75,11 +77,13 @@ RANGES = {
     "ci2_f": (20e-15, 5e-12),
     "cl1_f": (0.0, 10e-12),
     "cl2_f": (0.0, 10e-12),
+    "out1_wire_f": (0.0, 1e-12),
     "transfer_switch_ohm": (10.0, 1e5),
     "ota1_gain": (10.0, 1e8),
     "ota1_ugf_hz": (1e5, 1e10),
     "ota2_gain": (10.0, 1e8),
     "ota2_ugf_hz": (1e5, 1e10),
+    "ota1_sampled_noise_v": (1e-6, 5e-3),
     "filter_ohm": (5e3, 500e3),
     "filter_f": (0.5e-12, 50e-12),
     "load_f": (0.0, 20e-12),

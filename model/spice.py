@@ -95,3 +95,61 @@ def devices(netlist_text, name):
         parameters = " ".join(word for word in words if "=" in word)
         found.append((positional[0], positional[1:-1], positional[-1], parameters))
     return found
+
+
+def noise_sources(text):
+    """Integrated output noise of each noise source from a printed noise2 plot, as {name: rms volts}.
+
+    ngspice prints a total for each device (onoise_total_DEVICE) and one for each of its sources
+    (onoise_total_DEVICE_SOURCE). Only the sources are kept, because the device totals of the
+    kit's compiled models come out 1e10 too high. Their root sum of squares must match
+    onoise_total, or the run raises.
+    """
+    found = [(match.group(1), match.group(2)) for match in re.finditer(r"(?m)^onoise_total_(\S+) = (\S+)\s*$", text)]
+    total = re.search(r"(?m)^onoise_total = (\S+)\s*$", text)
+    if not found or not total:
+        raise SpiceError("the log holds no integrated noise of each source")
+    try:
+        values = [(name, float(value)) for name, value in found]
+        total = float(total.group(1))
+    except ValueError as error:
+        raise SpiceError(f"garbled integrated noise: {error}") from None
+    names = {name for name, _value in values}
+    sources = {}
+    for name, value in values:
+        device, _, _source = name.rpartition("_")
+        while device and device not in names:
+            device = device.rpartition("_")[0]
+        if device:
+            sources[name] = sources.get(name, 0.0) + value ** 2
+    summed = sum(sources.values())
+    if not sources or not 0.95 * total ** 2 <= summed <= 1.05 * total ** 2:
+        raise SpiceError(f"the noise sources sum to {summed ** 0.5:g} V, not to onoise_total = {total:g} V")
+    return {name: power ** 0.5 for name, power in sources.items()}
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def number(text):
+    """A SPICE number with its scale suffix (20f, 1.5meg); anything else raises."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise SpiceError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def wire_capacitance(netlist_text, name, net):
+    """Sum of the C= of every two-terminal cparasitic from net to VSS in one subcircuit."""
+    total, found = 0.0, False
+    for instance, nodes, model, parameters in devices(netlist_text, name):
+        if model != "cparasitic" or nodes[0] != net:
+            continue
+        values = dict(word.split("=", 1) for word in parameters.split())
+        if nodes[1:] != ["VSS"] or "C" not in values:
+            raise SpiceError(f"{name}: {instance} is not a capacitor C= from {net} to VSS")
+        total += number(values["C"])
+        found = True
+    if not found:
+        raise SpiceError(f"{name} holds no wire capacitance on {net}")
+    return total

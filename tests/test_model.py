@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 from scipy import constants
+from scipy.linalg import solve_discrete_lyapunov
 
 from model import bench, biquad, chain, dac, decks, dwa, modulator, noise, params, spectrum, spice, units, vset_filter
 from model.params import ParameterError
@@ -19,10 +20,10 @@ def typical(**changes):
         temperature_c=27.0, vcm_v=0.6, clock_hz=2e6, ph1_s=240e-9, ph2_s=240e-9, ph2_delay_s=20e-9,
         unit_currents_a=[10e-6] * 8, unit_voltages_v=[0.05] * 8, unit_conductance_s=0.0,
         rdac_ohm=5e3, dac_node_f=100e-15, sample_switch_ohm=3e3,
-        cin_f=11.5 ** 2 * UM2, cfb_f=11.5 ** 2 * UM2, cd_f=16.28 ** 2 * UM2, coff_f=8.12 ** 2 * UM2,
+        cin_f=11.5 ** 2 * UM2, cfb_f=11.5 ** 2 * UM2, cd_f=13.72 ** 2 * UM2, coff_f=8.12 ** 2 * UM2,
         ci1_f=21.7 ** 2 * UM2, cc_f=11.5 ** 2 * UM2, ci2_f=17.65 ** 2 * UM2, cl1_f=1e-12, cl2_f=2e-12,
-        transfer_switch_ohm=10.0, ota1_gain=1e8, ota1_ugf_hz=1e10, ota2_gain=1e8, ota2_ugf_hz=1e10,
-        filter_ohm=50e3, filter_f=7.5e-12, load_f=2e-12)
+        out1_wire_f=20e-15, transfer_switch_ohm=10.0, ota1_gain=1e8, ota1_ugf_hz=1e10, ota2_gain=1e8,
+        ota2_ugf_hz=1e10, ota1_sampled_noise_v=150e-6, filter_ohm=50e3, filter_f=7.5e-12, load_f=2e-12)
     values.update(changes)
     return values
 
@@ -37,10 +38,24 @@ def test_dwa_rotates_the_window_by_the_level():
 
 # BIQUAD
 
+def out1_share(p):
+    kept = p.ci1_f + p.cl1_f + p.out1_wire_f
+    return kept / (kept + p.cc_f)
+
+
+def test_out1_keeps_its_share_when_cc_joins_it():
+    p = params.load(typical())
+    assert biquad.share(p) == pytest.approx(out1_share(p), rel=1e-7)
+    assert biquad.share(p) == pytest.approx(0.896, abs=0.002)
+    finite = params.load(typical(ota1_gain=100.0))
+    assert biquad.share(finite) - biquad.share(p) == pytest.approx(p.ci1_f / 100 / biquad.out1_node_f(p), rel=1e-5)
+
+
 @pytest.mark.parametrize("dac_v", [0.0, 0.4])
 @pytest.mark.parametrize("coff", [8.12 ** 2 * UM2, 4 ** 2 * UM2])
-def test_biquad_rests_at_the_dac_node_plus_the_offset(dac_v, coff):
-    parameters = params.load(typical(coff_f=coff))
+@pytest.mark.parametrize("cl1", [0.2e-12, 3e-12])
+def test_biquad_rests_at_the_dac_node_plus_the_offset(dac_v, coff, cl1):
+    parameters = params.load(typical(coff_f=coff, cl1_f=cl1))
     net = biquad.network(parameters)
     expected = dac_v + coff / parameters.cfb_f * parameters.vcm_v
     assert biquad.dc_output(net, dac_v) == pytest.approx(expected, abs=1e-6)
@@ -49,15 +64,16 @@ def test_biquad_rests_at_the_dac_node_plus_the_offset(dac_v, coff):
 
 def test_biquad_poles_follow_the_capacitor_ratios():
     p = params.load(typical())
+    kept = out1_share(p)
     ratio = p.cc_f / p.ci2_f
     loss = p.ci1_f + p.cd_f
-    trace = (p.ci1_f - p.cfb_f * ratio) / loss + 1
-    determinant = (p.ci1_f - p.cfb_f * ratio) / loss + p.cfb_f * ratio / loss
+    trace = kept * (p.ci1_f - p.cfb_f * ratio) / loss + 1
+    determinant = kept * p.ci1_f / loss
     expected = np.roots([1, -trace, determinant])
     found = biquad.poles(biquad.network(p))
     assert sorted(found, key=lambda z: z.imag) == pytest.approx(sorted(expected, key=lambda z: z.imag), abs=1e-6)
-    assert expected[0].real == pytest.approx(0.78, abs=0.005)
-    assert abs(expected[0].imag) == pytest.approx(0.17, abs=0.005)
+    assert expected[0].real == pytest.approx(0.782, abs=0.005)
+    assert abs(expected[0].imag) == pytest.approx(0.170, abs=0.005)
     f0, q = biquad.f0_and_q(biquad.network(p))
     assert 1e-3 * f0 == pytest.approx(98, abs=1)
     assert q == pytest.approx(0.69, abs=0.01)
@@ -65,14 +81,59 @@ def test_biquad_poles_follow_the_capacitor_ratios():
 
 def test_smaller_damping_raises_q():
     nominal = biquad.f0_and_q(biquad.network(params.load(typical())))[1]
-    small = biquad.f0_and_q(biquad.network(params.load(typical(cd_f=12.28 ** 2 * UM2))))[1]
-    assert small > 1.1 > 0.75 > nominal
+    small = biquad.f0_and_q(biquad.network(params.load(typical(cd_f=10.38 ** 2 * UM2))))[1]
+    assert small > 0.95 > 0.75 > nominal
+
+
+def test_without_the_share_q_would_fall():
+    # CD was cut from 400 fF to 285 fF for the share; the old CD with it gives a low Q
+    old = biquad.f0_and_q(biquad.network(params.load(typical(cd_f=16.28 ** 2 * UM2))))[1]
+    assert old < 0.6
 
 
 def test_finite_gain_leaves_a_small_error_on_the_rest_level():
     ideal = biquad.dc_output(biquad.network(params.load(typical())), 0.4)
     finite = biquad.dc_output(biquad.network(params.load(typical(ota1_gain=1e3, ota2_gain=1e3))), 0.4)
     assert 1e-5 < abs(finite - ideal) < 1e-2
+
+
+def test_offset_gains_to_vset():
+    p = params.load(typical())
+    kept = out1_share(p)
+    ota1, ota2 = biquad.offset_gains(p)
+    assert ota2 == pytest.approx((p.cd_f + p.ci1_f * (1 - kept)) / (kept * p.cfb_f), rel=1e-5)
+    assert ota2 == pytest.approx(2.0, abs=0.05)
+    assert abs(ota1) < 1e-6
+
+
+def test_cds_leaves_ota1_offset_divided_by_its_gain():
+    gain = 1e3
+    p = params.load(typical(ota1_gain=gain))
+    csum, node = biquad.summing_node_f(p), biquad.out1_node_f(p)
+    kept = biquad.share(p)
+    gain1 = p.ci1_f + p.cd_f + csum / gain
+    expected = (csum - gain1 * p.ci1_f / (node * kept)) / ((1 + gain) * p.cfb_f)
+    ota1, _ = biquad.offset_gains(p)
+    assert ota1 == pytest.approx(expected, rel=1e-4)
+    assert 1e-3 < ota1 < 1e-2 < 1 < csum / p.cfb_f
+
+
+def test_offsets_move_the_rest_level_by_their_gains():
+    p = params.load(typical(ota1_gain=1e3, ota2_gain=1e3))
+    offsets = (2e-3, -3e-3)
+    rest = biquad.dc_output(biquad.network(p), 0.2)
+    moved = biquad.dc_output(biquad.network(p, offsets), 0.2)
+    gains = biquad.offset_gains(p)
+    assert moved - rest == pytest.approx(gains[0] * offsets[0] + gains[1] * offsets[1], rel=1e-6)
+    assert moved - rest == pytest.approx(-6e-3, rel=0.05)
+
+
+def test_out1_starts_ph2_from_its_shared_level():
+    # with OTA1 far too slow, OUT1 stays where CC left it in PH1
+    p = dataclasses.replace(params.load(typical()), ota1_ugf_hz=1.0)
+    net = biquad.network(p)
+    assert net.matrix[0, 0] == pytest.approx(out1_share(p), rel=1e-5)
+    assert net.input[0] == pytest.approx(0, abs=1e-5)
 
 
 def test_incomplete_settling_leaves_part_of_each_move():
@@ -121,6 +182,37 @@ def test_switched_charges_sum_every_branch_twice():
     kt = constants.k * (p.temperature_c + constants.zero_Celsius)
     assert np.var(charges[:, 0]) == pytest.approx(2 * kt * (p.cin_f + p.cfb_f + p.cd_f + p.coff_f), rel=0.03)
     assert np.var(charges[:, 1]) == pytest.approx(2 * kt * p.cc_f, rel=0.03)
+
+
+def test_ph1_sample_on_sum1_leaves_its_charge():
+    p = params.load(typical())
+    net = biquad.network(p)
+    node = p.ci1_f + p.cl1_f + p.out1_wire_f + p.cc_f
+    csum = p.cin_f + p.cfb_f + p.cd_f + p.coff_f + p.ci1_f
+    gain1, gain2 = p.ci1_f + p.cd_f, p.ci2_f
+    into_sum1 = gain1 * net.sample[0] + p.cfb_f * net.sample[1]
+    assert into_sum1 == pytest.approx(-(csum - p.ci1_f ** 2 / node), rel=1e-5)
+    assert into_sum1 == pytest.approx(-1.224e-12, rel=0.005)
+    assert gain2 * net.sample[1] == pytest.approx(p.cc_f * p.ci1_f / node, rel=1e-5)
+
+
+def test_ota1_samples_have_their_rms():
+    p = params.load(typical(ota1_sampled_noise_v=200e-6))
+    samples = noise.ota1_samples(p, 200000, np.random.default_rng(11))
+    assert np.std(samples) == pytest.approx(200e-6, rel=0.01)
+    silent = dataclasses.replace(p, ota1_sampled_noise_v=0.0)
+    assert not noise.ota1_samples(silent, 1000, np.random.default_rng(11)).any()
+
+
+def test_ph1_samples_reach_out2_with_the_variance_of_the_loop():
+    p = params.load(typical(ota1_sampled_noise_v=200e-6))
+    net = biquad.network(p)
+    cycles = 200000
+    samples = noise.ota1_samples(p, cycles, np.random.default_rng(13))
+    states = biquad.run(net, np.full(cycles, p.vcm_v), state=np.zeros(2), samples=samples)
+    covariance = solve_discrete_lyapunov(net.matrix, np.outer(net.sample, net.sample) * 200e-6 ** 2)
+    assert np.var(states[1000:, 1]) == pytest.approx(covariance[1, 1], rel=0.05)
+    assert np.var(states[1000:, 0]) == pytest.approx(covariance[0, 0], rel=0.05)
 
 
 # VSET FILTER AND STEP
@@ -189,11 +281,14 @@ def test_parameters_load_and_round_trip(tmp_path):
 
 @pytest.mark.parametrize("change", [
     {"cd_f": None}, {"cd_f": "4e-13"}, {"cd_f": float("nan")}, {"cd_f": 4e-9}, {"ota1_gain": True},
-    {"unit_currents_a": [10e-6] * 7}, {"extra_f": 1e-12}])
+    {"unit_currents_a": [10e-6] * 7}, {"extra_f": 1e-12}, {"out1_wire_f": None}, {"out1_wire_f": "20f"},
+    {"out1_wire_f": 20e-12}, {"ota1_sampled_noise_v": None}, {"ota1_sampled_noise_v": 0.15},
+    {"ota1_sampled_noise_v": float("inf")}])
 def test_a_bad_parameter_fails(change):
     values = typical(**change)
-    if change.get("cd_f", 0) is None:
-        del values["cd_f"]
+    for name, value in change.items():
+        if value is None:
+            del values[name]
     with pytest.raises(ParameterError):
         params.load(values)
 
@@ -229,12 +324,18 @@ def test_a_failed_run_is_found_in_its_log(tmp_path):
 
 
 NETLIST = """* cells
-.subckt sc_network DAC VCM SUM1 OUT1 SUM2 OUT2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD VSS
+.subckt sc_network DAC VCM SUM1 OUT1 OA1 SUM2 OUT2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD VSS
 XMNIN TIN PH1 DAC VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 XCIN B1 TIN cap_cmim w=11.5e-6
 + l=11.5e-6 m=1
+XMNB1U B1 PH1E SUM1 VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+XMPB1U SUM1 PH1EB B1 VDDD sg13_lv_pmos w=1.3u l=0.3u ng=1 m=1
 XMNB1S B1 PH2E SUM1 VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 XMPB1S SUM1 PH2EB B1 VDDD sg13_lv_pmos w=1.3u l=0.3u ng=1 m=1
+XMNUG OA1 PH1E SUM1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+XMPUG SUM1 PH1EB OA1 VDDD sg13_lv_pmos w=2.6u l=0.3u ng=1 m=1
+XMNO1 OA1 PH2E OUT1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+XMPO1 OUT1 PH2EB OA1 VDDD sg13_lv_pmos w=2.6u l=0.3u ng=1 m=1
 .ends sc_network
 """
 
@@ -243,17 +344,89 @@ def test_netlist_devices_and_switch_groups():
     devices = spice.devices(NETLIST, "sc_network")
     assert devices[1] == ("XCIN", ["B1", "TIN"], "cap_cmim", "w=11.5e-6 l=11.5e-6 m=1")
     groups = decks.switch_groups(devices)
-    assert sorted(groups) == [("B1", "SUM1"), ("TIN", "DAC")]
-    assert len(groups[("B1", "SUM1")]) == 2
+    assert sorted(groups) == [("B1", "SUM1", "PH1E"), ("B1", "SUM1", "PH2E"), ("OA1", "OUT1", "PH2E"),
+                              ("OA1", "SUM1", "PH1E"), ("TIN", "DAC", "PH1")]
+    assert [device[0] for device in groups[("OA1", "OUT1", "PH2E")]] == ["XMNO1", "XMPO1"]
+    assert decks.switch_name("OA1", "SUM1", "PH1E") == "ron_oa1_sum1_ph1e"
     with pytest.raises(SpiceError):
         spice.devices(NETLIST, "vset_filter")
 
 
+def test_a_switch_that_joins_no_port_fails():
+    stray = NETLIST.replace("XMNIN TIN PH1 DAC", "XMNIN TIN PH1 B1")
+    with pytest.raises(SpiceError):
+        decks.switch_groups(spice.devices(stray, "sc_network"))
+
+
+def test_the_network_line_takes_every_port_in_order():
+    header = NETLIST.splitlines()[1].split()
+    assert decks.NETWORK.split() == ["Xnetwork", *header[2:-1], "0", "sc_network"]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_transfer_switch_is_the_highest(order):
-    groups = {("TIN", "DAC"): [], ("B1", "SUM1"): [], ("TD", "OUT1"): []}
-    found = {"ron_tin_dac": 3e3, **dict(list({"ron_b1_sum1": 5e3, "ron_td_out1": 9e3}.items())[::order])}
+    groups = {("TIN", "DAC", "PH1"): [], ("B1", "SUM1", "PH2E"): [], ("OA1", "OUT1", "PH2E"): []}
+    found = {"ron_tin_dac_ph1": 3e3,
+             **dict(list({"ron_b1_sum1_ph2e": 5e3, "ron_oa1_out1_ph2e": 9e3}.items())[::order])}
     assert bench.switch_resistances(groups, found) == (3e3, 9e3)
+
+
+BIQUAD_WIRE = """.subckt biquad_wire OA1 OUT1 OUT2 VSS
+XCW0 OA1 VSS cparasitic C=10f
+XCW1 OUT1 VSS cparasitic C=20f
+XCW2 OUT2 VSS cparasitic C=50f
+.ends biquad_wire
+"""
+
+
+def test_wire_capacitance_is_read_from_biquad_wire():
+    assert spice.wire_capacitance(BIQUAD_WIRE, "biquad_wire", "OUT1") == pytest.approx(20e-15)
+    assert spice.wire_capacitance(BIQUAD_WIRE, "biquad_wire", "OA1") == pytest.approx(10e-15)
+    assert spice.wire_capacitance(decks.BIQUAD.read_text(), "biquad_wire", "OUT1") == pytest.approx(20e-15)
+
+
+@pytest.mark.parametrize("change", [("C=20f", "C=2.0.f"), ("C=20f", "W=20f"), ("XCW1 OUT1", "XCW1 OUTX")])
+def test_a_garbled_wire_capacitance_fails(change):
+    with pytest.raises(SpiceError):
+        spice.wire_capacitance(BIQUAD_WIRE.replace(*change), "biquad_wire", "OUT1")
+
+
+@pytest.mark.parametrize("text, value", [("20f", 20e-15), ("1.5meg", 1.5e6), ("3.3pF", 3.3e-12), ("2", 2.0),
+                                         ("-1e-3", -1e-3), ("10M", 10e-3)])
+def test_spice_numbers_take_their_scale(text, value):
+    assert spice.number(text) == pytest.approx(value)
+
+
+NOISE_LOG = """onoise_total = 5.0000000000e-04
+onoise_total_n.xota1.xm1.nsg13_lv_nmos = 3.0000000000e+06
+onoise_total_n.xota1.xm1.nsg13_lv_nmos_flicker = 0.0000000000e+00
+onoise_total_n.xota1.xm1.nsg13_lv_nmos_idid = 3.0000000000e-04
+onoise_total_n.xnetwork.xmnug.nsg13_lv_nmos = 4.0000000000e+06
+onoise_total_n.xnetwork.xmnug.nsg13_lv_nmos_idid = 4.0000000000e-04
+onoise_total_rvcm = 1.0000000000e-09
+onoise_total_rvcm_thermal = 1.0000000000e-09
+"""
+
+
+def test_noise_sources_skip_the_device_totals():
+    found = spice.noise_sources(NOISE_LOG)
+    assert found["n.xota1.xm1.nsg13_lv_nmos_idid"] == pytest.approx(3e-4)
+    assert "n.xota1.xm1.nsg13_lv_nmos" not in found
+    assert bench.amplifier_noise(found) == pytest.approx(math.hypot(3e-4, 1e-9))
+
+
+@pytest.mark.parametrize("change", [("onoise_total = 5.0", "onoise_total = 9.0"), ("_idid = 4.0", "_idid = 4.0.0"),
+                                    ("onoise_total = ", "inoise_total = ")])
+def test_garbled_noise_sources_fail(change):
+    with pytest.raises(SpiceError):
+        spice.noise_sources(NOISE_LOG.replace(*change))
+
+
+def test_amplifier_noise_needs_both_sides():
+    with pytest.raises(SpiceError):
+        bench.amplifier_noise({"n.xnetwork.xmnug.nsg13_lv_nmos_idid": 1e-4})
+    with pytest.raises(SpiceError):
+        bench.amplifier_noise({"n.xota1.xm1.nsg13_lv_nmos_idid": 1e-4})
 
 
 # COMMAND BENCH
