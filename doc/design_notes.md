@@ -271,3 +271,37 @@ sndr_db printed the same six digits at every corner (61.966, 64.195, 62.079, 61.
 - **The transistor step is cut to 20 us.** The step lands at 2.5 us and the final level is the mean over the last 2 us, about 15.5 us after the step, while the envelope of the Q 0.69 response still decays with about 2.2 us. On the model at tt the cut moves the settling time from 12.30 us (a run 30 us past the step) to 12.50 us. The transistor figure and the model's are read over the same windows, so the cut enters both alike.
 - **The model leaves out the switches' charge.** On the transistors it lifts VSET by 1.1 mV at level 0 and 0.3 mV at level 8 at tt (0.3013 V and 0.6999 V against the model's 0.3003 V and 0.6996 V), 0.2% of the step, which the settling comparison takes as a small change of the band.
 - **The settling terms are small.** At tt the DAC node settles with 2.1 ns in a 240 ns PH1, and the first integrator with 31 ns (OTA and switches) in a 240 ns PH2, which leaves 4e-4 of each move; the second leaves 4e-6. The model keeps these terms, but at these values the biquad's response is set by its capacitor ratios.
+
+### First integrator with correlated double sampling
+
+The model now follows the CDS first integrator. In ph1 OTA1 is in unity gain on SUM1 and OUT1 floats while CC is switched onto it, so OUT1 keeps a share (CI1(1+1/A1) + CL1 + Cwire) / (CI1 + CL1 + Cwire + CC) of its distance from VCM, 0.896 at every corner. OUT1 starts ph2 from that shared level, so the unsettled part of the first integrator's move keeps the shared level and not the old OUT1. The OUT1 wire (20 fF) is read from biquad_wire in netlist/biquad.spice. The DC set-point does not depend on the share.
+
+- The network takes an input offset for each OTA (default zero), and `biquad.offset_gains` gives each one's gain to VSET at DC. With A1 and A2 at infinity, OTA2's gain is (CD + CI1(1 - share)) / (share CFB), about 2.0, and OTA1's falls to order Csum / (A1 CFB). Without the CDS it was Csum / CFB.
+- OTA1's broadband noise sampled in ph1 is a term of its own. The deck `ota1_noise` holds the network in ph1, with OTA1 from netlist/ota.spice in unity gain through the OA1-SUM1 switch, and integrates the noise on SUM1 from 1 kHz to 10 GHz. At tt the whole noise on SUM1 is about 16 nV/rtHz from 1 to 30 MHz and 0.3 nV/rtHz at 10 GHz, and 94% of its power lies below 1 GHz. The switches and rdac are left out of the figure, because noise.py already draws their sampled noise as kT/C. This is an estimate from .noise, which has no clocked analysis.
+- Each sample vn is taken as a voltage on SUM1 when PH1 opens. It leaves (Csum - CI1^2/Ctot1) vn in the first integrator (1.22 pF times vn with the typical caps) and lifts the floating OUT1 by CI1/Ctot1 vn, which CC carries into SUM2 as 73 fF times vn.
+- The switches are grouped by their phase as well as their nets. B1 now joins SUM1 in both phases, so the old (plate, port) key would have put both gates into one group and measured them in parallel. The old grouping also refused a switch between two ports, which OA1-SUM1 and OA1-OUT1 are. Both were found by reading the code, before any run.
+- OTA1's gain and UGF are still read in ph2 with the real load, now on OUT1 behind the OA1-OUT1 switch (19.3 MHz at tt).
+
+The results below come from `signoff sim signoff/ranked_vset.toml model_biquad --corner CORNER` at each corner and from the model bench at tt and ff_hot. They were not part of a sign-off run.
+
+| corner | biquad_q | biquad_f0_khz | ota1_sampled_noise_uv | OTA2 offset gain | OTA1 offset gain |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.6934 | 98.64 | 146.1 | 1.998 | 7.6e-5 |
+| ss_cold | 0.7012 | 96.11 | 169.0 | 2.023 | 5.2e-5 |
+| ss_hot | 0.6951 | 97.90 | 181.4 | 2.005 | 2.5e-4 |
+| ff_cold | 0.6937 | 98.69 | 121.1 | 1.997 | 5.0e-5 |
+| ff_hot | 0.6935 | 98.68 | 162.1 | 1.997 | 3.8e-4 |
+
+The model bench gives:
+
+| corner | settle_error_pct | settle_us | model_settle_us | sndr_db | CPU-seconds |
+| --- | --- | --- | --- | --- | --- |
+| tt | 2.28 | 12.785 | 12.493 | 57.73 | 235 |
+| ff_hot | 4.73 | 13.019 | 12.404 | 55.80 | 209 |
+
+We met these failures:
+
+- **The noise run had no input source.** ngspice's `noise` needs a source with an AC value, and VCM's has none ("Noise input source vvcm has no AC value"), so the run ended without its noise2 plot. The deck now has its own reference source, which drives nothing.
+- **ngspice's noise total of each device is wrong for the kit's compiled models.** For OTA1's M5 the device total read 7.06e5 against 7.06e-5 V for its channel noise alone. The bench sums the noise of each source instead, and raises unless that sum is within 5% of onoise_total (161.97 against 162.11 uV at tt). OTA1's 146 uV at tt is 73% channel noise and 25% the PSP model's induced gate noise (igig) in power, with 1% flicker above 1 kHz.
+- **The sampled OTA1 noise costs about 4.5 dB of SNDR.** At tt sndr_db is 57.73 dB with the term and 62.29 dB without it, and at ff_hot 55.80 and 59.85 dB (the model alone on each corner's model_biquad parameters, seed 1). The stretch row misses at tt as well now. OTA1's ph2 noise, which the sample at the end of ph2 also holds, is not in the model yet.
+- **The planted fault small_damping_cap no longer applied.** Its patch changed CD's side from 16.28 um, and CD is now 13.72 um. It now sets 10.38 um, 57% of the area as before. On the model with each corner's parameters and CD scaled to match, Q is 1.01 to 1.02. The fault was not run through signoff.
