@@ -110,7 +110,7 @@ def amplifier_noise(sources):
     """Root sum of squares of every noise source outside sc_network and rdac."""
     kept = [value for name, value in sources.items() if ".xnetwork." not in name and ".xrdac." not in name]
     if not kept or len(kept) == len(sources):
-        raise SpiceError("the noise run names no source in both the amplifier and the network")
+        raise SpiceError("the noise run must name sources both in and outside sc_network and rdac")
     return math.sqrt(sum(value ** 2 for value in kept))
 
 
