@@ -83,13 +83,17 @@ layout-png: layout
 # that could not be made fails the target.
 SWEEP_CORES ?= 2
 
-.PHONY: crossed mismatch sequence datasheet
+.PHONY: crossed mismatch systematic sequence datasheet
 
 crossed: setup all
 	python3 -m scripts.crossed_table --cores $(SWEEP_CORES)
 
 mismatch: setup all
 	python3 -m scripts.mismatch_table --cores $(SWEEP_CORES)
+
+# the set-point without mismatch at levels 0, 4 and 8 at every corner (about 75 CPU-minutes)
+systematic: setup all
+	python3 -m scripts.systematic_table --cores $(SWEEP_CORES)
 
 # both supply orders at power-up, whole chain at tt (about 20 CPU-minutes each)
 sequence: setup all

@@ -1,5 +1,5 @@
-* setpoint: VSET against the DAC node plus 0.3 V, biquad fed at level 4 from a bench current
-.param vdd=1.2 vddd=1.2
+* setpoint: VSET against the DAC node plus 0.3 V, biquad fed at one level from a bench current
+.param vdd=1.2 vddd=1.2 level=4
 .include netlist/biquad.spice
 
 * SUPPLIES AND GROUND
@@ -19,9 +19,9 @@ Rvcm vcm_src VCM 50
 Vclk clk_src 0 pulse(0 {vddd} 250n 0.5n 0.5n 249.5n 500n)
 Rclk clk_src CLK 50
 
-* DAC NODE AT LEVEL 4
-* Four units' current into the real load; 100 fF stands in for the array on the node.
-Idac 0 DAC pwl(0 0 200n 40u)
+* DAC NODE
+* The level's unit currents into the real load; 100 fF stands in for the array on the node.
+Idac 0 DAC pwl(0 0 200n {10u*level})
 Xload DAC VSS rdac
 XCWD DAC VSS cparasitic C=100f
 
@@ -31,15 +31,8 @@ Xbq DAC VCM CLK VSET CLKL PH1 VBN VBNC VBPO VBPCO VDDA VDDD VSS biquad
 Cload VSET 0 2p
 
 * PH1 LOAD
-* The eight latch drivers of the array, each holding its unit off.
-Xdrv0 VSS PH1 go0 gd0 VDDD VSS latch_driver
-Xdrv1 VSS PH1 go1 gd1 VDDD VSS latch_driver
-Xdrv2 VSS PH1 go2 gd2 VDDD VSS latch_driver
-Xdrv3 VSS PH1 go3 gd3 VDDD VSS latch_driver
-Xdrv4 VSS PH1 go4 gd4 VDDD VSS latch_driver
-Xdrv5 VSS PH1 go5 gd5 VDDD VSS latch_driver
-Xdrv6 VSS PH1 go6 gd6 VDDD VSS latch_driver
-Xdrv7 VSS PH1 go7 gd7 VDDD VSS latch_driver
+* The eight latch drivers of the array, each holding its unit off, as one instance.
+Xdrv VSS PH1 go gd VDDD VSS latch_driver m=8
 
 .control
 set num_threads=1

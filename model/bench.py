@@ -14,7 +14,8 @@ from model.params import ParameterError
 from model.spice import SpiceError
 
 CAPACITORS = {"xcin": "cin_f", "xcfb": "cfb_f", "xcd": "cd_f", "xcoff": "coff_f", "xci1": "ci1_f",
-              "xcc": "cc_f", "xci2": "ci2_f", "xcl1": "cl1_f", "xcl2": "cl2_f"}
+              "xcc": "cc_f", "xci2": "ci2_f", "xcl1": "cl1_f", "xcl2": "cl2_f",
+              "xcs1": "cs1_f"}
 DEFAULT_SEED = 1
 
 
@@ -36,6 +37,9 @@ def block_parameters(folder, header, netlist, temperature):
     filter_caps = [device for device in spice.devices(text, "vset_filter") if device[2] == "cap_cmim"]
     if not filter_caps:
         raise SpiceError("vset_filter holds no cap_cmim")
+    unknown = sorted(instance for instance, *_ in network_caps if instance.lower() not in CAPACITORS)
+    if unknown:
+        raise SpiceError(f"sc_network holds capacitors that the model does not know: {', '.join(unknown)}")
 
     # CAPACITORS AND UNITS
     caps_deck, cap_names = decks.capacitors(header, netlist, network_caps, filter_caps)

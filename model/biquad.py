@@ -19,7 +19,7 @@ class Network:
 def summing_node_f(parameters):
     """Every capacitor on SUM1 in PH2."""
     p = parameters
-    return p.cin_f + p.cfb_f + p.cd_f + p.coff_f + p.ci1_f
+    return p.cin_f + p.cfb_f + p.cd_f + p.coff_f + p.ci1_f + p.cs1_f
 
 
 def out1_node_f(parameters):

@@ -147,6 +147,8 @@ def switch_groups(network_devices):
         if len(nodes) != 4 or nodes[1] not in PHASES:
             continue
         drain, gate, source, _bulk = nodes
+        if drain == source:
+            continue              # a dummy that takes back a gate's charge joins nothing
         ports = [node for node in (drain, source) if node in NETWORK_PORTS]
         if not ports:
             raise spice.SpiceError(f"switch {instance} joins no port of sc_network")

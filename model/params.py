@@ -37,6 +37,7 @@ class Parameters:
     cc_f: float
     ci2_f: float
     cl1_f: float
+    cs1_f: float                  # on SUM1 for OTA1's unity-gain loop
     cl2_f: float
     out1_wire_f: float            # wire on OUT1, from biquad_wire
     transfer_switch_ohm: float    # worst transmission gate at its own voltage
@@ -76,6 +77,7 @@ RANGES = {
     "cc_f": (20e-15, 2e-12),
     "ci2_f": (20e-15, 5e-12),
     "cl1_f": (0.0, 10e-12),
+    "cs1_f": (0.0, 5e-12),
     "cl2_f": (0.0, 10e-12),
     "out1_wire_f": (0.0, 1e-12),
     "transfer_switch_ohm": (10.0, 1e5),

@@ -40,7 +40,9 @@ def coefficients(parameters, pattern):
     net = biquad.network(parameters)
     at = {unit_v: (precharge(net, pattern, unit_v), steady_state(net, pattern, unit_v)) for unit_v in (0.0, 1.0)}
     lines = {}
-    for name, pick in (("out1", lambda s: s[0][0]), ("out2", lambda s: s[0][1]), ("vset", lambda s: s[1][1])):
+    # The decks open in PH1, where OUT1 floats with CC on it and holds its share of the state.
+    kept = biquad.share(parameters)
+    for name, pick in (("out1", lambda s: kept * s[0][0]), ("out2", lambda s: s[0][1]), ("vset", lambda s: s[1][1])):
         offset = net.vcm_v + pick(at[0.0])
         lines[name] = (offset, net.vcm_v + pick(at[1.0]) - offset)
     return lines

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-LABEL = re.compile(r"^(?P<bench>\S+) (?P<point>\S+)(?P<mismatch> mismatch)?: (?P<summary>.*)$")
+LABEL = re.compile(r"^(?P<bench>\S+) (?P<point>\S+(?: \w+=[^\s:]+)*)(?P<mismatch> mismatch)?: (?P<summary>.*)$")
 FIGURES = re.compile(r"^\w+=\S.*$")
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|interrupted due to error")
 
@@ -86,13 +86,15 @@ def first_error(folder):
     return ""
 
 
-def sweep(config, benches, out, cores, corners=None, samples=None):
+def sweep(config, benches, out, cores, corners=None, samples=None, at=None):
     """Run `signoff sim` and keep what it printed beside its folder, which signoff empties first."""
     command = ["signoff", "sim", str(config), *benches, "-j", str(cores), "--out", str(out)]
     if corners:
         command += ["--corner", ",".join(corners)]
     if samples:
         command += ["--samples", str(samples)]
+    if at:
+        command += ["--at", at]
     print(" ".join(command), flush=True)
     lines = []
     with subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:

@@ -21,7 +21,7 @@ def typical(**changes):
         unit_currents_a=[10e-6] * 8, unit_voltages_v=[0.05] * 8, unit_conductance_s=0.0,
         rdac_ohm=5e3, dac_node_f=100e-15, sample_switch_ohm=3e3,
         cin_f=11.5 ** 2 * UM2, cfb_f=11.5 ** 2 * UM2, cd_f=13.72 ** 2 * UM2, coff_f=8.12 ** 2 * UM2,
-        ci1_f=21.7 ** 2 * UM2, cc_f=11.5 ** 2 * UM2, ci2_f=17.65 ** 2 * UM2, cl1_f=1e-12, cl2_f=2e-12,
+        ci1_f=21.7 ** 2 * UM2, cc_f=11.5 ** 2 * UM2, ci2_f=17.65 ** 2 * UM2, cl1_f=1e-12, cl2_f=2e-12, cs1_f=0.5e-12,
         out1_wire_f=20e-15, transfer_switch_ohm=10.0, ota1_gain=1e8, ota1_ugf_hz=1e10, ota2_gain=1e8,
         ota2_ugf_hz=1e10, ota1_sampled_noise_v=150e-6, filter_ohm=50e3, filter_f=7.5e-12, load_f=2e-12)
     values.update(changes)
@@ -336,6 +336,7 @@ XMNUG OA1 PH1E SUM1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 XMPUG SUM1 PH1EB OA1 VDDD sg13_lv_pmos w=2.6u l=0.3u ng=1 m=1
 XMNO1 OA1 PH2E OUT1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 XMPO1 OUT1 PH2EB OA1 VDDD sg13_lv_pmos w=2.6u l=0.3u ng=1 m=1
+XMNUGD SUM1 PH1EB SUM1 VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 .ends sc_network
 """
 
@@ -347,6 +348,7 @@ def test_netlist_devices_and_switch_groups():
     assert sorted(groups) == [("B1", "SUM1", "PH1E"), ("B1", "SUM1", "PH2E"), ("OA1", "OUT1", "PH2E"),
                               ("OA1", "SUM1", "PH1E"), ("TIN", "DAC", "PH1")]
     assert [device[0] for device in groups[("OA1", "OUT1", "PH2E")]] == ["XMNO1", "XMPO1"]
+    assert "XMNUGD" not in [device[0] for members in groups.values() for device in members]
     assert decks.switch_name("OA1", "SUM1", "PH1E") == "ron_oa1_sum1_ph1e"
     with pytest.raises(SpiceError):
         spice.devices(NETLIST, "vset_filter")
@@ -511,8 +513,26 @@ def test_precharge_lines_are_linear_in_the_unit_volts():
     assert "unit_v" in precharge.ic_lines(parameters, "ripple")
 
 
+def test_the_precharge_of_out1_is_its_ph1_level():
+    parameters = params.load(typical())
+    net = biquad.network(parameters)
+    offset, slope = precharge.coefficients(parameters, (4,))["out1"]
+    y1 = precharge.precharge(net, (4,), 0.05)[0]
+    assert y1 != pytest.approx(0, abs=1e-4)
+    assert offset + slope * 0.05 - net.vcm_v == pytest.approx(biquad.share(parameters) * y1, rel=1e-9)
+    assert biquad.share(parameters) < 0.95
+
+
 def test_precharge_refuses_a_garbled_parameter_file(tmp_path, capsys):
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(typical())[:-30])
     assert precharge.main([str(path)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_a_network_capacitor_that_the_model_does_not_know_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sc_network A B VSS\nXCIN A B cap_cmim w=1u l=1u\nXCEXTRA A VSS cap_cmim w=1u l=1u\n.ends\n"
+                       ".subckt vset_filter A B VSS\nXCF B VSS cap_cmim w=1u l=1u\n.ends\n")
+    with pytest.raises(SpiceError, match="XCEXTRA"):
+        bench.block_parameters(tmp_path, tmp_path / "header.spice", netlist, 27.0)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from scripts import crossed_table, mismatch_table, sweep_runs
+from scripts import crossed_table, mismatch_table, sweep_runs, systematic_table
 from scripts.sweep_runs import SweepError
 
 ROWS = [
@@ -243,5 +243,73 @@ def test_a_sweep_keeps_what_signoff_printed(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
     out = tmp_path / "build" / "blocks"
     text = sweep_runs.sweep("sweeps/crossed.toml", ["driver"], out, 2, corners=["tt", "sf_hot"])
-    assert "driver tt: both_off_ns=0" in text and "--corner tt,sf_hot" in text and "-j 2" in text
+    assert "driver tt: both_off_ns=0" in text and "--corner tt,sf_hot" in text and "-j 2" in text and "--at" not in text
     assert (tmp_path / "build" / "blocks.log").read_text() == text
+
+
+def test_a_sweep_passes_its_points_on(tmp_path, monkeypatch):
+    program = tmp_path / "bin" / "signoff"
+    program.parent.mkdir()
+    program.write_text('#!/bin/sh\necho "$@"\n')
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
+    text = sweep_runs.sweep("sweeps/systematic.toml", ["setpoint"], tmp_path / "runs", 3, at="level=0,4,8")
+    assert "--at level=0,4,8" in text
+
+
+# SYSTEMATIC SET-POINT
+
+def write_level(root, corner, level, offset, drift=0.02):
+    log = f"vset_offset_mv = {offset}\nvset_drift_mv = {drift}\nota1_input_mv = 0.08\nota2_input_mv = 0.09\n"
+    return write_run(root, "setpoint", systematic_table.point(corner, level), log)
+
+
+def printed_levels(corners):
+    return "".join(f"setpoint {systematic_table.point(corner, level)}: vset_offset_mv=0.1\n"
+                   for corner in corners for level in systematic_table.LEVELS)
+
+
+def test_a_point_with_a_parameter_is_read_whole():
+    assert systematic_table.point("tt", 4) == "tt level=4.0"
+    outcomes = sweep_runs.read_outcomes("setpoint tt level=4.0: vset_offset_mv=0.1\nsetpoint ss_hot level=8.0: ngspice failed\n")
+    assert outcomes == {("setpoint", "tt level=4.0"): "", ("setpoint", "ss_hot level=8.0"): "ngspice failed"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_level_is_the_largest_magnitude(tmp_path, order):
+    offsets = [0.25, -0.75, 0.5][::order]
+    for level, offset in zip(systematic_table.LEVELS, offsets):
+        write_level(tmp_path, "tt", level, offset)
+    values, failed = systematic_table.collect(printed_levels(["tt"]), tmp_path, ["tt"])
+    assert failed == {}
+    found = systematic_table.worst(values)
+    assert values[found]["vset_offset_mv"] == -0.75
+    text = systematic_table.document(values, failed, ["tt"])
+    assert "The largest error is -0.75 mV" in text and "within the 1 mV" in text
+
+
+def test_a_level_outside_the_budget_is_marked(tmp_path):
+    for level, offset in zip(systematic_table.LEVELS, (0.2, 1.5, -0.3)):
+        write_level(tmp_path, "ss_hot", level, offset)
+    values, failed = systematic_table.collect(printed_levels(["ss_hot"]), tmp_path, ["ss_hot"])
+    text = systematic_table.document(values, failed, ["ss_hot"])
+    assert "1.5 (drift 0.02) (outside)" in text and "outside the 1 mV" in text
+
+
+@pytest.mark.parametrize("log", ["vset_offset_mv = x\n", "", "Error: no such vector\nvset_offset_mv = 0.1\n"])
+def test_a_garbled_missing_or_failed_level_fails(tmp_path, log):
+    write_level(tmp_path, "tt", 0, 0.1)
+    write_level(tmp_path, "tt", 4, 0.2)
+    write_run(tmp_path, "setpoint", systematic_table.point("tt", 8), log)
+    values, failed = systematic_table.collect(printed_levels(["tt"]), tmp_path, ["tt"])
+    assert sorted(values) == [("tt", 0), ("tt", 4)] and list(failed) == [("tt", 8)]
+    assert "| tt | 0.1 (drift 0.02) | 0.2 (drift 0.02) | run failed |" in systematic_table.document(values, failed, ["tt"])
+
+
+def test_a_level_that_the_sweep_never_printed_fails(tmp_path):
+    for level in systematic_table.LEVELS:
+        write_level(tmp_path, "tt", level, 0.1)
+    values, failed = systematic_table.collect("setpoint tt level=0.0: vset_offset_mv=0.1\n", tmp_path, ["tt"])
+    assert list(values) == [("tt", 0)] and len(failed) == 2
+    with pytest.raises(SweepError):
+        systematic_table.collect("", tmp_path, ["tt"])

@@ -195,14 +195,14 @@ C {lab_pin.sym} 320 1250 0 1 {name=l50 sig_type=std_logic lab=VDDD}
 T {OFFSET BRANCH} -200 1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1500 0 0 {name=COFF
 model=cap_cmim
-w=8.12e-6
-l=8.12e-6
+w=8.17e-6
+l=8.17e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 600 1470 0 0 {name=l51 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 600 1530 0 0 {name=l52 sig_type=std_logic lab=TOFF}
-T {half unit (100 fF) gives 0.3 V from VCM to VSS} 540 1550 0 0 0.15 0.15 {}
+T {half unit (100 fF) gives 0.3 V from VCM to VSS; 1.4 fF more takes up the 0.85 fC that the OTA1 gates and their dummies leave on SUM1 at tt} 540 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNOFS
 l=0.3u
 w=1u
@@ -446,7 +446,7 @@ T {1 pF on OUT1: the floating OUT1 keeps 0.896 of its charge when CC joins it in
 T {OTA1 OUTPUT} -200 3850 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MNUG
 l=0.3u
-w=2u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -456,10 +456,10 @@ C {lab_pin.sym} 20 3970 0 1 {name=l123 sig_type=std_logic lab=OA1}
 C {lab_pin.sym} -20 4000 0 0 {name=l124 sig_type=std_logic lab=PH1E}
 C {lab_pin.sym} 20 4030 0 1 {name=l125 sig_type=std_logic lab=SUM1}
 C {lab_pin.sym} 20 4000 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {TG 2/2.6 um: unity-gain loop in ph1, channel charges cancel at tt} -60 4050 0 0 0.15 0.15 {}
+T {TG 5/3.47 um: unity-gain loop in ph1; the PMOS cancels the charge that both OTA1 gates and the B1 gates leave at tt} -60 4050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=MPUG
 l=0.3u
-w=2.6u
+w=3.47u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -481,10 +481,10 @@ C {lab_pin.sym} 20 4220 0 1 {name=l133 sig_type=std_logic lab=OA1}
 C {lab_pin.sym} -20 4250 0 0 {name=l134 sig_type=std_logic lab=PH2E}
 C {lab_pin.sym} 20 4280 0 1 {name=l135 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 20 4250 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {TG 2/2.6 um: OTA1 onto OUT1 in ph2, channel charges cancel at tt} -60 4300 0 0 0.15 0.15 {}
+T {TG 2/1.68 um: OTA1 onto OUT1 in ph2; NMOS and PMOS charge on OUT1 cancel at tt} -60 4300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 4250 0 0 {name=MPO1
 l=0.3u
-w=2.6u
+w=1.68u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -494,3 +494,63 @@ C {lab_pin.sym} 320 4220 0 1 {name=l137 sig_type=std_logic lab=OA1}
 C {lab_pin.sym} 280 4250 0 0 {name=l138 sig_type=std_logic lab=PH2EB}
 C {lab_pin.sym} 320 4280 0 1 {name=l139 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 320 4250 0 1 {name=l140 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/cap_cmim.sym} 1200 4000 0 0 {name=CS1
+model=cap_cmim
+w=18.2e-6
+l=18.2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 3970 0 0 {name=l143 sig_type=std_logic lab=SUM1}
+C {lab_pin.sym} 1200 4030 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {500 fF on SUM1 keeps OTA1's unity-gain loop of ph1 below its mirror pole at ss_cold} 1140 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4000 0 0 {name=MNUGD
+l=0.3u
+w=2.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 3970 0 1 {name=l145 sig_type=std_logic lab=SUM1}
+C {lab_pin.sym} 580 4000 0 0 {name=l146 sig_type=std_logic lab=PH1EB}
+C {lab_pin.sym} 620 4030 0 1 {name=l147 sig_type=std_logic lab=SUM1}
+C {lab_pin.sym} 620 4000 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {half-size dummies on SUM1 take back the charge that each half of the unity-gain gate leaves there, at every VDDD} 540 4050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4000 0 0 {name=MPUGD
+l=0.3u
+w=1.735u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 3970 0 1 {name=l149 sig_type=std_logic lab=SUM1}
+C {lab_pin.sym} 880 4000 0 0 {name=l150 sig_type=std_logic lab=PH1E}
+C {lab_pin.sym} 920 4030 0 1 {name=l151 sig_type=std_logic lab=SUM1}
+C {lab_pin.sym} 920 4000 0 1 {name=l152 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4250 0 0 {name=MNO1D
+l=0.3u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 4220 0 1 {name=l153 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 580 4250 0 0 {name=l154 sig_type=std_logic lab=PH2EB}
+C {lab_pin.sym} 620 4280 0 1 {name=l155 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 620 4250 0 1 {name=l156 sig_type=std_logic lab=VSS}
+T {half-size dummies on OUT1 take back the charge that each half of OTA1's output gate leaves there} 540 4300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4250 0 0 {name=MPO1D
+l=0.3u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 4220 0 1 {name=l157 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 880 4250 0 0 {name=l158 sig_type=std_logic lab=PH2E}
+C {lab_pin.sym} 920 4280 0 1 {name=l159 sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 920 4250 0 1 {name=l160 sig_type=std_logic lab=VDDD}
