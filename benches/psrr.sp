@@ -26,7 +26,7 @@ Vc3 c3_src 0 0
 * empty DAC node taken in reset brings it there (written by scripts/precharge.py from the model
 * at tt, make precharge). The Hann window from 1 us keeps what is left of the start out of
 * both tones.
-.ic v(xdut.xbq.out1)={0.599996+1.127560*unit_v} v(xdut.xbq.out2)={0.300287+3.519711*unit_v} v(VSET)={0.300287+3.999900*unit_v}
+.ic v(xdut.xbq.out1)={0.599996+1.127232*unit_v} v(xdut.xbq.out2)={0.303972+3.519851*unit_v} v(VSET)={0.303972+3.999900*unit_v}
 + v(xdut.xbq.sum1)=0.6 v(xdut.xbq.sum2)=0.6
 
 .control

@@ -20,7 +20,7 @@ Vc3 c3_src 0 0
 * empty DAC node taken in reset brings it there (written by scripts/precharge.py from the model
 * at tt, make precharge). unit_v leaves out rdac's temperature coefficient, so at 125 C the
 * start is about 4 mV low, and the window opens at 6 us, once that has settled.
-.ic v(xdut.xbq.out1)={0.599996+1.353144*unit_v} v(xdut.xbq.out2)={0.300287+3.911639*unit_v} v(VSET)={0.300287+4.487899*unit_v}
+.ic v(xdut.xbq.out1)={0.599996+1.352745*unit_v} v(xdut.xbq.out2)={0.303972+3.911812*unit_v} v(VSET)={0.303972+4.487901*unit_v}
 + v(xdut.xbq.sum1)=0.6 v(xdut.xbq.sum2)=0.6
 
 .control

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was built. Its cases were worked out by hand, step by step, and nothing was simulated. A second reading of the plan added case S1, a reading of the landed chain (its netlists, decks and waveforms) added cases B1 to B5, and a reading of the revised CI budget added case C3. Each finding below has its fix and the bench or run that covers it. Where that bench is not built yet, the row says so and the item is on ``signoff/pending``.
+The plan was read against the specification before any circuit was built. Its cases were worked out by hand, step by step, and nothing was simulated. A second reading of the plan added case S1, a reading of the landed chain (its netlists, decks and waveforms) added cases B1 to B5, a reading of the revised CI budget added case C3, and a reading of the set-point revision (correlated double sampling around OTA1) added cases C1, C2 and C4. Each finding below has its fix and the bench or run that covers it. Where that bench is not built yet, the row says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +112,23 @@ The plan was read against the specification before any circuit was built. Its ca
      - serious
      - Each block's shortest bench runs at the crossings that the supply and temperature ranges allow, and ripple and psrr at the two worst. No block stopped working and no row missed at any crossing, so no crossing needed a row of its own.
      - ``make crossed``, recorded in doc/crossed.md.
+   * - C1
+     - In ph1 OUT1 floats while CC, reset to VCM in ph2, is switched onto it, so OUT1 keeps only 0.896 of its distance from VCM each cycle. With the old capacitors the poles would move to Q 0.54 and OTA2's offset gain would rise from 1.9 to 2.1.
+     - serious
+     - CD was derived again with the share in the loop (285 fF), and the model carries the share. OTA2's offset gain is 2.0 on the model.
+     - the model's biquad_q row at every corner (model_biquad), the settle row and the model's agreement with the transistor step (model bench).
+   * - C2
+     - With the bottom plates left on SUM1 while OTA1 still closes its loop at the end of ph2, each top switch leaves its channel charge in CI1: about 10 mV at VSET from COFF's switch, and a part that moves by about 13 mV between levels 0 and 8.
+     - serious
+     - The bottom plates sit on the island B1, joined to SUM1 by gates that open on the early phase, and OTA1's output gate onto OUT1 opens on PH2E too. The gates that are left are paired with half-size dummies, because the NMOS charge follows VDDD, and COFF takes up what remains at tt. The systematic line still spans -1.70 to +1.13 mV over corners and levels, which misses its 1 mV at two corners (design notes, Offset cancellation around OTA1).
+     - the function rows at every corner (step bench), and ``make systematic``, the set-point bench without mismatch at levels 0, 4 and 8 at every corner, recorded in doc/systematic.md.
    * - C3
      - The CI budget did not add up: 450 us of full-chain decks at 48 CPU-seconds a microsecond is 360 CPU-minutes, more than the 300 left beside the other 128, and the whole run took 111 minutes on the 2.0 GHz machine against a 120-minute stop.
      - serious
      - The full-chain decks run at reltol 3e-4 with xtrtol 7 (gear), about two thirds of the Newton iterations. step, ripple and psrr start from an operating point with the biquad set by ``.ic``: step 10 mV below level 0, ripple and psrr one update before their steady state, so the decks fall from 599 to 438 us. biquad_q comes from a model bench without the transistor step, which its planted fault reruns. Each figure stayed within a tenth of its margin at tt and at its worst corner (design notes, CI time). The whole run then took 46 minutes and 333 CPU-minutes, of which the decks took 227. atest and unit_match now shunt every node with 1 pS, so that no operating point falls to source stepping; levels and psrr take trapezoidal steps, which their figures allow, and step stops at 27 us, so the decks simulate 428 us. The run of commit 1f6502b took 43 minutes and 292 CPU-minutes, of which the decks took 211 (30 CPU-seconds a microsecond). Everything else took 81 CPU-minutes against its 80. The model bench's transistor step and clock run, and the clock bench, then took the eight latch drivers, which share every net there, as one instance, and the model's unit operating points took the same node shunt. The run of commit 150d1bd took 36 minutes and 265 CPU-minutes, of which the decks took 206.5 (29 CPU-seconds a microsecond) and everything else 58.5, so every part of the budget is met.
      - the time of the whole ``.ci/run`` in the README (wall time, CPU-minutes and CPU-seconds per simulated microsecond, with the machine), and the figure table of the design notes.
+   * - C4
+     - The set-point plan stated a worst of 30 samples near 2.5 mV, where 1.1 mV of sigma and 1 mV of systematic error give about 3.5 mV, and it understated the cost of the set-point bench.
+     - minor
+     - The plan states the expected worst case, every one of the 30 samples must meet the function row's 5 mV, and the set-point runs are make targets outside CI.
+     - ``make mismatch``, recorded in doc/mismatch.md.

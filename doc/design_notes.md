@@ -72,6 +72,16 @@ Every sample of attempt 2 drifts by -0.59 to -0.63 mV between the last two windo
 
 Before landing, attempt 2 was run on two full-chain benches at ff_cold, the corner of least PSRR, with `signoff sim signoff/ranked_vset.toml psrr --corner ff_cold` and the same for ripple (schematic with the extracted array). Ripple read 2.12 mV against 2.20 mV on the first cut, but psrr fell to 25.95 dB (2.52 mV at 1.5 MHz and 1.51 mV at the 0.5 MHz alias on VSET) against 34.58 dB on the first cut and the row's 30 dB. The cause was not traced in the time left. The enlarged fold sources and the PMOS boost both set how the fold nodes follow VDDA, so either may carry the supply into OUT2. Attempt 2 was therefore not landed, and the OTA keeps the first cut's sizes. The offset bench and these records stay. With three attempts recorded and each missing a row, the set-point under mismatch stays open on signoff/pending. Sizing alone reaches about 0.4 mV per OTA at best and then trades against stability, settling or supply rejection, so the fix that remains is offset cancellation around OTA1 (correlated double sampling), which changes the architecture and needs its own review.
 
+## Offset cancellation around OTA1
+
+The first integrator now samples against OTA1's own offset. The bottom plates of CIN, CFB, CD and COFF sit on the island B1, which two transmission gates join to SUM1 in both phases (MNB1U/MPB1U on PH1E, MNB1S/MPB1S on PH2E). In ph1 OTA1's output OA1 is switched onto SUM1 (MNUG/MPUG on PH1E), so SUM1 sits at VCM plus the offset while every branch takes its sample, and OUT1 floats. In ph2 OA1 is switched onto OUT1 (MNO1/MPO1 on PH2E). Both B1 gates and both OA1 gates open on the early phase, before any top plate moves, so the top-plate charges stay on B1.
+
+- **CC's share of the floating OUT1.** OUT1 keeps 0.896 of its distance from VCM when CC joins it in ph1, so with CD at 400 fF the poles would sit at Q 0.54. CD is now 285 fF, which puts the pole radius back at 0.80 with the share. The model carries the share, and model_biquad gives Q 0.693 to 0.701 and f0 96.1 to 98.7 kHz over the five corners (runs of `signoff sim signoff/ranked_vset.toml model_biquad` on commit 6b90253 of the model).
+- **The loop bench's operating point failed with OA1 switched.** The first Newton run of the 24 copies ended in a singular matrix and every fallback failed, then the run fell to a transient operating point for minutes, though each copy alone solved at once. `.option noopiter` sends the deck straight to gmin stepping, which solves it at every corner.
+- **OTA1's unity-gain loop had 43.9 deg at ss_cold.** With a 2/2.6 um gate it crossed at 55 MHz, because in ph1 the OTA sees only SUM1's 1.35 pF and its gm is highest cold. A 5/3.9 um gate gave 51.7 deg, so the switch resistance was not the cause. A 500 fF cap_cmim from SUM1 to VSS (CS1) brings the crossover to 34 MHz and the worst loop of the bench to 66.7 deg (ss_cold). CS1 holds the same voltage in both phases, so it moves no charge and leaves the transfer function alone, and the model counts it on SUM1.
+- **The gate charge on SUM1 followed VDDD.** Sized so that its NMOS and PMOS charges cancel at tt, the unity-gain gate still left 11.7 mV at ff_hot against 4.0 mV at tt and 1.3 mV at ss_cold (set-point bench at level 4). The PMOS gate swings from 0 V against a node held at 0.6 V, so its charge does not follow VDDD, while the NMOS gate swings to VDDD. Halving the gate cut the ff_hot figure from 11.2 to 3.3 mV, and halving the OA1-OUT1 gate moved it by 0.6 mV, which located it. Half-size dummies on SUM1 (and on OUT1 for the OA1-OUT1 gate), driven by the opposite phase, take back each half's charge, and the spread over the three corners fell to 1.35 mV. COFF then went from 100.2 to 101.4 fF (8.17 um) to take up the 0.8 fC left at tt.
+- **The systematic line misses its 1 mV at two corners.** Without mismatch the set-point bench gives -1.70 to +1.13 mV over the five corners and levels 0, 4 and 8 (doc/systematic.md). The spread follows temperature, cold above hot by about 2 mV at the same VDDD. The second integrator's gates (halved: 0.12 mV at ss_hot, none at ss_cold) and the dummies (removed: 4.63 mV cold and 4.87 mV hot) do not carry it, and doubling the PMOS dummy moved hot against cold by only 1.1 mV for a 9.5 mV shift of the level. We have not found the source.
+
 ## Full chain
 
 - **The DWA outputs stayed at zero in the first co-simulation.** d_cosim gives the first node of its input and output lists the top bit of the Verilog vector, so the clock landed on TEST_SEL2 and the logic never clocked. The node lists in `netlist/dwa_logic_cosim.spice` now run from the top bit down, and a 5 us run with code 5 gave the expected rotation (bits 0 to 4, then 5 to 1, then 2 to 6).
