@@ -19,11 +19,14 @@ logic:
 
 netlists: $(NETLISTS)
 
-# xschem comments out the .subckt lines of its top cell, so they are restored for the levels above
+# xschem comments out the .subckt lines of its top cell, so they are restored for the levels above.
+# It also leaves the cell's parameters off that line, so their defaults are taken from the template
+# in the schematic's symbol properties.
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	params="$$(sed -n 's/^template="name=[^ "]*\(.*\)"$$/\1/p' $<)"; \
+	sed -i -e "s/^\*\*\.subckt \(.*\)/.subckt \1$$params/" -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt

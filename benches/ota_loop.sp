@@ -42,9 +42,16 @@ XBOOSTN1 NL1 NR1 X_boostn_ota1 VBPO VDDA 0 ota_boost_n
 XBOOSTP1 FOLDL1 FOLDR1 X_boostp_ota1 VBN VBPO VBPCO VDDA 0 ota_boost_p
 
 * OTA2
+* Its sizes are the ota2_* parameters of netlist/ota.spice.
 XCORE2 VCM SUM2 X_ota2 Y_boostn_ota2 Y_boostp_ota2 NL2 NR2 FOLDL2 FOLDR2 VBN VBNC VBPO VBPCO VDDA 0 ota_core
++ in_w={ota2_in_w} in_l={ota2_in_l} in_ng={ota2_in_ng} tail_w={ota2_tail_w} tail_ng={ota2_tail_ng}
++ fold_w={ota2_fold_w} fold_l={ota2_fold_l} fold_ng={ota2_fold_ng}
++ mirror_w={ota2_mirror_w} mirror_l={ota2_mirror_l} mirror_ng={ota2_mirror_ng}
 XBOOSTN2 NL2 NR2 X_boostn_ota2 VBPO VDDA 0 ota_boost_n
 XBOOSTP2 FOLDL2 FOLDR2 X_boostp_ota2 VBN VBPO VBPCO VDDA 0 ota_boost_p
++ pair_w={ota2_pair_w} pair_l={ota2_pair_l} pair_ng={ota2_pair_ng}
++ source_w={ota2_source_w} source_l={ota2_source_l} source_ng={ota2_source_ng}
++ sink_w={ota2_sink_w} sink_l={ota2_sink_l} sink_ng={ota2_sink_ng}
 
 * CUTS
 VCUT_ota1 Y_ota1 X_ota1 dc 0 ac {brk == 1 && inject == 1 ? 1 : 0}

@@ -12,7 +12,7 @@ Vvcm VCM 0 0.6
 * output nodes. Only an operating point is run, so the loads carry no current.
 Xbias IREF VBP VBPC VBN VBNC VBPO VBPCO VDDA 0 bias_mirror
 Xota1 VCM OUT1 OUT1 VBN VBNC VBPO VBPCO VDDA 0 ota
-Xota2 VCM OUT2 OUT2 VBN VBNC VBPO VBPCO VDDA 0 ota
+Xota2 VCM OUT2 OUT2 VBN VBNC VBPO VBPCO VDDA 0 ota2
 Cload1 OUT1 0 1.1p
 Cload2 OUT2 0 2.3p
 

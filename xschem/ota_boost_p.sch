@@ -1,6 +1,9 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
-K {}
+K {type=subcircuit
+format="@name @pinlist @symname pair_w=@pair_w pair_l=@pair_l pair_ng=@pair_ng source_w=@source_w source_l=@source_l source_ng=@source_ng sink_w=@sink_w sink_l=@sink_l sink_ng=@sink_ng"
+template="name=x1 pair_w=2u pair_l=0.5u pair_ng=1 source_w=6u source_l=1u source_ng=1 sink_w=1u sink_l=4u sink_ng=1"
+}
 V {}
 S {}
 E {}
@@ -12,11 +15,12 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=VBPO}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=VBPCO}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VDDA}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
+T {MB1, MB2, MB4, MB5, MB8 and MB9 take their sizes from cell parameters, whose defaults are the first cut} -40 -50 0 0 0.2 0.2 {}
 T {PMOS CASCODE BOOST} -40 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MB1
-l=0.5u
-w=2u
-ng=1
+l='pair_l'
+w='pair_w'
+ng='pair_ng'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -27,9 +31,9 @@ C {lab_pin.sym} 20 150 0 0 {name=l125 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 20 120 0 0 {name=l126 sig_type=std_logic lab=VSS}
 T {NMOS pair senses FOLDL and FOLDR near VDDA minus 0.16 V} 40 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MB2
-l=0.5u
-w=2u
-ng=1
+l='pair_l'
+w='pair_w'
+ng='pair_ng'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -63,9 +67,9 @@ C {lab_pin.sym} 2100 90 0 0 {name=l135 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2100 150 0 0 {name=l136 sig_type=std_logic lab=VDDA}
 T {2.4 pF to VDDA slows the boost loop to about 1 MHz and holds the cascode Vsg under supply ripple} 2140 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MB4
-l=1u
-w=6u
-ng=1
+l='source_l'
+w='source_w'
+ng='source_ng'
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -76,9 +80,9 @@ C {lab_pin.sym} 20 570 0 0 {name=l139 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 20 540 0 0 {name=l140 sig_type=std_logic lab=VDDA}
 T {half a fold finger, 1.25 uA} 40 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 540 0 0 {name=MB5
-l=1u
-w=6u
-ng=1
+l='source_l'
+w='source_w'
+ng='source_ng'
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -115,9 +119,9 @@ C {lab_pin.sym} 2120 570 0 0 {name=l151 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2120 540 0 0 {name=l152 sig_type=std_logic lab=VDDA}
 T {matches MB6} 2140 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MB8
-l=4u
-w=1u
-ng=1
+l='sink_l'
+w='sink_w'
+ng='sink_ng'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -128,9 +132,9 @@ C {lab_pin.sym} 20 990 0 0 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=l156 sig_type=std_logic lab=VSS}
 T {long lower half of a self-cascode mirror keeps both sides at equal Vds} 40 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 960 0 0 {name=MB9
-l=4u
-w=1u
-ng=1
+l='sink_l'
+w='sink_w'
+ng='sink_ng'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

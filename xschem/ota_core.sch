@@ -1,6 +1,9 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
-K {}
+K {type=subcircuit
+format="@name @pinlist @symname in_w=@in_w in_l=@in_l in_ng=@in_ng tail_w=@tail_w tail_ng=@tail_ng fold_w=@fold_w fold_l=@fold_l fold_ng=@fold_ng mirror_w=@mirror_w mirror_l=@mirror_l mirror_ng=@mirror_ng"
+template="name=x1 in_w=60u in_l=1u in_ng=6 tail_w=20u tail_ng=8 fold_w=84u fold_l=1u fold_ng=7 mirror_w=10u mirror_l=2u mirror_ng=1"
+}
 V {}
 S {}
 E {}
@@ -19,11 +22,12 @@ C {ipin.sym} -400 40 0 0 {name=p12 lab=VBPO}
 C {ipin.sym} -400 80 0 0 {name=p13 lab=VBPCO}
 C {iopin.sym} -400 120 0 0 {name=p14 lab=VDDA}
 C {iopin.sym} -400 160 0 0 {name=p15 lab=VSS}
+T {M1 to M5, M10 and M11 take their sizes from cell parameters, whose defaults are the first cut} -40 -170 0 0 0.2 0.2 {}
 T {INPUT PAIR} -40 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
-l=1u
-w=60u
-ng=6
+l='in_l'
+w='in_w'
+ng='in_ng'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -34,9 +38,9 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {L 1 um for a Vt near 0.2 V, so the tail keeps headroom at 0.6 V in, gm/Id near 20} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2
-l=1u
-w=60u
-ng=6
+l='in_l'
+w='in_w'
+ng='in_ng'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -48,8 +52,8 @@ C {lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {matches M1} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M3
 l=2u
-w=20u
-ng=8
+w='tail_w'
+ng='tail_ng'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -61,9 +65,9 @@ C {lab_pin.sym} 1420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {eight bias fingers at 20 uA} 1440 50 0 0 0.2 0.2 {}
 T {FOLD AND PMOS CASCODES} -40 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 620 0 0 {name=M4
-l=1u
-w=84u
-ng=7
+l='fold_l'
+w='fold_w'
+ng='fold_ng'
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -74,9 +78,9 @@ C {lab_pin.sym} 20 650 0 0 {name=l15 sig_type=std_logic lab=FOLDL}
 C {lab_pin.sym} 20 620 0 0 {name=l16 sig_type=std_logic lab=VDDA}
 T {seven bias fingers at 17.5 uA leave about 6 uA for the cascodes, which keeps the gain up} 40 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 620 0 0 {name=M5
-l=1u
-w=84u
-ng=7
+l='fold_l'
+w='fold_w'
+ng='fold_ng'
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -140,9 +144,9 @@ C {lab_pin.sym} 720 1270 0 0 {name=l35 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 720 1240 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {matches M8, gate driven by the NMOS boost amplifier} 740 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1240 0 0 {name=M10
-l=2u
-w=10u
-ng=1
+l='mirror_l'
+w='mirror_w'
+ng='mirror_ng'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -153,9 +157,9 @@ C {lab_pin.sym} 1420 1270 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1240 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {L 2 um for output resistance} 1440 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1240 0 0 {name=M11
-l=2u
-w=10u
-ng=1
+l='mirror_l'
+w='mirror_w'
+ng='mirror_ng'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -178,7 +178,7 @@ One bench run at tt used 221 CPU-seconds in the .ci/run of commit 150d1bd (209 t
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics: bias_mirror, unit_cell, latch_driver, rdac, ota_core, ota_boost_n, ota_boost_p, clock_gen, sc_network, vset_filter |
-| `netlist/` | hand-written SPICE that connects cells: ota, unit_array, biquad, the top ranked_vset, two views of the DWA logic |
+| `netlist/` | hand-written SPICE that connects cells: ota and ota2, unit_array, biquad, the top ranked_vset, two views of the DWA logic |
 | `layout/` | the Magic script that draws unit_array |
 | `rtl/` | the DWA pointer in SystemVerilog and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow of the DWA pointer: configuration, SDC, track, routing and repair settings, and the timing session |

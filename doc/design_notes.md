@@ -72,6 +72,52 @@ Every sample of attempt 2 drifts by -0.59 to -0.63 mV between the last two windo
 
 Before landing, attempt 2 was run on two full-chain benches at ff_cold, the corner of least PSRR, with `signoff sim signoff/ranked_vset.toml psrr --corner ff_cold` and the same for ripple (schematic with the extracted array). Ripple read 2.12 mV against 2.20 mV on the first cut, but psrr fell to 25.95 dB (2.52 mV at 1.5 MHz and 1.51 mV at the 0.5 MHz alias on VSET) against 34.58 dB on the first cut and the row's 30 dB. The cause was not traced in the time left. The enlarged fold sources and the PMOS boost both set how the fold nodes follow VDDA, so either may carry the supply into OUT2. Attempt 2 was therefore not landed, and the OTA keeps the first cut's sizes. The offset bench and these records stay. With three attempts recorded and each missing a row, the set-point under mismatch stays open on signoff/pending. Sizing alone reaches about 0.4 mV per OTA at best and then trades against stability, settling or supply rejection, so the fix that remains is offset cancellation around OTA1 (correlated double sampling), which changes the architecture and needs its own review.
 
+### OTA2 on its own sizes
+
+OTA1 is given correlated double sampling in another branch, so its offset no longer reaches VSET and it keeps the first cut. OTA2 drives VSET through the RC in both phases and is never reset, so we sized it alone. The sizes that differ are cell parameters of ota_core and ota_boost_p, whose templates hold the first cut. The `ota2` wrapper in netlist/ota.spice sets them from the `ota2_*` parameters, and the biquad, the offset bench, ota_loop and the model's OTA deck all take OTA2 from there.
+
+- **Attempt 2 lost its PSRR through the input pair's gate-drain capacitance.** The fold nodes follow VDDA one to one (0.99 V/V at 1.5 MHz), because M4, M5 and the cascode bias VBPCO all hang from VDDA. M2's gate-drain capacitance carries that swing onto SUM2, and since SUM2 is the virtual ground of a capacitive integrator, the charge ends up on CI2 and so on OUT2. The 180/3 um pair has 71 fF there against 25 fF for the 60/1 um pair. The figures that show it:
+  - The full chain at ff_cold with attempt 2 on OTA2 alone (OTA1 first cut) gave 25.96 dB (2.52 mV at 1.5 MHz, 0.60 mV at the 0.5 MHz alias), so OTA2 carries the whole 1.5 MHz loss.
+  - A scratch AC deck of the biquad held in each phase at ff_cold, 1 V on VDDA, reads VSET at -34.6 dB for the first cut and -25.9 dB for attempt 2, the same as the full-chain psrr (34.58 and 25.96 dB). Changing one group at a time, only the input pair moves it. Fold sources, mirror, boost pair and boost mirror each move it by under 0.05 dB, and attempt 2 on OTA1 alone leaves it at -34.6 dB.
+  - The gate current into OTA2's INN is 0.24 uA/V (first cut) and 0.65 uA/V (attempt 2) at 1.5 MHz. Over CI2 that is 54 and 147 mV/V, against 55 and 150 mV/V on OUT2.
+  - 10 fF added from SUM2 to FOLDR on the first cut raises OUT2 by 22 mV/V, while 0.5 to 2 pF from SUM2 to ground lowers it, so the smaller feedback factor is not the path. OTA2 alone in unity gain passes only 0.7 mV/V (first cut) and 2.2 mV/V (attempt 2).
+- **The supply coupling follows the pair's width, and its crossover follows its gate capacitance.** The offset wants area, psrr wants a narrow pair and OTA2's crossover wants little gate capacitance on SUM2. We kept the pair at 54 um and took the area from L (54/6 um, 324 um2), and raised OTA2's tail to 40 uA to win back gm. Fold sources, mirror and PMOS boost then take the rest of the offset, since OTA2's loop has margin to spare and OTA1's mirror pole no longer constrains them.
+- **The lv PMOS model loses current in wide fingers.** At L = 3 um and the fold bias, the current per um of width falls by 15% at 20 um fingers and by 58% at 27 um, where a finger carries no more than a 12 um one. The NMOS model does not do this. With attempt 2's fold sources in 8 fingers of 27 um, OTA2 latched in the offset bench with its fold nodes near ground (-400 mV out). The design notes never gave attempt 2's finger counts. We used 12 um fingers (216/3 um in 18 fingers carries 16.7 uA), which reproduce its 0.40 mV, and keep every PMOS finger at 12 um or less.
+
+| device | first cut (um) | OTA2 (um) | why |
+|---|---|---|---|
+| M1/M2 input pair | 60/1, 6 fingers | 54/6, 6 fingers | area for the offset at a width that keeps the supply off SUM2 |
+| M3 tail | 20/2, 8 fingers | 40/2, 16 fingers | 40 uA for the gm that the long pair costs |
+| M4/M5 fold sources | 84/1, 7 fingers | 456/4, 38 fingers | 27 uA at a low gm against the pair's |
+| M10/M11 NMOS mirror | 10/2 | 30/8, 3 fingers | low gm and large area |
+| MB1/MB2 boost pair | 2/0.5 | 16/2, 2 fingers | the boost's offset sets FOLDR against FOLDL |
+| MB4/MB5 boost sources | 6/1 | 11/2 | the same 1.25 uA at four times the area |
+| MB8/MB9 boost mirror, lower half | 1/4 | 2/8 | as attempt 2 |
+
+With mismatch on one group at a time (scratch runs of the offset deck over its 30 seeds, mm_ok=0 elsewhere) the input pair gives 0.33 mV, the fold sources 0.14, the mirror 0.11 and the PMOS boost 0.08, or 0.39 mV together. Within the boost, MB4/MB5 were the largest term before they grew. The whole OTA2 reads 0.374 mV on the bench.
+
+| figure | first cut | OTA2 |
+|---|---|---|
+| offset sigma, tt, 30 samples | 0.71 mV | 0.374 mV |
+| psrr, ff_cold | 34.58 dB | 32.48 dB (1.19 mV at 1.5 MHz, 0.42 mV at 0.5 MHz) |
+| OTA2's ph2 crossover, tt / ss_hot / ff_hot | 8.95 MHz at tt | 3.13 / 2.15 / 2.06 MHz |
+| worst margin of OTA2's six loops | | 74.8 deg (ss_cold, ph1) |
+| gain at 0.28 and 0.77 V out, worst corner | 76.5 dB (ss_hot, 0.28 V) | 78.6 dB (ff_hot, 0.28 V) |
+| supply current with the bias mirror, tt | 62.3 uA | 82.4 uA |
+| nominal set-point, 20 to 24 us | 0.13 mV (drift +0.19 mV) | 0.71 mV (drift -0.38 mV) |
+
+The worst loop at every corner is still OTA1's in ph1 and reads as before: tt 71.85, ss_cold 69.96, ss_hot 75.01, ff_cold 66.84 and ff_hot 69.43 deg. OTA2's gain ranges from 78.6 to 104.2 dB over the corners at the two ends of the swing (a scratch deck of one OTA with its own bias mirror and 2.3 pF, feedback closed at DC only). The supply currents come from an operating point of the same deck.
+
+- **OTA2's nominal set-point is 0.55 mV higher than the first cut's.** A 40 us scratch run of the set-point deck (the bench's deck with the run lengthened and VSET written out) reads 1.09 mV at 16 to 20 us and then 0.71, 0.67, 0.69, 0.69 and 0.68 mV in the 4 us windows to 40 us, so VSET has settled by about 24 us and the bench's drift figure comes from the window at 16 to 20 us. OTA2's input error in the same run is 0.098 mV against 0.081 mV, which accounts for 0.03 mV at VSET. We estimate that the rest is the sampling kick on OUT2. CFB joins OUT2 at the start of each ph2 and steps it by about 8 mV at level 4, and VSET averages the recovery. With the ph2 time constant up from 18 to 51 ns, that is about 0.5 mV over a 500 ns cycle. No run has separated this term. Because the kick grows with the distance of OUT2 from VCM, the shift will not be the same at every level, and the function row should be read again with this OTA2.
+
+The figures came from these commands (scratch decks and runs in /tmp, outside the repository):
+
+    make netlists
+    signoff sim sweeps/ota_offset.toml ota_offset --corner tt --samples 30 -j 1
+    signoff sim signoff/ranked_vset.toml ota_loop --corner CORNER -j 1     # the five corners
+    signoff sim signoff/ranked_vset.toml psrr --corner ff_cold -j 1
+    signoff sim sweeps/mismatch.toml setpoint --corner tt -j 1
+
 ## Full chain
 
 - **The DWA outputs stayed at zero in the first co-simulation.** d_cosim gives the first node of its input and output lists the top bit of the Verilog vector, so the clock landed on TEST_SEL2 and the logic never clocked. The node lists in `netlist/dwa_logic_cosim.spice` now run from the top bit down, and a 5 us run with code 5 gave the expected rotation (bits 0 to 4, then 5 to 1, then 2 to 6).
