@@ -104,6 +104,7 @@ With mismatch on one group at a time (scratch runs of the offset deck over its 3
 | worst margin of OTA2's six loops | | 74.8 deg (ss_cold, ph1) |
 | gain at 0.28 and 0.77 V out, worst corner | 76.5 dB (ss_hot, 0.28 V) | 78.6 dB (ff_hot, 0.28 V) |
 | supply current with the bias mirror, tt | 62.3 uA | 82.4 uA |
+| ripple, ff_cold | 2.147 mV (results.md) | 2.177 mV |
 | function row (step bench), tt / ss_hot | 0.354 / 1.362 mV (results.md) | 1.55 / 2.41 mV |
 | set-point at level 4, tt, 20 to 24 us | 0.13 mV | 0.71 mV (40 us run) |
 
@@ -111,7 +112,7 @@ The worst loop at every corner is still OTA1's in ph1 and reads as before: tt 71
 
 - **The slower OTA2 costs set-point accuracy, and this is not settled.** The step bench reads the function row at 1.55 mV at tt and 2.41 mV at ss_hot, against 0.354 and 1.362 mV for the first cut in doc/results.md, and settle_us reads 13.52 us (tt) and 13.79 us (ss_hot) against 13.27 and 13.35 us. The error is largest at level 0 (+1.55 mV at tt) and changes sign at level 8 (-0.5 to -0.7 mV), so it is mostly a gain error. At level 4 a 40 us scratch run of the set-point deck (the bench's deck with the run lengthened and VSET written out) reads 1.09 mV at 16 to 20 us and then 0.71, 0.67, 0.69, 0.69 and 0.68 mV in the 4 us windows to 40 us, against 0.13 mV on the first cut. VSET has settled by about 24 us, so this is a shift and not slow settling. OTA2's input error in that run is 0.098 mV against 0.081 mV, which accounts for only 0.03 mV. We estimate that the rest comes from the sampling kick on OUT2. CFB joins OUT2 at the start of each ph2 and steps it in proportion to the distance of OUT2 from VCM (about 8 mV at level 4), and VSET averages the recovery. With the ph2 time constant up from 18 to 51 ns, that comes to about 0.5 mV over a 500 ns cycle. No run has separated this term. Against the set-point budget of the architecture, +1.2 mV at level 0 is more than the whole systematic line, so the worst of 30 samples will come close to the function row's 5 mV again.
 - **Sizing alone does not reach a faster OTA2.** A shorter pair (54/4.5 um) reads 0.421 mV and crosses at 4.13 MHz at tt. A 60 uA tail reads 0.375 mV and crosses at 3.65 MHz. Doubling the crossover would need half the gate capacitance on SUM2 at the same offset, and a wider pair brings the supply back. An input pair whose drains do not see the fold nodes (a cascoded pair) would lift the width limit. It changes the topology and was not tried.
-- **The power bench stops at tt with this OTA2.** ngspice gives 'timestep too small' at 2.268 us, between the fall of PH1 and the rise of PH2, with a 4 ns and also with a 3 ns step ceiling. A scratch run of the same deck to 2.2686 us, whose step ceiling came out near 1.4 ns, passed that point, and OTA2's nodes are steady there. The first cut passes the same bench (0.219 mW). The power itself has not been measured. From an operating point, OTA2 draws 20 uA more than the first cut at tt, about 24 uW.
+- **The power bench stops at tt with this OTA2.** ngspice gives 'timestep too small' at 2.26848 us, between the fall of PH1 and the rise of PH2, at exactly that time with a 3, 4 and 5 ns step ceiling (node vdda). A scratch run of the same deck to 2.2686 us, whose step ceiling came out near 1.4 ns, passed that point, and OTA2's nodes are steady there. The first cut passes the same bench (0.219 mW). The fixed time suggests a source breakpoint or a model edge that the new sizes reach, rather than the placement of time points, but the cause has not been found. The power itself has not been measured. From an operating point, OTA2 draws 20 uA more than the first cut at tt, about 24 uW.
 
 The figures came from these commands (scratch decks and runs in /tmp, outside the repository):
 
@@ -121,6 +122,7 @@ The figures came from these commands (scratch decks and runs in /tmp, outside th
     signoff sim signoff/ranked_vset.toml psrr --corner ff_cold -j 1
     signoff sim signoff/ranked_vset.toml step --corner tt -j 1              # and ss_hot
     signoff sim signoff/ranked_vset.toml power --corner tt -j 1
+    signoff sim signoff/ranked_vset.toml ripple --corner ff_cold -j 1
     signoff sim sweeps/mismatch.toml setpoint --corner tt -j 1             # first cut, and the 40 us scratch deck
 
 ## Full chain
