@@ -1,6 +1,5 @@
 """Run the block benches at the crossed corners and the full chain at the two worst of them, and write doc/crossed.md."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -180,10 +179,7 @@ CHAIN_REASON = ("Ripple and supply rejection both pass through the OTA loops and
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cores", type=int, default=2)
-    parser.add_argument("--write-only", action="store_true", help="write the document from the runs already in build/crossed")
-    options = parser.parse_args(arguments)
+    options = sweep_runs.options(__doc__, "build/crossed", arguments)
 
     config, sign_off = sweep_runs.load_config(CONFIG), sweep_runs.load_config(SIGN_OFF)
     pairs = recorded_rows(config, sign_off)

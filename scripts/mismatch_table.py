@@ -1,6 +1,5 @@
 """Run the set-point bench over fixed-seed mismatch samples at tt and write doc/mismatch.md."""
 
-import argparse
 import re
 import statistics
 import sys
@@ -96,12 +95,7 @@ def document(values, failed, row, samples, sweep_failure=""):
         "A 40 us run of the same bench at tt without mismatch moved the 20 to 24 us figure by only 0.02 mV, so 48 cycles are enough. "
         "ota1_input_mv and ota2_input_mv are each OTA's summing node less VCM late in both phases, which is the OTA's input error. "
         f"The worst sample is judged in magnitude against the {JUDGING_ROW} row of {SIGN_OFF} ({limit_text(row)}).",
-        "",
-        f"This file is written by scripts/mismatch_table.py, which `make mismatch` runs (signoff sim of {CONFIG}, runs in {OUT}). "
-        "Every figure is from the schematic with estimated wire loads.",
-        "",
-        "## Result",
-        "",
+        *sweep_runs.opening("scripts/mismatch_table.py", "mismatch", f"signoff sim of {CONFIG}", OUT),
     ]
     if sweep_failure:
         lines += [f"The sweep failed: {sweep_failure}", ""]
@@ -132,16 +126,12 @@ def document(values, failed, row, samples, sweep_failure=""):
         else:
             cells = ["run failed"] + [""] * (len(FIGURES) - 1)
         lines.append(f"| {sample} | " + " | ".join(cells) + " |")
-    lines += ["", "## Failed runs", ""]
-    lines += [f"- sample {sample}: {reason}" for sample, reason in sorted(failed.items())] or ["None."]
+    lines += sweep_runs.failed_runs(failed, lambda sample: f"sample {sample}")
     return "\n".join(lines) + "\n"
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cores", type=int, default=2)
-    parser.add_argument("--write-only", action="store_true", help="write the document from the runs already in build/mismatch")
-    options = parser.parse_args(arguments)
+    options = sweep_runs.options(__doc__, "build/mismatch", arguments)
 
     row = sweep_runs.rows_by_name(sweep_runs.load_config(SIGN_OFF)).get(JUDGING_ROW)
     if row is None:

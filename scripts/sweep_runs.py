@@ -1,5 +1,6 @@
 """Read the runs of a `signoff sim` sweep: what each run printed, which runs failed, and the rows that judge them."""
 
+import argparse
 import math
 import re
 import subprocess
@@ -105,3 +106,22 @@ def sweep(config, benches, out, cores, corners=None, samples=None, at=None):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(f"{out}.log").write_text(text)
     return text
+
+
+def options(description, out, arguments=None):
+    """The command line of a sweep's table script: its core count, or a rewrite from the runs kept in out."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--write-only", action="store_true", help=f"write the document from the runs already in {out}")
+    return parser.parse_args(arguments)
+
+
+def failed_runs(failed, name):
+    """The closing section of a sweep's document: each run that gave no figures, with its reason."""
+    return ["", "## Failed runs", ""] + ([f"- {name(key)}: {reason}" for key, reason in sorted(failed.items())] or ["None."])
+
+
+def opening(script, target, command, out):
+    """The lines that say how a sweep's document was made, up to its result heading."""
+    return ["", f"This file is written by {script}, which `make {target}` runs ({command}, runs in {out}). "
+            "Every figure is from the schematic with estimated wire loads.", "", "## Result", ""]

@@ -1,6 +1,5 @@
 """Run the set-point bench without mismatch at levels 0, 4 and 8 at every corner and write doc/systematic.md."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -59,12 +58,7 @@ def document(values, failed, corners, sweep_failure=""):
         "and vset_drift_mv is its change from the 8 cycles before. "
         f"What is left without mismatch comes from the charges that the switches leave on SUM1, B1 and OUT1 and from the OTAs' finite gain, "
         f"and the set-point budget holds it within {BUDGET_MV:g} mV at every level and corner.",
-        "",
-        f"This file is written by scripts/systematic_table.py, which `make systematic` runs (signoff sim of {CONFIG} with --at level=0,4,8, runs in {OUT}). "
-        "Every figure is from the schematic with estimated wire loads.",
-        "",
-        "## Result",
-        "",
+        *sweep_runs.opening("scripts/systematic_table.py", "systematic", f"signoff sim of {CONFIG} with --at level=0,4,8", OUT),
     ]
     if sweep_failure:
         lines += [f"The sweep failed: {sweep_failure}", ""]
@@ -90,16 +84,12 @@ def document(values, failed, corners, sweep_failure=""):
     lines += ["", "## OTA input errors", "", "| corner | level | ota1_input_mv | ota2_input_mv |", "|---|---|---|---|"]
     for (corner, level), found in values.items():
         lines.append(f"| {corner} | {level} | {found['ota1_input_mv']:.3g} | {found['ota2_input_mv']:.3g} |")
-    lines += ["", "## Failed runs", ""]
-    lines += [f"- {corner} level {level}: {reason}" for (corner, level), reason in sorted(failed.items())] or ["None."]
+    lines += sweep_runs.failed_runs(failed, lambda key: f"{key[0]} level {key[1]}")
     return "\n".join(lines) + "\n"
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cores", type=int, default=2)
-    parser.add_argument("--write-only", action="store_true", help="write the document from the runs already in build/systematic")
-    options = parser.parse_args(arguments)
+    options = sweep_runs.options(__doc__, "build/systematic", arguments)
 
     corners = [corner["name"] for corner in sweep_runs.load_config(CONFIG).get("corner", [])]
     if not corners:

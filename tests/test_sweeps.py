@@ -235,12 +235,16 @@ def test_the_fit_recovers_known_gains():
     assert mismatch_table.contributions(dict(list(values.items())[:3])) is None
 
 
-def test_a_sweep_keeps_what_signoff_printed(tmp_path, monkeypatch):
+def fake_signoff(tmp_path, monkeypatch, script):
     program = tmp_path / "bin" / "signoff"
     program.parent.mkdir()
-    program.write_text('#!/bin/sh\necho "driver tt: both_off_ns=0"\necho "$@" >&2\n')
+    program.write_text("#!/bin/sh\n" + script)
     program.chmod(0o755)
     monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
+
+
+def test_a_sweep_keeps_what_signoff_printed(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, 'echo "driver tt: both_off_ns=0"\necho "$@" >&2\n')
     out = tmp_path / "build" / "blocks"
     text = sweep_runs.sweep("sweeps/crossed.toml", ["driver"], out, 2, corners=["tt", "sf_hot"])
     assert "driver tt: both_off_ns=0" in text and "--corner tt,sf_hot" in text and "-j 2" in text and "--at" not in text
@@ -248,11 +252,7 @@ def test_a_sweep_keeps_what_signoff_printed(tmp_path, monkeypatch):
 
 
 def test_a_sweep_passes_its_points_on(tmp_path, monkeypatch):
-    program = tmp_path / "bin" / "signoff"
-    program.parent.mkdir()
-    program.write_text('#!/bin/sh\necho "$@"\n')
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
+    fake_signoff(tmp_path, monkeypatch, 'echo "$@"\n')
     text = sweep_runs.sweep("sweeps/systematic.toml", ["setpoint"], tmp_path / "runs", 3, at="level=0,4,8")
     assert "--at level=0,4,8" in text
 

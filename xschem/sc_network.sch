@@ -202,7 +202,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 600 1470 0 0 {name=l51 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 600 1530 0 0 {name=l52 sig_type=std_logic lab=TOFF}
-T {half unit (100 fF) gives 0.3 V from VCM to VSS; 1.4 fF more takes up the 0.85 fC that the OTA1 gates and their dummies leave on SUM1 at tt} 540 1550 0 0 0.15 0.15 {}
+T {half unit (100 fF) gives 0.3 V from VCM to VSS; 1.4 fF more takes up the 0.8 fC that the OTA1 gates and their dummies leave on SUM1 at tt} 540 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNOFS
 l=0.3u
 w=1u
@@ -301,7 +301,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 600 2470 0 0 {name=l81 sig_type=std_logic lab=SUM1}
 C {lab_pin.sym} 600 2530 0 0 {name=l82 sig_type=std_logic lab=OUT1}
-T {710 fF: CI1 + CD = 5.55 CFB sets b = 0.18} 540 2550 0 0 0.15 0.15 {}
+T {710 fF: CI1 + CD = 4.97 CFB sets b = 0.20, and OTA2's offset gain of 2.0} 540 2550 0 0 0.15 0.15 {}
 T {SECOND INTEGRATOR} -200 2600 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 600 2750 0 0 {name=CC
 model=cap_cmim
@@ -422,7 +422,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 600 3720 0 0 {name=l117 sig_type=std_logic lab=SUM2}
 C {lab_pin.sym} 600 3780 0 0 {name=l118 sig_type=std_logic lab=OUT2}
-T {470 fF: c = 0.43, bc = 0.077 places the poles} 540 3800 0 0 0.15 0.15 {}
+T {470 fF: c = 0.43, bc times the share 0.896 = 0.077 places the poles} 540 3800 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 3750 0 0 {name=CL2
 model=cap_cmim
 w=36.46e-6
@@ -456,7 +456,7 @@ C {lab_pin.sym} 20 3970 0 1 {name=l123 sig_type=std_logic lab=OA1}
 C {lab_pin.sym} -20 4000 0 0 {name=l124 sig_type=std_logic lab=PH1E}
 C {lab_pin.sym} 20 4030 0 1 {name=l125 sig_type=std_logic lab=SUM1}
 C {lab_pin.sym} 20 4000 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {TG 5/3.47 um: unity-gain loop in ph1; the PMOS cancels the charge that both OTA1 gates and the B1 gates leave at tt} -60 4050 0 0 0.15 0.15 {}
+T {TG 5/3.47 um: unity-gain loop in ph1, its resistance far from the loop's 34 MHz crossover at ss_cold; the dummies below take back its charge} -60 4050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=MPUG
 l=0.3u
 w=3.47u

@@ -1,6 +1,6 @@
 # ranked-vset
 
-ranked-vset is a reference DAC for dynamic voltage scaling. It sets the VSET input of an on-chip buck converter from a 2 MHz stream of nine-level codes, in IHP SG13G2 with 1.2 V sg13_lv devices. Eight PMOS unit current cells of 10 uA, chosen each cycle by data-weighted averaging (DWA), sum into a 5 kohm rppd, so the DAC node spans 0 to 0.4 V. A switched-capacitor biquad (f0 100 kHz, Q 0.69) with unity gain and a 0.3 V offset follows, and an RC outside its loop gives VSET, 0.3 to 0.7 V. The unit switches are driven by low-crossover latch drivers (strong pull-downs, weak gated pull-ups), so both switches of a cell are never off together.
+ranked-vset is a reference DAC for dynamic voltage scaling. It sets the VSET input of an on-chip buck converter from a 2 MHz stream of nine-level codes, in IHP SG13G2 with 1.2 V sg13_lv devices. Eight PMOS unit current cells of 10 uA, chosen each cycle by data-weighted averaging (DWA), sum into a 5 kohm rppd, so the DAC node spans 0 to 0.4 V. A switched-capacitor biquad (f0 100 kHz, Q 0.69) with unity gain and a 0.3 V offset follows, its first integrator cancelling its OTA's offset by correlated double sampling, and an RC outside its loop gives VSET, 0.3 to 0.7 V. The unit switches are driven by low-crossover latch drivers (strong pull-downs, weak gated pull-ups), so both switches of a cell are never off together.
 
 ```
  CODE[3:0] ─►┌──────────┐ ON[7:0]  ┌──────────────┐ GO/GD  ┌──────────────────┐  DAC   ┌──────────────┐   ┌──────────┐
@@ -137,7 +137,7 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 | rdac | `xschem/rdac.sch` | 5 kohm rppd, 2 um wide |
 | ota | `xschem/ota_core.sch`, `xschem/ota_boost_n.sch`, `xschem/ota_boost_p.sch`, `netlist/ota.spice` | NMOS-input folded cascode (input L 1 um) with gain-boosted output cascodes, each boost amplifier a leaf of its own so that the loop bench can open its loop; at least 76 dB from 0.28 to 0.77 V at every corner, 35 uA at tt |
 | clock_gen | `xschem/clock_gen.sch` | non-overlapping PH1/PH2 with early phases and complements (3.1 to 8.1 ns apart over the corners, `signoff sim` of the clock bench, schematic), and CLKL for the logic |
-| sc_network | `xschem/sc_network.sch` | the biquad's cap_cmim branches (200 fF units, spread 7:1) and switches: a lossy first integrator, a lossless second, a 100 fF offset branch, 2 pF on OTA2's output and 1 pF on OTA1's |
+| sc_network | `xschem/sc_network.sch` | the biquad's cap_cmim branches (200 fF units, spread 7:1) and switches: a lossy first integrator with correlated double sampling (the branches sample against OTA1's offset, OTA1 in unity gain in PH1 and switched onto OUT1 in PH2, half-size dummies beside both OTA1 gates), a lossless second, a 100 fF offset branch, 2 pF on OTA2's output, 1 pF on OUT1 and 0.5 pF on SUM1 |
 | vset_filter | `xschem/vset_filter.sch` | 51 kohm rppd and 7.5 pF cap_cmim: 0.31 to 0.59 us over corners for any load from 0 to 2 pF |
 | unit_array | `netlist/unit_array.spice`, `layout/unit_array.tcl` | the eight unit cells, their latch drivers and test-select inverters; drawn by one Magic script and simulated extracted (capacitance only) in every bench |
 | biquad, ranked_vset | `netlist/*.spice` | connections only, with the estimated wire loads of both OTA outputs in a separate subcircuit |

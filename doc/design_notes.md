@@ -112,7 +112,7 @@ The worst loop at every corner is still OTA1's in ph1 and reads as before: tt 71
 
 - **The slower OTA2 costs set-point accuracy, and this is not settled.** The step bench reads the function row at 1.55 mV at tt and 2.41 mV at ss_hot, against 0.354 and 1.362 mV for the first cut in doc/results.md, and settle_us reads 13.52 us (tt) and 13.79 us (ss_hot) against 13.27 and 13.35 us. The error is largest at level 0 (+1.55 mV at tt) and changes sign at level 8 (-0.5 to -0.7 mV), so it is mostly a gain error. At level 4 a 40 us scratch run of the set-point deck (the bench's deck with the run lengthened and VSET written out) reads 1.09 mV at 16 to 20 us and then 0.71, 0.67, 0.69, 0.69 and 0.68 mV in the 4 us windows to 40 us, against 0.13 mV on the first cut. VSET has settled by about 24 us, so this is a shift and not slow settling. OTA2's input error in that run is 0.098 mV against 0.081 mV, which accounts for only 0.03 mV. We estimate that the rest comes from the sampling kick on OUT2. CFB joins OUT2 at the start of each ph2 and steps it in proportion to the distance of OUT2 from VCM (about 8 mV at level 4), and VSET averages the recovery. With the ph2 time constant up from 18 to 51 ns, that comes to about 0.5 mV over a 500 ns cycle. No run has separated this term. Against the set-point budget of the architecture, +1.2 mV at level 0 is more than the whole systematic line, so the worst of 30 samples will come close to the function row's 5 mV again.
 - **Sizing alone does not reach a faster OTA2.** A shorter pair (54/4.5 um) reads 0.421 mV and crosses at 4.13 MHz at tt. A 60 uA tail reads 0.375 mV and crosses at 3.65 MHz. Doubling the crossover would need half the gate capacitance on SUM2 at the same offset, and a wider pair brings the supply back. An input pair whose drains do not see the fold nodes (a cascoded pair) would lift the width limit. It changes the topology and was not tried.
-- **The power bench stops at tt with this OTA2.** ngspice gives 'timestep too small' at 2.26848 us, between the fall of PH1 and the rise of PH2, at exactly that time with a 3, 4 and 5 ns step ceiling (node vdda). A scratch run of the same deck to 2.2686 us, whose step ceiling came out near 1.4 ns, passed that point, and OTA2's nodes are steady there. The first cut passes the same bench (0.219 mW). The fixed time suggests a source breakpoint or a model edge that the new sizes reach, rather than the placement of time points, but the cause has not been found. The power itself has not been measured. From an operating point, OTA2 draws 20 uA more than the first cut at tt, about 24 uW.
+- **The power bench stopped at tt with this OTA2, before the first integrator had its double sampling.** ngspice gives 'timestep too small' at 2.26848 us, between the fall of PH1 and the rise of PH2, at exactly that time with a 3, 4 and 5 ns step ceiling (node vdda). A scratch run of the same deck to 2.2686 us, whose step ceiling came out near 1.4 ns, passed that point, and OTA2's nodes are steady there. The first cut passes the same bench (0.219 mW). The fixed time suggests a source breakpoint or a model edge that the new sizes reach, rather than the placement of time points, but the cause has not been found. From an operating point, OTA2 draws 20 uA more than the first cut at tt, about 24 uW. With the double-sampling first integrator and this OTA2 together (commit f569495) the power bench runs through at tt and reads 0.247 mW (`signoff sim signoff/ranked_vset.toml power`), against 0.219 mW for the first cut, so the stop was not traced further.
 
 The figures came from these commands (scratch decks and runs in /tmp, outside the repository):
 
@@ -133,7 +133,7 @@ The first integrator now samples against OTA1's own offset. The bottom plates of
 - **The loop bench's operating point failed with OA1 switched.** The first Newton run of the 24 copies ended in a singular matrix and every fallback failed, then the run fell to a transient operating point for minutes, though each copy alone solved at once. `.option noopiter` sends the deck straight to gmin stepping, which solves it at every corner.
 - **OTA1's unity-gain loop had 43.9 deg at ss_cold.** With a 2/2.6 um gate it crossed at 55 MHz, because in ph1 the OTA sees only SUM1's 1.35 pF and its gm is highest cold. A 5/3.9 um gate gave 51.7 deg, so the switch resistance was not the cause. A 500 fF cap_cmim from SUM1 to VSS (CS1) brings the crossover to 34 MHz and the worst loop of the bench to 66.7 deg (ss_cold). CS1 holds the same voltage in both phases, so it moves no charge and leaves the transfer function alone, and the model counts it on SUM1.
 - **The gate charge on SUM1 followed VDDD.** Sized so that its NMOS and PMOS charges cancel at tt, the unity-gain gate still left 11.7 mV at ff_hot against 4.0 mV at tt and 1.3 mV at ss_cold (set-point bench at level 4). The PMOS gate swings from 0 V against a node held at 0.6 V, so its charge does not follow VDDD, while the NMOS gate swings to VDDD. Halving the gate cut the ff_hot figure from 11.2 to 3.3 mV, and halving the OA1-OUT1 gate moved it by 0.6 mV, which located it. Half-size dummies on SUM1 (and on OUT1 for the OA1-OUT1 gate), driven by the opposite phase, take back each half's charge, and the spread over the three corners fell to 1.35 mV. COFF then went from 100.2 to 101.4 fF (8.17 um) to take up the 0.8 fC left at tt.
-- **The systematic line misses its 1 mV at two corners.** Without mismatch the set-point bench gives -1.70 to +1.13 mV over the five corners and levels 0, 4 and 8 (doc/systematic.md). The spread follows temperature, cold above hot by about 2 mV at the same VDDD. The second integrator's gates (halved: 0.12 mV at ss_hot, none at ss_cold) and the dummies (removed: 4.63 mV cold and 4.87 mV hot) do not carry it, and doubling the PMOS dummy moved hot against cold by only 1.1 mV for a 9.5 mV shift of the level. We have not found the source.
+- **The systematic line misses its 1 mV.** With OTA2 still the first cut, the set-point bench without mismatch gave -1.70 to +1.13 mV over the five corners and levels 0, 4 and 8 (scratch sweep of the same configuration). The spread follows temperature, cold above hot by about 2 mV at the same VDDD. The second integrator's gates (halved: 0.12 mV at ss_hot, none at ss_cold) and the dummies (removed: 4.63 mV cold and 4.87 mV hot) do not carry it, and doubling the PMOS dummy moved hot against cold by only 1.1 mV for a 9.5 mV shift of the level. We have not found the source. With OTA2 on its own sizes (section OTA offset) `make systematic` gives -2.35 to +3.52 mV (doc/systematic.md, commit f569495). At ff_hot VSET still moves by 1.1 to 1.8 mV between the last two 4 us windows, so the 24 us bench does not settle there, and the figure at level 0 is an upper bound rather than a settled value. The item is on signoff/pending.
 
 ## Full chain
 
@@ -368,3 +368,61 @@ We met these failures:
 - **ngspice's noise total of each device is wrong for the kit's compiled models.** For OTA1's M5 the device total read 7.06e5 against 7.06e-5 V for its channel noise alone. The bench sums the noise of each source instead, and raises unless that sum is within 5% of onoise_total (161.97 against 162.11 uV at tt). OTA1's 146 uV at tt is 73% channel noise and 25% the PSP model's induced gate noise (igig) in power, with 1% flicker above 1 kHz.
 - **The sampled OTA1 noise costs about 4.5 dB of SNDR.** At tt sndr_db is 57.73 dB with the term and 62.29 dB without it, and at ff_hot 55.80 and 59.85 dB (the model alone on each corner's model_biquad parameters, seed 1). The stretch row misses at tt as well now. OTA1's ph2 noise, which the sample at the end of ph2 also holds, is not in the model yet.
 - **The planted fault small_damping_cap no longer applied.** Its patch changed CD's side from 16.28 um, and CD is now 13.72 um. It now sets 10.38 um, 57% of the area as before. On the model with each corner's parameters and CD scaled to match, Q is 1.01 to 1.02. The fault was not run through signoff.
+
+### Sampled noise of the first integrator
+
+The sndr row (60 dB) missed at every corner we ran once CS1 was in. The block runs of commit 830ab74 give 57.01 dB at tt and 54.85 dB at ff_hot with OTA1's sampled noise, and 62.29 and 59.85 dB without it. Each OTA1 sample vn leaves Cq vn in the first integrator, where Cq = Csum - CI1^2/Ctot1 is exactly the load that SUM1 puts on OTA1 in ph1. When vn is set by that load, the charge grows as the square root of Cq, and CS1 had raised Cq from 1.24 to 1.74 pF. The branches' kT/C alone misses at ff_hot, so the circuit needs larger branch capacitors as well as less charge from OTA1.
+
+Each figure below is `chain.sndr` with seed 1 on the parameters.json of `signoff sim signoff/ranked_vset.toml model_biquad --corner CORNER`, and the phase margins come from `signoff sim signoff/ranked_vset.toml ota_loop`. None of this was a sign-off run. OTA1's noise is an estimate from .noise, because ngspice has no clocked noise analysis.
+
+**Attempt 1: CL1 on OA1, CS1 removed, CD 162 fF.** CL1 (1 pF) now sits on OTA1's output. In ph1 it loads OTA1 beside SUM1 and leaves no charge on SUM1, and OUT1 floats with CI1, CC and its wire only. Its share falls from 0.896 to 0.785, Cq falls to 0.83 pF, and CD is cut from 285 fF (13.72 um) to 162 fF (10.34 um) to keep the poles at 0.78 +- 0.17j. The model takes CL1 on OA1. OUT1 starts ph2 from its ph1 level shared with CL1, which only matters for the part that the first integrator leaves unsettled. The small_damping_cap fault now sets CD to 7.81 um (57% of the area as before), which gives Q 0.87 on the model at tt and ff_hot. The fault was not run through signoff.
+
+| corner | biquad_q | biquad_f0_khz | ota1_sampled_noise_uv | sndr_db | model_settle_us | worst phase margin |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.6914 | 98.62 | 126.3 | 61.37 | 12.505 | not run |
+| ff_hot | 0.6924 | 98.67 | 149.7 | 58.99 | 12.410 | not run |
+| ss_cold | not run | not run | not run | not run | not run | 63.6 deg (OTA1 in ph2), 66.8 deg in ph1 |
+| ff_cold | not run | not run | not run | not run | not run | 71.9 deg (OTA1 in ph1) |
+
+The attempt fails at ff_hot. OTA1's noise now costs about 0.9 dB, and the rest is the branches' kT/C, which this change does not touch. OTA1's vn rose from 113 to 126 uV at tt, although its ph1 load grew. The charge it leaves still fell because Cq fell. The OUT1 dummies were sized for the old 1.93 pF on OUT1, and OUT1 now holds 0.93 pF, so the residual kick of the OA1-OUT1 gate on OUT1 may be twice as large. COFF's 1.4 fF trim was left as it was, and the set-point and transistor step benches were not run.
+
+**Attempt 2: every switched capacitor 1.6 times larger, B2 gates at the B1 size.** On top of attempt 1, CIN, CFB and CC go from 200 to 320 fF (14.56 um), CI1 from 710 fF to 1.14 pF (27.46 um), CI2 from 470 to 752 fF (22.34 um) and COFF to 161.5 fF (10.32 um), which keeps its 1.3 fF charge trim. CD is set again for the poles, at 256 fF (13.0 um), because the fixed OUT1 wire moves the share to 0.783. CL1 and CL2 stay at 1 and 2 pF. On the model the factor cuts the branches' kT/C by 2 dB, and OTA1's noise falls less, because its vn barely drops while Cq grows with the branches. With the B2 gates kept at 0.5/0.65 um, their 51 kohm at ss_cold left a slow first integrator in the model and biquad_q fell to 0.618 (f0 94.2 kHz), a miss. B2 now has B1's 1/1.3 um, and the worst transfer gate is B1 at 24 kohm. The small_damping_cap fault now sets CD to 9.81 um, which gives Q 0.85 to 0.87 on the model at tt, ss_cold and ff_hot. The fault was not run through signoff.
+
+| corner | biquad_q | biquad_f0_khz | ota1_sampled_noise_uv | sndr_db | model_settle_us |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.6920 | 98.62 | 120.2 | 62.99 | 12.503 |
+| ss_cold | 0.6773 | 97.83 | 120.9 | 64.69 | 12.818 |
+| ss_hot | 0.6859 | 98.27 | 155.6 | 62.63 | 12.760 |
+| ff_cold | 0.6927 | 98.67 | 97.5 | 63.00 | 12.381 |
+| ff_hot | 0.6925 | 98.66 | 140.6 | 60.66 | 12.413 |
+
+The stability bench gives a worst margin of 62.9 degrees at ss_cold (OTA1 in ph2, 69.4 in ph1) and 77.0 degrees at ff_cold (OTA1 in ph2, 78.5 in ph1). It was not run at tt, ss_hot or ff_hot. Every corner reaches 60 dB on the model, with 0.66 dB to spare at ff_hot, and a single seed. Q at ss_cold sits 0.027 above its limit, lower than the 0.70 of attempt 1's sizes, because B1's gates now carry 1.6 times the charge. OTA1 and OTA2 drive more in ph2 (OTA1's UGF falls from 19.9 to 16.1 MHz at tt). The B2 gates inject twice the charge on SUM2, and CFB's branch kicks OUT2 1.6 times harder into the unchanged CL2. Neither the set-point bench nor the transistor step was run on these sizes, so the set-point and the settle_error_pct row are open.
+
+The model bench (`signoff sim signoff/ranked_vset.toml model --corner tt`) was run on both attempts afterwards. It gives sndr_db 61.37 dB and settle_error_pct 2.21% for attempt 1, and 63.00 dB and 2.17% for attempt 2. The transistor step, however, shows a set-point shift that neither attempt had tested. VSET rests at 0.3067 V and 0.7109 V at levels 0 and 8 with attempt 1, and at 0.3052 V and 0.7074 V with attempt 2, against 0.3013 V and 0.6999 V before CL1 moved. We take this as the charge of the OA1-OUT1 gate and its dummies, which now lands on a smaller OUT1, and in attempt 2 also the wider B2 gates. The step bench and its function rows (5 mV tracking) were not run, and COFF and the dummies have not been trimmed again, so neither attempt can be taken before that is done.
+
+**Attempt 3: COFF trimmed again, on top of attempt 2.** First we ran the set-point bench on attempt 2 at tt (`signoff sim sweeps/systematic.toml setpoint --corner tt --at level=0` and a scratch copy of the same deck at level 8 that also saves the network's nodes; runs in /tmp/sndr-sp0 and /tmp/sndr-diag/l8). It reads 7.03 mV at level 0 and 7.49 mV at level 8, with drifts of -0.20 and +0.24 mV, so the shift is a constant charge of about 2.3 fC on SUM1 (7.25 mV on CFB's 320 fF) and only about 0.5 mV of it depends on the level. We read the 3 mV between levels in the model bench's transistor step as an effect of that bench, not of the circuit, from its deck and without running it again. The bench starts the transistors at the model's level-0 rest state, which has no gate charge, and reads level 0 over 1.5 to 2.5 us, while VSET is still on its way to a rest 7 mV higher. Level 8 is read 15.5 us after the step, where VSET has settled. At both levels SUM1 ends each phase 0.08 mV above VCM, and at level 8 every node has settled by the end of each phase (OUT1 ends ph2 0.72 mV below VCM and moves 0.09 mV from there to the end of ph1). The node waves at level 0 were not kept, so the OA1-OUT1 gate, OUT1's swing and the gain are cleared only at level 8. We did not trace the 0.5 mV that depends on the level. Two terms of the bench move with the level in opposite directions. CIN's charge raises the DAC node's mean (2.05 mV at level 0 with no bench current), while CIN samples the node once it has settled. At level 8, OUT2 ends ph2 0.57 mV above its mean, because CFB's bottom plate, precharged to VCM, pulls OUT2 down at the start of each ph2.
+
+The constant charge comes from the end of ph1. When PH1E falls, SUM1 and OUT1 drop together by 10.8 and 10.6 mV (level 8, 23.76 us), and OA1 with CL1 rises by 5 mV. SUM1 then floats on CI1 to OUT1. OUT1 now holds only its 20 fF wire, the gates' junctions and CC behind a floating B2, where before it held CL1's 1 pF and SUM1 held CS1's 500 fF. So the channel charge of the OTA1 gates, the B1 gates and the SUM1 dummies now moves a light SUM1-OUT1 pair, and a different share of it reaches CI1 when OTA1 restores SUM1 in ph2. We did not run each gate on its own, so the bench has not split the charge between those gates.
+
+COFF goes from 10.32 to 10.19 um (161.5 to 157.4 fF), which takes back about 2.4 fC at tt. Nothing else changes. COFF now sits 2.8 fF under half of CFB, so against the ideal half unit the gates leave 1.7 fC, of the opposite sign to the 0.85 fC of the first trim (commit 830ab74). The set-point bench at tt (`--at level=4`, then `--at level=0,8`, runs in /tmp/sndr-sp3a and /tmp/sndr-sp3b) reads:
+
+| level | attempt 2 (mV) | attempt 3 (mV) | attempt 3, drift (mV) |
+| --- | --- | --- | --- |
+| 0 | 7.03 | -0.47 | -0.20 |
+| 4 | not run | -0.40 | 0.01 |
+| 8 | 7.49 | -0.02 | 0.24 |
+
+The model and the stability bench on attempt 3 (each figure is `chain.sndr` with `numpy.random.default_rng(1)` on the parameters.json of `signoff sim signoff/ranked_vset.toml model_biquad --corner CORNER`, and the margins come from `signoff sim signoff/ranked_vset.toml ota_loop --corner CORNER`):
+
+| corner | biquad_q | biquad_f0_khz | ota1_sampled_noise_uv | sndr_db | worst phase margin |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.6920 | 98.62 | 120.2 | 63.01 | not run |
+| ff_hot | 0.6925 | 98.66 | 140.7 | 60.68 | not run |
+| ss_cold | not run | not run | not run | not run | 62.8 deg (OTA1 in ph2), 69.4 in ph1 |
+| ff_cold | not run | not run | not run | not run | 77.0 deg (OTA1 in ph2), 78.4 in ph1 |
+
+Attempt 3 meets the set-point aim at tt only, within 0.5 mV at levels 0, 4 and 8, and keeps sndr at 60 dB or more at tt and ff_hot, with 0.68 dB to spare at ff_hot and a single seed. OTA1's noise is an estimate from .noise. The trim only cancels the charge at tt. The gate charge follows VDDD and the corner, so a COFF trim does not hold at every corner the way a dummy that cancels the charge would. At level 4 the set-point bench reads +3.10 mV at ff_cold (drift 0.01 mV, /tmp/sndr-sp3c) and -4.09 mV at ss_hot (drift 0.14 mV, /tmp/sndr-sp3d). Both are inside the 5 mV function row, but together they leave little room for the set-point's mismatch sigma of about 2 mV. The corner spread stays open. Its fix is to size the SUM1 dummies for the new split of the gates' charge, or to give OUT1 capacitance again, and we have not tried either.
+
+Not run: the set-point bench at levels 0 and 8 at any corner other than tt, the model bench's transistor step and the full-chain step bench (so settle_error_pct and the 5 mV tracking rows are open), model_biquad and sndr at ss_cold, ss_hot and ff_cold, the stability bench at tt, ss_hot and ff_hot, the set-point under mismatch, and the small_damping_cap fault. We did not resize the SUM1 dummies for the new charge split.
+
+None of the three attempts is landed. Each keeps sndr at 60 dB only with the capacitors 1.6 times larger and CL1 moved, and attempt 3, the only one that also holds the set-point at tt, reads +3.10 mV at ff_cold and -4.09 mV at ss_hot at level 4, which leaves no room for the set-point's mismatch. The landed network is the one of the section Offset cancellation around OTA1, and the sndr row stays on signoff/pending with its figures from the whole sign-off run.
