@@ -105,7 +105,7 @@ The plan was read against the specification before any circuit was built. Its ca
    * - B4
      - The function rows run without mismatch, and the OTA offsets reach VSET with noise gains of about 4.5 and 2, so a 1 mV input offset is a 4.5 mV error against the 5 mV row.
      - serious
-     - A biquad-level bench of VSET minus the DAC node minus 0.3 V, run for 30 fixed-seed samples. It misses: the worst of 29 samples is -9.12 mV, mostly OTA1's input offset. Three OTA sizings each missed another row (design notes, OTA offset), offset-compensated integrators are not built, and the item is on ``signoff/pending``.
+     - A biquad-level bench of VSET minus the DAC node minus 0.3 V, run for 30 fixed-seed samples. The first cut missed (worst of 29 samples -9.12 mV, mostly OTA1's input offset), and three OTA sizings each missed another row (design notes, OTA offset). The first integrator now cancels OTA1's offset by correlated double sampling, and OTA2 has its own sizes (0.374 mV of offset sigma). Every one of the 30 samples now meets the row: the worst is -3.25 mV, with a sigma of 0.86 mV, and the fitted gain from OTA1's input error to VSET fell from 4.39 to 0.18.
      - ``make mismatch``, recorded in doc/mismatch.md; the offset bench (``signoff sim sweeps/ota_offset.toml ota_offset --samples 30``) for each attempt.
    * - B5
      - The locked corners pair slow MOS with low supply and fast MOS with high supply and move the passives with the MOS. Fast MOS at 1.08 V and 125 C gives the OTA its least headroom and gain.

@@ -91,8 +91,7 @@ def document(values, failed, row, samples, sweep_failure=""):
         "and starts from a supply ramp.",
         "",
         f"{FIGURE} is VSET less the DAC node less 0.3 V, each averaged over the last 8 clock cycles of 48 (20 to 24 us). "
-        "vset_drift_mv is its change from the 8 cycles before, about 0.2 mV from the tail of the damped approach. "
-        "A 40 us run of the same bench at tt without mismatch moved the 20 to 24 us figure by only 0.02 mV, so 48 cycles are enough. "
+        "vset_drift_mv is its change from the 8 cycles before, which shows how far VSET still is from rest at the end of the run. "
         "ota1_input_mv and ota2_input_mv are each OTA's summing node less VCM late in both phases, which is the OTA's input error. "
         f"The worst sample is judged in magnitude against the {JUDGING_ROW} row of {SIGN_OFF} ({limit_text(row)}).",
         *sweep_runs.opening("scripts/mismatch_table.py", "mismatch", f"signoff sim of {CONFIG}", OUT),

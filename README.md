@@ -186,6 +186,6 @@ One bench run at tt used 221 CPU-seconds in the .ci/run of commit 150d1bd (209 t
 | `measure/` | post scripts that turn bench output into figures |
 | `model/` | the behavioural model and its command bench |
 | `signoff/` | the sign-off configurations (the whole IP, and the drawn array alone), the locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI: crossed corners, the set-point under mismatch, supply sequencing, the offset of one OTA, the demo |
+| `sweeps/` | configurations of the runs outside CI: crossed corners, the set-point under mismatch and without it over corners and levels, supply sequencing, the offset of one OTA, the demo |
 | `tests/` | pytest tests of the measurement code and the model, test cases and the planted faults |
-| `doc/` | the datasheet, design review, design notes, results over corners, crossed corners, set-point mismatch, the model's records, and the plots |
+| `doc/` | the datasheet, design review, design notes, results over corners, crossed corners, the set-point under mismatch and its systematic part, the model's records, and the plots |

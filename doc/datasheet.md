@@ -153,11 +153,11 @@ From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `build/s
 
 - **VDDA up, VDDD absent.** The DAC node rests near 0.43 V, which is the whole array current in rdac, and rises to about 0.94 V for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped and the biquad holds whatever it last took in, so VSET drifts to between 0.5 and 0.6 V. A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 192 uA, and 20 nA flow from the circuit into the unpowered VDDD rail.
 - **VDDD up, VDDA absent.** Nothing flows in the analog blocks and VSET stays at ground (1 mV at most). VDDD draws a few uA for the clock generator and the logic.
-- **Both up, RST_N released.** VSET reaches its final value within 2 mV about 13.3 to 13.8 us after RST_N is released, with the step's overshoot of 8 to 22 mV. The figure grows with the level that VSET must travel, and the settle row (a level 0 to 8 step) bounds it at 20 us at every corner.
+- **Both up, RST_N released.** With VDDA first, VSET reaches its final value within 2 mV 13.8 us after RST_N is released and overshoots by 10 mV, as a level 0 to 8 step does. With VDDD first, the first integrator's output is left far from rest by the VDDA ramp while the clock already runs, and VSET rises to 0.895 V, 195 mV over its final value, before it settles within 2 mV after 14.4 us. The first cut, whose OTA1 drove OUT1 in both phases, peaked at 0.722 V in the same order. The settle row (a level 0 to 8 step) bounds the settling at 20 us at every corner, but nothing in the IP limits this overshoot, so a buck converter that follows VSET from power-up should bring VDDA up first or hold its output until RST_N has been released for about 15 us.
 
 ## What was not run
 
-- Noise of the transistor circuit in a clocked run. The SNDR row uses the model's kT/C estimate.
+- Noise of the transistor circuit in a clocked run. The SNDR row uses the model's kT/C estimate and OTA1's noise sampled in ph1, which is an estimate from .noise of OTA1 in unity gain.
 - Mismatch at corners other than tt. The mismatch rows and doc/mismatch.md run 30 fixed-seed samples at tt only.
 - The whole chain extracted. Only the unit array is drawn and extracted; every other block is simulated as a schematic with estimated wire loads.
 - Resistance of the drawn array's wiring. The extraction is capacitance only.
@@ -166,5 +166,6 @@ From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `build/s
 
 ## Known limits
 
-- The set-point under mismatch. Over 30 fixed-seed samples at tt, VSET less the DAC node less 0.3 V has a sigma of 4.55 mV and a worst sample of -9.12 mV, against 5 mV for the function row (doc/mismatch.md). Each OTA's input offset is about 0.85 mV sigma and OTA1's reaches VSET with a gain of 4.4. Three OTA sizings that cut the offset each missed another row, and offset cancellation around OTA1 is not built, so the item stays open.
-- The stretch SNDR reads 59.5 dB at ff_hot on the model, under its 60 dB goal, because the kT/C noise grows with temperature.
+- The set-point under mismatch. Over 30 fixed-seed samples at tt, VSET less the DAC node less 0.3 V has a sigma of 0.86 mV and a worst sample of -3.25 mV, against 5 mV for the function row (doc/mismatch.md, `make mismatch` on commit f569495, schematic). The first integrator cancels OTA1's offset by correlated double sampling, and what is left comes mostly from OTA2 (0.374 mV of offset sigma, gain 1.7 to VSET) and from capacitor and switch mismatch.
+- The systematic set-point. Without mismatch the set-point bench reads -2.35 to +3.52 mV over the five corners at levels 0, 4 and 8 (doc/systematic.md, `make systematic` on commit f569495, schematic), more than the 1 mV that the design budgets for the charges that the switches leave. At ff_hot VSET is still moving when the bench reads it.
+- The stretch SNDR misses its 60 dB at every corner on the model, because OTA1's broadband noise sampled in ph1 is counted as well as the kT/C of the branches (doc/results.md). Reaching it would need the switched capacitors about 1.6 times larger.

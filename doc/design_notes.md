@@ -134,6 +134,7 @@ The first integrator now samples against OTA1's own offset. The bottom plates of
 - **OTA1's unity-gain loop had 43.9 deg at ss_cold.** With a 2/2.6 um gate it crossed at 55 MHz, because in ph1 the OTA sees only SUM1's 1.35 pF and its gm is highest cold. A 5/3.9 um gate gave 51.7 deg, so the switch resistance was not the cause. A 500 fF cap_cmim from SUM1 to VSS (CS1) brings the crossover to 34 MHz and the worst loop of the bench to 66.7 deg (ss_cold). CS1 holds the same voltage in both phases, so it moves no charge and leaves the transfer function alone, and the model counts it on SUM1.
 - **The gate charge on SUM1 followed VDDD.** Sized so that its NMOS and PMOS charges cancel at tt, the unity-gain gate still left 11.7 mV at ff_hot against 4.0 mV at tt and 1.3 mV at ss_cold (set-point bench at level 4). The PMOS gate swings from 0 V against a node held at 0.6 V, so its charge does not follow VDDD, while the NMOS gate swings to VDDD. Halving the gate cut the ff_hot figure from 11.2 to 3.3 mV, and halving the OA1-OUT1 gate moved it by 0.6 mV, which located it. Half-size dummies on SUM1 (and on OUT1 for the OA1-OUT1 gate), driven by the opposite phase, take back each half's charge, and the spread over the three corners fell to 1.35 mV. COFF then went from 100.2 to 101.4 fF (8.17 um) to take up the 0.8 fC left at tt.
 - **The systematic line misses its 1 mV.** With OTA2 still the first cut, the set-point bench without mismatch gave -1.70 to +1.13 mV over the five corners and levels 0, 4 and 8 (scratch sweep of the same configuration). The spread follows temperature, cold above hot by about 2 mV at the same VDDD. The second integrator's gates (halved: 0.12 mV at ss_hot, none at ss_cold) and the dummies (removed: 4.63 mV cold and 4.87 mV hot) do not carry it, and doubling the PMOS dummy moved hot against cold by only 1.1 mV for a 9.5 mV shift of the level. We have not found the source. With OTA2 on its own sizes (section OTA offset) `make systematic` gives -2.35 to +3.52 mV (doc/systematic.md, commit f569495). At ff_hot VSET still moves by 1.1 to 1.8 mV between the last two 4 us windows, so the 24 us bench does not settle there, and the figure at level 0 is an upper bound rather than a settled value. The item is on signoff/pending.
+- **VSET overshoots at power-up with VDDD first.** In the sequencing run with VDDD up 6 us before VDDA (`make sequence` on commit f569495), VSET rises to 0.895 V before it settles at 0.699 V, against 0.722 V for the first cut. The VDDA ramp leaves the first integrator far from rest while the clock already runs, and a floating OUT1 no longer has OTA1 on it in ph1. With VDDA first the peak is 0.710 V. Nothing limits it yet, and the datasheet says so.
 
 ## Full chain
 

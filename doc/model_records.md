@@ -8,12 +8,12 @@ That run printed:
 
 | figure | value |
 |---|---|
-| settle_us | 12.78 |
-| model_settle_us | 12.5 |
-| settle_error_pct | 2.222 |
-| sndr_db | 61.97 |
-| biquad_q | 0.6933 |
-| biquad_f0_khz | 98.61 |
+| settle_us | 13.26 |
+| model_settle_us | 12.51 |
+| settle_error_pct | 5.674 |
+| sndr_db | 57.01 |
+| biquad_q | 0.6934 |
+| biquad_f0_khz | 98.6 |
 
 ## SNDR against input level
 
@@ -21,13 +21,13 @@ A sine near 3 kHz on an FFT bin, 2^16 cycles after 4096 cycles of lead-in, VSET 
 
 | level (dBFS) | SNDR, units as simulated (dB) | SNDR, units of mismatch sample 17 (dB) |
 |---|---|---|
-| -60 | 8.1 | 8.1 |
-| -40 | 28.0 | 28.0 |
-| -20 | 48.0 | 48.0 |
-| -10 | 58.0 | 58.0 |
-| -6 | 62.0 | 62.0 |
-| -3 | 65.0 | 65.0 |
-| -1 | 67.0 | 67.0 |
+| -60 | 3.2 | 3.2 |
+| -40 | 23.0 | 23.0 |
+| -20 | 43.0 | 43.0 |
+| -10 | 53.0 | 53.0 |
+| -6 | 57.0 | 57.0 |
+| -3 | 60.0 | 60.0 |
+| -1 | 62.0 | 62.0 |
 
 ## DWA tones
 
@@ -35,14 +35,14 @@ The DAC current (the sum of the selected unit currents) over 32768 cycles for co
 
 | input (levels) | units | largest in band | largest up to fs/2 |
 |---|---|---|---|
-| 0.02 | as simulated | -191.3 dB at 9.89 kHz | -46.1 dB at 620.00 kHz |
+| 0.02 | as simulated | -190.8 dB at 9.95 kHz | -46.1 dB at 620.00 kHz |
 | 0.05 | as simulated | none above -200 dB | -38.4 dB at 299.99 kHz |
 | 0.5 | as simulated | none above -200 dB | -21.1 dB at 500.00 kHz |
-| 2 | as simulated | none above -200 dB | -166.0 dB at 1000.00 kHz |
-| 4 | as simulated | none above -200 dB | -160.4 dB at 1000.00 kHz |
+| 2 | as simulated | none above -200 dB | -175.1 dB at 500.00 kHz |
+| 4 | as simulated | none above -200 dB | -166.1 dB at 1000.00 kHz |
 | 4.5 | as simulated | none above -200 dB | -21.1 dB at 500.00 kHz |
 | 7.95 | as simulated | none above -200 dB | -38.3 dB at 799.99 kHz |
-| 7.98 | as simulated | -191.3 dB at 9.89 kHz | -46.1 dB at 620.00 kHz |
+| 7.98 | as simulated | -190.8 dB at 9.95 kHz | -46.1 dB at 620.00 kHz |
 | 0.02 | of mismatch sample 17 | -104.0 dB at 5.00 kHz | -46.1 dB at 620.00 kHz |
 | 0.05 | of mismatch sample 17 | none above -200 dB | -38.4 dB at 299.99 kHz |
 | 0.5 | of mismatch sample 17 | none above -200 dB | -21.1 dB at 500.00 kHz |
@@ -88,7 +88,7 @@ Entries under -200 dB are the numerical floor of a pattern with no tone.
 | 24 | 0.168 | 0.213 |
 | 25 | 0.175 | 0.333 |
 | 26 | 0.284 | 0.442 |
-| 27 | 0.236 | 0.355 |
+| 27 | 0.236 | 0.356 |
 | 28 | 0.087 | 0.155 |
 | 29 | 0.149 | 0.276 |
 | 30 | 0.206 | 0.340 |
