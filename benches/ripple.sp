@@ -6,6 +6,12 @@
 .include chain_fixture.spice
 .include chain_held.spice
 
+* SOLVER
+* At reltol 3e-4 the transient stopped with 'timestep too small' at ss_cold, each time about
+* 11.5 ns after a rising CLK edge, where PH1E falls and OTA1 leaves its unity-gain loop. The deck
+* passes at 1e-4, and its figure moved by 0.04 mV against a 5 ns step ceiling at 3e-4.
+.option reltol=1e-4
+
 Vdda vdda_src 0 {vdd}
 Vddd vddd_src 0 {vddd}
 

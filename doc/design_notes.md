@@ -135,6 +135,7 @@ The first integrator now samples against OTA1's own offset. The bottom plates of
 - **The gate charge on SUM1 followed VDDD.** Sized so that its NMOS and PMOS charges cancel at tt, the unity-gain gate still left 11.7 mV at ff_hot against 4.0 mV at tt and 1.3 mV at ss_cold (set-point bench at level 4). The PMOS gate swings from 0 V against a node held at 0.6 V, so its charge does not follow VDDD, while the NMOS gate swings to VDDD. Halving the gate cut the ff_hot figure from 11.2 to 3.3 mV, and halving the OA1-OUT1 gate moved it by 0.6 mV, which located it. Half-size dummies on SUM1 (and on OUT1 for the OA1-OUT1 gate), driven by the opposite phase, take back each half's charge, and the spread over the three corners fell to 1.35 mV. COFF then went from 100.2 to 101.4 fF (8.17 um) to take up the 0.8 fC left at tt.
 - **The systematic line misses its 1 mV.** With OTA2 still the first cut, the set-point bench without mismatch gave -1.70 to +1.13 mV over the five corners and levels 0, 4 and 8 (scratch sweep of the same configuration). The spread follows temperature, cold above hot by about 2 mV at the same VDDD. The second integrator's gates (halved: 0.12 mV at ss_hot, none at ss_cold) and the dummies (removed: 4.63 mV cold and 4.87 mV hot) do not carry it, and doubling the PMOS dummy moved hot against cold by only 1.1 mV for a 9.5 mV shift of the level. We have not found the source. With OTA2 on its own sizes (section OTA offset) `make systematic` gives -2.35 to +3.52 mV (doc/systematic.md, commit f569495). At ff_hot VSET still moves by 1.1 to 1.8 mV between the last two 4 us windows, so the 24 us bench does not settle there, and the figure at level 0 is an upper bound rather than a settled value. The item is on signoff/pending.
 - **VSET overshoots at power-up with VDDD first.** In the sequencing run with VDDD up 6 us before VDDA (`make sequence` on commit f569495), VSET rises to 0.895 V before it settles at 0.699 V, against 0.722 V for the first cut. The VDDA ramp leaves the first integrator far from rest while the clock already runs, and a floating OUT1 no longer has OTA1 on it in ph1. With VDDA first the peak is 0.710 V. Nothing limits it yet, and the datasheet says so.
+- **The ripple deck stopped at ss_cold in the whole sign-off run.** The .ci/run of commit a40f739 ended in 'timestep too small' at 11.01 us in the ripple deck at ss_cold, and copies of the deck stopped the same way at 4.51 us with a 3 ns step ceiling, at 6.01 us with abstol 1e-11 and at 1.51 us with the first-cut OTA2, each about 11.5 ns after a rising CLK edge, where PH1E falls and OTA1 leaves its unity-gain loop. Every other deck passed at every corner. The deck passed with a 5 ns ceiling (vset_ripple_mv 1.451 mV), with 200 fF more on OA1 (1.349 mV) and at reltol 1e-4 (1.489 mV). The ripple deck now runs at reltol 1e-4, which tightens its solution, and the other decks are unchanged.
 
 ## Full chain
 
