@@ -15,25 +15,25 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating c
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner. The stretch row sndr reads 59.5 dB at ff_hot, under its 60 dB, and gates nothing.
+Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner. The stretch row sndr reads 54.85 to 58.28 dB over the corners, under its 60 dB, since the model counts OTA1's noise sampled in ph1 (an estimate from .noise), and gates nothing.
 
 <!-- results: made by scripts/results_table.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit f1c87a3`.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 9ff1f2a`.
 
 | row | figure | limit | tt | bench | from |
 |---|---|---|---|---|---|
-| ripple | vset_ripple_mv | at most 3 mV | 1.49 | ripple | schematic, extracted array |
-| settle | settle_us | at most 20 us | 13.27 | step | schematic, extracted array |
-| psrr | psrr_db | at least 30 dB | 37.36 | psrr | schematic, extracted array |
+| ripple | vset_ripple_mv | at most 3 mV | 1.696 | ripple | schematic, extracted array |
+| settle | settle_us | at most 20 us | 13.76 | step | schematic, extracted array |
+| psrr | psrr_db | at least 30 dB | 35.36 | psrr | schematic, extracted array |
 | unit_sigma | unit_sigma_pct | at most 0.5 % | 0.293, 30 samples | unit_match | schematic, extracted array |
 | atest | atest_error_pct | at most 0.2 % | 0.003744, 30 samples | atest | schematic, extracted array |
-| inl | inl_mv | at most 2 mV | 0.4218 | levels | schematic, extracted array |
-| power | power_mw | at most 0.4 mW | 0.2192 | power | schematic, extracted array |
-| sndr (stretch) | sndr_db | at least 60 dB | 61.97 | model | model |
-| function_typ | vset_error_mv | at most 10 mV | 1.757 | step | schematic, extracted array |
-| function | vset_track_mv | at most 5 mV | 0.3537 | step | schematic, extracted array |
-| stability | phase_margin_deg | at least 60 deg | 71.83 | ota_loop | schematic |
-| model_agreement | settle_error_pct | at most 15 % | 2.198 | model | model |
+| inl | inl_mv | at most 2 mV | 0.4355 | levels | schematic, extracted array |
+| power | power_mw | at most 0.4 mW | 0.2471 | power | schematic, extracted array |
+| sndr (stretch) | sndr_db | at least 60 dB | 57.01 (miss) | model | model |
+| function_typ | vset_error_mv | at most 10 mV | 1.527 | step | schematic, extracted array |
+| function | vset_track_mv | at most 5 mV | 1.277 | step | schematic, extracted array |
+| stability | phase_margin_deg | at least 60 deg | 79.98 | ota_loop | schematic |
+| model_agreement | settle_error_pct | at most 15 % | 5.674 | model | model |
 | logic_bench | failures | at most 0 | 0 | logic | RTL |
 | logic_reset | unknown_outputs | at most 0 | 0 | logic | RTL |
 | slack_slow | slack_slow_ns | at least 0 ns | 0.914 | flow | routed logic |
@@ -43,13 +43,13 @@ From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit f1c87a3`.
 | atest_corners | atest_error_pct | at most 0.2 % | 0.001246 | atest | schematic, extracted array |
 | filter_tau_unloaded | tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3823 | vset_filter | schematic |
 | filter_tau_loaded | tau_loaded_us | at least 0.3, at most 0.6 us | 0.4835 | vset_filter | schematic |
-| nonoverlap | nonoverlap_min_ns | at least 2 ns | 4.783 | clock | schematic |
-| biquad_q | biquad_q | at least 0.65, at most 0.75 | 0.6933 | model_biquad | model |
+| nonoverlap | nonoverlap_min_ns | at least 2 ns | 4.665 | clock | schematic |
+| biquad_q | biquad_q | at least 0.65, at most 0.75 | 0.6934 | model_biquad | model |
 <!-- end of results -->
 
 ![VSET step at tt](doc/vset_step.png)
 
-The plot is the step bench at tt from the .ci/run of commit 5fab99b, whose step deck still ran to 29 us (schematic with the extracted array). The run starts from an operating point with the biquad 10 mV below level 0, holds level 0 until 9 us and then level 8. VSET settles to 0.5% in 13.3 us and overshoots to 0.716 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
+The plot is the step bench at tt from the .ci/run of commit 9ff1f2a (schematic with the extracted array). The run starts from an operating point with the biquad 10 mV below level 0, holds level 0 until 9 us and then level 8. VSET settles to 0.5% in 13.8 us and overshoots to 0.718 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
 
 ## Layout
 
@@ -96,7 +96,7 @@ The demo simulates 8 us of the whole chain at the full-chain decks' solver setti
 `.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 428 us in all: levels 37.05, step 27, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 with the XSPICE truncation tolerance at 7, step, ripple and power with gear, and levels and psrr, which read neither a level of OUT2 nor of VSET, with trapezoidal steps. step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, with the eight latch drivers on PH1 as one instance, and its planted fault reruns the short model_biquad bench, one corner after another. atest, unit_match and the model's unit currents solve one operating point for each state with a 1 pS shunt on every node, so that none falls to source stepping. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
 
 <!-- ci time -->
-The last whole run of `.ci/run`, in a clean clone of commit f1c87a3 with an empty HOME on an 8-core 2.0 GHz Xeon, took 2068 s of wall time and 247 CPU-minutes (user and system time of every process it started). Its full-chain runs took 189 CPU-minutes for 428 simulated us, 26.5 CPU-seconds for each microsecond (the time of each ngspice run on its own core, read from its run folder): levels 71.2, step 64.2, ripple 36.9, psrr 11.7 and power 5.3. Everything else took about 58 CPU-minutes: the model bench 18.3, atest 6.9, unit_match 3.5, ota_loop 3.3, the flow 2.3, the driver bench 2.2, model_biquad 1.3, the clock bench 1.1, the planted faults 12.8 (small_boost_cap 5.7, weak_pulldown 2.5, swapped_driver_sizes 2.5, small_damping_cap 2.1), the drawn array's configuration 4.8, and the build and pytest the rest. The spec group of `signoff/ranked_vset.toml` took 1758 s and its faults 195 s. The run before it, of commit 150d1bd with the same decks, took 2174 s and 265 CPU-minutes, 206.5 of them in the full-chain runs, and gave the same figures. The wall time, the whole run's 320 CPU-minutes, the full-chain decks' 450 us and 240 CPU-minutes, the 80 CPU-minutes of everything else and the model fault's 2 CPU-minutes a corner (model_biquad used 12 to 19 CPU-seconds a corner) are met (design notes, CI time). `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. Runs on this kind of machine have differed by up to 15% for the same decks (the run of commit f414130 against that of 5fab99b), which the margins above allow.
+The last whole run of `.ci/run`, in a clean clone of commit 9ff1f2a with an empty HOME on an 8-core 2.0 GHz Xeon, took 3017 s of wall time and 303 CPU-minutes (user and system time of every process it started). The run folders of the full-chain decks add up to 261 CPU-minutes of wall time on their cores (step 87.8, levels 85.0, ripple 66.5, psrr 16.3, power 5.8), which overstates their CPU time while eight runs share the cores; the whole run less everything else gives about 228 CPU-minutes for the 428 simulated us, 32 CPU-seconds a microsecond. Everything else took about 75 CPU-minutes: the model bench 21.3, ota_loop 9.4, atest 9.3, unit_match 4.3, the flow 3.2, the driver bench 2.5, model_biquad 1.9, the clock bench 1.7, the planted faults (450 s of wall time), the drawn array's configuration and the build and pytest. The ripple deck now runs at reltol 1e-4 (design notes, Offset cancellation around OTA1), which took its runs from 36.9 to 66.5 CPU-minutes, and the first integrator's double sampling and OTA2's larger devices slowed the other decks. The wall time and the whole run's 320 CPU-minutes are met, with 5% of room on the CPU-minutes, and the full-chain decks' 240 CPU-minutes are met only by the subtraction above. `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. The run before it, of commit a40f739, took 2701 s and 287 CPU-minutes and stopped on the ripple deck at ss_cold.
 <!-- end of ci time -->
 
 ## Ports
@@ -135,7 +135,7 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 | unit_cell | `xschem/unit_cell.sch` | four 10/4 um PMOS segments (160 um²), a 10/0.5 um cascode, 2/0.2 um switches to the DAC node and the dump, the dump steered to VSS or ATEST through two NMOS in series each |
 | latch_driver | `xschem/latch_driver.sch` | latch transparent in PH1, then a cross-coupled output stage with 0.15/1.5 um pull-downs and weak 0.15/6 um pull-ups gated by the other output: turn-on in about 3 ns, turn-off in about 50 ns at tt (`signoff sim` of the driver bench, extracted array) |
 | rdac | `xschem/rdac.sch` | 5 kohm rppd, 2 um wide |
-| ota | `xschem/ota_core.sch`, `xschem/ota_boost_n.sch`, `xschem/ota_boost_p.sch`, `netlist/ota.spice` | NMOS-input folded cascode (input L 1 um) with gain-boosted output cascodes, each boost amplifier a leaf of its own so that the loop bench can open its loop; at least 76 dB from 0.28 to 0.77 V at every corner, 35 uA at tt |
+| ota | `xschem/ota_core.sch`, `xschem/ota_boost_n.sch`, `xschem/ota_boost_p.sch`, `netlist/ota.spice` | NMOS-input folded cascode (input L 1 um) with gain-boosted output cascodes, each boost amplifier a leaf of its own so that the loop bench can open its loop; at least 76 dB from 0.28 to 0.77 V at every corner, 35 uA at tt; OTA2 takes its own sizes (`ota2`, cell parameters): a 54/6 um input pair and 40 uA tail for 0.374 mV of offset sigma, 20 uA more at tt |
 | clock_gen | `xschem/clock_gen.sch` | non-overlapping PH1/PH2 with early phases and complements (3.1 to 8.1 ns apart over the corners, `signoff sim` of the clock bench, schematic), and CLKL for the logic |
 | sc_network | `xschem/sc_network.sch` | the biquad's cap_cmim branches (200 fF units, spread 7:1) and switches: a lossy first integrator with correlated double sampling (the branches sample against OTA1's offset, OTA1 in unity gain in PH1 and switched onto OUT1 in PH2, half-size dummies beside both OTA1 gates), a lossless second, a 100 fF offset branch, 2 pF on OTA2's output, 1 pF on OUT1 and 0.5 pF on SUM1 |
 | vset_filter | `xschem/vset_filter.sch` | 51 kohm rppd and 7.5 pF cap_cmim: 0.31 to 0.59 us over corners for any load from 0 to 2 pF |
@@ -158,20 +158,21 @@ The command bench `python3 -m model.bench` (bench `model`) takes every parameter
 | OTA DC gain and unity-gain frequency | AC with each OTA open above DC, its PH2 load in place and OTA2 at its level-8 output |
 | phase timing | one cycle of clock_gen with the switch gates and the eight latch drivers (one instance of m=8) |
 
-The bench then runs the biquad alone as the set-point bench builds it, with the eight latch drivers on PH1 as one instance of m=8 (they share every net there), its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. The .ci/run of commit 150d1bd gave these figures on the schematic with the extracted array:
+The bench then runs the biquad alone as the set-point bench builds it, with the eight latch drivers on PH1 as one instance of m=8 (they share every net there), its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. The .ci/run of commit 9ff1f2a gave these figures on the schematic with the extracted array (sndr_db and OTA1's sampled noise are from the model, the noise an estimate from .noise):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| settle_us (transistors) | 12.78 | 13.27 | 12.76 |
-| model_settle_us | 12.50 | 12.82 | 12.38 |
-| settle_error_pct (model_agreement, at most 15%) | 2.20 | 3.37 | 3.03 |
-| biquad_q (project row, 0.65 to 0.75; model_biquad prints the same) | 0.693 | 0.701 | 0.693 |
-| biquad_f0_khz | 98.6 | 97.3 | 98.7 |
-| sndr_db (stretch, at least 60 dB) | 61.97 | 62.08 | 61.63 |
-| ota1_gain_db, ota1_ugf_mhz | 97.3, 19.0 | 87.5, 12.9 | 101.7, 26.6 |
-| ota2_gain_db, ota2_ugf_mhz | 98.0, 14.5 | 87.6, 9.6 | 102.1, 20.8 |
+| settle_us (transistors) | 13.26 | 13.32 | 12.76 |
+| model_settle_us | 12.51 | 12.89 | 12.38 |
+| settle_error_pct (model_agreement, at most 15%) | 5.67 | 3.24 | 3.01 |
+| biquad_q (project row, 0.65 to 0.75; model_biquad prints the same) | 0.693 | 0.695 | 0.694 |
+| biquad_f0_khz | 98.6 | 97.0 | 98.7 |
+| sndr_db (stretch, at least 60 dB) | 57.01 | 56.69 | 57.13 |
+| ota1_gain_db, ota1_ugf_mhz | 97.1, 19.3 | 86.8, 12.9 | 100.8, 27.2 |
+| ota2_gain_db, ota2_ugf_mhz | 100.0, 9.3 | 88.4, 6.3 | 102.5, 12.5 |
+| ota1_sampled_noise_uv (estimate from .noise) | 112.9 | 134.8 | 97.1 |
 
-One bench run at tt used 221 CPU-seconds in the .ci/run of commit 150d1bd (209 to 245 at the five corners), nearly all of it in the transistor step. The project row biquad_q reads its figure from a second command bench, model_biquad (`python3 -m model.bench biquad`), which runs the same block simulations and the model's biquad without the step, in 12 to 18 CPU-seconds a corner (the same run), so that the planted fault small_damping_cap, which signoff reruns at the five corners one after another, stays short. sndr_db is taken at -6 dBFS near 3 kHz over 2^16 cycles (Hann window, 3 bins left out above DC and on each side of the tone). `make model-records` (outside CI) writes doc/model_records.md, with SNDR against level, DWA tones and unit errors under mismatch, and the datasheet's spectrum, doc/model_spectrum.png.
+One bench run at tt used 232 CPU-seconds in the .ci/run of commit 9ff1f2a (219 to 253 at the five corners), nearly all of it in the transistor step. The project row biquad_q reads its figure from a second command bench, model_biquad (`python3 -m model.bench biquad`), which runs the same block simulations and the model's biquad without the step, in 15 to 21 CPU-seconds a corner (the same run), so that the planted fault small_damping_cap, which signoff reruns at the five corners one after another, stays short. sndr_db is taken at -6 dBFS near 3 kHz over 2^16 cycles (Hann window, 3 bins left out above DC and on each side of the tone). `make model-records` (outside CI) writes doc/model_records.md, with SNDR against level, DWA tones and unit errors under mismatch, and the datasheet's spectrum, doc/model_spectrum.png.
 
 ## Layout of the repository
 

@@ -48,33 +48,33 @@ The five corners of every table pair the process with the supply and temperature
 Every row of the specification and of the project, as judged by `signoff run signoff/ranked_vset.toml`. The column "from" says what was simulated: the model (the behavioural model in Python, its parameters taken from block simulations of the same corner), the schematic (transistor level, with estimated wire loads), the schematic with the unit array extracted from its layout (capacitance only), the RTL (Icarus) or the routed logic (OpenROAD, timed with a 5% derate). unit_sigma is also judged on the drawn array alone by `signoff run signoff/unit_array.toml`, with its DRC and LVS.
 
 <!-- figures: made by scripts/datasheet.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 5fab99b`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 9ff1f2a`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
 
 | row | figure | limit | least | typical | greatest | status | from |
 |---|---|---|---|---|---|---|---|
-| ripple | ripple.vset_ripple_mv | at most 3 mV | 1.218 | 1.49 | 2.147 | met | schematic, extracted array |
-| settle | step.settle_us | at most 20 us | 13.26 | 13.27 | 13.54 | met | schematic, extracted array |
-| psrr | psrr.psrr_db | at least 30 dB | 34.58 | 37.36 | 40.07 | met | schematic, extracted array |
+| ripple | ripple.vset_ripple_mv | at most 3 mV | 0.929 | 1.696 | 2.323 | met | schematic, extracted array |
+| settle | step.settle_us | at most 20 us | 13.26 | 13.76 | 13.8 | met | schematic, extracted array |
+| psrr | psrr.psrr_db | at least 30 dB | 32.89 | 35.36 | 38.16 | met | schematic, extracted array |
 | unit_sigma | unit_match.unit_sigma_pct | at most 0.5 % | 0.07572 | 0.1939 | 0.293 | met | schematic, extracted array |
-| atest | atest.atest_error_pct | at most 0.2 % | 0.001453 | 0.002516 | 0.003743 | met | schematic, extracted array |
-| inl | levels.inl_mv | at most 2 mV | 0.08598 | 0.3704 | 1.006 | met | schematic, extracted array |
-| power | power.power_mw | at most 0.4 mW | 0.2192 | 0.2192 | 0.2192 | met | schematic, extracted array |
-| sndr (stretch) | model.sndr_db | at least 60 dB | 59.53 | 61.97 | 64.19 | missed | model |
-| function_typ | step.vset_error_mv | at most 10 mV | 1.757 | 1.757 | 1.757 | met | schematic, extracted array |
-| function | step.vset_track_mv | at most 5 mV | 0.3537 | 0.3537 | 1.516 | met | schematic, extracted array |
-| stability | ota_loop.phase_margin_deg | at least 60 deg | 66.83 | 71.83 | 75.01 | met | schematic |
-| model_agreement | model.settle_error_pct | at most 15 % | 1.51 | 2.222 | 4.701 | met | model |
+| atest | atest.atest_error_pct | at most 0.2 % | 0.001455 | 0.002523 | 0.003744 | met | schematic, extracted array |
+| inl | levels.inl_mv | at most 2 mV | 0.1228 | 0.4355 | 1.131 | met | schematic, extracted array |
+| power | power.power_mw | at most 0.4 mW | 0.2471 | 0.2471 | 0.2471 | met | schematic, extracted array |
+| sndr (stretch) | model.sndr_db | at least 60 dB | 54.85 | 57.01 | 58.28 | missed | model |
+| function_typ | step.vset_error_mv | at most 10 mV | 1.527 | 1.527 | 1.527 | met | schematic, extracted array |
+| function | step.vset_track_mv | at most 5 mV | 1.171 | 1.277 | 3.522 | met | schematic, extracted array |
+| stability | ota_loop.phase_margin_deg | at least 60 deg | 66.69 | 79.98 | 81.7 | met | schematic |
+| model_agreement | model.settle_error_pct | at most 15 % | 1.932 | 5.674 | 6.348 | met | model |
 | logic_bench | logic.failures | at most 0 | 0 | 0 | 0 | met | RTL |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 | 0 | 0 | met | RTL |
 | slack_slow | flow.slack_slow_ns | at least 0 ns | 0.914 | 0.914 | 0.914 | met | routed logic |
 | slack_fast | flow.slack_fast_ns | at least 0 ns | 0.2694 | 0.2694 | 0.2694 | met | routed logic |
 | routed | flow.route_violations | at most 0 | 0 | 0 | 0 | met | routed logic |
 | crossover | driver.both_off_ns | at most 0 ns | 0 | 0 | 0 | met | schematic, extracted array |
-| atest_corners | atest.atest_error_pct | at most 0.2 % | 0.000842 | 0.001242 | 0.04996 | met | schematic, extracted array |
+| atest_corners | atest.atest_error_pct | at most 0.2 % | 0.000849 | 0.001246 | 0.04997 | met | schematic, extracted array |
 | filter_tau_unloaded | vset_filter.tau_unloaded_us | at least 0.3, at most 0.6 us | 0.307 | 0.3823 | 0.4716 | met | schematic |
 | filter_tau_loaded | vset_filter.tau_loaded_us | at least 0.3, at most 0.6 us | 0.3973 | 0.4835 | 0.5851 | met | schematic |
-| nonoverlap | clock.nonoverlap_min_ns | at least 2 ns | 3.06 | 4.783 | 8.096 | met | schematic |
-| biquad_q | model_biquad.biquad_q | at least 0.65, at most 0.75 | 0.6933 | 0.6933 | 0.7231 | met | model |
+| nonoverlap | clock.nonoverlap_min_ns | at least 2 ns | 2.991 | 4.665 | 7.894 | met | schematic |
+| biquad_q | model_biquad.biquad_q | at least 0.65, at most 0.75 | 0.6934 | 0.6934 | 0.7023 | met | model |
 <!-- end of figures -->
 
 The noise in the SNDR figure is an estimate from the model's kT/C terms, drawn as seeded samples for every switched capacitor at the corner's temperature. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so no transistor run gives the noise of the clocked circuit.
@@ -138,20 +138,20 @@ From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `build/s
 
 | figure | VDDA first, VDDD 6 us later | VDDD first, VDDA 6 us later | unit |
 |---|---|---|---|
-| VSET, mean while one supply is absent | 0.496 | 0.000523 | V |
-| VSET, highest while one supply is absent | 0.5999 | 0.001061 | V |
-| DAC node, mean while one supply is absent | 0.434 | 2.137e-05 | V |
-| DAC node, highest while one supply is absent | 0.9415 | 0.02427 | V |
-| VDDA current while one supply is absent | 192.2 | 0.0003582 | uA |
-| VDDD current while one supply is absent | -0.02044 | 3.526 | uA |
-| VSET within 2 mV of its final value, from the release of RST_N | 13.27 | 13.77 | us |
-| VSET, highest after RST_N is released | 0.708 | 0.7217 | V |
-| VSET, final (code 8) | 0.7002 | 0.6996 | V |
+| VSET, mean while one supply is absent | 0.5182 | 9.588e-05 | V |
+| VSET, highest while one supply is absent | 0.5998 | 0.0004778 | V |
+| DAC node, mean while one supply is absent | 0.436 | 2.999e-05 | V |
+| DAC node, highest while one supply is absent | 0.9489 | 0.02451 | V |
+| VDDA current while one supply is absent | 210.1 | 0.0003251 | uA |
+| VDDD current while one supply is absent | -0.02862 | 3.625 | uA |
+| VSET within 2 mV of its final value, from the release of RST_N | 13.77 | 14.39 | us |
+| VSET, highest after RST_N is released | 0.7096 | 0.895 | V |
+| VSET, final (code 8) | 0.6992 | 0.6994 | V |
 <!-- end of sequence -->
 
 ![Supply sequencing](sequence.png)
 
-- **VDDA up, VDDD absent.** The DAC node rests near 0.43 V, which is the whole array current in rdac, and rises to about 0.94 V for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped and the biquad holds whatever it last took in, so VSET drifts to between 0.5 and 0.6 V. A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 192 uA, and 20 nA flow from the circuit into the unpowered VDDD rail.
+- **VDDA up, VDDD absent.** The DAC node rests near 0.43 V, which is the whole array current in rdac, and rises to about 0.94 V for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped and the biquad holds whatever it last took in, so VSET drifts to between 0.5 and 0.6 V. A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 210 uA, and 20 nA flow from the circuit into the unpowered VDDD rail.
 - **VDDD up, VDDA absent.** Nothing flows in the analog blocks and VSET stays at ground (1 mV at most). VDDD draws a few uA for the clock generator and the logic.
 - **Both up, RST_N released.** With VDDA first, VSET reaches its final value within 2 mV 13.8 us after RST_N is released and overshoots by 10 mV, as a level 0 to 8 step does. With VDDD first, the first integrator's output is left far from rest by the VDDA ramp while the clock already runs, and VSET rises to 0.895 V, 195 mV over its final value, before it settles within 2 mV after 14.4 us. The first cut, whose OTA1 drove OUT1 in both phases, peaked at 0.722 V in the same order. The settle row (a level 0 to 8 step) bounds the settling at 20 us at every corner, but nothing in the IP limits this overshoot, so a buck converter that follows VSET from power-up should bring VDDA up first or hold its output until RST_N has been released for about 15 us.
 
