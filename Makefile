@@ -9,9 +9,9 @@ LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 all: netlists rtl gates layout
 
-rtl: build/rtl/dwa_cosim.vvp
+rtl: build/rtl/dwa_cosim.vvp build/rtl/dwa_cosim_no_interval.vvp
 
-gates: build/netlist/dwa_gates.spice
+gates: build/netlist/dwa_gates_no_interval.spice
 
 # the DWA logic's self-checking testbench and reset test, as the sign-off logic bench runs them
 logic:
@@ -39,10 +39,11 @@ setup:
 test: setup
 	python3 -m pytest -q tests
 
-# the whole chain at tt from power-up with code 8 (8 us, a few minutes), and its plot
+# the whole chain at tt from power-up with code 8 (8 us, a few minutes), and its plot. The logic is
+# the build with the start-up interval at 0, so that the step to level 8 falls inside the run.
 demo: setup all
 	signoff sim sweeps/demo.toml demo --corner tt
-	python3 -m scripts.plot_vset build/signoff/demo.sim.demo/spec/demo/tt/demo.dat build/demo_vset.png "power-up with code 8, tt, schematic with the extracted array"
+	python3 -m scripts.plot_vset build/signoff/demo.sim.demo/spec/demo/tt/demo.dat build/demo_vset.png "power-up with code 8, tt, extracted array, logic with start-up interval 0 (product 48)"
 	@echo "plot: build/demo_vset.png"
 
 # the project's tests, then every sign-off configuration whole; the open items are printed last
@@ -56,15 +57,23 @@ check: setup all test
 clean:
 	rm -rf build
 
+# THE DWA LOGIC
+# The product build holds level 0 through its start-up interval after reset, and the sequencing
+# decks run it. The decks that read steady-state figures start after the interval has passed, so
+# they run builds with the interval at 0.
 build/rtl/dwa_cosim.vvp: rtl/dwa.sv rtl/dwa_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-# the DWA pointer in the kit's cells, for the power bench
-build/netlist/dwa_gates.spice: rtl/dwa.sv scripts/dwa_gates.tcl scripts/gates_to_spice.py
+build/rtl/dwa_cosim_no_interval.vvp: rtl/dwa.sv rtl/dwa_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -P dwa_cosim.STARTUP_CYCLES=0 -o $@ $^
+
+# the DWA pointer in the kit's cells with no interval, for the power bench
+build/netlist/dwa_gates_no_interval.spice: rtl/dwa.sv scripts/dwa_gates.tcl scripts/gates_to_spice.py
 	@mkdir -p build/rtl build/netlist
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -c scripts/dwa_gates.tcl
-	python3 scripts/gates_to_spice.py build/rtl/dwa_gates.json $(KIT_CELLS)/spice/sg13g2_stdcell.spice dwa $@
+	python3 scripts/gates_to_spice.py build/rtl/dwa_gates_no_interval.json $(KIT_CELLS)/spice/sg13g2_stdcell.spice dwa $@
 
 # the DWA pointer through the stock OpenROAD flow, timed at the kit's slow and fast libraries
 .PHONY: flow
@@ -98,9 +107,10 @@ mismatch: setup all
 systematic: setup all
 	python3 -m scripts.systematic_table --cores $(SWEEP_CORES)
 
-# both supply orders at power-up, whole chain at tt (about 20 CPU-minutes each)
+# both supply orders at power-up with the product logic, whole chain at tt and ss_cold (50 us,
+# about 40 CPU-minutes each)
 sequence: setup all
-	signoff sim sweeps/sequence.toml sequence_analog_first sequence_logic_first -j 2 --out build/sequence/runs
+	signoff sim sweeps/sequence.toml sequence_analog_first sequence_logic_first -j 4 --out build/sequence/runs
 
 # the datasheet's tables and plots, from a whole sign-off run (its spec folder) and the sequencing runs
 RUN ?= build/signoff/ranked_vset/spec

@@ -37,11 +37,11 @@ Xdrv_off 0 PH1 GO_OFF GD_OFF VDDD 0 latch_driver m=4
 Xdrv_on VDDD PH1 GO_ON GD_ON VDDD 0 latch_driver m=4
 
 * LOGIC CLOCK LOAD
-* CLKL clocks the 19 registers of the gate-level DWA logic directly, its heaviest load in either
-* view of the logic. A register's clock pin is the input of a 0.74/1.12 um inverter, so 19 kit
-* inverters of that size stand in for the registers and keep the run short, as one instance
-* with m=19.
-Xclkpin CLKPIN CLKL VDDD 0 sg13g2_inv_1 m=19
+* CLKL clocks the 25 registers of the product DWA logic directly (19 for the pointer and outputs,
+* 6 for the start-up count), its heaviest load in any build of the logic. A register's clock pin
+* is the input of a 0.74/1.12 um inverter, so 25 kit inverters of that size stand in for the
+* registers and keep the run short, as one instance with m=25.
+Xclkpin CLKPIN CLKL VDDD 0 sg13g2_inv_1 m=25
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@
 .param vdd=1.2 vddd=1.2 release=100n
 .include netlist/ranked_vset.spice
 .include netlist/dwa_logic_cosim.spice
+.include netlist/dwa_rtl_no_interval.spice
 .include netlist/logic_buffers.spice
 .include chain_fixture.spice
 .include chain_held.spice

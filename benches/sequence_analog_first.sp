@@ -3,12 +3,16 @@
 .param analog_on=0 logic_on=6u second_on=6u
 .include netlist/ranked_vset.spice
 .include netlist/dwa_logic_cosim.spice
+.include netlist/dwa_rtl_product.spice
 .include netlist/logic_buffers.spice
 .include sequence_chain.spice
 
+* The product logic holds level 0 for 48 cycles after RST_N rises at 7 us, so the units take
+* code 8 near 31.5 us and the run ends once the step has settled.
 .control
+set num_threads=1
 save v(VSET) v(xdut.DAC) i(Vdda) i(Vddd)
-tran 4n 24u uic
+tran 4n 50u uic
 wrdata sequence.dat v(VSET) v(xdut.DAC) i(Vdda) i(Vddd)
 .endc
 .end

@@ -23,7 +23,8 @@ LEVEL_LENGTH = 8 * CYCLE
 POWER_WINDOW = (2e-6, 3e-6)
 SEQUENCE_ABSENT = (1e-6, 6e-6)
 SEQUENCE_RESET = 7e-6
-SEQUENCE_FINAL = (22e-6, 24e-6)
+SEQUENCE_FINAL = (46e-6, 50e-6)
+SEQUENCE_ALLOWANCE = 5e-3
 FULL_SCALE = 0.4
 
 
@@ -116,12 +117,37 @@ def sequence(folder):
     _, dac_absent_max = waves.extremes(time, dac, *SEQUENCE_ABSENT)
     _, vset_peak = waves.extremes(time, vset, SEQUENCE_RESET, time[-1])
 
+    # START-UP INTERVAL
+    # It ends where the DAC node first rises through half its final level after RST_N and stays
+    # there on average over a quarter cycle. The sampling branch kicks the empty node by up to
+    # 0.3 V for a few nanoseconds at each PH1, and the average passes over those spikes.
+    dac_final = waves.mean(time, dac, *SEQUENCE_FINAL)
+    if dac_final < FULL_SCALE / 2:
+        raise MeasureError(f"the DAC node ends at {dac_final:g} V, not at level 8")
+    threshold = dac_final / 2
+    rises = [edge for edge in waves.rising_edges(time, dac, threshold)
+             if SEQUENCE_RESET < edge < time[-1] - CYCLE / 4
+             and waves.mean(time, dac, edge, edge + CYCLE / 4) > threshold]
+    if not rises:
+        raise MeasureError("the DAC node never rises to level 8 after RST_N is released")
+    interval_end = rises[0]
+    _, interval_max = waves.extremes(time, vset, SEQUENCE_RESET, interval_end)
+    _, step_peak = waves.extremes(time, vset, interval_end, time[-1])
+
+    # BOUND
+    # The settled level-8 value plus the step's own overshoot is the step's peak.
+    bound = step_peak + SEQUENCE_ALLOWANCE
+
     # valid once VSET stays within 0.5% of full scale (2 mV) of its final value
     valid = waves.settling_time(time, vset, SEQUENCE_RESET, final - FULL_SCALE, final, 0.005)
     return {
         "vset_valid_us": 1e6 * valid,
         "vset_final_v": final,
         "vset_peak_v": vset_peak,
+        "dac_start_us": 1e6 * (interval_end - SEQUENCE_RESET),
+        "vset_interval_max_v": interval_max,
+        "vset_step_peak_v": step_peak,
+        "vset_bound_margin_mv": 1e3 * (bound - vset_peak),
         "vset_absent_v": waves.mean(time, vset, *SEQUENCE_ABSENT),
         "vset_absent_max_v": vset_absent_max,
         "dac_absent_v": waves.mean(time, dac, *SEQUENCE_ABSENT),

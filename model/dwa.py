@@ -18,9 +18,14 @@ def window(pointer, level):
     return mask
 
 
-def step(pointer, code, test_en=False, test_sel=0):
-    """One rising edge of clk_logic: returns the next pointer, unit_on and unit_test."""
+def step(pointer, code, test_en=False, test_sel=0, held=False):
+    """One rising edge of clk_logic: returns the next pointer, unit_on and unit_test.
+
+    A held edge, one inside the start-up interval after reset, takes level 0 whatever the code.
+    """
     level = level_of(code)
+    if held:
+        level = 0
     test_mask = (1 << test_sel) if test_en else 0
     unit_on = window(pointer, level) & ~test_mask & 0xFF
     return (pointer + level) % UNITS, unit_on, test_mask

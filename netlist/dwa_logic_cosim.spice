@@ -1,7 +1,6 @@
 * dwa_logic: the DWA RTL in Icarus through d_cosim, driving the array through kit buffers
-* netlist/logic_buffers.spice must be included too; $ROOT is the project root, which the sign-off command fills in.
-
-.model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa_cosim.vvp"]
+* netlist/logic_buffers.spice must be included too, and one build of the RTL as the model dwa_rtl:
+* netlist/dwa_rtl_product.spice or netlist/dwa_rtl_no_interval.spice.
 
 .subckt dwa_logic CLKL RST_N CODE0 CODE1 CODE2 CODE3 TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2
 + ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 TEST0 TEST1 TEST2 TEST3 TEST4 TEST5 TEST6 TEST7 VDDD VSS

@@ -1,5 +1,6 @@
 * dwa_logic: the DWA pointer mapped by Yosys to the kit's cells, for the power bench
-* build/netlist/dwa_gates.spice (make gates) and netlist/logic_buffers.spice must be included too.
+* build/netlist/dwa_gates_no_interval.spice (make gates, the start-up interval at 0) and
+* netlist/logic_buffers.spice must be included too.
 
 .subckt dwa_logic CLKL RST_N CODE0 CODE1 CODE2 CODE3 TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2
 + ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 TEST0 TEST1 TEST2 TEST3 TEST4 TEST5 TEST6 TEST7 VDDD VSS

@@ -1,12 +1,14 @@
 // One input and one output vector around the DWA pointer, for ngspice's d_cosim.
 `timescale 1ns / 1ps
 
-module dwa_cosim (
+module dwa_cosim #(
+    parameter int STARTUP_CYCLES = 48
+) (
     input  logic [9:0]  pins_in,   // clk, rst_n, code[3:0], test_en, test_sel[2:0]
     output logic [15:0] pins_out   // unit_on[7:0], unit_test[7:0]
 );
 
-    dwa core (
+    dwa #(.STARTUP_CYCLES(STARTUP_CYCLES)) core (
         .clk      (pins_in[0]),
         .rst_n    (pins_in[1]),
         .code     (pins_in[5:2]),

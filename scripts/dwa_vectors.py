@@ -5,21 +5,38 @@ from pathlib import Path
 from model import dwa
 
 SEED = 2024
-RANDOM_CYCLES = 3000
+RANDOM_CYCLES = 6000
 CODES = 16
+STARTUP_CYCLES = 48  # product value of the RTL's start-up interval
 
 
-def reference(rows):
-    """Expected unit_on and unit_test after each rising edge, for rows of (rst_n, code, test_en, test_sel)."""
-    pointer = 0
+def reference(rows, startup_cycles=STARTUP_CYCLES):
+    """Expected unit_on and unit_test after each rising edge, for rows of (rst_n, code, test_en, test_sel).
+
+    The rows start from reset. The first startup_cycles edges after a reset are held at level 0.
+    """
+    pointer, held = 0, 0
     expected = []
     for rst_n, code, test_en, test_sel in rows:
         if rst_n:
-            pointer, unit_on, unit_test = dwa.step(pointer, code, bool(test_en), test_sel)
+            holding = held < startup_cycles
+            pointer, unit_on, unit_test = dwa.step(pointer, code, bool(test_en), test_sel, holding)
+            if holding:
+                held += 1
         else:
-            pointer, unit_on, unit_test = 0, 0, 0
+            pointer, held, unit_on, unit_test = 0, 0, 0, 0
         expected.append((unit_on, unit_test))
     return expected
+
+
+def interval(test_en, test_sel, startup_cycles=STARTUP_CYCLES):
+    """The held edges after a reset, then one full-scale code, which leaves the pointer at 0.
+
+    Every code here is nonzero, so an interval that ends one edge early or late changes unit_on.
+    """
+    rows = [(1, 1 + index % (CODES - 1), test_en, test_sel) for index in range(startup_cycles)]
+    rows.append((1, CODES - 1, test_en, test_sel))
+    return rows
 
 
 def every_code(test_en, test_sel):
@@ -56,15 +73,26 @@ def random_stream(generator, cycles):
     return rows
 
 
-def stimulus(seed=SEED, random_cycles=RANDOM_CYCLES):
+def stimulus(seed=SEED, random_cycles=RANDOM_CYCLES, startup_cycles=STARTUP_CYCLES):
     rows = [(0, 0, 0, 0), (0, 0, 0, 0)]
 
     # EVERY CODE, TEST MODE OFF AND ON EACH UNIT
-    # Each pass starts with a reset, because every_code counts its moves from pointer 0.
+    # Each pass starts with a reset and the start-up interval, because every_code counts its
+    # moves from pointer 0.
+    rows += interval(0, 0, startup_cycles)
     rows += every_code(0, 0)
     for test_sel in range(dwa.UNITS):
         rows.append((0, 0, 0, 0))
+        rows += interval(1, test_sel, startup_cycles)
         rows += every_code(1, test_sel)
+
+    # RESETS INSIDE THE INTERVAL
+    # Each reset must restart the count, so the whole interval after the last one is held.
+    for count in (1, startup_cycles // 2, startup_cycles - 1, startup_cycles):
+        rows.append((0, 0, 0, 0))
+        rows += interval(0, 0, startup_cycles)[:count]
+    rows.append((0, 0, 0, 0))
+    rows += interval(1, 5, startup_cycles)
 
     # RANDOM STREAM
     rows.append((0, 0, 0, 0))

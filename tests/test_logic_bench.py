@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from model import dwa
 from scripts import dwa_vectors, logic_bench
 from scripts.logic_bench import BENCH_COUNT, RESET_COUNT, BenchError
 
@@ -39,7 +40,7 @@ def test_a_missing_or_garbled_count_fails(text):
 
 # REFERENCE
 
-def test_reference_of_a_known_stream():
+def test_reference_of_a_known_stream_with_no_interval():
     rows = [
         (0, 0, 0, 0),
         (1, 3, 0, 0),   # units 0 to 2
@@ -50,7 +51,7 @@ def test_reference_of_a_known_stream():
         (0, 4, 1, 5),
         (1, 2, 0, 0),
     ]
-    assert dwa_vectors.reference(rows) == [
+    assert dwa_vectors.reference(rows, startup_cycles=0) == [
         (0x00, 0x00),
         (0x07, 0x00),
         (0xFB, 0x00),
@@ -62,23 +63,98 @@ def test_reference_of_a_known_stream():
     ]
 
 
+def test_reference_holds_level_0_through_the_interval():
+    rows = [
+        (0, 0, 0, 0),
+        (1, 3, 0, 0),   # held
+        (1, 5, 1, 2),   # held, unit 2 under test
+        (1, 3, 0, 0),   # units 0 to 2, the pointer still at 0
+        (1, 2, 0, 0),   # units 3 and 4
+        (0, 4, 0, 0),
+        (1, 4, 0, 0),   # held
+        (0, 4, 0, 0),   # reset inside the interval
+        (1, 4, 0, 0),   # held
+        (1, 4, 1, 6),   # held
+        (1, 9, 1, 6),   # every unit but 6
+    ]
+    assert dwa_vectors.reference(rows, startup_cycles=2) == [
+        (0x00, 0x00),
+        (0x00, 0x00),
+        (0x00, 0x04),
+        (0x07, 0x00),
+        (0x18, 0x00),
+        (0x00, 0x00),
+        (0x00, 0x00),
+        (0x00, 0x00),
+        (0x00, 0x00),
+        (0x00, 0x40),
+        (0xBF, 0x40),
+    ]
+
+
+def test_reference_at_the_product_value():
+    rows = [(0, 0, 0, 0)] + [(1, 8, 0, 0)] * 50
+    expected = dwa_vectors.reference(rows)
+    assert expected[1:49] == [(0x00, 0x00)] * 48
+    assert expected[49:] == [(0xFF, 0x00)] * 2
+
+
+def test_a_held_edge_keeps_the_pointer_and_test_mode():
+    assert dwa.step(5, 7, True, 3, held=True) == (5, 0x00, 0x08)
+    assert dwa.step(5, 7, True, 3) == (4, 0xE7, 0x08)
+    with pytest.raises(ValueError):
+        dwa.step(0, 16, held=True)
+
+
 def test_stimulus_covers_codes_resets_and_test_mode():
     rows = dwa_vectors.stimulus()
     assert rows[0][0] == 0
 
-    pointer, pairs = 0, set()
+    pointer, held, pairs = 0, 0, set()
     for rst_n, code, test_en, test_sel in rows:
-        if rst_n:
+        if not rst_n:
+            pointer, held = 0, 0
+        elif held < dwa_vectors.STARTUP_CYCLES:
+            held += 1
+        else:
             pairs.add((pointer, code))
             pointer = (pointer + min(code, 8)) % 8
-        else:
-            pointer = 0
     assert pairs == {(start, code) for start in range(8) for code in range(16)}
 
     running = rows[2:]
     assert sum(1 for before, after in zip(running, running[1:]) if before[0] and not after[0]) > 10
     assert sum(1 for before, after in zip(running, running[1:]) if before[0] and after[0] and before[2] != after[2]) > 10
     assert {test_sel for rst_n, _, test_en, test_sel in running if rst_n and test_en} == set(range(8))
+
+
+def held_runs(rows):
+    """(index of the first edge, edges run before the next reset) after each release of reset."""
+    releases = [index + 1 for index, (before, after) in enumerate(zip(rows, rows[1:])) if not before[0] and after[0]]
+    runs = []
+    for index in releases:
+        length = 0
+        while index + length < len(rows) and rows[index + length][0]:
+            length += 1
+        runs.append((index, length))
+    return runs
+
+
+def test_stimulus_ends_intervals_on_nonzero_codes_and_resets_inside_them():
+    rows = dwa_vectors.stimulus()
+    last = dwa_vectors.STARTUP_CYCLES
+    written = len(rows) - dwa_vectors.RANDOM_CYCLES
+
+    # written sections: ten whole intervals, each ended and followed by a nonzero code, and four cut short
+    runs = [(index, length) for index, length in held_runs(rows) if index < written]
+    whole = [index for index, length in runs if length > last]
+    assert len(whole) == 10
+    assert all(rows[index + last - 1][1] and rows[index + last][1] for index in whole)
+    assert [length for _, length in runs if length <= last] == [1, last // 2, last - 1, last]
+
+    # random stream: resets both inside and after the interval
+    runs = [length for index, length in held_runs(rows) if index >= written]
+    assert sum(1 for length in runs if length > last) > 20
+    assert sum(1 for length in runs if length <= last) > 5
 
 
 # TESTBENCHES
@@ -93,6 +169,20 @@ def test_bench_counts_every_wrong_expectation(tmp_path):
     vectors.write_text("".join(lines))
     log = logic_bench.simulate(tmp_path, logic_bench.BENCH, [f"+vectors={vectors}"])
     assert logic_bench.final_count(log, BENCH_COUNT) == (len(lines), 3)
+
+
+@pytest.mark.parametrize("startup_cycles", [dwa_vectors.STARTUP_CYCLES - 1, dwa_vectors.STARTUP_CYCLES + 1])
+def test_bench_catches_an_interval_one_edge_off(tmp_path, startup_cycles):
+    rows = dwa_vectors.stimulus(random_cycles=100)
+    wrong = dwa_vectors.reference(rows, startup_cycles)
+    differing = sum(1 for first, second in zip(wrong, dwa_vectors.reference(rows)) if first != second)
+    lines = [f"{rst_n:x} {code:x} {test_en:x} {test_sel:x} {unit_on:02x} {unit_test:02x}\n"
+             for (rst_n, code, test_en, test_sel), (unit_on, unit_test) in zip(rows, wrong)]
+    vectors = tmp_path / "vectors.hex"
+    vectors.write_text("".join(lines))
+    log = logic_bench.simulate(tmp_path, logic_bench.BENCH, [f"+vectors={vectors}"])
+    assert differing > 0
+    assert logic_bench.final_count(log, BENCH_COUNT) == (len(lines), differing)
 
 
 def test_bench_stops_on_a_garbled_vector(tmp_path):

@@ -125,39 +125,65 @@ def test_missing_file_and_unknown_bench_fail(tmp_path, monkeypatch, capsys):
     assert post.main(["nobench"]) == 2
 
 
-def sequence_run(folder, valid_at, dac_absent=0.2):
-    """One supply arriving near 6 us, reset at 7 us, VSET rising to 0.7 V as exp(-t/1 us) and within 2 mV at valid_at."""
-    time = np.linspace(0, 24e-6, 24001)
-    start = valid_at - 1e-6 * math.log(0.4 / 2e-3)
-    vset = np.where(time < start, 0.0, 0.7 - 0.4 * np.exp(-(time - start) / 1e-6))
-    dac = np.where(time < 6.2e-6, dac_absent, 0.4)
+def sequence_run(folder, interval_peak, dac_absent=0.2, dac_on=31.5e-6, wobble=0.0, stop=50e-6):
+    """One supply arriving near 6.2 us and reset at 7 us. VSET sits at 0.3 V with a bump to interval_peak
+    at 15 us, the DAC node, kicked to 0.3 V for one sample at each PH1, steps to level 8 at dac_on, and
+    VSET ramps from 32 us to 0.72 V at 36 us and decays to 0.7 V as exp(-t/1 us), within 2 mV from
+    36 + ln(10) us."""
+    time = np.linspace(0, stop, round(stop / 10e-9) + 1)
+    bump = (interval_peak - 0.3) * np.exp(-((time - 15e-6) / 1e-6) ** 2)
+    rise = 0.3 + 0.42 * np.clip((time - 32e-6) / 4e-6, 0, 1) + bump
+    fall = 0.7 + 0.02 * np.exp(-(time - 36e-6) / 1e-6) + wobble * np.sin(2 * np.pi * 1e5 * time)
+    vset = np.where(time < 6.2e-6, 0.0, np.where(time < 36e-6, rise, fall))
+    kicks = np.where(np.isclose(np.mod(time, 0.5e-6), 20e-9, atol=1e-9), 0.3, 0.0)
+    dac = np.where(time < 6.2e-6, dac_absent, np.where(time < dac_on, kicks, 0.4))
     idda = np.where(time < 6.2e-6, -30e-6, -100e-6)
     iddd = np.where(time < 6.2e-6, -1e-9, -20e-6)
     write(folder / "sequence.dat", time, vset, dac, idda, iddd)
 
 
 def test_sequence_times_vset_from_reset(tmp_path, monkeypatch, capsys):
-    sequence_run(tmp_path, 15e-6)
+    sequence_run(tmp_path, 0.71)
     code, figures = run(monkeypatch, tmp_path, "sequence", capsys)
     assert code == 0
-    assert figures["vset_valid_us"] == pytest.approx(8.0, abs=0.01)
+    assert figures["vset_valid_us"] == pytest.approx(29 + math.log(10), abs=0.01)
     assert figures["vset_final_v"] == pytest.approx(0.7, abs=1e-4)
     assert figures["dac_absent_v"] == pytest.approx(0.2, rel=1e-3)
     assert figures["dac_absent_max_v"] == pytest.approx(0.2, rel=1e-3)
     assert figures["idda_absent_ua"] == pytest.approx(30, rel=1e-3)
     assert figures["iddd_absent_ua"] == pytest.approx(1e-3, rel=1e-3)
+    assert figures["dac_start_us"] == pytest.approx(24.5, abs=0.01)
+
+
+@pytest.mark.parametrize("interval_peak, peak, margin_mv", [(0.74, 0.74, -15.0), (0.71, 0.72, 5.0)])
+def test_sequence_bound_takes_the_interval_and_the_step_apart(tmp_path, monkeypatch, capsys, interval_peak, peak, margin_mv):
+    sequence_run(tmp_path, interval_peak)
+    code, figures = run(monkeypatch, tmp_path, "sequence", capsys)
+    assert code == 0
+    assert figures["vset_interval_max_v"] == pytest.approx(interval_peak, abs=1e-5)
+    assert figures["vset_step_peak_v"] == pytest.approx(0.72, abs=1e-5)
+    assert figures["vset_peak_v"] == pytest.approx(peak, abs=1e-5)
+    assert figures["vset_bound_margin_mv"] == pytest.approx(margin_mv, abs=0.01)
 
 
 def test_sequence_fails_when_vset_never_settles(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 24e-6, 24001)
-    vset = 0.5 + 0.01 * np.sin(2 * np.pi * 1e5 * time)
-    write(tmp_path / "sequence.dat", time, vset, vset, vset, vset)
+    sequence_run(tmp_path, 0.71, wobble=0.01)
     code, _ = run(monkeypatch, tmp_path, "sequence", capsys)
     assert code == 1
 
 
-def test_sequence_fails_on_a_missing_column(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 24e-6, 2401)
+@pytest.mark.parametrize("dac_on", [6.5e-6, 60e-6])
+def test_sequence_fails_without_a_dac_step_after_reset(tmp_path, monkeypatch, capsys, dac_on):
+    sequence_run(tmp_path, 0.71, dac_on=dac_on)
+    code, _ = run(monkeypatch, tmp_path, "sequence", capsys)
+    assert code == 1
+
+
+def test_sequence_fails_on_a_short_run_or_a_missing_column(tmp_path, monkeypatch, capsys):
+    sequence_run(tmp_path, 0.71, stop=24e-6)
+    code, _ = run(monkeypatch, tmp_path, "sequence", capsys)
+    assert code == 1
+    time = np.linspace(0, 50e-6, 5001)
     write(tmp_path / "sequence.dat", time, time, time)
     code, _ = run(monkeypatch, tmp_path, "sequence", capsys)
     assert code == 1

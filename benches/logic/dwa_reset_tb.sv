@@ -79,9 +79,10 @@ module dwa_reset_tb;
 
         // RESET FROM ARBITRARY STATES
         // Each trial runs random codes with test mode mostly on, then asserts reset at any
-        // nanosecond of the clock period, offset 0 falling on the rising edge itself.
+        // nanosecond of the clock period, offset 0 falling on the rising edge itself. Half of the
+        // trials first wait out the start-up interval, so that reset also lands with units on.
         for (int trial = 0; trial < TRIALS; trial++) begin
-            repeat (1 + pick(16)) begin
+            repeat (1 + pick(16) + pick(2) * dut.STARTUP_CYCLES) begin
                 @(negedge clk);
                 drive_random();
             end
