@@ -59,12 +59,21 @@ The unit array is drawn by `layout/unit_array.tcl`, one Magic script, and signed
 
 ## Logic
 
-`rtl/dwa.sv` is the only logic. `python3 -m scripts.logic_bench` (bench `logic`, also `make logic`) runs two Icarus testbenches on it:
+`rtl/dwa.sv` is the only logic. After RST_N rises it holds level 0 for a start-up interval, so that the biquad can settle from the state that the supply ramps leave before the units follow CODE. The interval is the parameter STARTUP_CYCLES, 48 cycles (24 us at 2 MHz) in the product:
 
-- `benches/logic/dwa_tb.sv` reads a vector file that `scripts/dwa_vectors.py` writes from the model's DWA rule (`model/dwa.py`): every code 0 to 15 from every pointer position, with test mode off and with each unit under test, then 3000 cycles of random codes from a fixed seed with reset pulses and test-mode changes mid-stream. It compares unit_on and unit_test after every rising clock edge and counts the failures.
-- `benches/logic/dwa_reset_tb.sv` asserts reset before the first clock with the inputs unknown, holds it through clock edges, and then, in each of 200 trials, asserts it at a random nanosecond of the clock period after a random run of codes with test mode mostly on. It counts the output bits that are still unknown after reset.
+- The first 48 rising edges of CLKL after RST_N rises register level 0 whatever the code. Every unit stays on its dump and the pointer stays at 0.
+- The 49th edge is the first to register CODE, and from there the pointer runs as before.
+- Test mode works as usual during the interval, and the unit under test is off as well.
+- RST_N low at any time clears the count, and the interval starts again when it rises.
 
-The bench prints failures and unknown_outputs for the rows logic_bench and logic_reset, and fails when a tool, a count or a bench's last line is missing. The planted fault code9_clamp lets code 9 through the level clamp and is caught by logic_bench.
+The Makefile builds the RTL twice for d_cosim: `build/rtl/dwa_cosim.vvp` at the product value, named by `netlist/dwa_rtl_product.spice`, and `build/rtl/dwa_cosim_no_interval.vvp` with the interval at 0 (`iverilog -P dwa_cosim.STARTUP_CYCLES=0`), named by `netlist/dwa_rtl_no_interval.spice`. A deck includes `netlist/dwa_logic_cosim.spice` and one of the two. The gate netlist of the power deck, `build/netlist/dwa_gates_no_interval.spice`, is synthesized with the interval at 0 (`read_slang -G STARTUP_CYCLES=0`, because read_slang elaborates as it reads and Yosys then refuses `chparam`). The logic bench, the reset test and the flow run the product value.
+
+`python3 -m scripts.logic_bench` (bench `logic`, also `make logic`) runs two Icarus testbenches on the product build:
+
+- `benches/logic/dwa_tb.sv` reads a vector file that `scripts/dwa_vectors.py` writes from the model's DWA rule (`model/dwa.py`) with the interval of 48 cycles. After a reset and a whole interval of nonzero codes, it runs every code 0 to 15 from every pointer position, with test mode off and with each unit under test. Resets follow after 1, 24, 47 and 48 held edges, and then 6000 cycles of random codes from a fixed seed with reset pulses, some inside the interval, and test-mode changes mid-stream. It compares unit_on and unit_test after every rising clock edge and counts the failures, so an interval one edge short or long fails.
+- `benches/logic/dwa_reset_tb.sv` asserts reset before the first clock with the inputs unknown, holds it through clock edges, and then, in each of 200 trials, asserts it at a random nanosecond of the clock period after a random run of codes with test mode mostly on. Half of the trials first wait out the interval, so that reset also lands with units on. It counts the output bits that are still unknown after reset.
+
+The bench prints failures and unknown_outputs for the rows logic_bench and logic_reset, and fails when a tool, a count or a bench's last line is missing. The planted faults code9_clamp, which lets code 9 through the level clamp, and short_startup, which ends the interval one edge early by an off-by-one compare, are both caught by logic_bench.
 
 ## Logic flow
 
@@ -94,6 +103,17 @@ The demo simulates 8 us of the whole chain at the full-chain decks' solver setti
 ## Continuous integration
 
 `.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 428 us in all: levels 37.05, step 27, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 with the XSPICE truncation tolerance at 7, step, ripple and power with gear, and levels and psrr, which read neither a level of OUT2 nor of VSET, with trapezoidal steps. step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, with the eight latch drivers on PH1 as one instance, and its planted fault reruns the short model_biquad bench, one corner after another. atest, unit_match and the model's unit currents solve one operating point for each state with a 1 pS shunt on every node, so that none falls to source stepping. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
+
+The decks that read steady-state figures start after the start-up interval has passed, so they run a build of the logic with the interval at 0. Waiting out 24 us in each of them would cost about 350 CPU-minutes over five corners.
+
+| deck | logic | start-up interval |
+|---|---|---|
+| levels, step, ripple, psrr | RTL through d_cosim, `dwa_cosim_no_interval.vvp` | 0, product value 48 cycles |
+| power | gate netlist, `dwa_gates_no_interval.spice` | 0, product value 48 cycles |
+| demo (`make demo`, outside CI) | RTL through d_cosim, `dwa_cosim_no_interval.vvp` | 0, product value 48 cycles |
+| sequence_logic_first, sequence_analog_first (`make sequence`, outside CI) | RTL through d_cosim, `dwa_cosim.vvp` | 48 cycles |
+| logic (logic bench and reset test) | RTL in Icarus | 48 cycles |
+| flow | routed logic | 48 cycles |
 
 <!-- ci time -->
 The last whole run of `.ci/run`, in a clean clone of commit 9ff1f2a with an empty HOME on an 8-core 2.0 GHz Xeon, took 3017 s of wall time and 303 CPU-minutes (user and system time of every process it started). The run folders of the full-chain decks add up to 261 CPU-minutes of wall time on their cores (step 87.8, levels 85.0, ripple 66.5, psrr 16.3, power 5.8), which overstates their CPU time while eight runs share the cores; the whole run less everything else gives about 228 CPU-minutes for the 428 simulated us, 32 CPU-seconds a microsecond. Everything else took about 75 CPU-minutes: the model bench 21.3, ota_loop 9.4, atest 9.3, unit_match 4.3, the flow 3.2, the driver bench 2.5, model_biquad 1.9, the clock bench 1.7, the planted faults (450 s of wall time), the drawn array's configuration and the build and pytest. The ripple deck now runs at reltol 1e-4 (design notes, Offset cancellation around OTA1), which took its runs from 36.9 to 66.5 CPU-minutes, and the first integrator's double sampling and OTA2's larger devices slowed the other decks. The wall time and the whole run's 320 CPU-minutes are met, with 5% of room on the CPU-minutes, and the full-chain decks' 240 CPU-minutes are met only by the subtraction above. `signoff/ranked_vset.toml` ended SIGNOFF OPEN, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. The run before it, of commit a40f739, took 2701 s and 287 CPU-minutes and stopped on the ripple deck at ss_cold.
