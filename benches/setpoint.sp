@@ -37,26 +37,27 @@ Xdrv VSS PH1 go gd VDDD VSS latch_driver m=8
 .control
 set num_threads=1
 save v(VSET) v(DAC) v(VCM) v(xbq.sum1) v(xbq.sum2)
-tran 4n 24u uic
+tran 4n 36u uic
 
 * LAST 8 CYCLES AND THE 8 BEFORE
-* VSET settles to about 0.02 mV of its final value 20 us after power-up at tt.
-meas tran vset_mean avg v(VSET) from=20u to=24u
-meas tran dac_mean avg v(DAC) from=20u to=24u
-meas tran vset_before avg v(VSET) from=16u to=20u
-meas tran dac_before avg v(DAC) from=16u to=20u
+* At ff_hot VSET still moves by 1.4 mV between 16-20 us and 20-24 us after power-up, and
+* by about 0.2 mV after 24 us, so the windows sit at 28 to 36 us.
+meas tran vset_mean avg v(VSET) from=32u to=36u
+meas tran dac_mean avg v(DAC) from=32u to=36u
+meas tran vset_before avg v(VSET) from=28u to=32u
+meas tran dac_before avg v(DAC) from=28u to=32u
 let vset_offset_mv = 1e3*(vset_mean - dac_mean - 0.3)
 let vset_drift_mv = 1e3*((vset_mean - dac_mean) - (vset_before - dac_before))
 print vset_offset_mv vset_drift_mv
 
 * OTA INPUT ERRORS
-* Each summing node against VCM late in PH1 (CLK rises at 23.75 us) and late in PH2.
-meas tran sum1_ph1 find v(xbq.sum1) at=23.74u
-meas tran sum2_ph1 find v(xbq.sum2) at=23.74u
-meas tran vcm_ph1 find v(VCM) at=23.74u
-meas tran sum1_ph2 find v(xbq.sum1) at=23.99u
-meas tran sum2_ph2 find v(xbq.sum2) at=23.99u
-meas tran vcm_ph2 find v(VCM) at=23.99u
+* Each summing node against VCM late in PH1 (CLK rises at 35.75 us) and late in PH2.
+meas tran sum1_ph1 find v(xbq.sum1) at=35.74u
+meas tran sum2_ph1 find v(xbq.sum2) at=35.74u
+meas tran vcm_ph1 find v(VCM) at=35.74u
+meas tran sum1_ph2 find v(xbq.sum1) at=35.99u
+meas tran sum2_ph2 find v(xbq.sum2) at=35.99u
+meas tran vcm_ph2 find v(VCM) at=35.99u
 let ota1_input_mv = 1e3*((sum1_ph1 - vcm_ph1) + (sum1_ph2 - vcm_ph2))/2
 let ota2_input_mv = 1e3*((sum2_ph1 - vcm_ph1) + (sum2_ph2 - vcm_ph2))/2
 print ota1_input_mv ota2_input_mv

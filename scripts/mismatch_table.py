@@ -90,7 +90,7 @@ def document(values, failed, row, samples, sweep_failure=""):
         "The bench holds the bias mirror, the clock generator, the switched-capacitor network, both OTAs and the VSET filter with 2 pF on VSET, "
         "and starts from a supply ramp.",
         "",
-        f"{FIGURE} is VSET less the DAC node less 0.3 V, each averaged over the last 8 clock cycles of 48 (20 to 24 us). "
+        f"{FIGURE} is VSET less the DAC node less 0.3 V, each averaged over the last 8 clock cycles of 72 (32 to 36 us). "
         "vset_drift_mv is its change from the 8 cycles before, which shows how far VSET still is from rest at the end of the run. "
         "ota1_input_mv and ota2_input_mv are each OTA's summing node less VCM late in both phases, which is the OTA's input error. "
         f"The worst sample is judged in magnitude against the {JUDGING_ROW} row of {SIGN_OFF} ({limit_text(row)}).",

@@ -54,7 +54,7 @@ def document(values, failed, corners, sweep_failure=""):
         "",
         "The set-point bench (benches/setpoint.sp) runs without mismatch at levels 0, 4 and 8 at each corner of signoff/ranked_vset.limits.toml. "
         "The DAC node is fed ten microamperes a unit from the bench into rdac. "
-        f"{FIGURE} is VSET less the DAC node less 0.3 V averaged over the last 8 clock cycles of 48 (20 to 24 us), "
+        f"{FIGURE} is VSET less the DAC node less 0.3 V averaged over the last 8 clock cycles of 72 (32 to 36 us), "
         "and vset_drift_mv is its change from the 8 cycles before. "
         f"What is left without mismatch comes from the charges that the switches leave on SUM1, B1 and OUT1 and from the OTAs' finite gain, "
         f"and the set-point budget holds it within {BUDGET_MV:g} mV at every level and corner.",

@@ -195,14 +195,14 @@ C {lab_pin.sym} 320 1250 0 1 {name=l50 sig_type=std_logic lab=VDDD}
 T {OFFSET BRANCH} -200 1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1500 0 0 {name=COFF
 model=cap_cmim
-w=8.17e-6
-l=8.17e-6
+w=8.155e-6
+l=8.155e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 600 1470 0 0 {name=l51 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 600 1530 0 0 {name=l52 sig_type=std_logic lab=TOFF}
-T {half unit (100 fF) gives 0.3 V from VCM to VSS; 1.4 fF more takes up the 0.8 fC that the OTA1 gates and their dummies leave on SUM1 at tt} 540 1550 0 0 0.15 0.15 {}
+T {half unit (100 fF) gives 0.3 V from VCM to VSS; 0.8 fF more centres what the OTA1 gates and their dummies leave on SUM1 over the corners} 540 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNOFS
 l=0.3u
 w=1u
@@ -446,7 +446,7 @@ T {1 pF on OUT1: the floating OUT1 keeps 0.896 of its charge when CC joins it in
 T {OTA1 OUTPUT} -200 3850 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MNUG
 l=0.3u
-w=5u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -456,10 +456,10 @@ C {lab_pin.sym} 20 3970 0 1 {name=l123 sig_type=std_logic lab=OA1}
 C {lab_pin.sym} -20 4000 0 0 {name=l124 sig_type=std_logic lab=PH1E}
 C {lab_pin.sym} 20 4030 0 1 {name=l125 sig_type=std_logic lab=SUM1}
 C {lab_pin.sym} 20 4000 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {TG 5/3.47 um: unity-gain loop in ph1, its resistance far from the loop's 34 MHz crossover at ss_cold; the dummies below take back its charge} -60 4050 0 0 0.15 0.15 {}
+T {TG 2.5/1.735 um: the charge that its SUM1 side keeps follows OTA1's speed, cold against hot, so the gate is as small as the ph1 loop allows (62.9 deg at ss_cold)} -60 4050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=MPUG
 l=0.3u
-w=3.47u
+w=1.735u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -506,7 +506,7 @@ C {lab_pin.sym} 1200 4030 0 0 {name=l144 sig_type=std_logic lab=VSS}
 T {500 fF on SUM1 keeps OTA1's unity-gain loop of ph1 below its mirror pole at ss_cold} 1140 4050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 4000 0 0 {name=MNUGD
 l=0.3u
-w=2.5u
+w=1.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -516,10 +516,10 @@ C {lab_pin.sym} 620 3970 0 1 {name=l145 sig_type=std_logic lab=SUM1}
 C {lab_pin.sym} 580 4000 0 0 {name=l146 sig_type=std_logic lab=PH1EB}
 C {lab_pin.sym} 620 4030 0 1 {name=l147 sig_type=std_logic lab=SUM1}
 C {lab_pin.sym} 620 4000 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {half-size dummies on SUM1 take back the charge that each half of the unity-gain gate leaves there, at every VDDD} 540 4050 0 0 0.15 0.15 {}
+T {dummies on SUM1: PMOS half of the gate, NMOS 0.56 of it, which balances the 1.08 V corners against the 1.32 V ones} 540 4050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 4000 0 0 {name=MPUGD
 l=0.3u
-w=1.735u
+w=0.8675u
 ng=1
 m=1
 model=sg13_lv_pmos
