@@ -100,6 +100,9 @@ SWEEP_CORES ?= 2
 crossed: setup all
 	python3 -m scripts.crossed_table --cores $(SWEEP_CORES)
 
+# the set-point over 30 fixed-seed mismatch samples at tt level 4 and at the corner and level with the
+# largest error in the runs of the last make systematic, which must be there (up to 60 runs of about
+# 5 CPU-minutes)
 mismatch: setup all
 	python3 -m scripts.mismatch_table --cores $(SWEEP_CORES)
 

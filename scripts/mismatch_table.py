@@ -1,4 +1,4 @@
-"""Run the set-point bench over fixed-seed mismatch samples at tt and write doc/mismatch.md."""
+"""Run the set-point bench over fixed-seed mismatch samples at tt level 4 and at the worst systematic point, and write doc/mismatch.md."""
 
 import re
 import statistics
@@ -7,35 +7,65 @@ from pathlib import Path
 
 import numpy
 
-from scripts import sweep_runs
+from scripts import sweep_runs, systematic_table
 from scripts.results_table import limit_text, meets
 from scripts.sweep_runs import SweepError
 
 CONFIG = Path("sweeps/mismatch.toml")
 SIGN_OFF = Path("signoff/ranked_vset.toml")
 DOC = Path("doc/mismatch.md")
-OUT = Path("build/mismatch/runs")
+RUNS = Path("build/mismatch")
 BENCH = "setpoint"
 CORNER = "tt"
+LEVEL = 4
 SAMPLES = 30
 JUDGING_ROW = "function"
 FIGURE = "vset_offset_mv"
 FIGURES = [FIGURE, "vset_drift_mv", "ota1_input_mv", "ota2_input_mv"]
 
 
-def sample_point(sample):
-    return f"{CORNER} sample {sample}"
+def runs_folder(corner, level):
+    return RUNS / f"{corner}_level{level}"
 
 
-def collect(text, folder, samples):
+def sample_point(corner, level, sample):
+    """The point of one sample as signoff names it, such as 'tt level=4.0 sample 3'."""
+    return f"{systematic_table.point(corner, level)} sample {sample}"
+
+
+def command(corner, level, samples):
+    """The corner, samples and level that one point's sweep passes to signoff."""
+    return {"corners": [corner], "samples": samples, "at": f"level={level}"}
+
+
+def largest_systematic():
+    """The (corner, level) of the last `make systematic` whose FIGURE is furthest from zero, with that figure."""
+    log = Path(f"{systematic_table.OUT}.log")
+    if not log.is_file():
+        raise SweepError(f"{log} is missing, so the point with the largest systematic error is unknown (run make systematic first)")
+    corners = [corner["name"] for corner in sweep_runs.load_config(systematic_table.CONFIG).get("corner", [])]
+    runs = len(corners) * len(systematic_table.LEVELS)
+    values, failed = systematic_table.collect(log.read_text(), systematic_table.OUT, corners)
+    if failed:
+        (corner, level), reason = next(iter(failed.items()))
+        raise SweepError(f"{len(failed)} of {runs} systematic runs in {systematic_table.OUT} gave no figures "
+                         f"(first {corner} level {level}: {reason})")
+    if not values or len(values) < runs:
+        raise SweepError(f"the systematic runs in {systematic_table.OUT} gave {len(values)} of {runs} figures")
+    key = systematic_table.worst(values)
+    return key, values[key][FIGURE]
+
+
+def collect(text, folder, corner, level, samples):
     """{sample: {figure: value}} for the samples that ran, {sample: reason} for those that failed, and a doubt about the count."""
     outcomes = sweep_runs.read_outcomes(text)
-    fault = outcomes.get((BENCH, CORNER))
+    where = systematic_table.point(corner, level)
+    fault = outcomes.get((BENCH, where))
     if fault is None:
-        raise SweepError(f"the sweep printed nothing for {BENCH} at {CORNER}")
+        raise SweepError(f"the sweep printed nothing for {BENCH} at {where}")
     values, failed = {}, {}
     for sample in range(1, samples + 1):
-        run = Path(folder) / "spec" / BENCH / sweep_runs.folder_name(sample_point(sample))
+        run = Path(folder) / "spec" / BENCH / sweep_runs.folder_name(sample_point(corner, level, sample))
         try:
             error = sweep_runs.first_error(run)
             if error:
@@ -81,28 +111,20 @@ def summary(values, row):
     return lines
 
 
-def document(values, failed, row, samples, sweep_failure=""):
-    lines = [
-        "# Set-point under mismatch",
-        "",
-        "The function rows run without mismatch, while the offsets of both OTAs reach VSET through the biquad. "
-        f"We run the set-point bench (benches/setpoint.sp) at level 4, with the DAC node fed 40 uA from the bench into rdac, over {samples} fixed-seed mismatch samples at tt. "
-        "The bench holds the bias mirror, the clock generator, the switched-capacitor network, both OTAs and the VSET filter with 2 pF on VSET, "
-        "and starts from a supply ramp.",
-        "",
-        f"{FIGURE} is VSET less the DAC node less 0.3 V, each averaged over the last 8 clock cycles of 72 (32 to 36 us). "
-        "vset_drift_mv is its change from the 8 cycles before, which shows how far VSET still is from rest at the end of the run. "
-        "ota1_input_mv and ota2_input_mv are each OTA's summing node less VCM late in both phases, which is the OTA's input error. "
-        f"The worst sample is judged in magnitude against the {JUDGING_ROW} row of {SIGN_OFF} ({limit_text(row)}).",
-        *sweep_runs.opening("scripts/mismatch_table.py", "mismatch", f"signoff sim of {CONFIG}", OUT),
-    ]
+def section(corner, level, values, failed, row, samples, commit="", sweep_failure=""):
+    """The part of the document for one point, under its own heading."""
+    options = command(corner, level, samples)
+    how = f"signoff sim of {CONFIG} with --corner {corner} --samples {options['samples']} --at {options['at']}"
+    lines = sweep_runs.opening("scripts/mismatch_table.py", "mismatch", how, runs_folder(corner, level), commit)
     if sweep_failure:
         lines += [f"The sweep failed: {sweep_failure}", ""]
     if values:
         found = worst([figures[FIGURE] for figures in values.values()])
         verdict = "meets" if meets(row, abs(found)) else "misses"
+        misses = sum(not meets(row, abs(figures[FIGURE])) for figures in values.values())
         lines += [
-            f"{len(values)} of {samples} samples ran. The worst set-point error is {found:.4g} mV, which {verdict} the {JUDGING_ROW} row.",
+            f"{len(values)} of {samples} samples ran and {misses} of them miss the {JUDGING_ROW} row. "
+            f"The worst set-point error is {found:.4g} mV, which {verdict} the {JUDGING_ROW} row.",
             "",
             *summary(values, row),
         ]
@@ -126,23 +148,82 @@ def document(values, failed, row, samples, sweep_failure=""):
             cells = ["run failed"] + [""] * (len(FIGURES) - 1)
         lines.append(f"| {sample} | " + " | ".join(cells) + " |")
     lines += sweep_runs.failed_runs(failed, lambda sample: f"sample {sample}")
+
+    # one level down, under the point's heading
+    return ["", f"## {corner} at level {level}", *("#" + line if line.startswith("## ") else line for line in lines)]
+
+
+def choice(largest):
+    """The sentences that say which points are run and why."""
+    (corner, level), offset = largest
+    if (corner, level) == (CORNER, LEVEL):
+        return (f"The largest systematic error in the runs of the last make systematic ({systematic_table.OUT}, described in Systematic set-point) "
+                f"is {offset:.3g} mV, at {CORNER} at level {LEVEL} itself, so no second point is run.")
+    return (f"The second point is {corner} at level {level}, the corner and level with the largest systematic error in the runs of the last make systematic "
+            f"({offset:.3g} mV in {systematic_table.OUT}, described in Systematic set-point). Mismatch there adds to the most error without it.")
+
+
+def document(results, row, samples, largest):
+    """results holds (corner, level, values, failed, commit, sweep_failure) for each point, tt at level 4 first."""
+    points = " and ".join(f"{corner} at level {level}" for corner, level, *_ in results)
+    lines = [
+        "# Set-point under mismatch",
+        "",
+        "The function rows run without mismatch, while the offsets of both OTAs reach VSET through the biquad. "
+        f"We run the set-point bench (benches/setpoint.sp) over {samples} fixed-seed mismatch samples at {points}, "
+        "with the DAC node fed 10 uA a unit from the bench into rdac. "
+        "The bench holds the bias mirror, the clock generator, the switched-capacitor network, both OTAs and the VSET filter with 2 pF on VSET, "
+        "and starts from a supply ramp. " + choice(largest),
+        "",
+        f"{FIGURE} is VSET less the DAC node less 0.3 V, each averaged over the last 8 clock cycles of 72 (32 to 36 us). "
+        "vset_drift_mv is its change from the 8 cycles before, which shows how far VSET still is from rest at the end of the run. "
+        "ota1_input_mv and ota2_input_mv are each OTA's summing node less VCM late in both phases, which is the OTA's input error. "
+        f"Every sample of each point is judged in magnitude against the {JUDGING_ROW} row of {SIGN_OFF} ({limit_text(row)}).",
+    ]
+    for corner, level, values, failed, commit, sweep_failure in results:
+        lines += section(corner, level, values, failed, row, samples, commit, sweep_failure)
     return "\n".join(lines) + "\n"
 
 
 def main(arguments=None):
-    options = sweep_runs.options(__doc__, "build/mismatch", arguments)
+    options = sweep_runs.options(__doc__, str(RUNS), arguments)
 
     row = sweep_runs.rows_by_name(sweep_runs.load_config(SIGN_OFF)).get(JUDGING_ROW)
     if row is None:
         raise SystemExit(f"{SIGN_OFF} has no row {JUDGING_ROW}")
-    text = Path(f"{OUT}.log").read_text() if options.write_only else sweep_runs.sweep(CONFIG, [BENCH], OUT, options.cores, samples=SAMPLES)
+    corners = [corner["name"] for corner in sweep_runs.load_config(CONFIG).get("corner", [])]
     try:
-        values, failed, sweep_failure = collect(text, OUT, SAMPLES)
+        largest = largest_systematic()
     except SweepError as error:
-        values, failed, sweep_failure = {}, {}, str(error)
-    DOC.write_text(document(values, failed, row, SAMPLES, sweep_failure))
-    print(f"{DOC}: {len(values)} of {SAMPLES} samples gave figures" + (f"; {sweep_failure}" if sweep_failure else ""))
-    return 1 if failed or sweep_failure or len(values) < SAMPLES else 0
+        raise SystemExit(f"mismatch_table: {error}") from error
+    points = list(dict.fromkeys([(CORNER, LEVEL), largest[0]]))
+    if unknown := [corner for corner, _ in points if corner not in corners]:
+        raise SystemExit(f"{CONFIG} has no corner {unknown[0]}")
+
+    results = []
+    for corner, level in points:
+        out = runs_folder(corner, level)
+        if options.write_only:
+            log = Path(f"{out}.log")
+            if not log.is_file():
+                raise SystemExit(f"mismatch_table: {log} is missing, so there are no runs at {corner} level {level} to write from (run make mismatch)")
+            text = log.read_text()
+        else:
+            text = sweep_runs.sweep(CONFIG, [BENCH], out, options.cores, **command(corner, level, SAMPLES))
+        try:
+            commit = sweep_runs.commit_of(out)
+        except SweepError as error:
+            raise SystemExit(f"mismatch_table: {error}") from error
+        try:
+            values, failed, sweep_failure = collect(text, out, corner, level, SAMPLES)
+        except SweepError as error:
+            values, failed, sweep_failure = {}, {}, str(error)
+        results.append((corner, level, values, failed, commit, sweep_failure))
+
+    DOC.write_text(document(results, row, SAMPLES, largest))
+    for corner, level, values, failed, commit, sweep_failure in results:
+        print(f"{DOC}: {len(values)} of {SAMPLES} samples gave figures at {corner} level {level}" + (f"; {sweep_failure}" if sweep_failure else ""))
+    return 1 if any(failed or sweep_failure or len(values) < SAMPLES for _, _, values, failed, _, sweep_failure in results) else 0
 
 
 if __name__ == "__main__":

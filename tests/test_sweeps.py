@@ -1,4 +1,5 @@
 import os
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -168,9 +169,47 @@ def test_sweeps_simulate_what_the_sign_off_simulates():
 FUNCTION = {"name": "function", "figure": "step.vset_track_mv", "max": 5, "unit": "mV"}
 
 
-def write_sample(root, sample, offset, drift=0.01, ota1=0.3, ota2=-0.2):
+def write_sample(root, sample, offset, corner="tt", level=4, drift=0.01, ota1=0.3, ota2=-0.2):
     log = f"vset_offset_mv = {offset}\nvset_drift_mv = {drift}\nota1_input_mv = {ota1}\nota2_input_mv = {ota2}\n"
-    return write_run(root, "setpoint", mismatch_table.sample_point(sample), log)
+    return write_run(root, "setpoint", mismatch_table.sample_point(corner, level, sample), log)
+
+
+def write_point(corner, level, offsets, commit="abc1234"):
+    out = mismatch_table.runs_folder(corner, level)
+    for sample, offset in enumerate(offsets, 1):
+        write_sample(out, sample, offset, corner, level)
+    Path(f"{out}.log").write_text(f"setpoint {systematic_table.point(corner, level)} mismatch: vset_offset_mv=0.1..0.2(sigma 0.05)\n")
+    if commit:
+        Path(f"{out}.commit").write_text(commit + "\n")
+    return out
+
+
+def write_systematic(root, monkeypatch, offsets):
+    """Runs of make systematic at 0.1 mV, but for the offsets given by (corner, level)."""
+    out = root / "systematic" / "runs"
+    monkeypatch.setattr(systematic_table, "OUT", out)
+    corners = [corner["name"] for corner in sweep_runs.load_config(systematic_table.CONFIG)["corner"]]
+    for corner in corners:
+        for level in systematic_table.LEVELS:
+            write_level(out, corner, level, offsets.get((corner, level), 0.1))
+    Path(f"{out}.log").write_text(printed_levels(corners))
+    return out
+
+
+@pytest.fixture
+def mismatch_files(tmp_path, monkeypatch):
+    monkeypatch.setattr(mismatch_table, "RUNS", tmp_path / "mismatch")
+    monkeypatch.setattr(mismatch_table, "DOC", tmp_path / "mismatch.md")
+    monkeypatch.setattr(mismatch_table, "SAMPLES", 3)
+    return tmp_path
+
+
+def test_a_sample_is_named_as_signoff_names_it():
+    assert mismatch_table.sample_point("ff_hot", 0, 3) == "ff_hot level=0.0 sample 3"
+    assert sweep_runs.folder_name(mismatch_table.sample_point("ff_hot", 0, 3)) == "ff_hot_level_0.0_sample_3"
+    assert str(mismatch_table.runs_folder("ff_hot", 0)) == "build/mismatch/ff_hot_level0"
+    outcomes = sweep_runs.read_outcomes("setpoint ff_hot level=0.0 mismatch: vset_offset_mv=-1..2(sigma 1.1)\n")
+    assert outcomes == {("setpoint", "ff_hot level=0.0"): ""}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -179,50 +218,62 @@ def test_the_worst_sample_is_the_largest_magnitude(order):
     assert mismatch_table.worst([3.2, -1.5][::order]) == 3.2
 
 
+@pytest.mark.parametrize("first, second", [(-2.5, 1.75), (1.75, -2.5), (2.5, -1.75), (-1.75, 2.5)])
+def test_the_second_point_has_the_largest_systematic_error(tmp_path, monkeypatch, first, second):
+    write_systematic(tmp_path, monkeypatch, {("ss_cold", 0): first, ("ff_hot", 8): second})
+    point, offset = mismatch_table.largest_systematic()
+    assert abs(offset) == 2.5
+    assert (point, offset) == ((("ss_cold", 0), first) if abs(first) > abs(second) else (("ff_hot", 8), second))
+
+
 def test_mismatch_figures_of_known_samples(tmp_path):
     for sample, offset in ((1, 1.0), (2, -2.0), (3, 4.0)):
         write_sample(tmp_path, sample, offset)
-    values, failed, doubt = mismatch_table.collect("setpoint tt mismatch: vset_offset_mv=-2..4(sigma 3.06)\n", tmp_path, 3)
-    assert failed == {}
-    text = mismatch_table.document(values, failed, FUNCTION, 3)
+    values, failed, doubt = mismatch_table.collect("setpoint tt level=4.0 mismatch: vset_offset_mv=-2..4(sigma 3.06)\n", tmp_path, "tt", 4, 3)
+    assert failed == {} and doubt == ""
+    text = "\n".join(mismatch_table.section("tt", 4, values, failed, FUNCTION, 3))
     assert "| vset_offset_mv | 1 | 3 | 4 | at most 5 mV in magnitude |" in text
-    assert "which meets the function row" in text
+    assert "3 of 3 samples ran and 0 of them miss the function row. The worst set-point error is 4 mV, which meets the function row." in text
 
 
 def test_a_mismatch_miss_is_marked(tmp_path):
-    write_sample(tmp_path, 1, 0.5)
-    write_sample(tmp_path, 2, -6.25)
-    values, failed, doubt = mismatch_table.collect("setpoint tt mismatch: vset_offset_mv=-6.25..0.5(sigma 4.77)\n", tmp_path, 2)
-    text = mismatch_table.document(values, failed, FUNCTION, 2)
-    assert "| 2 | -6.25 (miss) |" in text
-    assert "The worst set-point error is -6.25 mV, which misses the function row." in text
+    write_sample(tmp_path, 1, 0.5, "ss_hot", 8)
+    write_sample(tmp_path, 2, -6.25, "ss_hot", 8)
+    values, failed, doubt = mismatch_table.collect("setpoint ss_hot level=8.0 mismatch: vset_offset_mv=-6.25..0.5(sigma 4.77)\n", tmp_path, "ss_hot", 8, 2)
+    text = "\n".join(mismatch_table.section("ss_hot", 8, values, failed, FUNCTION, 2))
+    assert "| 1 | 0.5 |" in text and "| 2 | -6.25 (miss) |" in text
+    assert "1 of them miss the function row. The worst set-point error is -6.25 mV, which misses the function row." in text
 
 
 def test_a_failed_sample_is_written_as_a_failure(tmp_path):
     write_sample(tmp_path, 1, 0.5)
-    write_run(tmp_path, "setpoint", mismatch_table.sample_point(2), "doAnalyses: TRAN:  Timestep too small\n")
+    write_run(tmp_path, "setpoint", mismatch_table.sample_point("tt", 4, 2), "doAnalyses: TRAN:  Timestep too small\n")
     write_sample(tmp_path, 3, 0.7)
-    values, failed, doubt = mismatch_table.collect("setpoint tt mismatch: 1 of 3 runs failed: ngspice: Timestep too small; see x\n", tmp_path, 3)
+    values, failed, doubt = mismatch_table.collect("setpoint tt level=4.0 mismatch: 1 of 3 runs failed: ngspice: Timestep too small; see x\n",
+                                                   tmp_path, "tt", 4, 3)
     assert sorted(values) == [1, 3] and list(failed) == [2]
-    text = mismatch_table.document(values, failed, FUNCTION, 3)
+    text = "\n".join(mismatch_table.section("tt", 4, values, failed, FUNCTION, 3))
     assert "| 2 | run failed |" in text and "- sample 2: doAnalyses" in text
 
 
 @pytest.mark.parametrize("log", ["vset_offset_mv = x\n", ""])
 def test_a_garbled_or_missing_sample_figure_fails(tmp_path, log):
     write_sample(tmp_path, 1, 0.5)
-    write_run(tmp_path, "setpoint", mismatch_table.sample_point(2), log)
-    values, failed, doubt = mismatch_table.collect("setpoint tt mismatch: vset_offset_mv=0.5\n", tmp_path, 2)
+    write_run(tmp_path, "setpoint", mismatch_table.sample_point("tt", 4, 2), log)
+    values, failed, doubt = mismatch_table.collect("setpoint tt level=4.0 mismatch: vset_offset_mv=0.5\n", tmp_path, "tt", 4, 2)
     assert list(values) == [1] and list(failed) == [2]
 
 
 def test_failures_that_the_logs_do_not_show_fail_the_sweep(tmp_path):
     write_sample(tmp_path, 1, 0.5)
     write_sample(tmp_path, 2, 0.6)
-    values, failed, doubt = mismatch_table.collect("setpoint tt mismatch: 1 of 2 runs failed: the measure x found nothing\n", tmp_path, 2)
+    values, failed, doubt = mismatch_table.collect("setpoint tt level=4.0 mismatch: 1 of 2 runs failed: the measure x found nothing\n",
+                                                   tmp_path, "tt", 4, 2)
     assert len(values) == 2 and failed == {} and "do not show" in doubt
     with pytest.raises(SweepError):
-        mismatch_table.collect("Not a sign-off.\n", tmp_path, 2)
+        mismatch_table.collect("Not a sign-off.\n", tmp_path, "tt", 4, 2)
+    with pytest.raises(SweepError):
+        mismatch_table.collect("setpoint tt mismatch: vset_offset_mv=0.5\n", tmp_path, "tt", 4, 2)
 
 
 def test_the_fit_recovers_known_gains():
@@ -233,6 +284,92 @@ def test_the_fit_recovers_known_gains():
     assert fit["gain1"] == pytest.approx(4.5) and fit["gain2"] == pytest.approx(-2.0) and fit["constant"] == pytest.approx(0.3)
     assert fit["rest"] == pytest.approx(0, abs=1e-9)
     assert mismatch_table.contributions(dict(list(values.items())[:3])) is None
+
+
+def test_the_document_judges_both_points(mismatch_files, monkeypatch):
+    write_systematic(mismatch_files, monkeypatch, {("ff_hot", 0): 3.5, ("ss_hot", 8): -2.35})
+    write_point("tt", 4, (1.0, -2.0, 4.0), "abc1234")
+    write_point("ff_hot", 0, (0.5, -6.25, 2.0), "def5678 with uncommitted changes")
+    assert mismatch_table.main(["--write-only"]) == 0
+    text = (mismatch_files / "mismatch.md").read_text()
+    assert "samples at tt at level 4 and ff_hot at level 0" in text
+    assert "The second point is ff_hot at level 0, the corner and level with the largest systematic error in the runs of the last make systematic (3.5 mV" in text
+    typical, worst = text.split("\n## ff_hot at level 0\n")
+    assert "\n## tt at level 4\n" in typical and "\n### Result\n" in typical and "\n### Result\n" in worst
+    assert "--corner tt --samples 3 --at level=4 on commit abc1234, runs in" in typical
+    assert "--corner ff_hot --samples 3 --at level=0 on commit def5678 with uncommitted changes, runs in" in worst
+    assert "| vset_offset_mv | 1 | 3 | 4 | at most 5 mV in magnitude |" in typical
+    assert "| vset_offset_mv | -1.25 | 4.39 | -6.25 | at most 5 mV in magnitude |" in worst
+    assert all(line in typical for line in ("| 1 | 1 |", "| 2 | -2 |", "| 3 | 4 |"))
+    assert all(line in worst for line in ("| 1 | 0.5 |", "| 2 | -6.25 (miss) |", "| 3 | 2 |"))
+    assert "0 of them miss" in typical and "1 of them miss" in worst and text.count("(miss)") == 1
+
+
+def test_a_failed_sample_fails_the_sweep(mismatch_files, monkeypatch):
+    write_systematic(mismatch_files, monkeypatch, {("ss_cold", 8): -1.2})
+    write_point("tt", 4, (1.0, -2.0, 4.0))
+    out = write_point("ss_cold", 8, (0.5, 0.6))
+    write_run(out, "setpoint", mismatch_table.sample_point("ss_cold", 8, 3), "doAnalyses: TRAN:  Timestep too small\n")
+    assert mismatch_table.main(["--write-only"]) == 1
+    worst = (mismatch_files / "mismatch.md").read_text().split("\n## ss_cold at level 8\n")[1]
+    assert "| 3 | run failed |" in worst and "- sample 3: doAnalyses" in worst and "2 of 3 samples ran" in worst
+
+
+def test_tt_level_4_alone_when_it_is_the_worst(mismatch_files, monkeypatch):
+    write_systematic(mismatch_files, monkeypatch, {("tt", 4): -3.0, ("ff_hot", 0): 2.5})
+    write_point("tt", 4, (1.0, -2.0, 4.0))
+    assert mismatch_table.main(["--write-only"]) == 0
+    text = (mismatch_files / "mismatch.md").read_text()
+    assert "is -3 mV, at tt at level 4 itself, so no second point is run." in text
+    assert text.count("\n## ") == 1 and "\n## tt at level 4\n" in text
+
+
+@pytest.mark.parametrize("fault", ["no log", "no runs", "failed level", "failed print"])
+def test_without_all_the_systematic_runs_no_sweep_starts(mismatch_files, monkeypatch, fault):
+    out = write_systematic(mismatch_files, monkeypatch, {("ff_hot", 0): 3.5})
+    if fault == "no log":
+        Path(f"{out}.log").unlink()
+    elif fault == "no runs":
+        shutil.rmtree(out)
+    elif fault == "failed level":
+        (out / "spec" / "setpoint" / "ss_cold_level_4.0" / "run.log").write_text("doAnalyses: TRAN:  Timestep too small\nvset_offset_mv = 9\n")
+    else:
+        Path(f"{out}.log").write_text(printed_levels(["tt", "ss_cold", "ss_hot", "ff_cold"]) + "setpoint ff_hot level=8.0: ngspice failed\n")
+    fake_signoff(mismatch_files, monkeypatch, f"touch {mismatch_files}/ran\n")
+    with pytest.raises(SystemExit, match="make systematic" if fault == "no log" else "systematic runs"):
+        mismatch_table.main([])
+    assert not (mismatch_files / "ran").exists()
+
+
+@pytest.mark.parametrize("missing", ["commit", "log"])
+def test_runs_without_their_commit_or_log_fail(mismatch_files, monkeypatch, missing):
+    write_systematic(mismatch_files, monkeypatch, {("ff_hot", 0): 3.5})
+    write_point("tt", 4, (1.0, -2.0, 4.0))
+    out = write_point("ff_hot", 0, (0.5, 0.6, 0.7), commit="")
+    if missing == "log":
+        Path(f"{out}.commit").write_text("abc1234\n")
+        Path(f"{out}.log").unlink()
+    with pytest.raises(SystemExit, match=f"ff_hot_level0.{missing}"):
+        mismatch_table.main(["--write-only"])
+
+
+def test_each_point_is_its_own_sweep(mismatch_files, monkeypatch):
+    monkeypatch.setattr(mismatch_table, "SAMPLES", 30)
+    monkeypatch.setattr(sweep_runs, "source_commit", lambda: "abc1234")
+    write_systematic(mismatch_files, monkeypatch, {("ff_hot", 0): 3.5})
+    fake_signoff(mismatch_files, monkeypatch, 'echo "$@"\n')
+    assert mismatch_table.main([]) == 1
+    for corner, level in (("tt", 4), ("ff_hot", 0)):
+        out = mismatch_table.runs_folder(corner, level)
+        assert Path(f"{out}.log").read_text() == f"sim sweeps/mismatch.toml setpoint -j 2 --out {out} --corner {corner} --samples 30 --at level={level}\n"
+        assert sweep_runs.commit_of(out) == "abc1234"
+    text = (mismatch_files / "mismatch.md").read_text()
+    assert "The sweep failed: the sweep printed nothing for setpoint at ff_hot level=0.0" in text
+
+
+def test_mismatch_runs_at_the_systematic_corners():
+    corners = tomllib.loads(Path("sweeps/mismatch.toml").read_text())["corner"]
+    assert corners == tomllib.loads(Path("sweeps/systematic.toml").read_text())["corner"]
 
 
 def fake_signoff(tmp_path, monkeypatch, script):
