@@ -14,9 +14,10 @@ DATASHEET = Path("doc/datasheet.md")
 CONFIGS = ["signoff/ranked_vset.limits.toml", "signoff/ranked_vset.toml"]
 
 SEQUENCES = {
-    "sequence_analog_first": "VDDA first, VDDD 6 us later",
-    "sequence_logic_first": "VDDD first, VDDA 6 us later",
+    "sequence_analog_first": "VDDA first",
+    "sequence_logic_first": "VDDD first",
 }
+SEQUENCE_CORNERS = ("tt", "ss_cold")
 SEQUENCE_FIGURES = [
     ("vset_absent_v", "VSET, mean while one supply is absent", "V"),
     ("vset_absent_max_v", "VSET, highest while one supply is absent", "V"),
@@ -24,8 +25,12 @@ SEQUENCE_FIGURES = [
     ("dac_absent_max_v", "DAC node, highest while one supply is absent", "V"),
     ("idda_absent_ua", "VDDA current while one supply is absent", "uA"),
     ("iddd_absent_ua", "VDDD current while one supply is absent", "uA"),
-    ("vset_valid_us", "VSET within 2 mV of its final value, from the release of RST_N", "us"),
+    ("dac_start_us", "DAC node leaves level 0, from the release of RST_N", "us"),
+    ("vset_interval_max_v", "VSET, highest while the start-up interval holds level 0", "V"),
+    ("vset_step_peak_v", "VSET, highest in the level 0 to 8 step after the interval", "V"),
     ("vset_peak_v", "VSET, highest after RST_N is released", "V"),
+    ("vset_bound_margin_mv", "Bound (step peak plus 5 mV) less the highest VSET after RST_N", "mV"),
+    ("vset_valid_us", "VSET within 2 mV of its final value, from the release of RST_N", "us"),
     ("vset_final_v", "VSET, final (code 8)", "V"),
 ]
 
@@ -80,34 +85,37 @@ def figures_table(rows, values, run_name):
 
 
 def sequence_runs(folder):
-    """{bench: {figure: value}} of the runs that gave every figure, and {bench: reason} of the others."""
+    """{(corner, bench): {figure: value}} of the runs that gave every figure, and {(corner, bench): reason} of the others."""
     found, failed = {}, {}
-    for name in SEQUENCES:
-        run = Path(folder) / "spec" / name / "tt"
-        try:
-            error = sweep_runs.first_error(run)
-            if error:
-                raise SweepError(error)
-            found[name] = {figure: sweep_runs.printed(run, figure) for figure, _, _ in SEQUENCE_FIGURES}
-        except SweepError as error:
-            failed[name] = str(error)
+    for corner in SEQUENCE_CORNERS:
+        for name in SEQUENCES:
+            run = Path(folder) / "spec" / name / corner
+            try:
+                error = sweep_runs.first_error(run)
+                if error:
+                    raise SweepError(error)
+                found[(corner, name)] = {figure: sweep_runs.printed(run, figure) for figure, _, _ in SEQUENCE_FIGURES}
+            except SweepError as error:
+                failed[(corner, name)] = str(error)
     return found, failed
 
 
 def sequence_table(folder):
     found, failed = sequence_runs(folder)
-    names = list(SEQUENCES)
+    keys = [(corner, name) for corner in SEQUENCE_CORNERS for name in SEQUENCES]
     lines = [
-        f"From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `{folder}`), schematic with the extracted array, code 8, 2 pF on VSET.",
+        f"From `signoff sim sweeps/sequence.toml` at {' and '.join(SEQUENCE_CORNERS)} (`make sequence`, runs in `{folder}`), "
+        "schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. "
+        "The second supply ramps 6 us after the first and RST_N rises 1 us after it.",
         "",
-        "| figure | " + " | ".join(SEQUENCES[name] for name in names) + " | unit |",
-        "|---|" + "---|" * len(names) + "---|",
+        "| figure | " + " | ".join(f"{corner}, {SEQUENCES[name]}" for corner, name in keys) + " | unit |",
+        "|---|" + "---|" * len(keys) + "---|",
     ]
     for figure, words, unit in SEQUENCE_FIGURES:
-        cells = [f"{found[name][figure]:.4g}" if name in found else "run failed" for name in names]
+        cells = [f"{found[key][figure]:.4g}" if key in found else "run failed" for key in keys]
         lines.append(f"| {words} | " + " | ".join(cells) + f" | {unit} |")
-    for name, reason in failed.items():
-        lines.append(f"\nThe run {name} failed: {reason}")
+    for (corner, name), reason in failed.items():
+        lines.append(f"\nThe run {name} at {corner} failed: {reason}")
     return "\n".join(lines), failed
 
 
@@ -135,8 +143,8 @@ def main(arguments):
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     DATASHEET.write_text(text)
-    for name, reason in failed.items():
-        print(f"datasheet: the sequencing run {name} failed: {reason}", file=sys.stderr)
+    for (corner, name), reason in failed.items():
+        print(f"datasheet: the sequencing run {name} at {corner} failed: {reason}", file=sys.stderr)
     return 1 if failed else 0
 
 

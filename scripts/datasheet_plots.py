@@ -80,7 +80,7 @@ def levels(folder, path, title):
 
 
 def sequence(folders, path, title):
-    figure, axes = plt.subplots(len(folders), 1, figsize=(SIZE[0], SIZE[1] * 1.5), sharex=True)
+    figure, axes = plt.subplots(len(folders), 1, figsize=(SIZE[0], SIZE[1] * 0.75 * len(folders)), sharex=True)
     for axis, (label, folder) in zip(axes, folders.items()):
         time, (vset, dac, _, _) = waves.read_wrdata(folder / "sequence.dat", 4)
         axis.plot(1e6 * time, vset, label="VSET")
@@ -106,9 +106,10 @@ def main(arguments):
         ripple(options.run / "ripple" / "tt", "doc/vset_ripple.png", f"VSET ripple, codes 4 and 5, {where}")
         psrr(options.run / "psrr" / "tt", "doc/psrr_tones.png", f"VSET with 50 mV at 1.5 MHz on VDDA, {where}")
         levels(options.run / "levels" / "tt", "doc/dac_levels.png", f"DAC-node levels 0 to 8, {where}")
-        sequence({"VDDA first, VDDD from 6 us": options.sequence / "spec" / "sequence_analog_first" / "tt",
-                  "VDDD first, VDDA from 6 us": options.sequence / "spec" / "sequence_logic_first" / "tt"},
-                 "doc/sequence.png", "power-up with code 8, tt, schematic with the extracted array")
+        sequence({f"{order}, {corner}": options.sequence / "spec" / bench / corner
+                  for corner in ("tt", "ss_cold")
+                  for bench, order in (("sequence_analog_first", "VDDA first, VDDD from 6 us"), ("sequence_logic_first", "VDDD first, VDDA from 6 us"))},
+                 "doc/sequence.png", "power-up with code 8, product logic (start-up interval 48 cycles), schematic with the extracted array")
     except (OSError, waves.MeasureError) as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1

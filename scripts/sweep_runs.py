@@ -87,8 +87,30 @@ def first_error(folder):
     return ""
 
 
+def source_commit():
+    """The commit that a sweep simulates, and whether tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SweepError(f"git cannot name the commit: {error}") from error
+    if not head:
+        raise SweepError("git named no commit")
+    return head + (" with uncommitted changes" if changed else "")
+
+
+def commit_of(out):
+    """The commit written beside a sweep's runs when it started."""
+    path = Path(f"{out}.commit")
+    if not path.is_file() or not path.read_text().strip():
+        raise SweepError(f"{path} is missing or empty, so the runs cannot be named")
+    return path.read_text().strip()
+
+
 def sweep(config, benches, out, cores, corners=None, samples=None, at=None):
     """Run `signoff sim` and keep what it printed beside its folder, which signoff empties first."""
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(f"{out}.commit").write_text(source_commit() + "\n")
     command = ["signoff", "sim", str(config), *benches, "-j", str(cores), "--out", str(out)]
     if corners:
         command += ["--corner", ",".join(corners)]
@@ -121,7 +143,8 @@ def failed_runs(failed, name):
     return ["", "## Failed runs", ""] + ([f"- {name(key)}: {reason}" for key, reason in sorted(failed.items())] or ["None."])
 
 
-def opening(script, target, command, out):
+def opening(script, target, command, out, commit=""):
     """The lines that say how a sweep's document was made, up to its result heading."""
-    return ["", f"This file is written by {script}, which `make {target}` runs ({command}, runs in {out}). "
+    source = f" on commit {commit}" if commit else ""
+    return ["", f"This file is written by {script}, which `make {target}` runs ({command}{source}, runs in {out}). "
             "Every figure is from the schematic with estimated wire loads.", "", "## Result", ""]

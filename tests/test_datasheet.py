@@ -66,17 +66,20 @@ def test_garbled_value_fails(tmp_path):
 
 def test_a_missing_sequencing_run_is_written_as_failed(tmp_path):
     table, failed = datasheet.sequence_table(tmp_path)
-    assert set(failed) == set(datasheet.SEQUENCES)
+    assert set(failed) == {(corner, name) for corner in datasheet.SEQUENCE_CORNERS for name in datasheet.SEQUENCES}
     assert "run failed" in table
 
 
 def test_sequencing_figures_are_read_from_the_post_log(tmp_path):
-    for name in datasheet.SEQUENCES:
-        run = tmp_path / "spec" / name / "tt"
-        run.mkdir(parents=True)
-        (run / "run.log").write_text("ngspice done\n")
-        (run / "post.log").write_text("".join(f"{figure} = {index + 0.5}\n" for index, (figure, _, _) in enumerate(datasheet.SEQUENCE_FIGURES)))
+    for corner in datasheet.SEQUENCE_CORNERS:
+        for name in datasheet.SEQUENCES:
+            run = tmp_path / "spec" / name / corner
+            run.mkdir(parents=True)
+            (run / "run.log").write_text("ngspice done\n")
+            (run / "post.log").write_text("".join(f"{figure} = {index + 0.5}\n" for index, (figure, _, _) in enumerate(datasheet.SEQUENCE_FIGURES)))
+    (tmp_path / "spec" / "sequence_logic_first" / "ss_cold" / "post.log").write_text("vset_valid_us = 9\n")
     table, failed = datasheet.sequence_table(tmp_path)
-    assert not failed
+    assert list(failed) == [("ss_cold", "sequence_logic_first")]
     valid = [figure for figure, _, _ in datasheet.SEQUENCE_FIGURES].index("vset_valid_us")
-    assert f"| {valid + 0.5:g} | {valid + 0.5:g} | us |" in table
+    assert f"| {valid + 0.5:g} | {valid + 0.5:g} | {valid + 0.5:g} | run failed | us |" in table
+    assert "| figure | tt, VDDA first | tt, VDDD first | ss_cold, VDDA first | ss_cold, VDDD first | unit |" in table

@@ -388,6 +388,23 @@ def test_a_sweep_keeps_what_signoff_printed(tmp_path, monkeypatch):
     assert (tmp_path / "build" / "blocks.log").read_text() == text
 
 
+def test_a_sweep_names_the_commit_it_simulates(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, 'echo "driver tt: both_off_ns=0"\n')
+    monkeypatch.setattr(sweep_runs, "source_commit", lambda: "abc1234 with uncommitted changes")
+    out = tmp_path / "build" / "blocks"
+    sweep_runs.sweep("sweeps/crossed.toml", ["driver"], out, 2)
+    assert sweep_runs.commit_of(out) == "abc1234 with uncommitted changes"
+    assert "on commit abc1234 with uncommitted changes, runs in" in " ".join(sweep_runs.opening("s.py", "t", "c", out, "abc1234 with uncommitted changes"))
+
+
+@pytest.mark.parametrize("content", [None, "", "\n"])
+def test_runs_without_their_commit_fail(tmp_path, content):
+    if content is not None:
+        (tmp_path / "runs.commit").write_text(content)
+    with pytest.raises(sweep_runs.SweepError):
+        sweep_runs.commit_of(tmp_path / "runs")
+
+
 def test_a_sweep_passes_its_points_on(tmp_path, monkeypatch):
     fake_signoff(tmp_path, monkeypatch, 'echo "$@"\n')
     text = sweep_runs.sweep("sweeps/systematic.toml", ["setpoint"], tmp_path / "runs", 3, at="level=0,4,8")
