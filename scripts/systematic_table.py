@@ -48,7 +48,7 @@ def worst(values):
     return max(values, key=lambda key: abs(values[key][FIGURE]))
 
 
-def document(values, failed, corners, sweep_failure=""):
+def document(values, failed, corners, sweep_failure="", commit=""):
     lines = [
         "# Systematic set-point",
         "",
@@ -58,7 +58,7 @@ def document(values, failed, corners, sweep_failure=""):
         "and vset_drift_mv is its change from the 8 cycles before. "
         f"What is left without mismatch comes from the charges that the switches leave on SUM1, B1 and OUT1 and from the OTAs' finite gain, "
         f"and the set-point budget holds it within {BUDGET_MV:g} mV at every level and corner.",
-        *sweep_runs.opening("scripts/systematic_table.py", "systematic", f"signoff sim of {CONFIG} with --at level=0,4,8", OUT),
+        *sweep_runs.opening("scripts/systematic_table.py", "systematic", f"signoff sim of {CONFIG} with --at level=0,4,8", OUT, commit),
     ]
     if sweep_failure:
         lines += [f"The sweep failed: {sweep_failure}", ""]
@@ -97,11 +97,15 @@ def main(arguments=None):
     at = "level=" + ",".join(str(level) for level in LEVELS)
     text = Path(f"{OUT}.log").read_text() if options.write_only else sweep_runs.sweep(CONFIG, [BENCH], OUT, options.cores, at=at)
     try:
+        commit = sweep_runs.commit_of(OUT)
+    except SweepError as error:
+        raise SystemExit(str(error)) from error
+    try:
         values, failed = collect(text, OUT, corners)
         sweep_failure = ""
     except SweepError as error:
         values, failed, sweep_failure = {}, {}, str(error)
-    DOC.write_text(document(values, failed, corners, sweep_failure))
+    DOC.write_text(document(values, failed, corners, sweep_failure, commit))
     runs = len(corners) * len(LEVELS)
     print(f"{DOC}: {len(values)} of {runs} runs gave figures" + (f"; {sweep_failure}" if sweep_failure else ""))
     return 1 if failed or sweep_failure or len(values) < runs else 0
