@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was built. Its cases were worked out by hand, step by step, and nothing was simulated. A second reading of the plan added case S1, a reading of the landed chain (its netlists, decks and waveforms) added cases B1 to B5, a reading of the revised CI budget added case C3, and a reading of the set-point revision (correlated double sampling around OTA1) added cases C1, C2 and C4. Each finding below has its fix and the bench or run that covers it. Where that bench is not built yet, the row says so and the item is on ``signoff/pending``.
+The plan was read against the specification before any circuit was built. Its cases were worked out by hand, step by step, and nothing was simulated. A second reading of the plan added case S1, a reading of the landed chain (its netlists, decks and waveforms) added cases B1 to B5, a reading of the revised CI budget added case C3, a reading of the set-point revision (correlated double sampling around OTA1) added cases C1, C2 and C4, and a reading of the landed set-point revision (its netlists, the set-point and sequencing runs and a clean clone's whole run) added cases P1 to P4. Each finding below has its fix and the bench or run that covers it. Where that bench is not built yet, the row says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,23 @@ The plan was read against the specification before any circuit was built. Its ca
      - minor
      - The plan states the expected worst case, every one of the 30 samples must meet the function row's 5 mV, and the set-point runs are make targets outside CI.
      - ``make mismatch``, recorded in doc/mismatch.md.
+   * - P1
+     - With VDDD first and VDDA 6 us later, RST_N released 1 us after that with code 8, VSET peaks at 0.895 V against its final 0.70 V, because the VDDA ramp leaves both integrators far from rest while the clock runs. A buck that follows VSET overshoots its load's highest supply by about 28%.
+     - serious
+     - dwa holds level 0 for a start-up interval of 48 clock edges after RST_N rises, whatever CODE does. The interval is a parameter, the product value runs in the logic bench, the reset test, the flow and the sequencing decks, and the steady-state decks run a build with it at 0.
+     - the logic_bench row (the interval to the edge after every reset) with the planted fault short_startup; ``make sequence``, both supply orders at tt and ss_cold, recorded in the datasheet's sequencing section. SEQUENCE_REVIEW
+   * - P2
+     - ``make systematic`` read -2.35 to +3.52 mV against the set-point budget's 1 mV line, and the function row read 3.52 mV at ff_hot.
+     - serious
+     - The temperature part was traced, gate by gate, to the unity-gain gate of OTA1, whose charge left on SUM1 follows OTA1's speed. The gate is now half as large, its NMOS dummy is 0.56 of it and COFF is trimmed again: -1.66 to +1.55 mV, level 4 within 0.6 mV at every corner. The rest follows the level and comes from CFB's kick on OUT2, which VSET averages through the RC. Not yet met, so setpoint_systematic stays on ``signoff/pending`` (design notes, Systematic set-point over corners and levels).
+     - ``make systematic``, recorded in doc/systematic.md, with the bench's windows at 32 to 36 us (drift under 0.02 mV).
+   * - P3
+     - The set-point under mismatch ran at tt only, where the systematic part is smallest.
+     - serious
+     - The 30 fixed-seed samples also run at the corner and level with the largest systematic error. MISMATCH_REVIEW
+     - ``make mismatch``, recorded in doc/mismatch.md.
+   * - P4
+     - The stretch SNDR reads 54.85 to 58.28 dB once OTA1's noise sampled in ph1 is counted, and the one sizing that reached 60 dB on the model lost the set-point at ff_cold and ss_hot.
+     - minor (stretch row)
+     - Not yet tried again. The larger capacitors would enlarge CFB's kick on OUT2, which now sets the level part of the set-point (case P2), so the kick must be taken out of VSET first. sndr_stretch stays on ``signoff/pending``.
+     - the sndr row at every corner (model bench).

@@ -157,7 +157,7 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 | rdac | `xschem/rdac.sch` | 5 kohm rppd, 2 um wide |
 | ota | `xschem/ota_core.sch`, `xschem/ota_boost_n.sch`, `xschem/ota_boost_p.sch`, `netlist/ota.spice` | NMOS-input folded cascode (input L 1 um) with gain-boosted output cascodes, each boost amplifier a leaf of its own so that the loop bench can open its loop; at least 76 dB from 0.28 to 0.77 V at every corner, 35 uA at tt; OTA2 takes its own sizes (`ota2`, cell parameters): a 54/6 um input pair and 40 uA tail for 0.374 mV of offset sigma, 20 uA more at tt |
 | clock_gen | `xschem/clock_gen.sch` | non-overlapping PH1/PH2 with early phases and complements (3.1 to 8.1 ns apart over the corners, `signoff sim` of the clock bench, schematic), and CLKL for the logic |
-| sc_network | `xschem/sc_network.sch` | the biquad's cap_cmim branches (200 fF units, spread 7:1) and switches: a lossy first integrator with correlated double sampling (the branches sample against OTA1's offset, OTA1 in unity gain in PH1 and switched onto OUT1 in PH2, half-size dummies beside both OTA1 gates), a lossless second, a 100 fF offset branch, 2 pF on OTA2's output, 1 pF on OUT1 and 0.5 pF on SUM1 |
+| sc_network | `xschem/sc_network.sch` | the biquad's cap_cmim branches (200 fF units, spread 7:1) and switches: a lossy first integrator with correlated double sampling (the branches sample against OTA1's offset, OTA1 in unity gain in PH1 through a 2.5/1.735 um gate and switched onto OUT1 in PH2, dummies beside both OTA1 gates), a lossless second, a 100 fF offset branch, 2 pF on OTA2's output, 1 pF on OUT1 and 0.5 pF on SUM1 |
 | vset_filter | `xschem/vset_filter.sch` | 51 kohm rppd and 7.5 pF cap_cmim: 0.31 to 0.59 us over corners for any load from 0 to 2 pF |
 | unit_array | `netlist/unit_array.spice`, `layout/unit_array.tcl` | the eight unit cells, their latch drivers and test-select inverters; drawn by one Magic script and simulated extracted (capacitance only) in every bench |
 | biquad, ranked_vset | `netlist/*.spice` | connections only, with the estimated wire loads of both OTA outputs in a separate subcircuit |

@@ -167,5 +167,5 @@ From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `build/s
 ## Known limits
 
 - The set-point under mismatch. Over 30 fixed-seed samples at tt, VSET less the DAC node less 0.3 V has a sigma of 0.86 mV and a worst sample of -3.25 mV, against 5 mV for the function row (doc/mismatch.md, `make mismatch` on commit f569495, schematic). The first integrator cancels OTA1's offset by correlated double sampling, and what is left comes mostly from OTA2 (0.374 mV of offset sigma, gain 1.7 to VSET) and from capacitor and switch mismatch.
-- The systematic set-point. Without mismatch the set-point bench reads -2.35 to +3.52 mV over the five corners at levels 0, 4 and 8 (doc/systematic.md, `make systematic` on commit f569495, schematic), more than the 1 mV that the design budgets for the charges that the switches leave. At ff_hot VSET is still moving when the bench reads it.
+- The systematic set-point. Without mismatch the set-point bench reads -1.66 to +1.55 mV over the five corners at levels 0, 4 and 8 (doc/systematic.md, `make systematic` on commit 53e8a99, schematic), more than the 1 mV that the design budgets for the charges that the switches leave. Level 4 lies within 0.6 mV at every corner. The misses are at level 0 at ss_cold and ff_hot and at level 8 at ss_hot, where VSET, the average of OTA2's output through the RC, carries the kick that the feedback branch puts on that output at the start of each ph2.
 - The stretch SNDR misses its 60 dB at every corner on the model, because OTA1's broadband noise sampled in ph1 is counted as well as the kT/C of the branches (doc/results.md). Reaching it would need the switched capacitors about 1.6 times larger.

@@ -137,6 +137,54 @@ The first integrator now samples against OTA1's own offset. The bottom plates of
 - **VSET overshoots at power-up with VDDD first.** In the sequencing run with VDDD up 6 us before VDDA (`make sequence` on commit f569495), VSET rises to 0.895 V before it settles at 0.699 V, against 0.722 V for the first cut. The VDDA ramp leaves the first integrator far from rest while the clock already runs, and a floating OUT1 no longer has OTA1 on it in ph1. With VDDA first the peak is 0.710 V. Nothing limits it yet, and the datasheet says so.
 - **The ripple deck stopped at ss_cold in the whole sign-off run.** The .ci/run of commit a40f739 ended in 'timestep too small' at 11.01 us in the ripple deck at ss_cold, and copies of the deck stopped the same way at 4.51 us with a 3 ns step ceiling, at 6.01 us with abstol 1e-11 and at 1.51 us with the first-cut OTA2, each about 11.5 ns after a rising CLK edge, where PH1E falls and OTA1 leaves its unity-gain loop. Every other deck passed at every corner. The deck passed with a 5 ns ceiling (vset_ripple_mv 1.451 mV), with 200 fF more on OA1 (1.349 mV) and at reltol 1e-4 (1.489 mV). The ripple deck now runs at reltol 1e-4, which tightens its solution, and the other decks are unchanged.
 
+## Systematic set-point over corners and levels
+
+Without mismatch the set-point bench read -2.35 to +3.52 mV over the five corners and levels 0, 4 and 8 on the landed network of commit 1808a5c, against the set-point budget's 1 mV. We split it into a part that follows the corner at level 4 and a part that follows the level.
+
+**Which gate carries the temperature part.** Each group of gates was halved on its own, dummies with it, in scratch copies of sc_network, and the set-point bench run at level 4 at both temperatures of each supply (`signoff sim` of copies of sweeps/systematic.toml, runs in /tmp/p2/gates, windows at 20 to 24 us, so ff_hot still drifts by -1.4 mV). Halving a group removes about half of its part, so the part of each group is about twice the change.
+
+| group halved | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| none | 0.684 | -1.072 | 1.639 | 2.519 |
+| OTA1 unity-gain gate (OA1 to SUM1) and its dummies | 2.596 | 1.766 | 2.930 | 3.965 |
+| OTA1 output gate (OA1 to OUT1) and its dummies | 0.415 | -1.652 | 0.795 | 1.607 |
+| B1 gate in ph1 | 1.280 | -0.236 | 0.680 | 1.912 |
+| B1 gate in ph2 | 0.081 | -1.858 | 2.659 | 3.487 |
+| both B2 gates | 0.716 | -0.951 | 1.093 | 2.343 |
+| every top-plate switch | 0.845 | -0.728 | 2.049 | 2.715 |
+
+- The unity-gain gate and its dummies carry -3.8 mV at ss_cold and -5.7 mV at ss_hot, and -2.6 and -2.9 mV at the 1.32 V corners. That is the temperature part. When the gate opens on PH1E, the share of its channel charge that stays on SUM1 depends on how much OTA1 takes back through the closing gate, and OTA1 is slower hot. The half-size dummies take back exactly half, so the remainder follows OTA1's speed.
+- The two B1 gates cancel each other to within 0.7 mV. Both ends of the ph1 gate land on the floating SUM1 and B1 when it opens, and the ph2 gate takes the same charge from them when it closes, so neither gate's split matters.
+- The output gate carries +0.5 to +1.8 mV, rising with VDDD, and the B2 gates and the top plates carry a few tenths.
+- Each dummy of the unity-gain gate was also made 1.5 times larger on its own. The NMOS dummy moved the set-point by -7.3 and -8.3 mV at ss_cold and ss_hot and by -16.9 and -17.9 mV at ff_cold and ff_hot, and the PMOS dummy by +4.8, +5.3, +7.8 and +8.5 mV. The NMOS part follows VDDD, the PMOS part does not.
+- Junction leakage is a second, smaller temperature term. An operating point of the network at ff_hot gives 1.16 nA from the switches' junctions into SUM1 and 1.0 nA into OUT1 (0.6 pA and 0.7 pA at ss_cold), mostly from the PMOS drains in their n-wells at VDDD. A bench current of 100 pA into SUM1 moved the set-point by -0.13 mV at ff_hot and into OUT1 by +0.08 mV, so leakage accounts for about -0.7 mV at ff_hot and less at ss_hot.
+
+**What follows the level.** At ss_hot the set-point falls by 2.6 mV from level 0 to level 8. A scratch copy of the bench that saves OUT2 and the DAC node (ss_hot, levels 0 and 8) separates three terms:
+
+| at ss_hot | level 0 | level 8 |
+| --- | --- | --- |
+| OUT2 at the end of ph2, less the sampled DAC node, less 0.3 V | -0.72 | -0.61 |
+| OUT2's mean less its value at the end of ph2 | +2.38 | -1.36 |
+| the DAC node's mean less its sampled value | +1.53 | +0.40 |
+
+- The loop holds OUT2 at the end of ph2, where CFB samples it, within 0.1 mV of the same offset at both levels.
+- VSET is OUT2's mean through the RC, and OUT2 carries the kick of CFB's top plate, precharged to VCM, at the start of each ph2. It recovers in about 150 ns at ss_hot, because OTA2's ph2 loop crosses at only 3.8 MHz (ss_cold) with its large input pair on SUM2. The kick pulls OUT2 towards VCM, so its mean lies above the held value at level 0 and below it at level 8, about 0.85% of OUT2's distance from VCM at ss_hot.
+- The DAC node's mean carries the charge that CIN brings back from VCM each cycle, CIN (VCM less the node) times fs times rdac, about 1.2 mV at level 0 and 0.4 mV at level 8. The biquad samples the settled node, so this is a term of the bench's reference rather than of VSET. The bench and the function rows keep the node's mean as the reference.
+- A scratch copy with OTA2's tail at 80 uA and its fold sources scaled to match (power about 0.05 mW more) cut OUT2's mean offset at ss_hot from +2.37 to +1.87 mV at level 0 and from -1.37 to -1.13 mV at level 8. Its recovery is not set by the tail current alone, so this was not taken.
+
+**Attempt 1: a smaller unity-gain gate.** The gate went from 5/3.47 um to 2.5/1.735 um with its dummies. The worst loop of the stability bench is then 62.9 deg at ss_cold (OTA1 in ph1, 66.7 deg before) and 73.8 to 81.7 deg at the other corners (`signoff sim signoff/ranked_vset.toml ota_loop` at the five corners). The NMOS dummy is 0.56 of the NMOS gate (1.4 um) rather than half, which moves the 1.32 V corners down against the 1.08 V ones by about 1.2 mV, and COFF went from 8.17 to 8.155 um, which takes about 1.2 mV off every point (a 0.04 um longer side moved tt by 1.47 mV). At 20 to 24 us the scratch runs read 0.91 mV at tt, 1.70 and 0.80 mV at ss_cold and ss_hot, and 0.95 and 1.84 mV at ff_cold and ff_hot at level 4, before the COFF step.
+
+With the later windows of the set-point bench (32 to 36 us, drift under 0.02 mV at every point), `make systematic` on commit 53e8a99 reads -1.66 to +1.55 mV over the five corners and levels 0, 4 and 8 (doc/systematic.md), against -2.35 to +3.52 mV before. Level 4 lies within -0.43 to +0.60 mV at every corner. Three of the fifteen points miss the 1 mV line: level 0 at ss_cold (1.10 mV) and ff_hot (1.55 mV), and level 8 at ss_hot (-1.66 mV). What is left is mostly the level term, OUT2's kick seen through the RC, which no gate size changes.
+
+The next attempt must take the kick out of VSET rather than the gate charge out of SUM1. Two ways are open. The filter can be joined to OUT2 only in ph1, when OUT2 holds the value that CFB took at the end of ph2, at the cost of an effective time constant about twice as long and a sampled path for the supply tone at 1.5 MHz, whose 0.5 MHz alias the psrr row also reads. Or OTA2's ph2 loop can be made several times faster, which its input pair's 324 um² of gate on SUM2 resists. Neither has been tried, so setpoint_systematic stays on signoff/pending with -1.66 mV.
+
+## Start-up interval
+
+The biquad has no reset and its clock runs as soon as VDDD is up, so with VDDD first the VDDA ramp left both integrators far from rest, and with code 8 at RST_N VSET peaked at 0.895 V against its final 0.70 V (`make sequence` on commit f569495). dwa now holds level 0 for 48 clock edges after RST_N rises, whatever CODE does, and follows CODE from edge 49. The logic bench checks the interval to the edge after every reset, mid-stream ones included, and the planted fault short_startup, which ends it one edge early, gives 1898 failures in a copy of the tree. The steady-state decks run a build with the interval at 0 (the deck table in the README).
+
+- **Yosys refused the parameter after read_slang.** `chparam -set STARTUP_CYCLES 0 dwa` stopped with "Module `dwa' is used with parameters but is not parametric!", because read_slang elaborates the design as it reads it. The power deck's gate netlist is built with `read_slang rtl/dwa.sv --top dwa -G STARTUP_CYCLES=0` instead, and Icarus takes `-P dwa_cosim.STARTUP_CYCLES=0`.
+- **A threshold on the DAC node ended the interval at the first PH1.** While the interval holds level 0, the sampling branch still kicks the empty DAC node by up to 0.29 V for about 3.5 ns at each PH1 (3 us smoke runs of the sequencing decks). The sequence post takes the interval's end where the node first rises through half its final level and stays there on average over a quarter cycle, and its test signal carries such kicks. SEQUENCE_RESULT
+
 ## Full chain
 
 - **The DWA outputs stayed at zero in the first co-simulation.** d_cosim gives the first node of its input and output lists the top bit of the Verilog vector, so the clock landed on TEST_SEL2 and the logic never clocked. The node lists in `netlist/dwa_logic_cosim.spice` now run from the top bit down, and a 5 us run with code 5 gave the expected rotation (bits 0 to 4, then 5 to 1, then 2 to 6).
