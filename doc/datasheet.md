@@ -131,7 +131,7 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 
 ## Power-up and supply sequencing
 
-The two supplies may come up in either order. We ran the whole chain at tt in both orders with code 8 at the pins from the start. The supply that comes first ramps at 0 us, the other at 6 us, and RST_N is released 1 us after the second. IREF, VCM and ATEST follow VDDA, while CLK, RST_N and CODE follow VDDD.
+The two supplies may come up in either order, and RST_N must rise after both are valid. After RST_N rises, the logic holds every unit on its dump for 48 clock cycles (24 us), whatever CODE does, and then follows CODE. We ran the whole chain with the product logic at tt and at ss_cold in both orders, with code 8 at the pins from the start. The supply that comes first ramps at 0 us, the other at 6 us, and RST_N is released 1 us after the second. IREF, VCM and ATEST follow VDDA, while CLK, RST_N and CODE follow VDDD.
 
 <!-- sequence: made by scripts/datasheet.py -->
 From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `build/sequence/runs`), schematic with the extracted array, code 8, 2 pF on VSET.
@@ -153,7 +153,7 @@ From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `build/s
 
 - **VDDA up, VDDD absent.** The DAC node rests near 0.43 V, which is the whole array current in rdac, and rises to about 0.94 V for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped and the biquad holds whatever it last took in, so VSET drifts to between 0.5 and 0.6 V. A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 210 uA, and 20 nA flow from the circuit into the unpowered VDDD rail.
 - **VDDD up, VDDA absent.** Nothing flows in the analog blocks and VSET stays at ground (1 mV at most). VDDD draws a few uA for the clock generator and the logic.
-- **Both up, RST_N released.** With VDDA first, VSET reaches its final value within 2 mV 13.8 us after RST_N is released and overshoots by 10 mV, as a level 0 to 8 step does. With VDDD first, the first integrator's output is left far from rest by the VDDA ramp while the clock already runs, and VSET rises to 0.895 V, 195 mV over its final value, before it settles within 2 mV after 14.4 us. The first cut, whose OTA1 drove OUT1 in both phases, peaked at 0.722 V in the same order. The settle row (a level 0 to 8 step) bounds the settling at 20 us at every corner, but nothing in the IP limits this overshoot, so a buck converter that follows VSET from power-up should bring VDDA up first or hold its output until RST_N has been released for about 15 us.
+- **Both up, RST_N released.** The DAC node stays at level 0 for 24.5 us after RST_N is released in every run, and VSET then makes the level 0 to 8 step, which peaks at 0.718 V at tt and 0.755 V at ss_cold and settles within 2 mV 37.5 to 37.8 us after RST_N. With VDDA first, VSET stays under 0.6 V during the interval. With VDDD first, the integrators come up from the state that the running clock left in them while VDDA was absent, and at tt VSET rises to 0.812 V during the interval, with the DAC node empty, before it settles to 0.30 V about 18 us after RST_N. That is 88 mV over the step's own peak plus 5 mV, so the interval bounds what the code does but not this start-up transient. At ss_cold the same transient reaches 0.561 V. Until the IP also holds VSET or the integrators during the interval, a buck converter that follows VSET from power-up should bring VDDA up first or hold its output until RST_N has been released for about 20 us.
 
 ## What was not run
 
@@ -162,7 +162,7 @@ From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `build/s
 - The whole chain extracted. Only the unit array is drawn and extracted; every other block is simulated as a schematic with estimated wire loads.
 - Resistance of the drawn array's wiring. The extraction is capacitance only.
 - ESD, latch-up and the pad ring. The IP has no pads of its own.
-- Supply sequencing at corners other than tt.
+- Supply sequencing at corners other than tt and ss_cold.
 
 ## Known limits
 

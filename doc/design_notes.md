@@ -176,14 +176,15 @@ Without mismatch the set-point bench read -2.35 to +3.52 mV over the five corner
 
 With the later windows of the set-point bench (32 to 36 us, drift under 0.02 mV at every point), `make systematic` on commit 53e8a99 reads -1.66 to +1.55 mV over the five corners and levels 0, 4 and 8 (doc/systematic.md), against -2.35 to +3.52 mV before. Level 4 lies within -0.43 to +0.60 mV at every corner. Three of the fifteen points miss the 1 mV line: level 0 at ss_cold (1.10 mV) and ff_hot (1.55 mV), and level 8 at ss_hot (-1.66 mV). What is left is mostly the level term, OUT2's kick seen through the RC, which no gate size changes.
 
-The next attempt must take the kick out of VSET rather than the gate charge out of SUM1. Two ways are open. The filter can be joined to OUT2 only in ph1, when OUT2 holds the value that CFB took at the end of ph2, at the cost of an effective time constant about twice as long and a sampled path for the supply tone at 1.5 MHz, whose 0.5 MHz alias the psrr row also reads. Or OTA2's ph2 loop can be made several times faster, which its input pair's 324 um² of gate on SUM2 resists. Neither has been tried, so setpoint_systematic stays on signoff/pending with -1.66 mV.
+**Attempt 2, not landed: VSET joined to OUT2 only in ph1.** The next step must take the kick out of VSET rather than the gate charge out of SUM1. In a scratch copy of the biquad (runs in /tmp/p2/hold), a transmission gate of 1/0.3 um NMOS and 2/0.3 um PMOS on PH1 and PH1B joins OUT2 to the filter, so VSET follows OUT2 only while it holds the value that CFB took at the end of ph2, and the filter holds in ph2. At ss_hot (set-point bench with windows at 20 to 24 us, on the network of attempt 1) VSET less the sampled DAC node less 0.3 V is -0.04 mV at level 0 and -0.12 mV at level 8, against +1.76 and -1.94 mV without the gate. The bench, which takes the node's mean, then reads -1.57 and -0.52 mV, the difference being CIN's pumped charge, so COFF would have to be trimmed again by about 1 mV. The psrr deck at ff_cold (`signoff sim signoff/ranked_vset.toml psrr --corner ff_cold` in a copy of the tree) gives 35.33 dB with the gate against 32.89 dB without it: the 1.5 MHz tone falls from 1133 to 519 uV and its 0.5 MHz alias rises from 304 to 856 uV, which now sets the figure. The filter's effective time constant about doubles, so the step settles later and the model's filter must hold in ph2 as well. None of the other rows, the model or the sequencing runs has been run with the gate, so it is not landed, and setpoint_systematic stays on signoff/pending with the -1.66 mV of attempt 1.
 
 ## Start-up interval
 
 The biquad has no reset and its clock runs as soon as VDDD is up, so with VDDD first the VDDA ramp left both integrators far from rest, and with code 8 at RST_N VSET peaked at 0.895 V against its final 0.70 V (`make sequence` on commit f569495). dwa now holds level 0 for 48 clock edges after RST_N rises, whatever CODE does, and follows CODE from edge 49. The logic bench checks the interval to the edge after every reset, mid-stream ones included, and the planted fault short_startup, which ends it one edge early, gives 1898 failures in a copy of the tree. The steady-state decks run a build with the interval at 0 (the deck table in the README).
 
 - **Yosys refused the parameter after read_slang.** `chparam -set STARTUP_CYCLES 0 dwa` stopped with "Module `dwa' is used with parameters but is not parametric!", because read_slang elaborates the design as it reads it. The power deck's gate netlist is built with `read_slang rtl/dwa.sv --top dwa -G STARTUP_CYCLES=0` instead, and Icarus takes `-P dwa_cosim.STARTUP_CYCLES=0`.
-- **A threshold on the DAC node ended the interval at the first PH1.** While the interval holds level 0, the sampling branch still kicks the empty DAC node by up to 0.29 V for about 3.5 ns at each PH1 (3 us smoke runs of the sequencing decks). The sequence post takes the interval's end where the node first rises through half its final level and stays there on average over a quarter cycle, and its test signal carries such kicks. SEQUENCE_RESULT
+- **A threshold on the DAC node ended the interval at the first PH1.** While the interval holds level 0, the sampling branch still kicks the empty DAC node by up to 0.29 V for about 3.5 ns at each PH1 (3 us smoke runs of the sequencing decks). The sequence post takes the interval's end where the node first rises through half its final level and stays there on average over a quarter cycle, and its test signal carries such kicks.
+- **The interval alone does not bound VSET with VDDD first.** `make sequence` on commit 53e8a99 (product logic, both orders at tt and ss_cold, runs in build/sequence/runs) holds the DAC node at level 0 for 24.5 us after RST_N in every run. With VDDA first VSET stays under 0.595 V (tt) and 0.307 V (ss_cold) during the interval, and its highest value after RST_N is the level 0 to 8 step's own peak, 0.718 V at tt and 0.755 V at ss_cold. With VDDD first at tt, however, VSET rises from 0.03 V at RST_N to 0.812 V at 9.8 us while the DAC node is still empty, and settles to 0.30 V only after about 18 us. The integrators come up from the state that the running clock left in them while VDDA was absent, and the biquad's own response to that state overshoots, whatever the code. The bound of the step's peak (0.7185 V) plus 5 mV is missed by 88 mV. At ss_cold, the slower OTAs keep the same transient to 0.561 V, inside the bound. The fix must act on VSET or on the integrators during the interval: a switch that holds VSET at VSS until the interval ends (its leakage into the filter's 51 kohm must stay under a few nA at ff_hot), or reset switches across CI1 and CI2 driven by the same logic output. Neither is built yet, and the item stands on signoff/pending as powerup_bound.
 
 ## Full chain
 
