@@ -158,7 +158,7 @@ From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `build/s
 ## What was not run
 
 - Noise of the transistor circuit in a clocked run. The SNDR row uses the model's kT/C estimate and OTA1's noise sampled in ph1, which is an estimate from .noise of OTA1 in unity gain.
-- Mismatch at corners other than tt. The mismatch rows and doc/mismatch.md run 30 fixed-seed samples at tt only.
+- Mismatch at other corners and levels. The mismatch rows run 30 fixed-seed samples at tt, and doc/mismatch.md runs them at tt and level 4 and at ss_hot and level 8 only.
 - The whole chain extracted. Only the unit array is drawn and extracted; every other block is simulated as a schematic with estimated wire loads.
 - Resistance of the drawn array's wiring. The extraction is capacitance only.
 - ESD, latch-up and the pad ring. The IP has no pads of its own.
@@ -166,6 +166,6 @@ From `signoff sim sweeps/sequence.toml` at tt (`make sequence`, runs in `build/s
 
 ## Known limits
 
-- The set-point under mismatch. Over 30 fixed-seed samples at tt, VSET less the DAC node less 0.3 V has a sigma of 0.86 mV and a worst sample of -3.25 mV, against 5 mV for the function row (doc/mismatch.md, `make mismatch` on commit f569495, schematic). The first integrator cancels OTA1's offset by correlated double sampling, and what is left comes mostly from OTA2 (0.374 mV of offset sigma, gain 1.7 to VSET) and from capacitor and switch mismatch.
+- The set-point under mismatch. Over 30 fixed-seed samples, VSET less the DAC node less 0.3 V has a worst sample of -3.31 mV at tt and level 4 (sigma 0.82 mV) and -3.78 mV at ss_hot and level 8 (sigma 0.67 mV), the point of the largest systematic error, against 5 mV for the function row (doc/mismatch.md, `make mismatch`, schematic). The first integrator cancels OTA1's offset by correlated double sampling, and what is left comes mostly from OTA2 (0.374 mV of offset sigma, gain 1.6 to VSET) and from capacitor and switch mismatch.
 - The systematic set-point. Without mismatch the set-point bench reads -1.66 to +1.55 mV over the five corners at levels 0, 4 and 8 (doc/systematic.md, `make systematic` on commit 53e8a99, schematic), more than the 1 mV that the design budgets for the charges that the switches leave. Level 4 lies within 0.6 mV at every corner. The misses are at level 0 at ss_cold and ff_hot and at level 8 at ss_hot, where VSET, the average of OTA2's output through the RC, carries the kick that the feedback branch puts on that output at the start of each ph2.
 - The stretch SNDR misses its 60 dB at every corner on the model, because OTA1's broadband noise sampled in ph1 is counted as well as the kT/C of the branches (doc/results.md). Reaching it would need the switched capacitors about 1.6 times larger.
