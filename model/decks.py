@@ -205,6 +205,11 @@ def otas(header, netlist, rdac_current, out2_level):
     deck = head("model: DC gain and unity-gain frequency of both OTAs with their loads in PH2", header, netlist, biquad=True)
     deck += supplies()
     deck += f"""
+* SOLVER
+* A direct Newton try from cold met a singular matrix at ff_hot before gmin stepping solved
+* the op, so the op starts with gmin stepping.
+.option noopiter
+
 * NETWORK IN PH2
 {held_phase(2)}Idac 0 DAC {rdac_current:.9g}
 Xrdac DAC 0 rdac
