@@ -23,9 +23,14 @@ Vc3 c3_src 0 pwl(0 0 9u 0 9.0005u {vddd})
 * empty, as level 0 does, for its first two cycles.
 .ic v(xdut.xbq.out1)=0.6 v(xdut.xbq.out2)=0.29 v(VSET)=0.29 v(xdut.xbq.sum1)=0.6 v(xdut.xbq.sum2)=0.6
 
+* SOLVER
+* A 5 ns step ceiling: with the smaller unity-gain gate the deck stopped at ss_cold on 4 ns with
+* 'timestep too small' where PH1 rises at 10.26 us, and settle_us and vset_track_mv moved by
+* 0.0001 us and 0.012 mV at most at tt and ss_hot (design notes, Systematic set-point).
+
 .control
 save v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
-tran 4n 27u
+tran 5n 27u
 wrdata step.dat v(VSET) v(xdut.DAC) v(xdut.xbq.out1) v(xdut.xbq.out2)
 .endc
 .end

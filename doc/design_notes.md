@@ -176,6 +176,11 @@ Without mismatch the set-point bench read -2.35 to +3.52 mV over the five corner
 
 With the later windows of the set-point bench (32 to 36 us, drift under 0.02 mV at every point), `make systematic` on commit 53e8a99 reads -1.66 to +1.55 mV over the five corners and levels 0, 4 and 8 (doc/systematic.md), against -2.35 to +3.52 mV before. Level 4 lies within -0.43 to +0.60 mV at every corner. Three of the fifteen points miss the 1 mV line: level 0 at ss_cold (1.10 mV) and ff_hot (1.55 mV), and level 8 at ss_hot (-1.66 mV). What is left is mostly the level term, OUT2's kick seen through the RC, which no gate size changes.
 
+The whole `.ci/run` of commit 906fd8f (clean clone, 40 minutes, 273 CPU-minutes) then failed on two benches, both numerical:
+
+- **The step deck stopped at ss_cold** with 'timestep too small' at 10.26 us, where PH1 rises one cycle after the step and the latches, the units and the sampling branch move together. Copies of the deck with a 5 ns step ceiling ran through at ss_cold, tt and ss_hot (`signoff sim` of a scratch configuration) and moved settle_us by 0.0001 us and vset_track_mv by 0.012 mV at most at tt and ss_hot, against a tenth of the margins of 0.65 us and 0.26 mV. The deck now runs on 5 ns, which is also cheaper. At ff_cold and ff_hot it ran through as well (vset_track_mv 0.682 and 1.694 mV, against 0.628 and 1.712 mV on 4 ns).
+- **The model's OTA deck failed at ff_hot.** Its operating point met a singular matrix at an internal node of the filter's rppd on the first Newton try, and dynamic gmin stepping then solved it, but the model takes any 'singular matrix' line as a failed run. The deck now starts with gmin stepping (`.option noopiter`), like the static decks of the array. model_biquad then ran at the five corners, with the same figures at tt as before.
+
 **Under mismatch at the worst point.** `make mismatch` now runs the 30 fixed-seed samples at tt and level 4 and at the point of the largest systematic error that the runs of `make systematic` give, ss_hot and level 8 on this network (doc/mismatch.md). Every sample meets the function row's 5 mV at both. The worst is -3.31 mV at tt (sigma 0.82 mV) and -3.78 mV at ss_hot (mean -1.97 mV, sigma 0.67 mV). The mean at ss_hot lies 0.31 mV below the systematic figure there, as the tt mean lies 0.46 mV below its own.
 
 **Attempt 2, not landed: VSET joined to OUT2 only in ph1.** The next step must take the kick out of VSET rather than the gate charge out of SUM1. In a scratch copy of the biquad (runs in /tmp/p2/hold), a transmission gate of 1/0.3 um NMOS and 2/0.3 um PMOS on PH1 and PH1B joins OUT2 to the filter, so VSET follows OUT2 only while it holds the value that CFB took at the end of ph2, and the filter holds in ph2. At ss_hot (set-point bench with windows at 20 to 24 us, on the network of attempt 1) VSET less the sampled DAC node less 0.3 V is -0.04 mV at level 0 and -0.12 mV at level 8, against +1.76 and -1.94 mV without the gate. The bench, which takes the node's mean, then reads -1.57 and -0.52 mV, the difference being CIN's pumped charge, so COFF would have to be trimmed again by about 1 mV. The psrr deck at ff_cold (`signoff sim signoff/ranked_vset.toml psrr --corner ff_cold` in a copy of the tree) gives 35.33 dB with the gate against 32.89 dB without it: the 1.5 MHz tone falls from 1133 to 519 uV and its 0.5 MHz alias rises from 304 to 856 uV, which now sets the figure. The filter's effective time constant about doubles, so the step settles later and the model's filter must hold in ph2 as well. None of the other rows, the model or the sequencing runs has been run with the gate, so it is not landed, and setpoint_systematic stays on signoff/pending with the -1.66 mV of attempt 1.
