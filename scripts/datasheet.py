@@ -101,10 +101,11 @@ def sequence_runs(folder):
 
 
 def sequence_table(folder):
+    commit = sweep_runs.commit_of(folder)
     found, failed = sequence_runs(folder)
     keys = [(corner, name) for corner in SEQUENCE_CORNERS for name in SEQUENCES]
     lines = [
-        f"From `signoff sim sweeps/sequence.toml` at {' and '.join(SEQUENCE_CORNERS)} (`make sequence`, runs in `{folder}`), "
+        f"From `signoff sim sweeps/sequence.toml` at {' and '.join(SEQUENCE_CORNERS)} (`make sequence` on commit {commit}, runs in `{folder}`), "
         "schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. "
         "The second supply ramps 6 us after the first and RST_N rises 1 us after it.",
         "",

@@ -1,6 +1,9 @@
+from pathlib import Path
+
 import pytest
 
 from scripts import datasheet
+from scripts.sweep_runs import SweepError
 
 RIPPLE = {"name": "ripple", "figure": "ripple.vset_ripple_mv", "max": 3, "unit": "mV"}
 PSRR = {"name": "psrr", "figure": "psrr.psrr_db", "min": 30, "unit": "dB"}
@@ -65,6 +68,7 @@ def test_garbled_value_fails(tmp_path):
 
 
 def test_a_missing_sequencing_run_is_written_as_failed(tmp_path):
+    Path(f"{tmp_path}.commit").write_text("abc1234\n")
     table, failed = datasheet.sequence_table(tmp_path)
     assert set(failed) == {(corner, name) for corner in datasheet.SEQUENCE_CORNERS for name in datasheet.SEQUENCES}
     assert "run failed" in table
@@ -78,8 +82,15 @@ def test_sequencing_figures_are_read_from_the_post_log(tmp_path):
             (run / "run.log").write_text("ngspice done\n")
             (run / "post.log").write_text("".join(f"{figure} = {index + 0.5}\n" for index, (figure, _, _) in enumerate(datasheet.SEQUENCE_FIGURES)))
     (tmp_path / "spec" / "sequence_logic_first" / "ss_cold" / "post.log").write_text("vset_valid_us = 9\n")
+    Path(f"{tmp_path}.commit").write_text("abc1234\n")
     table, failed = datasheet.sequence_table(tmp_path)
     assert list(failed) == [("ss_cold", "sequence_logic_first")]
     valid = [figure for figure, _, _ in datasheet.SEQUENCE_FIGURES].index("vset_valid_us")
     assert f"| {valid + 0.5:g} | {valid + 0.5:g} | {valid + 0.5:g} | run failed | us |" in table
+    assert "`make sequence` on commit abc1234," in table
     assert "| figure | tt, VDDA first | tt, VDDD first | ss_cold, VDDA first | ss_cold, VDDD first | unit |" in table
+
+
+def test_sequencing_runs_without_their_commit_fail(tmp_path):
+    with pytest.raises(SweepError):
+        datasheet.sequence_table(tmp_path)
