@@ -109,7 +109,7 @@ def main(arguments):
         sequence({f"{order}, {corner}": options.sequence / "spec" / bench / corner
                   for corner in ("tt", "ss_cold")
                   for bench, order in (("sequence_analog_first", "VDDA first, VDDD from 6 us"), ("sequence_logic_first", "VDDD first, VDDA from 6 us"))},
-                 "doc/sequence.png", "power-up with code 8, product logic (start-up interval 48 cycles), schematic with the extracted array")
+                 "doc/sequence.png", "power-up, code 8, product logic (interval 48 cycles), extracted array")
     except (OSError, waves.MeasureError) as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1
