@@ -43,7 +43,7 @@ def largest_systematic():
     log = Path(f"{systematic_table.OUT}.log")
     if not log.is_file():
         raise SweepError(f"{log} is missing, so the point with the largest systematic error is unknown (run make systematic first)")
-    corners = [corner["name"] for corner in sweep_runs.load_config(systematic_table.CONFIG).get("corner", [])]
+    corners = sweep_runs.corner_names(systematic_table.CONFIG)
     runs = len(corners) * len(systematic_table.LEVELS)
     values, failed = systematic_table.collect(log.read_text(), systematic_table.OUT, corners)
     if failed:
@@ -191,7 +191,7 @@ def main(arguments=None):
     row = sweep_runs.rows_by_name(sweep_runs.load_config(SIGN_OFF)).get(JUDGING_ROW)
     if row is None:
         raise SystemExit(f"{SIGN_OFF} has no row {JUDGING_ROW}")
-    corners = [corner["name"] for corner in sweep_runs.load_config(CONFIG).get("corner", [])]
+    corners = sweep_runs.corner_names(CONFIG)
     try:
         largest = largest_systematic()
     except SweepError as error:

@@ -34,6 +34,11 @@ def load_config(path):
     return table
 
 
+def corner_names(path):
+    """The names of the corners of a sweep configuration, in its order."""
+    return [corner["name"] for corner in load_config(path).get("corner", [])]
+
+
 def rows_by_name(config):
     return {row["name"]: row for row in config.get("spec", [])}
 

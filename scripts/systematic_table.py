@@ -91,7 +91,7 @@ def document(values, failed, corners, sweep_failure="", commit=""):
 def main(arguments=None):
     options = sweep_runs.options(__doc__, "build/systematic", arguments)
 
-    corners = [corner["name"] for corner in sweep_runs.load_config(CONFIG).get("corner", [])]
+    corners = sweep_runs.corner_names(CONFIG)
     if not corners:
         raise SystemExit(f"{CONFIG} has no corners")
     at = "level=" + ",".join(str(level) for level in LEVELS)
