@@ -26,7 +26,7 @@ Vout2 out2_src 0 0.5
 Rout2 out2_src OUT2 1k
 Rsum1 VCM SUM1 10k
 Rsum2 VCM SUM2 10k
-Xnetwork DAC VCM SUM1 OUT1 OA1 SUM2 OUT2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD 0 sc_network
+Xnetwork DAC VCM SUM1 OUT1 OA1 SUM2 OUT2 OUT2S PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD 0 sc_network
 
 * LATCH DRIVERS
 * Half of the units are on. The outputs drive nothing, because only the PH1 pins load the clock.

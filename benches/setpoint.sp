@@ -27,7 +27,7 @@ XCWD DAC VSS cparasitic C=100f
 
 * BIAS AND BIQUAD
 Xbias IREF VBP VBPC VBN VBNC VBPO VBPCO VDDA VSS bias_mirror
-Xbq DAC VCM CLK VSET CLKL PH1 VBN VBNC VBPO VBPCO VDDA VDDD VSS biquad
+Xbq DAC VCM CLK 0 VSET CLKL PH1 VBN VBNC VBPO VBPCO VDDA VDDD VSS biquad
 Cload VSET 0 2p
 
 * PH1 LOAD

@@ -77,8 +77,10 @@ def block_parameters(folder, header, netlist, temperature):
     clock_log = spice.run(folder, "clock", clock_deck)
     found = spice.printed(resistors_log, resistor_names)
     values["rdac_ohm"] = found.pop("rdac_ohm")
-    values["filter_ohm"] = found.pop("filter_ohm")
-    values["sample_switch_ohm"], values["transfer_switch_ohm"] = switch_resistances(groups, found)
+    output_switch = filter_switch(groups)
+    values["filter_ohm"] = found.pop("filter_ohm") + found.pop(decks.switch_name(*output_switch))
+    transfer = {group: devices for group, devices in groups.items() if group != output_switch}
+    values["sample_switch_ohm"], values["transfer_switch_ohm"] = switch_resistances(transfer, found)
     values.update(spice.printed(clock_log, clock_names))
 
     # OTAS
@@ -97,6 +99,14 @@ def block_parameters(folder, header, netlist, temperature):
                   dac_node_f=decks.DAC_NODE_F, load_f=decks.LOAD_F)
     params.save_mapping(values, folder / "parameters.json")
     return params.load_file(folder / "parameters.json")
+
+
+def filter_switch(groups):
+    """The switch group that joins OUT2 to the RC, which the model counts in series with its resistor."""
+    found = [group for group in groups if group[:2] == ("OUT2S", "OUT2")]
+    if len(found) != 1:
+        raise SpiceError("sc_network needs exactly one switch group from OUT2 to OUT2S")
+    return found[0]
 
 
 def switch_resistances(groups, found):

@@ -37,7 +37,15 @@ def step(parameters, step_s, stop_s, before_a, after_a, grid_s=2e-9):
     since = np.maximum(time - updates[np.maximum(latest, 0)], 0)
     tau2 = biquad.transfer_time_constants(p)[1]
     source = np.where(latest >= 0, target + (origin - target) * np.exp(-since / tau2), rest)
-    return time, vset_filter.response(time, source, vset_filter.time_constant(p), rest)
+    return time, vset_filter.response(time, source, vset_filter.time_constant(p), rest, ph1_steps(p, time))
+
+
+def ph1_steps(parameters, time):
+    """Grid steps that start while PH1 is high, which is taken as centred in CLK's low half."""
+    period = 1 / parameters.clock_hz
+    since_rise = (np.asarray(time[:-1]) - CLOCK_RISE) % period
+    start = period / 2 + (period / 2 - parameters.ph1_s) / 2
+    return (since_rise >= start) & (since_rise < start + parameters.ph1_s)
 
 
 def settling(time, vset, step_s):
@@ -64,7 +72,7 @@ def vset_samples(parameters, levels, rng, with_noise=True):
     samples = noise.ota1_samples(p, len(codes), rng) if with_noise else None
     states = biquad.run(net, dac.sampled(p, node), charges=charges, samples=samples)
     out2 = p.vcm_v + states[:, 1]
-    return vset_filter.sampled(out2, 1 / p.clock_hz, vset_filter.time_constant(p), out2[0])
+    return vset_filter.sampled(out2, p.ph1_s, vset_filter.time_constant(p), out2[0])
 
 
 def sndr(parameters, rng, level_db=-6.0, tone_hz=3e3, count=2 ** 16, lead=4096, band_hz=10e3):

@@ -19,7 +19,7 @@ STOP_S = 20e-6
 PROBE_V = 1e-3                # across a resistor or switch for its resistance
 
 PHASES = ("PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "PH2E", "PH2EB")
-NETWORK_PORTS = ("DAC", "VCM", "SUM1", "OUT1", "OA1", "SUM2", "OUT2", *PHASES, "VDDD", "VSS")
+NETWORK_PORTS = ("DAC", "VCM", "SUM1", "OUT1", "OA1", "SUM2", "OUT2", "OUT2S", *PHASES, "VDDD", "VSS")
 NETWORK = "Xnetwork " + " ".join(NETWORK_PORTS[:-1]) + " 0 sc_network"
 
 
@@ -216,7 +216,7 @@ Xrdac DAC 0 rdac
 Vsum1 SUM1 VCM 0
 Vsum2 SUM2 VCM 0
 {NETWORK}
-Xfilter OUT2 VSET 0 vset_filter
+Xfilter OUT2S VSET 0 0 vset_filter
 Xwire OA1 OUT1 OUT2 0 biquad_wire
 Cgate VSET 0 {LOAD_F:g}
 
@@ -268,7 +268,7 @@ def ota1_noise(header, netlist, rdac_current, out2_level):
 {held_phase(1)}Idac 0 DAC {rdac_current:.9g}
 Xrdac DAC 0 rdac
 {NETWORK}
-Xfilter OUT2 VSET 0 vset_filter
+Xfilter OUT2S VSET 0 0 vset_filter
 Xwire OA1 OUT1 OUT2 0 biquad_wire
 Cgate VSET 0 {LOAD_F:g}
 Vout2 OUT2 0 {out2_level:.9g}
@@ -376,7 +376,7 @@ XCWD DAC VSS cparasitic C={DAC_NODE_F:g}
 
 * BIAS AND BIQUAD
 Xbias IREF VBP VBPC VBN VBNC VBPO VBPCO VDDA VSS bias_mirror
-Xbq DAC VCM CLK VSET CLKL PH1 VBN VBNC VBPO VBPCO VDDA VDDD VSS biquad
+Xbq DAC VCM CLK 0 VSET CLKL PH1 VBN VBNC VBPO VBPCO VDDA VDDD VSS biquad
 Cload VSET 0 {LOAD_F:g}
 {ph1_load("VSS")}
 * START

@@ -50,7 +50,7 @@ class Parameters:
     ota1_sampled_noise_v: float   # rms on SUM1 in unity gain in PH1, from .noise
 
     # VSET FILTER
-    filter_ohm: float
+    filter_ohm: float             # the RC's resistor and its PH1 switch
     filter_f: float
     load_f: float
 

@@ -236,6 +236,32 @@ def test_filter_follows_a_ramp_exactly():
     assert vset == pytest.approx(expected, abs=1e-9)
 
 
+def test_filter_holds_outside_the_joined_steps():
+    tau = 0.5e-6
+    time = np.linspace(0, 4e-6, 5)
+    joined = [True, False, True, False]
+    vset = vset_filter.response(time, np.ones(5), tau, 0.0, joined)
+    after_one = 1 - math.exp(-1e-6 / tau)
+    assert vset == pytest.approx([0, after_one, after_one, 1 - (1 - after_one) ** 2, 1 - (1 - after_one) ** 2])
+
+
+def test_sampled_filter_decays_over_the_joined_time_only():
+    tau = 0.5e-6
+    vset = vset_filter.sampled([1.0, 1.0, 1.0], 0.25e-6, tau, 0.0)
+    remaining = math.exp(-0.25e-6 / tau)
+    assert vset == pytest.approx([0.0, 1 - remaining, 1 - remaining ** 2])
+
+
+def test_ph1_steps_fill_ph1_inside_the_low_half_of_clk():
+    p = params.load(typical())
+    period = 1 / p.clock_hz
+    time = np.arange(0, 20 * period + 1e-12, 1e-9)
+    joined = chain.ph1_steps(p, time)
+    assert joined.mean() == pytest.approx(p.ph1_s / period, abs=2e-3)
+    since_rise = (time[:-1][joined] - chain.CLOCK_RISE) % period
+    assert since_rise.min() >= period / 2 and since_rise.max() < period
+
+
 def test_model_step_reaches_level_8_above_the_offset():
     p = params.load(typical())
     time, vset = chain.step(p, 2.5e-6, 30e-6, 0.0, 80e-6)
@@ -324,7 +350,7 @@ def test_a_failed_run_is_found_in_its_log(tmp_path):
 
 
 NETLIST = """* cells
-.subckt sc_network DAC VCM SUM1 OUT1 OA1 SUM2 OUT2 PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD VSS
+.subckt sc_network DAC VCM SUM1 OUT1 OA1 SUM2 OUT2 OUT2S PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD VSS
 XMNIN TIN PH1 DAC VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 XCIN B1 TIN cap_cmim w=11.5e-6
 + l=11.5e-6 m=1
@@ -337,6 +363,8 @@ XMPUG SUM1 PH1EB OA1 VDDD sg13_lv_pmos w=2.6u l=0.3u ng=1 m=1
 XMNO1 OA1 PH2E OUT1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 XMPO1 OUT1 PH2EB OA1 VDDD sg13_lv_pmos w=2.6u l=0.3u ng=1 m=1
 XMNUGD SUM1 PH1EB SUM1 VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+XMNOS OUT2 PH1 OUT2S VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+XMPOS OUT2 PH1B OUT2S VDDD sg13_lv_pmos w=2u l=0.3u ng=1 m=1
 .ends sc_network
 """
 
@@ -346,7 +374,9 @@ def test_netlist_devices_and_switch_groups():
     assert devices[1] == ("XCIN", ["B1", "TIN"], "cap_cmim", "w=11.5e-6 l=11.5e-6 m=1")
     groups = decks.switch_groups(devices)
     assert sorted(groups) == [("B1", "SUM1", "PH1E"), ("B1", "SUM1", "PH2E"), ("OA1", "OUT1", "PH2E"),
-                              ("OA1", "SUM1", "PH1E"), ("TIN", "DAC", "PH1")]
+                              ("OA1", "SUM1", "PH1E"), ("OUT2S", "OUT2", "PH1"), ("TIN", "DAC", "PH1")]
+    assert [device[0] for device in groups[("OUT2S", "OUT2", "PH1")]] == ["XMNOS", "XMPOS"]
+    assert bench.filter_switch(groups) == ("OUT2S", "OUT2", "PH1")
     assert [device[0] for device in groups[("OA1", "OUT1", "PH2E")]] == ["XMNO1", "XMPO1"]
     assert "XMNUGD" not in [device[0] for members in groups.values() for device in members]
     assert decks.switch_name("OA1", "SUM1", "PH1E") == "ron_oa1_sum1_ph1e"
@@ -363,6 +393,15 @@ def test_a_switch_that_joins_no_port_fails():
 def test_the_network_line_takes_every_port_in_order():
     header = NETLIST.splitlines()[1].split()
     assert decks.NETWORK.split() == ["Xnetwork", *header[2:-1], "0", "sc_network"]
+
+
+def test_the_filter_switch_must_be_there_once():
+    groups = decks.switch_groups(spice.devices(NETLIST, "sc_network"))
+    without = {group: devices for group, devices in groups.items() if group[0] != "OUT2S"}
+    with pytest.raises(SpiceError):
+        bench.filter_switch(without)
+    with pytest.raises(SpiceError):
+        bench.filter_switch({**groups, ("OUT2S", "OUT2", "PH2"): []})
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -11,6 +11,7 @@ C {iopin.sym} -600 -840 0 0 {name=p4 lab=OUT1}
 C {iopin.sym} -600 -820 0 0 {name=p17 lab=OA1}
 C {iopin.sym} -600 -800 0 0 {name=p5 lab=SUM2}
 C {iopin.sym} -600 -760 0 0 {name=p6 lab=OUT2}
+C {opin.sym} -600 -740 0 0 {name=p18 lab=OUT2S}
 C {ipin.sym} -600 -720 0 0 {name=p7 lab=PH1}
 C {ipin.sym} -600 -680 0 0 {name=p8 lab=PH1B}
 C {ipin.sym} -600 -640 0 0 {name=p9 lab=PH1E}
@@ -554,3 +555,30 @@ C {lab_pin.sym} 920 4220 0 1 {name=l157 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 880 4250 0 0 {name=l158 sig_type=std_logic lab=PH2E}
 C {lab_pin.sym} 920 4280 0 1 {name=l159 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 920 4250 0 1 {name=l160 sig_type=std_logic lab=VDDD}
+T {OUTPUT SAMPLING SWITCH} -200 4450 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4600 0 0 {name=MNOS
+l=0.3u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 4570 0 1 {name=l161 sig_type=std_logic lab=OUT2}
+C {lab_pin.sym} -20 4600 0 0 {name=l162 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 20 4630 0 1 {name=l163 sig_type=std_logic lab=OUT2S}
+C {lab_pin.sym} 20 4600 0 1 {name=l164 sig_type=std_logic lab=VSS}
+T {the RC sees OUT2 only in PH1, after PH2 has settled it, so CFB's kick in PH2 stays out of VSET} -60 4650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4600 0 0 {name=MPOS
+l=0.3u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 4570 0 1 {name=l165 sig_type=std_logic lab=OUT2S}
+C {lab_pin.sym} 280 4600 0 0 {name=l166 sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 320 4630 0 1 {name=l167 sig_type=std_logic lab=OUT2}
+C {lab_pin.sym} 320 4600 0 1 {name=l168 sig_type=std_logic lab=VDDD}
+T {TG of the others' size: a few kohm against the RC's 51 kohm} 240 4650 0 0 0.15 0.15 {}

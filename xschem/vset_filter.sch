@@ -6,6 +6,7 @@ S {}
 E {}
 C {iopin.sym} -600 -960 0 0 {name=p1 lab=IN}
 C {iopin.sym} -600 -920 0 0 {name=p2 lab=OUT}
+C {ipin.sym} -600 -900 0 0 {name=p4 lab=HOLD}
 C {iopin.sym} -600 -880 0 0 {name=p3 lab=VSS}
 T {OUTPUT RC} -200 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
@@ -40,3 +41,17 @@ spiceprefix=X
 C {lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {3.75 pF, split to keep each plate near 50 um} 540 50 0 0 0.15 0.15 {}
+T {HOLD} -200 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNHOLD
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 1 {name=l7 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -20 400 0 0 {name=l8 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 20 430 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l10 sig_type=std_logic lab=VSS}
+T {holds OUT near VSS through the start-up interval; L 1 um keeps its leakage off OUT at ff_hot} -60 450 0 0 0.15 0.15 {}
