@@ -23,7 +23,8 @@ set_input_delay -clock clk_logic -min 200 $inputs
 # OUTPUTS
 # The latch drivers open with PH1, at least 217 ns after CLKL, and close before the next
 # CLKL edge. That allows 283 ns of output delay, rounded up to 300 ns, and the minimum of 0
-# asks only that an output holds until the edge.
+# asks only that an output holds until the edge. HOLD, which changes once after each reset,
+# takes the same delays.
 set_output_delay -clock clk_logic -max 300 [all_outputs]
 set_output_delay -clock clk_logic -min 0 [all_outputs]
 

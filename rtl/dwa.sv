@@ -10,7 +10,8 @@ module dwa #(
     input  logic       test_en,
     input  logic [2:0] test_sel,
     output logic [7:0] unit_on,
-    output logic [7:0] unit_test
+    output logic [7:0] unit_test,
+    output logic       hold        // VSET held at VSS through the start-up interval
 );
 
     // One bit at least, so that a build with no interval still elaborates
@@ -55,5 +56,21 @@ module dwa #(
             unit_test <= test_mask;
         end
     end
+
+    // VSET HOLD
+    // hold is set by reset and cleared by the edge that registers the first code. A build with no
+    // interval ties it low, even in reset, because those decks start after the interval has passed.
+    generate
+        if (STARTUP_CYCLES > 0) begin : hold_register
+            always_ff @(posedge clk or negedge rst_n) begin
+                if (!rst_n)
+                    hold <= 1'b1;
+                else
+                    hold <= !started;
+            end
+        end else begin : no_hold
+            assign hold = 1'b0;
+        end
+    endgenerate
 
 endmodule

@@ -11,7 +11,7 @@ STARTUP_CYCLES = 48  # product value of the RTL's start-up interval
 
 
 def reference(rows, startup_cycles=STARTUP_CYCLES):
-    """Expected unit_on and unit_test after each rising edge, for rows of (rst_n, code, test_en, test_sel).
+    """Expected unit_on, unit_test and hold after each rising edge, for rows of (rst_n, code, test_en, test_sel).
 
     The rows start from reset. The first startup_cycles edges after a reset are held at level 0.
     """
@@ -20,19 +20,21 @@ def reference(rows, startup_cycles=STARTUP_CYCLES):
     for rst_n, code, test_en, test_sel in rows:
         if rst_n:
             holding = held < startup_cycles
-            pointer, unit_on, unit_test = dwa.step(pointer, code, bool(test_en), test_sel, holding)
+            pointer, unit_on, unit_test, hold = dwa.step(pointer, code, bool(test_en), test_sel, holding)
             if holding:
                 held += 1
         else:
             pointer, held, unit_on, unit_test = 0, 0, 0, 0
-        expected.append((unit_on, unit_test))
+            hold = dwa.reset_hold(startup_cycles)
+        expected.append((unit_on, unit_test, hold))
     return expected
 
 
 def interval(test_en, test_sel, startup_cycles=STARTUP_CYCLES):
     """The held edges after a reset, then one full-scale code, which leaves the pointer at 0.
 
-    Every code here is nonzero, so an interval that ends one edge early or late changes unit_on.
+    Every code here is nonzero, so an interval that ends one edge early or late changes unit_on
+    as well as hold.
     """
     rows = [(1, 1 + index % (CODES - 1), test_en, test_sel) for index in range(startup_cycles)]
     rows.append((1, CODES - 1, test_en, test_sel))
@@ -100,11 +102,13 @@ def stimulus(seed=SEED, random_cycles=RANDOM_CYCLES, startup_cycles=STARTUP_CYCL
     return rows
 
 
-def vector_lines(rows):
-    """One line a cycle: rst_n, code, test_en, test_sel, then the expected unit_on and unit_test, in hex."""
+def vector_lines(rows, expected=None):
+    """One line a cycle: rst_n, code, test_en, test_sel, then the expected unit_on, unit_test and hold, in hex."""
+    if expected is None:
+        expected = reference(rows)
     lines = []
-    for (rst_n, code, test_en, test_sel), (unit_on, unit_test) in zip(rows, reference(rows)):
-        lines.append(f"{rst_n:x} {code:x} {test_en:x} {test_sel:x} {unit_on:02x} {unit_test:02x}\n")
+    for (rst_n, code, test_en, test_sel), (unit_on, unit_test, hold) in zip(rows, expected):
+        lines.append(f"{rst_n:x} {code:x} {test_en:x} {test_sel:x} {unit_on:02x} {unit_test:02x} {hold:x}\n")
     return lines
 
 

@@ -13,8 +13,11 @@ def kit_ports(spice_text):
     return ports
 
 
+CONSTANTS = ("0", "1", "x", "z")
+
+
 def net_name(bit, names):
-    if bit in ("0", "1"):
+    if bit in CONSTANTS:
         raise ValueError(f"constant {bit} left in the netlist: map it to a tie cell")
     return names.get(bit, f"n{bit}")
 
@@ -25,6 +28,13 @@ def convert(netlist, kit, top, supply="VDDD", ground="VSS"):
     for port, info in module["ports"].items():
         for index, bit in enumerate(info["bits"]):
             name = port if len(info["bits"]) == 1 else f"{port}{index}"
+
+            # A constant or shared port bit would leave a pin with nothing on it, because a
+            # subcircuit pin is a net of its own. hilomap gives a constant output its own tie cell.
+            if bit in CONSTANTS:
+                raise ValueError(f"port {name} is constant {bit}: map it to a tie cell")
+            if bit in names:
+                raise ValueError(f"ports {names[bit]} and {name} are one net")
             names[bit] = name
             pins.append(name)
     lines = [f".subckt {top}_gates {' '.join(pins)} {supply} {ground}"]

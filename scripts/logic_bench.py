@@ -13,7 +13,7 @@ RESET_BENCH = "benches/logic/dwa_reset_tb.sv"
 VECTORS = "dwa_vectors.hex"
 
 BENCH_COUNT = re.compile(r"^cycles = (\d+), failures = (\d+)$")
-RESET_COUNT = re.compile(r"^checks = (\d+), unknown_outputs = (\d+)$")
+RESET_COUNT = re.compile(r"^checks = (\d+), unknown_outputs = (\d+), failures = (\d+)$")
 
 
 class BenchError(Exception):
@@ -21,7 +21,7 @@ class BenchError(Exception):
 
 
 def final_count(log_text, pattern):
-    """The two numbers of a testbench's closing line, which must be the last line that it displays."""
+    """The numbers of a testbench's closing line, which must be the last line that it displays."""
     lines = [line.strip() for line in log_text.splitlines() if line.strip()]
 
     # Icarus prints its own note after $finish, so that line is set aside.
@@ -32,7 +32,7 @@ def final_count(log_text, pattern):
     match = pattern.match(lines[-1])
     if not match:
         raise BenchError(f"the testbench did not finish with its count: last line '{lines[-1]}'")
-    return int(match.group(1)), int(match.group(2))
+    return tuple(int(number) for number in match.groups())
 
 
 def run(command, log_path):
@@ -66,11 +66,12 @@ def measure(folder):
         raise BenchError(f"{BENCH} compared {cycles} cycles of the {expected_cycles} in {vectors}")
 
     # RESET TEST
-    checks, unknown_outputs = final_count(simulate(folder, RESET_BENCH), RESET_COUNT)
+    # Its wrong hold values count with the mismatches of the self-checking bench.
+    checks, unknown_outputs, reset_failures = final_count(simulate(folder, RESET_BENCH), RESET_COUNT)
     if checks == 0:
         raise BenchError(f"{RESET_BENCH} made no check")
 
-    return {"failures": failures, "unknown_outputs": unknown_outputs}
+    return {"failures": failures + reset_failures, "unknown_outputs": unknown_outputs}
 
 
 def main():

@@ -30,11 +30,15 @@ KIT = """.subckt sg13g2_inv_1 Y A VDD VSS
 .ends
 .subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
 .ends
+.subckt sg13g2_tielo L_LO VDD VSS
+.ends
 """
 
 
-def netlist(cells):
-    return {"modules": {"dwa": {"ports": {"clk": {"direction": "input", "bits": [2]}, "q": {"direction": "output", "bits": [3, 4]}}, "cells": cells}}}
+def netlist(cells, hold=(5,)):
+    ports = {"clk": {"direction": "input", "bits": [2]}, "q": {"direction": "output", "bits": [3, 4]},
+             "hold": {"direction": "output", "bits": list(hold)}}
+    return {"modules": {"dwa": {"ports": ports, "cells": cells}}}
 
 
 def test_gates_follow_the_kit_pin_order_and_name_ports():
@@ -42,9 +46,26 @@ def test_gates_follow_the_kit_pin_order_and_name_ports():
              "b": {"type": "sg13g2_dfrbpq_1", "connections": {"CLK": [2], "D": [7], "RESET_B": [4], "Q": [3]}}}
     text = gates_to_spice.convert(netlist(cells), gates_to_spice.kit_ports(KIT), "dwa")
     lines = text.split("\n")
-    assert lines[0] == ".subckt dwa_gates clk q0 q1 VDDD VSS"
+    assert lines[0] == ".subckt dwa_gates clk q0 q1 hold VDDD VSS"
     assert "X0 n7 clk VDDD VSS sg13g2_inv_1" in lines
     assert "X1 q0 clk n7 q1 VDDD VSS sg13g2_dfrbpq_1" in lines
+
+
+def test_a_constant_output_is_driven_by_its_tie_cell():
+    cells = {"a": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [3]}},
+             "b": {"type": "sg13g2_inv_1", "connections": {"A": [3], "Y": [4]}},
+             "tie": {"type": "sg13g2_tielo", "connections": {"L_LO": [5]}}}
+    lines = gates_to_spice.convert(netlist(cells), gates_to_spice.kit_ports(KIT), "dwa").split("\n")
+    assert lines[0] == ".subckt dwa_gates clk q0 q1 hold VDDD VSS"
+    assert "X2 hold VDDD VSS sg13g2_tielo" in lines
+
+
+@pytest.mark.parametrize("hold", [("0",), ("x",), (3,)])
+def test_a_constant_or_shared_output_bit_is_refused(hold):
+    cells = {"a": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [3]}},
+             "b": {"type": "sg13g2_inv_1", "connections": {"A": [3], "Y": [4]}}}
+    with pytest.raises(ValueError):
+        gates_to_spice.convert(netlist(cells, hold), gates_to_spice.kit_ports(KIT), "dwa")
 
 
 @pytest.mark.parametrize("cells", [

@@ -12,9 +12,11 @@ module dwa_tb;
     logic [2:0] test_sel;
     logic [7:0] unit_on;
     logic [7:0] unit_test;
+    logic       hold;
 
     logic [7:0] expected_on;
     logic [7:0] expected_test;
+    logic       expected_hold;
     string      path;
     int         file;
     int         fields;
@@ -28,14 +30,16 @@ module dwa_tb;
         .test_en  (test_en),
         .test_sel (test_sel),
         .unit_on  (unit_on),
-        .unit_test(unit_test)
+        .unit_test(unit_test),
+        .hold     (hold)
     );
 
     always #(HALF_PERIOD) clk = ~clk;
 
     // fields is -1 at the end of the file
     task automatic read_vector();
-        fields = $fscanf(file, "%h %h %h %h %h %h\n", rst_n, code, test_en, test_sel, expected_on, expected_test);
+        fields = $fscanf(file, "%h %h %h %h %h %h %h\n", rst_n, code, test_en, test_sel, expected_on, expected_test,
+                         expected_hold);
     endtask
 
     initial begin
@@ -49,15 +53,15 @@ module dwa_tb;
         @(negedge clk);
         read_vector();
         while (fields != -1) begin
-            if (fields != 6)
+            if (fields != 7)
                 $fatal(1, "vector line %0d is garbled", cycle + 1);
 
             @(posedge clk);
             #1ns;
-            if (unit_on !== expected_on || unit_test !== expected_test) begin
+            if (unit_on !== expected_on || unit_test !== expected_test || hold !== expected_hold) begin
                 failures++;
-                $display("mismatch at cycle %0d: unit_on expected %h got %h, unit_test expected %h got %h",
-                         cycle, expected_on, unit_on, expected_test, unit_test);
+                $display("mismatch at cycle %0d: unit_on expected %h got %h, unit_test expected %h got %h, hold expected %h got %h",
+                         cycle, expected_on, unit_on, expected_test, unit_test, expected_hold, hold);
             end
             cycle++;
 
