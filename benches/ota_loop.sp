@@ -32,7 +32,9 @@ VPH2EB PH2EB 0 {phase == 2 ? 0 : vddd}
 
 XBIAS IREF VBP VBPC VBN VBNC VBPO VBPCO VDDA 0 bias_mirror
 XNETWORK DAC VCM SUM1 OUT1 Y_ota1 SUM2 Y_ota2 OUT2S PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD 0 sc_network
-XFILTER OUT2S VSET 0 0 vset_filter
+XFILTER OUT2S VSET 0 VDDD 0 vset_filter
+* The RC floats in ph2, so 1 GH gives it OUT2's DC level and no AC load.
+LFILTER VSET Y_ota2 1e9
 XWIRE Y_ota1 OUT1 Y_ota2 0 biquad_wire
 CGATE VSET 0 2p
 

@@ -171,7 +171,7 @@ def resistors(header, netlist, groups, node_levels, rdac_current, out2_level):
     deck = head("model: rdac, the vset_filter resistor and the sc_network switches", header, netlist)
     deck += "Vddd VDDD 0 {vddd}\n"
     deck += f"\n* RDAC\nIrdac 0 rdac_top {rdac_current:.9g}\nXrdac rdac_top 0 rdac\n"
-    deck += f"\n* VSET FILTER\nVfin fin 0 {out2_level:.9g}\nVfout fout 0 {out2_level - PROBE_V:.9g}\nXfilter fin fout 0 vset_filter\n"
+    deck += f"\n* VSET FILTER\nVfin fin 0 {out2_level:.9g}\nVfout fout 0 {out2_level - PROBE_V:.9g}\nXfilter fin fout 0 VDDD 0 vset_filter\n"
     deck += "\n* SWITCHES\n* Each group alone, its gates on and PROBE_V across it at its port's working level.\n"
     names = ["rdac_ohm", "filter_ohm"]
     for (inner, outer, phase), devices in groups.items():
@@ -216,9 +216,12 @@ Xrdac DAC 0 rdac
 Vsum1 SUM1 VCM 0
 Vsum2 SUM2 VCM 0
 {NETWORK}
-Xfilter OUT2S VSET 0 0 vset_filter
+Xfilter OUT2S VSET 0 VDDD 0 vset_filter
 Xwire OA1 OUT1 OUT2 0 biquad_wire
 Cgate VSET 0 {LOAD_F:g}
+
+* The RC floats in PH2, so 1 GH gives it OUT2's DC level and no AC load.
+Lfilter VSET OUT2 1e9
 
 * OTAS
 Xota1 VCM INN1 OA1 VBN VBNC VBPO VBPCO VDDA 0 ota
@@ -268,7 +271,7 @@ def ota1_noise(header, netlist, rdac_current, out2_level):
 {held_phase(1)}Idac 0 DAC {rdac_current:.9g}
 Xrdac DAC 0 rdac
 {NETWORK}
-Xfilter OUT2S VSET 0 0 vset_filter
+Xfilter OUT2S VSET 0 VDDD 0 vset_filter
 Xwire OA1 OUT1 OUT2 0 biquad_wire
 Cgate VSET 0 {LOAD_F:g}
 Vout2 OUT2 0 {out2_level:.9g}

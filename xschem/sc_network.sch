@@ -196,14 +196,14 @@ C {lab_pin.sym} 320 1250 0 1 {name=l50 sig_type=std_logic lab=VDDD}
 T {OFFSET BRANCH} -200 1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1500 0 0 {name=COFF
 model=cap_cmim
-w=8.155e-6
-l=8.155e-6
+w=8.161e-6
+l=8.161e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 600 1470 0 0 {name=l51 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 600 1530 0 0 {name=l52 sig_type=std_logic lab=TOFF}
-T {half unit (100 fF) gives 0.3 V from VCM to VSS; 0.8 fF more centres what the OTA1 gates and their dummies leave on SUM1 over the corners} 540 1550 0 0 0.15 0.15 {}
+T {half unit (100 fF) gives 0.3 V from VCM to VSS; about 0.7 fF more centres the set-point over the corners and levels} 540 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNOFS
 l=0.3u
 w=1u
