@@ -65,13 +65,14 @@ The unit array is drawn by `layout/unit_array.tcl`, one Magic script, and signed
 - The 49th edge is the first to register CODE, and from there the pointer runs as before.
 - Test mode works as usual during the interval, and the unit under test is off as well.
 - RST_N low at any time clears the count, and the interval starts again when it rises.
+- The output hold is high from reset to the 49th edge, which clears it. It closes the switch in vset_filter that holds VSET at VSS, so the integrators' own start-up never reaches VSET. A build with the interval at 0 ties hold low, even in reset.
 
 The Makefile builds the RTL twice for d_cosim: `build/rtl/dwa_cosim.vvp` at the product value, named by `netlist/dwa_rtl_product.spice`, and `build/rtl/dwa_cosim_no_interval.vvp` with the interval at 0 (`iverilog -P dwa_cosim.STARTUP_CYCLES=0`), named by `netlist/dwa_rtl_no_interval.spice`. A deck includes `netlist/dwa_logic_cosim.spice` and one of the two. The gate netlist of the power deck, `build/netlist/dwa_gates_no_interval.spice`, is synthesized with the interval at 0 (`read_slang -G STARTUP_CYCLES=0`, because read_slang elaborates as it reads and Yosys then refuses `chparam`). The logic bench, the reset test and the flow run the product value.
 
 `python3 -m scripts.logic_bench` (bench `logic`, also `make logic`) runs two Icarus testbenches on the product build:
 
-- `benches/logic/dwa_tb.sv` reads a vector file that `scripts/dwa_vectors.py` writes from the model's DWA rule (`model/dwa.py`) with the interval of 48 cycles. After a reset and a whole interval of nonzero codes, it runs every code 0 to 15 from every pointer position, with test mode off and with each unit under test. Resets follow after 1, 24, 47 and 48 held edges, and then 6000 cycles of random codes from a fixed seed with reset pulses, some inside the interval, and test-mode changes mid-stream. It compares unit_on and unit_test after every rising clock edge and counts the failures, so an interval one edge short or long fails.
-- `benches/logic/dwa_reset_tb.sv` asserts reset before the first clock with the inputs unknown, holds it through clock edges, and then, in each of 200 trials, asserts it at a random nanosecond of the clock period after a random run of codes with test mode mostly on. Half of the trials first wait out the interval, so that reset also lands with units on. It counts the output bits that are still unknown after reset.
+- `benches/logic/dwa_tb.sv` reads a vector file that `scripts/dwa_vectors.py` writes from the model's DWA rule (`model/dwa.py`) with the interval of 48 cycles. After a reset and a whole interval of nonzero codes, it runs every code 0 to 15 from every pointer position, with test mode off and with each unit under test. Resets follow after 1, 24, 47 and 48 held edges, and then 6000 cycles of random codes from a fixed seed with reset pulses, some inside the interval, and test-mode changes mid-stream. It compares unit_on, unit_test and hold after every rising clock edge and counts the failures, so an interval one edge short or long fails.
+- `benches/logic/dwa_reset_tb.sv` asserts reset before the first clock with the inputs unknown, holds it through clock edges, and then, in each of 200 trials, asserts it at a random nanosecond of the clock period after a random run of codes with test mode mostly on. Half of the trials first wait out the interval, so that reset also lands with units on. It counts the output bits that are still unknown after reset. It also checks hold in reset, through the interval to the edge and, on a second instance built with no interval, low at every edge; those wrong values count towards logic_bench's failures.
 
 The bench prints failures and unknown_outputs for the rows logic_bench and logic_reset, and fails when a tool, a count or a bench's last line is missing. The planted faults code9_clamp, which lets code 9 through the level clamp, and short_startup, which ends the interval one edge early by an off-by-one compare, are both caught by logic_bench.
 
@@ -102,7 +103,7 @@ The demo simulates 8 us of the whole chain at the full-chain decks' solver setti
 
 ## Continuous integration
 
-`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 428 us in all: levels 37.05, step 27, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 with the XSPICE truncation tolerance at 7, step, ripple and power with gear, and levels and psrr, which read neither a level of OUT2 nor of VSET, with trapezoidal steps. step, ripple and psrr start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step and one update before the steady state for ripple and psrr. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, with the eight latch drivers on PH1 as one instance, and its planted fault reruns the short model_biquad bench, one corner after another. atest, unit_match and the model's unit currents solve one operating point for each state with a 1 pS shunt on every node, so that none falls to source stepping. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
+`.ci/run` runs `make check` and prints the wall and CPU time of the whole run. The four full-chain decks at five corners and the power deck at tt simulate 428 us in all: levels 37.05, step 27, ripple 14 and psrr 7 us, power 3 us. They run at reltol 3e-4 with the XSPICE truncation tolerance at 7, step, ripple and power with gear, and levels and psrr, which read neither a level of OUT2 nor of VSET, with trapezoidal steps. step, ripple, psrr and power start from an operating point with the biquad's nodes set by `.ic`, 10 mV below level 0 for step, one update before the steady state for ripple and psrr, and near the level-8 rest for power. doc/design_notes.md (CI time) shows each figure against a tenth of its margin. The model bench at five corners runs a 20 us transistor step of the biquad alone, with the eight latch drivers on PH1 as one instance, and its planted fault reruns the short model_biquad bench, one corner after another. atest, unit_match and the model's unit currents solve one operating point for each state with a 1 pS shunt on every node, so that none falls to source stepping. The flow takes about 3 CPU-minutes and the logic bench seconds. Every configuration sets `patience = 3`, so that one run may take up to 90 minutes.
 
 The decks that read steady-state figures start after the start-up interval has passed, so they run a build of the logic with the interval at 0. Waiting out 24 us in each of them would cost about 350 CPU-minutes over five corners.
 

@@ -183,20 +183,31 @@ The whole `.ci/run` of commit 906fd8f (clean clone, 40 minutes, 273 CPU-minutes)
 
 **Under mismatch at the worst point.** `make mismatch` now runs the 30 fixed-seed samples at tt and level 4 and at the point of the largest systematic error that the runs of `make systematic` give, ss_hot and level 8 on this network (doc/mismatch.md). Every sample meets the function row's 5 mV at both. The worst is -3.31 mV at tt (sigma 0.82 mV) and -3.78 mV at ss_hot (mean -1.97 mV, sigma 0.67 mV). The mean at ss_hot lies 0.31 mV below the systematic figure there, as the tt mean lies 0.46 mV below its own.
 
-**Attempt 2, not landed: VSET joined to OUT2 only in ph1.** The next step must take the kick out of VSET rather than the gate charge out of SUM1. In a scratch copy of the biquad (runs in /tmp/p2/hold), a transmission gate of 1/0.3 um NMOS and 2/0.3 um PMOS on PH1 and PH1B joins OUT2 to the filter, so VSET follows OUT2 only while it holds the value that CFB took at the end of ph2, and the filter holds in ph2. At ss_hot (set-point bench with windows at 20 to 24 us, on the network of attempt 1) VSET less the sampled DAC node less 0.3 V is -0.04 mV at level 0 and -0.12 mV at level 8, against +1.76 and -1.94 mV without the gate. The bench, which takes the node's mean, then reads -1.57 and -0.52 mV, the difference being CIN's pumped charge, so COFF would have to be trimmed again by about 1 mV. The psrr deck at ff_cold (`signoff sim signoff/ranked_vset.toml psrr --corner ff_cold` in a copy of the tree) gives 35.33 dB with the gate against 32.89 dB without it: the 1.5 MHz tone falls from 1133 to 519 uV and its 0.5 MHz alias rises from 304 to 856 uV, which now sets the figure. The filter's effective time constant about doubles, so the step settles later and the model's filter must hold in ph2 as well. None of the other rows, the model or the sequencing runs has been run with the gate, so it is not landed, and setpoint_systematic stays on signoff/pending with the -1.66 mV of attempt 1.
+**Attempt 2: VSET joined to OUT2 only in ph1.** The next step had to take the kick out of VSET rather than the gate charge out of SUM1. A transmission gate in sc_network (MNOS 1/0.3 um on PH1, MPOS 2/0.3 um on PH1B) now joins OUT2 to the filter, so VSET follows OUT2 only while it holds the value that CFB took at the end of ph2, and the filter holds in ph2. The model counts the gate's resistance in the RC and holds VSET outside PH1, and the filter's effective time constant at 2 MHz about doubles.
+
+- In a scratch copy at ss_hot (runs in /tmp/p2/hold, windows at 20 to 24 us) VSET less the sampled DAC node less 0.3 V was -0.04 mV at level 0 and -0.12 mV at level 8, against +1.76 and -1.94 mV without the gate.
+- The bench takes the node's mean, which carries CIN's pumped charge, so the level term now has the other sign. The set-point rises from level 0 to level 8 by 0.95 to 1.25 mV at every corner.
+- The first run of the landed gate failed at ff_hot. VSET's hold switch for the start-up interval (below) was one sg13_lv_nmos of 1/1 um, and at ff_hot it drew 30.9 nA from VSET at 0.7 V with its gate at 0 V (8.5 nA for 0.3/3 um). The RC passes current only in ph1, so VSET moved by about -4.5 mV (-2.96, -3.80 and -4.21 mV at levels 0, 4 and 8), and by about -0.35 mV at ss_hot. The switch is now two NMOS of 1/0.5 um in series, with a 0.5/0.3 um PMOS that lifts their middle node to VDDD while HOLD is low, so the upper gate sits below its source. That pair draws 1.9 pA at ff_hot (0.5 pA at ss_hot) in an operating point of the same devices, and the set-point at ff_hot came back to +0.28 and +0.08 mV at levels 0 and 8.
+- With COFF at 8.155 um the fifteen points then read -1.66 mV (ss_hot, level 0) to +0.74 mV (ss_cold, level 8) (`signoff sim sweeps/systematic.toml setpoint --at level=0,4,8`, runs in /tmp/s21/sys1 and /tmp/s21/sp_ffhot_*, /tmp/s21/sp_sshot_0b), a spread of 2.4 mV. COFF is now 8.161 um, which moves every point by about +0.46 mV.
+- The model's OTA deck then stopped with a transient operating point, because the RC floats in ph2 with the gate open. It now takes OUT2's DC level through 1 GH.
+
+The result of `make systematic` on the landed sizes is given below under Attempt 2, result.
+
 
 ## Start-up interval
 
-The biquad has no reset and its clock runs as soon as VDDD is up, so with VDDD first the VDDA ramp left both integrators far from rest, and with code 8 at RST_N VSET peaked at 0.895 V against its final 0.70 V (`make sequence` on commit f569495). dwa now holds level 0 for 48 clock edges after RST_N rises, whatever CODE does, and follows CODE from edge 49. The logic bench checks the interval to the edge after every reset, mid-stream ones included, and the planted fault short_startup, which ends it one edge early, gives 1898 failures in a copy of the tree. The steady-state decks run a build with the interval at 0 (the deck table in the README).
+The biquad has no reset and its clock runs as soon as VDDD is up, so with VDDD first the VDDA ramp left both integrators far from rest, and with code 8 at RST_N VSET peaked at 0.895 V against its final 0.70 V (`make sequence` on commit f569495). dwa now holds level 0 for 48 clock edges after RST_N rises, whatever CODE does, and follows CODE from edge 49. The logic bench checks the interval to the edge after every reset, mid-stream ones included, and the planted fault short_startup, which ends it one edge early, fails the logic bench in a copy of the tree. The steady-state decks run a build with the interval at 0 (the deck table in the README).
 
 - **Yosys refused the parameter after read_slang.** `chparam -set STARTUP_CYCLES 0 dwa` stopped with "Module `dwa' is used with parameters but is not parametric!", because read_slang elaborates the design as it reads it. The power deck's gate netlist is built with `read_slang rtl/dwa.sv --top dwa -G STARTUP_CYCLES=0` instead, and Icarus takes `-P dwa_cosim.STARTUP_CYCLES=0`.
 - **A threshold on the DAC node ended the interval at the first PH1.** While the interval holds level 0, the sampling branch still kicks the empty DAC node by up to 0.29 V for about 3.5 ns at each PH1 (3 us smoke runs of the sequencing decks). The sequence post takes the interval's end where the node first rises through half its final level and stays there on average over a quarter cycle, and its test signal carries such kicks.
-- **The interval alone does not bound VSET with VDDD first.** `make sequence` on commit 53e8a99 (product logic, both orders at tt and ss_cold, runs in build/sequence/runs) holds the DAC node at level 0 for 24.5 us after RST_N in every run. With VDDA first VSET stays under 0.595 V (tt) and 0.307 V (ss_cold) during the interval, and its highest value after RST_N is the level 0 to 8 step's own peak, 0.718 V at tt and 0.755 V at ss_cold. With VDDD first at tt, however, VSET rises from 0.03 V at RST_N to 0.812 V at 9.8 us while the DAC node is still empty, and settles to 0.30 V only after about 18 us. The integrators come up from the state that the running clock left in them while VDDA was absent, and the biquad's own response to that state overshoots, whatever the code. The bound of the step's peak (0.7185 V) plus 5 mV is missed by 88 mV. At ss_cold, the slower OTAs keep the same transient to 0.561 V, inside the bound. The fix must act on VSET or on the integrators during the interval: a switch that holds VSET at VSS until the interval ends (its leakage into the filter's 51 kohm must stay under a few nA at ff_hot), or reset switches across CI1 and CI2 driven by the same logic output. Neither is built yet, and the item stands on signoff/pending as powerup_bound.
+- **The interval alone does not bound VSET with VDDD first.** `make sequence` on commit 53e8a99 (product logic, both orders at tt and ss_cold, runs in build/sequence/runs) holds the DAC node at level 0 for 24.5 us after RST_N in every run. With VDDA first VSET stays under 0.595 V (tt) and 0.307 V (ss_cold) during the interval, and its highest value after RST_N is the level 0 to 8 step's own peak, 0.718 V at tt and 0.755 V at ss_cold. With VDDD first at tt, however, VSET rises from 0.03 V at RST_N to 0.812 V at 9.8 us while the DAC node is still empty, and settles to 0.30 V only after about 18 us. The integrators come up from the state that the running clock left in them while VDDA was absent, and the biquad's own response to that state overshoots, whatever the code. The bound of the step's peak (0.7185 V) plus 5 mV is missed by 88 mV. At ss_cold, the slower OTAs keep the same transient to 0.561 V, inside the bound. The fix must act on VSET or on the integrators during the interval: a switch that holds VSET at VSS until the interval ends (its leakage into the filter's 51 kohm must stay under a few nA at ff_hot), or reset switches across CI1 and CI2 driven by the same logic output.
+- **VSET is held at VSS through the interval.** dwa has a registered output, hold, which reset sets and the edge that registers the first code clears. A build with no interval ties it low, even in reset, because the steady-state decks start after the interval. HOLD closes the series NMOS pair of vset_filter from VSET to VSS (see Systematic set-point, attempt 2, for why a single NMOS would not do), so the start-up of the integrators never reaches VSET. Once HOLD falls, VSET rises through the RC to the biquad's level. The logic bench compares hold with the model at every edge, and the reset test checks it in reset, through the interval and in the build with no interval. With the new checks short_startup gives 2007 failures. A scratch run of the sequencing deck with VDDD first at tt (product logic, /tmp/s21/seq_tt) holds VSET under 0.040 V through the interval, and VSET's highest value is the step's own peak of 0.706 V.
 
 ## Full chain
 
 - **The DWA outputs stayed at zero in the first co-simulation.** d_cosim gives the first node of its input and output lists the top bit of the Verilog vector, so the clock landed on TEST_SEL2 and the logic never clocked. The node lists in `netlist/dwa_logic_cosim.spice` now run from the top bit down, and a 5 us run with code 5 gave the expected rotation (bits 0 to 4, then 5 to 1, then 2 to 6).
 - **In the full chain the DWA pointer stepped by two and left units on** (levels bench: level 1 climbed to four units, INL 149 mV; ripple 12.2 mV). The input bridges had a band from 0.45 to 0.55 VDDD in which an input reads X. The clock generator's CLKL edge put time points inside that band, and Verilog counts both 0 to X and X to 1 as rising edges. The bridges now have a single threshold at VDDD/2, and a 5 us probe of the chain showed one unit stepping round as expected.
+- **The power deck stopped at a PH1 edge once the filter's gate and the HOLD buffer were in.** From a power-up at zero (uic) it gave 'timestep too small' at VDDA at 1.008 us, where PH1 rose with all eight units turning on, and the edge moved (124 ns, 268 ns, 1.508 us, 2.509 us) with each small change: the tie cell of HOLD, a 1 kohm in place of the gate, a 10 pF decoupling capacitor, a 6 nm longer COFF. A 2 or 5 ns step ceiling, reltol 1e-4, itl4 100, gmin 1e-11, vntol 1e-5, rshunt and trapezoidal steps did not help. At every failure the integrators were still far from rest (SUM1 at 0.30 V and SUM2 at 0.27 V at 1 us), so the deck now starts, like step, from an operating point with the biquad near its level-8 rest and RST_N rising at 100 ns. It runs through at tt and reads 0.2421 mW over 2 to 3 us, against 0.2471 mW from the power-up.
 - **xschem kept the `.subckt` line of a leaf commented out** even with `top_subckt` set in the rc file, so the hand-written levels above could not instantiate it. The Makefile restores the `.subckt` and `.ends` lines and drops `.end` after netlisting.
 - **The full-chain operating point failed** (gmin and source stepping, then the transient fallback, with NaN on every node). The unit array with its latches and the switched-capacitor loop together gave Newton no foothold; the biquad alone converged only through the transient fallback. Every full-chain bench now powers up: supplies, IREF, VCM and ATEST ramp from zero over 200 ns and the run starts there (`uic`), with RST_N low for two cycles.
 - **A 45 us full-chain run took over 15 minutes.** The d_cosim instance makes ngspice lower trtol from 7 to 1 for the whole circuit. The option xtrtol raises it again (7 halved the run time), and with a 4 ns step ceiling and xtrtol=3 a 45 us run takes about 12 minutes.
