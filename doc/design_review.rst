@@ -150,5 +150,5 @@ The plan was read against the specification before any circuit was built. Its ca
    * - P4
      - The stretch SNDR reads 54.85 to 58.28 dB once OTA1's noise sampled in ph1 is counted, and the one sizing that reached 60 dB on the model lost the set-point at ff_cold and ss_hot.
      - minor (stretch row)
-     - Not yet tried again. The larger capacitors would enlarge CFB's kick on OUT2, which now sets the level part of the set-point (case P2), so the kick must be taken out of VSET first. sndr_stretch stays on ``signoff/pending``.
+     - A fourth attempt, on the PH1 tap of case P2, took every switched capacitor about 1.6 times larger with CL1 on OA1 and the dummies sized again. It reached 60.44 to 64.79 dB on the model with Q 0.687 to 0.693, but the set-point spread over 4.31 mV without mismatch, and no gate size moved the 1.32 V corners' cold against hot part. It is not landed, and sndr_stretch stays on ``signoff/pending`` with the landed network's figures (design notes, Sampled noise of the first integrator).
      - the sndr row at every corner (model bench).

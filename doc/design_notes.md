@@ -193,6 +193,8 @@ The whole `.ci/run` of commit 906fd8f (clean clone, 40 minutes, 273 CPU-minutes)
 
 The result of `make systematic` on the landed sizes is given below under Attempt 2, result.
 
+**Attempt 3, not landed: the unity-gain gate halved again.** On the landed attempt 2 (COFF 8.161 um), a scratch copy of sc_network with the unity-gain gate at 1.25/0.8675 um and its dummies at 0.7 and 0.434 um read +1.53, +0.96 and +2.98 mV at level 4 at ss_cold, ss_hot and ff_hot (runs in /tmp/s21/a3). The gap between ss_cold and ss_hot fell from about 1.4 to 0.58 mV, as the gate's share predicts, but ff_hot rose by about 2.3 mV against the 1.08 V corners, and OTA1's unity-gain loop in ph1 fell to 56.4 deg at ss_cold, under the stability row's 60 deg. The change was dropped.
+
 
 ## Start-up interval
 
@@ -495,3 +497,15 @@ Attempt 3 meets the set-point aim at tt only, within 0.5 mV at levels 0, 4 and 8
 Not run: the set-point bench at levels 0 and 8 at any corner other than tt, the model bench's transistor step and the full-chain step bench (so settle_error_pct and the 5 mV tracking rows are open), model_biquad and sndr at ss_cold, ss_hot and ff_cold, the stability bench at tt, ss_hot and ff_hot, the set-point under mismatch, and the small_damping_cap fault. We did not resize the SUM1 dummies for the new charge split.
 
 None of the three attempts is landed. Each keeps sndr at 60 dB only with the capacitors 1.6 times larger and CL1 moved, and attempt 3, the only one that also holds the set-point at tt, reads +3.10 mV at ff_cold and -4.09 mV at ss_hot at level 4, which leaves no room for the set-point's mismatch. The landed network is the one of the section Offset cancellation around OTA1, and the sndr row stays on signoff/pending with its figures from the whole sign-off run.
+
+**Attempt 4: attempt 2's capacitors with the dummies sized again, on the PH1 tap.** On the network of commit ce4e0c4 (VSET joined to OUT2 in ph1 only), in a scratch branch, CIN, CFB and CC went to about 320 fF (14.53 to 14.56 um, CIN 0.42% under CFB as a gain trim), CI1 to 1.135 pF (27.46 um), CI2 to 752 fF (22.34 um), CD to 256 fF (13.0 um), COFF to 10.293 um, CL1 (25.7 um) moved onto OA1, CS1 went, CL2 grew to 2.6 pF (41.6 um, because OTA2 in ph2 read 58.9 deg at ff_cold with 2 pF) and the B2 gates took B1's 1/1.3 um. The unity-gain gate became 1.75/1.2145 um with its NMOS dummy at 0.64 of it (1.12 um) and its PMOS dummy at half (0.607 um). The model then needed CL1 placed by its net and a missing CS1 read as zero.
+
+| corner | sndr_db | biquad_q | biquad_f0_khz | ota1_sampled_noise_uv |
+| --- | --- | --- | --- | --- |
+| tt | 62.80 | 0.6918 | 98.59 | 127.2 |
+| ss_cold | 64.79 | 0.6894 | 97.45 | 118.6 |
+| ss_hot | 62.51 | 0.6873 | 97.70 | 161.3 |
+| ff_cold | 62.78 | 0.6927 | 98.67 | 105.6 |
+| ff_hot | 60.44 | 0.6918 | 98.54 | 151.7 |
+
+Each figure is from `signoff sim signoff/ranked_vset.toml model --corner CORNER` on the scratch branch, seed 1 for sndr, and OTA1's noise is an estimate from .noise. Every corner reaches 60 dB and Q stays in 0.65 to 0.75. The stability bench gave 61.5 deg at ff_cold (OTA2 in ph2) and did not solve its operating point at ss_cold, where two smaller scratch decks of the same loop copies gave 63.0 deg. The set-point, however, spreads over 4.31 mV (`signoff sim sweeps/systematic.toml setpoint --at level=0,4,8`): -1.75 mV at ss_hot level 8, +1.78 mV at ff_cold level 8 and -2.53 mV at ff_hot level 8, with every drift under 0.03 mV. No gate size tried moved ff_cold against ff_hot by more than 0.3 mV at level 4 (a larger NMOS dummy, the unity-gain gate at 0.7 of its size, OUT1 dummies 1.5 times larger, a halved B1 ph1 gate), and a level term of -2.4 mV from level 0 to level 8 appeared at ff_hot only, which was not traced. The best COFF would leave +-2.15 mV, against the +-1 mV of the set-point budget, so attempt 4 is not landed either. The full-chain rows (settle, ripple, psrr, function) were not run on it. sndr_stretch stays on signoff/pending with the landed network's figures.
