@@ -131,7 +131,7 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 
 ## Power-up and supply sequencing
 
-The two supplies may come up in either order, and RST_N must rise after both are valid. After RST_N rises, the logic holds every unit on its dump for 48 clock cycles (24 us), whatever CODE does, and then follows CODE. We ran the whole chain with the product logic at tt and at ss_cold in both orders, with code 8 at the pins from the start. The supply that comes first ramps at 0 us, the other at 6 us, and RST_N is released 1 us after the second. IREF, VCM and ATEST follow VDDA, while CLK, RST_N and CODE follow VDDD.
+The two supplies may come up in either order, and RST_N must rise after both are valid. From reset until 48 clock cycles (24 us) after RST_N rises, the logic holds every unit on its dump, whatever CODE does, and a switch holds VSET at VSS. Then the units follow CODE and VSET rises through its RC to the biquad's output. We ran the whole chain with the product logic at tt and at ss_cold in both orders, with code 8 at the pins from the start. The supply that comes first ramps at 0 us, the other at 6 us, and RST_N is released 1 us after the second. IREF, VCM and ATEST follow VDDA, while CLK, RST_N and CODE follow VDDD.
 
 <!-- sequence: made by scripts/datasheet.py -->
 From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on commit 53e8a99, runs in `build/sequence/runs`), schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. The second supply ramps 6 us after the first and RST_N rises 1 us after it.
