@@ -126,7 +126,7 @@ def problems(results, pairs):
     return found, misses
 
 
-def document(config, pairs, results, block_benches, chain_crossings, chain_reason):
+def document(config, pairs, results, block_benches, chain_crossings, chain_reason, commit):
     crossings = [crossing["name"] for crossing in config["corner"]]
     failures, misses = problems(results, pairs)
     lines = [
@@ -137,7 +137,7 @@ def document(config, pairs, results, block_benches, chain_crossings, chain_reaso
         "with the figures of the project's rows judged against those rows. "
         f"{netlists(config)} There is no mismatch in these runs.",
         "",
-        f"This file is written by scripts/crossed_table.py, which `make crossed` runs. The crossings and benches are in {CONFIG}, and the limits are those of the rows of the same name in {SIGN_OFF}. "
+        f"This file is written by scripts/crossed_table.py, which `make crossed` runs (on commit {commit}). The crossings and benches are in {CONFIG}, and the limits are those of the rows of the same name in {SIGN_OFF}. "
         f"The runs are kept in {OUT}/{BLOCK_RUN} and {OUT}/{CHAIN_RUN}.",
         "",
         "## Crossings",
@@ -216,7 +216,11 @@ def main(arguments=None):
             for crossing in chain_crossings:
                 results[(bench, crossing)] = collect(outcomes, folder, pairs, bench, crossing)
 
-    DOC.write_text(document(config, pairs, results, block_benches, chain_crossings, chain_reason))
+    try:
+        commit = sweep_runs.commit_of(OUT / BLOCK_RUN)
+    except SweepError as error:
+        raise SystemExit(f"crossed_table: {error}") from error
+    DOC.write_text(document(config, pairs, results, block_benches, chain_crossings, chain_reason, commit))
     failures, misses = problems(results, pairs)
     print(f"{DOC}: {len(misses)} misses, {len(failures)} failed runs or figures")
     return 1 if failures or not chain_crossings else 0

@@ -134,10 +134,21 @@ def test_the_document_is_written_from_a_failed_sweep(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed_table, "OUT", tmp_path)
     monkeypatch.setattr(crossed_table, "DOC", tmp_path / "crossed.md")
     (tmp_path / "blocks.log").write_text("SIGNOFF ERROR: the configuration can't be read\n")
+    (tmp_path / "blocks.commit").write_text("abc1234\n")
     assert crossed_table.main(["--write-only"]) == 1
     text = (tmp_path / "crossed.md").read_text()
     assert "scripts/crossed_table.py" in text and "run failed" in text and "Not run" in text
+    assert "on commit abc1234" in text
     assert "unit_array is simulated from its extracted layout" in text
+
+
+def test_a_sweep_without_its_commit_cannot_be_written(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed_table, "OUT", tmp_path)
+    monkeypatch.setattr(crossed_table, "DOC", tmp_path / "crossed.md")
+    (tmp_path / "blocks.log").write_text("SIGNOFF ERROR: the configuration can't be read\n")
+    with pytest.raises(SystemExit):
+        crossed_table.main(["--write-only"])
+    assert not (tmp_path / "crossed.md").exists()
 
 
 def test_a_missing_sweep_log_fails(tmp_path, monkeypatch):

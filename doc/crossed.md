@@ -2,7 +2,7 @@
 
 The locked corners pair slow MOS with the low supply and fast MOS with the high one, and move the resistors and capacitors with the MOS. Here we run each block's shortest bench at the crossings that the specification's ranges allow (supply 1.08 to 1.32 V, -40 to 125 C), with the figures of the project's rows judged against those rows. As in the sign-off, unit_array is simulated from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. There is no mismatch in these runs.
 
-This file is written by scripts/crossed_table.py, which `make crossed` runs. The crossings and benches are in sweeps/crossed.toml, and the limits are those of the rows of the same name in signoff/ranked_vset.toml. The runs are kept in build/crossed/blocks and build/crossed/chain.
+This file is written by scripts/crossed_table.py, which `make crossed` runs (on commit 7908ee8). The crossings and benches are in sweeps/crossed.toml, and the limits are those of the rows of the same name in signoff/ranked_vset.toml. The runs are kept in build/crossed/blocks and build/crossed/chain.
 
 ## Crossings
 
@@ -33,22 +33,22 @@ Benches driver, atest, ota_loop, vset_filter and clock run at every crossing. '(
 
 | crossing | crossover (at most 0 ns) | atest_corners (at most 0.2 %) | stability (at least 60 deg) | filter_tau_unloaded (at least 0.3, at most 0.6 us) | filter_tau_loaded (at least 0.3, at most 0.6 us) | nonoverlap (at least 2 ns) |
 |---|---|---|---|---|---|---|
-| ss_cold_1v32 | 0 | 0.001182 | 71.7 | 0.4576 | 0.5678 | 4.138 |
-| ss_hot_1v32 | 0 | 0.01841 | 73.21 | 0.4716 | 0.5851 | 5.749 |
-| ff_cold_1v08 | 0 | 0.002326 | 68.78 | 0.307 | 0.3973 | 3.947 |
-| ff_hot_1v08 | 0 | 0.04411 | 70.68 | 0.3164 | 0.4094 | 5.425 |
-| sf_cold | 0 | 0.001663 | 70.95 | 0.3786 | 0.4788 | 4.192 |
-| sf_hot | 0 | 0.02066 | 72.29 | 0.3901 | 0.4934 | 5.617 |
-| fs_cold | 0 | 0.001504 | 69.72 | 0.3786 | 0.4788 | 4.168 |
-| fs_hot | 0 | 0.03001 | 71.28 | 0.3901 | 0.4934 | 5.607 |
-| ss_cold_bcs | 0 | 0.003904 | 67.29 | 0.307 | 0.3973 | 5.545 |
-| ss_hot_bcs | 0 | 0.01991 | 72.54 | 0.3164 | 0.4094 | 7.008 |
-| ff_cold_wcs | 0 | 0.0007884 | 69.71 | 0.4576 | 0.5678 | 3.466 |
-| ff_hot_wcs | 0 | 0.04972 | 71.73 | 0.4716 | 0.5851 | 4.892 |
-| ss_cold_vddd_1v32 | 0 | 0.002792 | 72.03 | 0.4576 | 0.5678 | 4.138 |
-| ss_hot_vddd_1v32 | 0 | 0.01863 | 73.61 | 0.4716 | 0.5851 | 5.749 |
-| ff_cold_vddd_1v08 | 0 | 0.001256 | 68.27 | 0.307 | 0.3973 | 3.947 |
-| ff_hot_vddd_1v08 | 0 | 0.04671 | 70.23 | 0.3164 | 0.4094 | 5.425 |
+| ss_cold_1v32 | 0 | 0.001173 | 64.66 | 0.4576 | 0.5679 | 4.085 |
+| ss_hot_1v32 | 0 | 0.01841 | 65.27 | 0.4716 | 0.5852 | 5.691 |
+| ff_cold_1v08 | 0 | 0.002335 | 61.97 | 0.3071 | 0.3974 | 3.981 |
+| ff_hot_1v08 | 0 | 0.04412 | 62.1 | 0.3164 | 0.4094 | 5.373 |
+| sf_cold | 0 | 0.001669 | run failed | 0.3786 | 0.4789 | 4.137 |
+| sf_hot | 0 | 0.02067 | 64.38 | 0.3902 | 0.4934 | 5.565 |
+| fs_cold | 0 | 0.001512 | 62.83 | 0.3786 | 0.4789 | 4.11 |
+| fs_hot | 0 | 0.03002 | 63.06 | 0.3902 | 0.4934 | 5.549 |
+| ss_cold_bcs | 0 | 0.00391 | 58.73 (miss) | 0.3071 | 0.3974 | 5.451 |
+| ss_hot_bcs | 0 | 0.01992 | 64.3 | 0.3164 | 0.4094 | 6.914 |
+| ff_cold_wcs | 0 | 0.0007948 | 63.05 | 0.4576 | 0.5679 | 3.492 |
+| ff_hot_wcs | 0 | 0.04973 | 63.31 | 0.4716 | 0.5852 | 4.857 |
+| ss_cold_vddd_1v32 | 0 | 0.002799 | 64.77 | 0.4576 | 0.5679 | 4.085 |
+| ss_hot_vddd_1v32 | 0 | 0.01864 | 65.38 | 0.4716 | 0.5852 | 5.691 |
+| ff_cold_vddd_1v08 | 0 | 0.001259 | 61.81 | 0.3071 | 0.3974 | 3.981 |
+| ff_hot_vddd_1v08 | 0 | 0.04672 | 61.88 | 0.3164 | 0.4094 | 5.373 |
 
 ## Full chain
 
@@ -56,13 +56,13 @@ Benches ripple and psrr run at ss_cold_bcs and ff_cold_1v08 only, because each r
 
 | crossing | ripple (at most 3 mV) | psrr (at least 30 dB) |
 |---|---|---|
-| ss_cold_bcs | 1.253 | 34.9 |
-| ff_cold_1v08 | 1.611 | 34.1 |
+| ss_cold_bcs | 1.203 | 35.97 |
+| ff_cold_1v08 | 1.663 | 34.37 |
 
 ## Misses
 
-None.
+- stability at ss_cold_bcs: ota_loop.phase_margin_deg = 58.73, at least 60 deg
 
 ## Failed runs
 
-None.
+- ota_loop at sf_cold: the run failed (ngspice: ERROR: loop ota2_ph1 has no unity-gain crossing, ERROR: loop ota2_ph1 has no phase at its unity-gain frequency and 7 more; see build/crossed/blocks/spec/ota_loop/sf_cold/run.log)

@@ -191,7 +191,16 @@ The whole `.ci/run` of commit 906fd8f (clean clone, 40 minutes, 273 CPU-minutes)
 - With COFF at 8.155 um the fifteen points then read -1.66 mV (ss_hot, level 0) to +0.74 mV (ss_cold, level 8) (`signoff sim sweeps/systematic.toml setpoint --at level=0,4,8`, runs in /tmp/s21/sys1 and /tmp/s21/sp_ffhot_*, /tmp/s21/sp_sshot_0b), a spread of 2.4 mV. COFF is now 8.161 um, which moves every point by about +0.46 mV.
 - The model's OTA deck then stopped with a transient operating point, because the RC floats in ph2 with the gate open. It now takes OUT2's DC level through 1 GH.
 
-The result of `make systematic` on the landed sizes is given below under Attempt 2, result.
+**Attempt 2, result.** `make systematic` on commit 82e1060 reads -1.21 mV (ss_hot, level 0) to +1.19 mV (ss_cold, level 8) over the fifteen points, with every drift under 0.04 mV (doc/systematic.md), against -1.66 to +1.55 mV for attempt 1. Two points miss the 1 mV line. At every corner the set-point now rises from level 0 to level 8, by 0.9 to 1.25 mV at the 1.08 V corners and tt and by 0.2 mV at ff_hot, which is close to what CIN's pumped charge puts on the bench's reference. The rest is the temperature part at 1.08 V (ss_cold against ss_hot, about 1.2 mV), which the unity-gain gate still carries. The psrr deck at ff_cold reads 35.33 dB and the ripple deck at ff_cold 2.19 mV (`signoff sim signoff/ranked_vset.toml psrr` and `ripple --corner ff_cold`, runs in /tmp/s21), against 32.89 dB and 2.365 mV before the gate.
+
+**Margins at the crossings.** `make crossed` on commit 7908ee8 (doc/crossed.md) was the first run of the crossings since the set-point revision. Against the run of commit ac92bda:
+
+- psrr reads 35.97 dB at ss_cold_bcs and 34.37 dB at ff_cold_1v08, against 34.9 and 34.1 dB, and ripple 1.20 and 1.66 mV, against 1.25 and 1.61 mV. With the locked corners (35.33 dB at ff_cold in the psrr deck) the supply rejection is back above 34 dB wherever it was run, because the PH1 tap keeps the 1.5 MHz kick on OUT2 out of VSET.
+- The stability bench misses at ss_cold_bcs with 58.73 deg, OTA1's unity-gain loop in ph1, against 67.29 deg before. The smaller unity-gain gate of attempt 1 adds its resistance to that loop, and the best-case capacitors leave less load to dominate it. At the locked corners the same loop reads 62.9 deg at ss_cold and 73.8 deg or more elsewhere.
+- OTA2's ph2 loop lost margin to the PH1 tap, which leaves the RC off OTA2 in ph2: 61.41 deg at ff_cold, 61.74 at ff_hot, 63.94 at tt and 65.89 at ss_hot (`signoff sim signoff/ranked_vset.toml ota_loop`, runs in /tmp/s21/loop_all), and 61.8 to 62.1 deg at the 1.08 V ff crossings.
+- The stability bench did not solve its operating point at sf_cold. Every fallback failed and the transient operating point left OTA2 at its rail (1.18 V) in every copy, so no loop of OTA2 crossed unity gain. The 24-copy deck's operating point is fragile; at ss_cold its RC first floated in ph2 and the run did not finish in 10 minutes until the RC got OUT2's DC level through 1 GH.
+
+Both stability items stand on signoff/pending as stability_crossed.
 
 **Attempt 3, not landed: the unity-gain gate halved again.** On the landed attempt 2 (COFF 8.161 um), a scratch copy of sc_network with the unity-gain gate at 1.25/0.8675 um and its dummies at 0.7 and 0.434 um read +1.53, +0.96 and +2.98 mV at level 4 at ss_cold, ss_hot and ff_hot (runs in /tmp/s21/a3). The gap between ss_cold and ss_hot fell from about 1.4 to 0.58 mV, as the gate's share predicts, but ff_hot rose by about 2.3 mV against the 1.08 V corners, and OTA1's unity-gain loop in ph1 fell to 56.4 deg at ss_cold, under the stability row's 60 deg. The change was dropped.
 
