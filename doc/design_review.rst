@@ -140,7 +140,7 @@ The plan was read against the specification before any circuit was built. Its ca
    * - P2
      - ``make systematic`` read -2.35 to +3.52 mV against the set-point budget's 1 mV line, and the function row read 3.52 mV at ff_hot.
      - serious
-     - The temperature part was traced, gate by gate, to the unity-gain gate of OTA1, whose charge left on SUM1 follows OTA1's speed. The gate is now half as large, its NMOS dummy is 0.56 of it and COFF is trimmed again: -1.66 to +1.55 mV, level 4 within 0.6 mV at every corner. The rest follows the level and comes from CFB's kick on OUT2, which VSET averages through the RC. Not yet met, so setpoint_systematic stays on ``signoff/pending`` (design notes, Systematic set-point over corners and levels).
+     - The temperature part was traced, gate by gate, to the unity-gain gate of OTA1, whose charge left on SUM1 follows OTA1's speed. The gate is now half as large, with its NMOS dummy at 0.56 of it (attempt 1). The part that followed the level was CFB's kick on OUT2, which VSET averaged through the RC, and a transmission gate on PH1 now joins the RC to OUT2 only while OUT2 holds its settled value, with COFF re-centred (attempt 2): -1.21 to +1.19 mV. What is left is the bench reference's own level term (CIN's pumped charge on the DAC node's mean) and about 1.2 mV of temperature part at 1.08 V. Attempt 3, the gate halved again, moved ff_hot by 2.3 mV and cost OTA1's ph1 loop its 60 deg, so three recorded attempts miss and setpoint_systematic stays on ``signoff/pending`` with -1.21 mV (design notes, Systematic set-point over corners and levels).
      - ``make systematic``, recorded in doc/systematic.md, with the bench's windows at 32 to 36 us (drift under 0.02 mV).
    * - P3
      - The set-point under mismatch ran at tt only, where the systematic part is smallest.
