@@ -155,9 +155,9 @@ From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on co
 
 ![Supply sequencing](sequence.png)
 
-- **VDDA up, VDDD absent.** The DAC node rests near 0.43 V, which is the whole array current in rdac, and rises to about 0.94 V for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped and the biquad holds whatever it last took in, so VSET drifts to between 0.5 and 0.6 V. A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 210 uA, and 20 nA flow from the circuit into the unpowered VDDD rail.
+- **VDDA up, VDDD absent.** The DAC node rests near 0.43 V, which is the whole array current in rdac, and rises to about 0.94 V for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped, HOLD has no supply, and the biquad holds whatever it last took in, so VSET can drift as high as 0.6 V (0.599 V at tt, under 1 mV at ss_cold). A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 210 uA, and 20 nA flow from the circuit into the unpowered VDDD rail.
 - **VDDD up, VDDA absent.** Nothing flows in the analog blocks and VSET stays at ground (1 mV at most). VDDD draws a few uA for the clock generator and the logic.
-- **Both up, RST_N released.** The DAC node stays at level 0 for 24.5 us after RST_N is released in every run, and VSET then makes the level 0 to 8 step, which peaks at 0.718 V at tt and 0.755 V at ss_cold and settles within 2 mV 37.5 to 37.8 us after RST_N. With VDDA first, VSET stays under 0.6 V during the interval. With VDDD first, the integrators come up from the state that the running clock left in them while VDDA was absent, and at tt VSET rises to 0.812 V during the interval, with the DAC node empty, before it settles to 0.30 V about 18 us after RST_N. That is 88 mV over the step's own peak plus 5 mV, so the interval bounds what the code does but not this start-up transient. At ss_cold the same transient reaches 0.561 V. Until the IP also holds VSET or the integrators during the interval, a buck converter that follows VSET from power-up should bring VDDA up first or hold its output until RST_N has been released for about 20 us.
+- **Both up, RST_N released.** VSET is held at VSS from reset through the start-up interval and stays under 43 mV in every run, whichever supply came first, so the integrators' own start-up from the state that the supply ramps left never reaches it. The DAC node stays at level 0 for 24.5 us after RST_N is released, and VSET then makes the level 0 to 8 step, which peaks at 0.707 V at tt and 0.741 V at ss_cold and settles within 2 mV 38.0 us after RST_N. The step's own peak is the highest VSET after RST_N in every run.
 
 ## What was not run
 
