@@ -75,6 +75,10 @@ ICUT_boostp_ota2 0 X_boostp_ota2 dc 0 ac {brk == 6 && inject == 2 ? 1 : 0}
 LDC1 Y_ota1 SUM1 1e9
 LDC1OUT Y_ota1 OUT1 1e9
 LDC2 Y_ota2 SUM2 1e9
+
+* At sf_cold every fallback of the operating point failed and the transient operating point left
+* OTA2 at its rail in every copy, so OTA2 and the RC start from VCM.
+.nodeset v(X_ota2)=0.6 v(Y_ota2)=0.6 v(VSET)=0.6 v(OUT2S)=0.6
 .ends
 
 * LOOPS
