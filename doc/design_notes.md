@@ -203,6 +203,8 @@ The whole `.ci/run` of commit 906fd8f (clean clone, 40 minutes, 273 CPU-minutes)
 
 Both stability items stand on signoff/pending as stability_crossed.
 
+**Under mismatch on attempt 2.** `make mismatch` on commit 79d67cb runs the 30 samples at tt and level 4 and at ss_hot and level 0, now the point of the largest systematic error (doc/mismatch.md). Every sample meets 5 mV at both. The worst is -2.11 mV at tt (sigma 0.68 mV, against 0.82 mV before the PH1 tap) and -3.03 mV at ss_hot (mean -1.41 mV, sigma 0.78 mV).
+
 **Attempt 3, not landed: the unity-gain gate halved again.** On the landed attempt 2 (COFF 8.161 um), a scratch copy of sc_network with the unity-gain gate at 1.25/0.8675 um and its dummies at 0.7 and 0.434 um read +1.53, +0.96 and +2.98 mV at level 4 at ss_cold, ss_hot and ff_hot (runs in /tmp/s21/a3). The gap between ss_cold and ss_hot fell from about 1.4 to 0.58 mV, as the gate's share predicts, but ff_hot rose by about 2.3 mV against the 1.08 V corners, and OTA1's unity-gain loop in ph1 fell to 56.4 deg at ss_cold, under the stability row's 60 deg. The change was dropped.
 
 
