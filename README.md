@@ -15,41 +15,41 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating c
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner. The stretch row sndr reads 54.81 to 58.13 dB over the corners, under its 60 dB, since the model counts OTA1's noise sampled in ph1 (an estimate from .noise), and gates nothing.
+Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner except model_agreement at ss_hot, which reads 35.04% against 15% in this run, so the run ends SIGNOFF FAIL (design notes, Systematic set-point over corners and levels). The stretch row sndr reads 54.81 to 58.13 dB over the corners, under its 60 dB, since the model counts OTA1's noise sampled in ph1 (an estimate from .noise), and gates nothing.
 
 <!-- results: made by scripts/results_table.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 23478bd`.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 11c29e3`.
 
 | row | figure | limit | tt | bench | from |
 |---|---|---|---|---|---|
-| ripple | vset_ripple_mv | at most 3 mV | 1.671 | ripple | schematic, extracted array |
-| settle | settle_us | at most 20 us | 13.52 | step | schematic, extracted array |
-| psrr | psrr_db | at least 30 dB | 35.36 | psrr | schematic, extracted array |
+| ripple | vset_ripple_mv | at most 3 mV | 1.419 | ripple | schematic, extracted array |
+| settle | settle_us | at most 20 us | 13.59 | step | schematic, extracted array |
+| psrr | psrr_db | at least 30 dB | 37.4 | psrr | schematic, extracted array |
 | unit_sigma | unit_sigma_pct | at most 0.5 % | 0.293, 30 samples | unit_match | schematic, extracted array |
 | atest | atest_error_pct | at most 0.2 % | 0.003744, 30 samples | atest | schematic, extracted array |
-| inl | inl_mv | at most 2 mV | 0.4375 | levels | schematic, extracted array |
-| power | power_mw | at most 0.4 mW | 0.2471 | power | schematic, extracted array |
-| sndr (stretch) | sndr_db | at least 60 dB | 56.96 (miss) | model | model |
-| function_typ | vset_error_mv | at most 10 mV | 1.629 | step | schematic, extracted array |
-| function | vset_track_mv | at most 5 mV | 1.243 | step | schematic, extracted array |
-| stability | phase_margin_deg | at least 60 deg | 79.98 | ota_loop | schematic |
-| model_agreement | settle_error_pct | at most 15 % | 5.674 | model | model |
+| inl | inl_mv | at most 2 mV | 0.4353 | levels | schematic, extracted array |
+| power | power_mw | at most 0.4 mW | 0.2421 | power | schematic, extracted array |
+| sndr (stretch) | sndr_db | at least 60 dB | 56.97 (miss) | model | model |
+| function_typ | vset_error_mv | at most 10 mV | 0.8794 | step | schematic, extracted array |
+| function | vset_track_mv | at most 5 mV | 1.891 | step | schematic, extracted array |
+| stability | phase_margin_deg | at least 60 deg | 63.94 | ota_loop | schematic |
+| model_agreement | settle_error_pct | at most 15 % | 2.167 | model | model |
 | logic_bench | failures | at most 0 | 0 | logic | RTL |
 | logic_reset | unknown_outputs | at most 0 | 0 | logic | RTL |
 | slack_slow | slack_slow_ns | at least 0 ns | 0.8773 | flow | routed logic |
-| slack_fast | slack_fast_ns | at least 0 ns | 0.2461 | flow | routed logic |
+| slack_fast | slack_fast_ns | at least 0 ns | 0.2502 | flow | routed logic |
 | routed | route_violations | at most 0 | 0 | flow | routed logic |
 | crossover | both_off_ns | at most 0 ns | 0 | driver | schematic, extracted array |
 | atest_corners | atest_error_pct | at most 0.2 % | 0.001246 | atest | schematic, extracted array |
 | filter_tau_unloaded | tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3823 | vset_filter | schematic |
 | filter_tau_loaded | tau_loaded_us | at least 0.3, at most 0.6 us | 0.4835 | vset_filter | schematic |
-| nonoverlap | nonoverlap_min_ns | at least 2 ns | 4.718 | clock | schematic |
+| nonoverlap | nonoverlap_min_ns | at least 2 ns | 4.728 | clock | schematic |
 | biquad_q | biquad_q | at least 0.65, at most 0.75 | 0.6934 | model_biquad | model |
 <!-- end of results -->
 
 ![VSET step at tt](doc/vset_step.png)
 
-The plot is the step bench at tt from the .ci/run of commit 23478bd (schematic with the extracted array). The run starts from an operating point with the biquad 10 mV below level 0, holds level 0 until 9 us and then level 8. VSET settles to 0.5% in 13.5 us and overshoots to 0.718 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
+The plot is the step bench at tt from the .ci/run of commit 11c29e3 (schematic with the extracted array). The run starts from an operating point with the biquad 10 mV below level 0, holds level 0 until 9 us and then level 8. VSET settles to 0.5% in 13.6 us and overshoots to 0.707 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
 
 ## Layout
 
@@ -80,10 +80,10 @@ The bench prints failures and unknown_outputs for the rows logic_bench and logic
 
 `make flow` runs `scripts/flow.py`, which takes `rtl/dwa.sv` through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/` and writes everything under `build/flow`. The routed database is then timed in two OpenROAD sessions, one with the kit's slow library (1.08 V, 125 C) and one with its fast library (1.32 V, -40 C). Each reads the flow's own RC extraction of the final database and applies 5% early and late derates. The script prints the three figures of the flow bench:
 
-| figure | what it is | CI run of 23478bd |
+| figure | what it is | CI run of 11c29e3 |
 |---|---|---|
 | slack_slow_ns | worst setup, hold, recovery or removal slack at the slow library | 0.8773 |
-| slack_fast_ns | the same at the fast library | 0.2461 |
+| slack_fast_ns | the same at the fast library | 0.2502 |
 | route_violations | detailed-route markers and antenna pin violations in the final database | 0 |
 
 The SDC times clk_logic at 500 ns. CODE, RST_N and the test pins change on the falling CLK edge, so they arrive 200 to 300 ns after CLKL, and the outputs must be ready 200 ns after CLKL, before the latch drivers open with PH1. Hold therefore binds between the registers only. `make flow`, flow and timing, took 136 s of wall time and 156 CPU-seconds on two cores of the 2.0 GHz Xeon.
@@ -117,7 +117,7 @@ The decks that read steady-state figures start after the start-up interval has p
 | flow | routed logic | 48 cycles |
 
 <!-- ci time -->
-The last whole run of `.ci/run`, in a clean clone of commit 23478bd with an empty HOME on this 8-core 2.0 GHz Xeon, took 2299 s of wall time and 261.6 CPU-minutes (259.8 user and 1.8 system, every process it started). `signoff/ranked_vset.toml` ended SIGNOFF OPEN, spec 22 of 22, with the two listed driver faults as its only open items, and `signoff/unit_array.toml` ended SIGNOFF PASS. The share of the full-chain decks was not measured in this run: their run folders are prepared when the run starts, so their file times overstate it. The run before it, of commit 906fd8f, took 2409 s and 273 CPU-minutes and failed on the step deck at ss_cold ('timestep too small') and on the model's OTA deck at ff_hot (design notes, Systematic set-point over corners and levels). The wall time and the whole run's 320 CPU-minutes are met.
+The last whole run of `.ci/run`, in a clean clone of commit 11c29e3 with an empty HOME on this 8-core 2.0 GHz Xeon, took 2279 s of wall time and 244.5 CPU-minutes (242.8 user and 1.7 system, every process it started). It exited with 2: `signoff/ranked_vset.toml` ended SIGNOFF FAIL, spec 21 of 22, because model_agreement read 35.04% at ss_hot against 15% (design notes, Systematic set-point over corners and levels), with the two listed driver faults open, and `signoff/unit_array.toml` ended SIGNOFF PASS. The share of the full-chain decks was not measured in this run: their run folders are prepared when the run starts, so their file times overstate it. The run before it, of commit 23478bd, took 2299 s and 261.6 CPU-minutes and ended SIGNOFF OPEN. The wall time and the whole run's 320 CPU-minutes are met.
 <!-- end of ci time -->
 
 ## Ports

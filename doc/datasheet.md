@@ -48,33 +48,33 @@ The five corners of every table pair the process with the supply and temperature
 Every row of the specification and of the project, as judged by `signoff run signoff/ranked_vset.toml`. The column "from" says what was simulated: the model (the behavioural model in Python, its parameters taken from block simulations of the same corner), the schematic (transistor level, with estimated wire loads), the schematic with the unit array extracted from its layout (capacitance only), the RTL (Icarus) or the routed logic (OpenROAD, timed with a 5% derate). unit_sigma is also judged on the drawn array alone by `signoff run signoff/unit_array.toml`, with its DRC and LVS.
 
 <!-- figures: made by scripts/datasheet.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 23478bd`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 11c29e3`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
 
 | row | figure | limit | least | typical | greatest | status | from |
 |---|---|---|---|---|---|---|---|
-| ripple | ripple.vset_ripple_mv | at most 3 mV | 0.9717 | 1.671 | 2.365 | met | schematic, extracted array |
-| settle | step.settle_us | at most 20 us | 13.51 | 13.52 | 13.8 | met | schematic, extracted array |
-| psrr | psrr.psrr_db | at least 30 dB | 32.89 | 35.36 | 38.15 | met | schematic, extracted array |
+| ripple | ripple.vset_ripple_mv | at most 3 mV | 1.395 | 1.419 | 2.192 | met | schematic, extracted array |
+| settle | step.settle_us | at most 20 us | 10.63 | 13.59 | 14.01 | met | schematic, extracted array |
+| psrr | psrr.psrr_db | at least 30 dB | 35.13 | 37.4 | 40.61 | met | schematic, extracted array |
 | unit_sigma | unit_match.unit_sigma_pct | at most 0.5 % | 0.07572 | 0.1939 | 0.293 | met | schematic, extracted array |
 | atest | atest.atest_error_pct | at most 0.2 % | 0.001455 | 0.002523 | 0.003744 | met | schematic, extracted array |
-| inl | levels.inl_mv | at most 2 mV | 0.1213 | 0.4375 | 1.127 | met | schematic, extracted array |
-| power | power.power_mw | at most 0.4 mW | 0.2471 | 0.2471 | 0.2471 | met | schematic, extracted array |
-| sndr (stretch) | model.sndr_db | at least 60 dB | 54.81 | 56.96 | 58.13 | missed | model |
-| function_typ | step.vset_error_mv | at most 10 mV | 1.629 | 1.629 | 1.629 | met | schematic, extracted array |
-| function | step.vset_track_mv | at most 5 mV | 0.6816 | 1.243 | 2.362 | met | schematic, extracted array |
-| stability | ota_loop.phase_margin_deg | at least 60 deg | 62.86 | 79.98 | 81.74 | met | schematic |
-| model_agreement | model.settle_error_pct | at most 15 % | 1.938 | 5.674 | 6.349 | met | model |
+| inl | levels.inl_mv | at most 2 mV | 0.1217 | 0.4353 | 1.129 | met | schematic, extracted array |
+| power | power.power_mw | at most 0.4 mW | 0.2421 | 0.2421 | 0.2421 | met | schematic, extracted array |
+| sndr (stretch) | model.sndr_db | at least 60 dB | 54.81 | 56.97 | 58.13 | missed | model |
+| function_typ | step.vset_error_mv | at most 10 mV | 0.8794 | 0.8794 | 0.8794 | met | schematic, extracted array |
+| function | step.vset_track_mv | at most 5 mV | 0.6164 | 1.891 | 2.802 | met | schematic, extracted array |
+| stability | ota_loop.phase_margin_deg | at least 60 deg | 61.41 | 63.94 | 65.89 | met | schematic |
+| model_agreement | model.settle_error_pct | at most 15 % | 1.528 | 2.167 | 35.04 | missed | model |
 | logic_bench | logic.failures | at most 0 | 0 | 0 | 0 | met | RTL |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 | 0 | 0 | met | RTL |
 | slack_slow | flow.slack_slow_ns | at least 0 ns | 0.8773 | 0.8773 | 0.8773 | met | routed logic |
-| slack_fast | flow.slack_fast_ns | at least 0 ns | 0.2461 | 0.2461 | 0.2461 | met | routed logic |
+| slack_fast | flow.slack_fast_ns | at least 0 ns | 0.2502 | 0.2502 | 0.2502 | met | routed logic |
 | routed | flow.route_violations | at most 0 | 0 | 0 | 0 | met | routed logic |
 | crossover | driver.both_off_ns | at most 0 ns | 0 | 0 | 0 | met | schematic, extracted array |
 | atest_corners | atest.atest_error_pct | at most 0.2 % | 0.000849 | 0.001246 | 0.04997 | met | schematic, extracted array |
-| filter_tau_unloaded | vset_filter.tau_unloaded_us | at least 0.3, at most 0.6 us | 0.307 | 0.3823 | 0.4716 | met | schematic |
-| filter_tau_loaded | vset_filter.tau_loaded_us | at least 0.3, at most 0.6 us | 0.3973 | 0.4835 | 0.5851 | met | schematic |
-| nonoverlap | clock.nonoverlap_min_ns | at least 2 ns | 3.026 | 4.718 | 7.983 | met | schematic |
-| biquad_q | model_biquad.biquad_q | at least 0.65, at most 0.75 | 0.6934 | 0.6934 | 0.7022 | met | model |
+| filter_tau_unloaded | vset_filter.tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3071 | 0.3823 | 0.4716 | met | schematic |
+| filter_tau_loaded | vset_filter.tau_loaded_us | at least 0.3, at most 0.6 us | 0.3974 | 0.4835 | 0.5852 | met | schematic |
+| nonoverlap | clock.nonoverlap_min_ns | at least 2 ns | 3.033 | 4.728 | 8.001 | met | schematic |
+| biquad_q | model_biquad.biquad_q | at least 0.65, at most 0.75 | 0.6934 | 0.6934 | 0.7023 | met | model |
 <!-- end of figures -->
 
 The noise in the SNDR figure is an estimate from the model's kT/C terms, drawn as seeded samples for every switched capacitor at the corner's temperature. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so no transistor run gives the noise of the clocked circuit.
@@ -134,23 +134,23 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 The two supplies may come up in either order, and RST_N must rise after both are valid. From reset until 48 clock cycles (24 us) after RST_N rises, the logic holds every unit on its dump, whatever CODE does, and a switch holds VSET at VSS. Then the units follow CODE and VSET rises through its RC to the biquad's output. We ran the whole chain with the product logic at tt and at ss_cold in both orders, with code 8 at the pins from the start. The supply that comes first ramps at 0 us, the other at 6 us, and RST_N is released 1 us after the second. IREF, VCM and ATEST follow VDDA, while CLK, RST_N and CODE follow VDDD.
 
 <!-- sequence: made by scripts/datasheet.py -->
-From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on commit 53e8a99, runs in `build/sequence/runs`), schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. The second supply ramps 6 us after the first and RST_N rises 1 us after it.
+From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on commit 82e1060, runs in `build/sequence/runs`), schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. The second supply ramps 6 us after the first and RST_N rises 1 us after it.
 
 | figure | tt, VDDA first | tt, VDDD first | ss_cold, VDDA first | ss_cold, VDDD first | unit |
 |---|---|---|---|---|---|
-| VSET, mean while one supply is absent | 0.5186 | 0.0003417 | 0.1733 | 0.0002106 | V |
-| VSET, highest while one supply is absent | 0.5998 | 0.0008132 | 0.2203 | 0.0004851 | V |
-| DAC node, mean while one supply is absent | 0.436 | 2.443e-05 | 0.4812 | 2.06e-05 | V |
-| DAC node, highest while one supply is absent | 0.9489 | 0.02392 | 0.8767 | 0.01689 | V |
-| VDDA current while one supply is absent | 210 | 0.0003539 | 206.6 | 0.0001227 | uA |
-| VDDD current while one supply is absent | -0.02589 | 3.59 | 0.0008195 | 3.017 | uA |
+| VSET, mean while one supply is absent | 0.4811 | 6.818e-06 | 0.0002109 | 4.231e-06 | V |
+| VSET, highest while one supply is absent | 0.5991 | 0.000415 | 0.0003017 | 0.0002382 | V |
+| DAC node, mean while one supply is absent | 0.436 | 2.444e-05 | 0.4812 | 2.058e-05 | V |
+| DAC node, highest while one supply is absent | 0.9489 | 0.02364 | 0.8767 | 0.01674 | V |
+| VDDA current while one supply is absent | 210 | 0.0003525 | 207 | 0.0001101 | uA |
+| VDDD current while one supply is absent | -0.02716 | 3.602 | 0.0008305 | 3.028 | uA |
 | DAC node leaves level 0, from the release of RST_N | 24.52 | 24.52 | 24.53 | 24.53 | us |
-| VSET, highest while the start-up interval holds level 0 | 0.5942 | 0.812 | 0.3066 | 0.5611 | V |
-| VSET, highest in the level 0 to 8 step after the interval | 0.7185 | 0.7185 | 0.7551 | 0.7551 | V |
-| VSET, highest after RST_N is released | 0.7185 | 0.812 | 0.7551 | 0.7551 | V |
-| Bound (step peak plus 5 mV) less the highest VSET after RST_N | 5 | -88.46 | 5 | 5 | mV |
-| VSET within 2 mV of its final value, from the release of RST_N | 37.52 | 37.52 | 37.78 | 37.78 | us |
-| VSET, final (code 8) | 0.6989 | 0.6989 | 0.7351 | 0.7351 | V |
+| VSET, highest while the start-up interval holds level 0 | 0.02915 | 0.04264 | 0.01596 | 0.02464 | V |
+| VSET, highest in the level 0 to 8 step after the interval | 0.7069 | 0.7069 | 0.7415 | 0.7415 | V |
+| VSET, highest after RST_N is released | 0.7069 | 0.7069 | 0.7415 | 0.7415 | V |
+| Bound (step peak plus 5 mV) less the highest VSET after RST_N | 5 | 5 | 5 | 5 | mV |
+| VSET within 2 mV of its final value, from the release of RST_N | 38.02 | 38.02 | 38.03 | 38.03 | us |
+| VSET, final (code 8) | 0.7004 | 0.7004 | 0.7369 | 0.7369 | V |
 <!-- end of sequence -->
 
 ![Supply sequencing](sequence.png)

@@ -203,6 +203,12 @@ The whole `.ci/run` of commit 906fd8f (clean clone, 40 minutes, 273 CPU-minutes)
 
 Both stability items stand on signoff/pending as stability_crossed.
 
+**The model no longer agrees on the step at ss_hot.** The whole `.ci/run` of commit 11c29e3 fails the model_agreement row at ss_hot with 35.0% (15% allowed), where it read 3.23% before the PH1 tap. The transistor step of the model bench settles in 10.10 us there and the model in 13.64 us, while the other corners agree within 3.1%. The full-chain step bench shows the same: settle_us is 10.63 us at ss_hot and 13.5 to 14.0 us elsewhere.
+
+- With the tap, VSET follows OUT2 through an effective time constant of about 1.05 us at tt and 1.57 us at ss_hot (read from the step bench's VSET against OUT2 between 16 and 18 us), about 11% longer at ss_hot than the model's 1.41 us.
+- OUT2 overshoots its final value by about 15 mV at tt and at ss_hot, but VSET by 6.7 mV at tt and by only 1.66 mV at ss_hot. The settle time counts the last exit from a band of 0.5% of the step (2.23 mV at ss_hot), so the transistor settles before the overshoot, whereas the model's VSET overshoots by 8.5 mV and settles after it. The row compares two times on either side of that jump.
+- Scaling the model's filter resistance by 1.1 to 1.3 moves its ss_hot settle time by at most 0.5 us, so the filter's time constant alone does not explain the gap. The part of OUT2's overshoot that VSET loses at ss_hot was not traced.
+
 **Under mismatch on attempt 2.** `make mismatch` on commit 79d67cb runs the 30 samples at tt and level 4 and at ss_hot and level 0, now the point of the largest systematic error (doc/mismatch.md). Every sample meets 5 mV at both. The worst is -2.11 mV at tt (sigma 0.68 mV, against 0.82 mV before the PH1 tap) and -3.03 mV at ss_hot (mean -1.41 mV, sigma 0.78 mV).
 
 **Attempt 3, not landed: the unity-gain gate halved again.** On the landed attempt 2 (COFF 8.161 um), a scratch copy of sc_network with the unity-gain gate at 1.25/0.8675 um and its dummies at 0.7 and 0.434 um read +1.53, +0.96 and +2.98 mV at level 4 at ss_cold, ss_hot and ff_hot (runs in /tmp/s21/a3). The gap between ss_cold and ss_hot fell from about 1.4 to 0.58 mV, as the gate's share predicts, but ff_hot rose by about 2.3 mV against the 1.08 V corners, and OTA1's unity-gain loop in ph1 fell to 56.4 deg at ss_cold, under the stability row's 60 deg. The change was dropped.
