@@ -27,7 +27,7 @@ Vc3 c3_src 0 0
 * empty DAC node taken in reset brings it there (written by scripts/precharge.py from the model
 * at tt, make precharge). The Hann window from 1 us keeps what is left of the start out of
 * both tones.
-.ic v(xdut.xbq.out1)={0.599996+1.127232*unit_v} v(xdut.xbq.out2)={0.303972+3.519851*unit_v} v(VSET)={0.303972+3.999900*unit_v}
+.ic v(xdut.xbq.out1)={0.599997+1.133388*unit_v} v(xdut.xbq.out2)={0.303306+3.517304*unit_v} v(VSET)={0.303306+3.999923*unit_v}
 + v(xdut.xbq.sum1)=0.6 v(xdut.xbq.sum2)=0.6
 
 .control

@@ -27,7 +27,7 @@ Vc3 c3_src 0 0
 * empty DAC node taken in reset brings it there (written by scripts/precharge.py from the model
 * at tt, make precharge). unit_v leaves out rdac's temperature coefficient, so at 125 C the
 * start is about 4 mV low, and the window opens at 6 us, once that has settled.
-.ic v(xdut.xbq.out1)={0.599996+1.352745*unit_v} v(xdut.xbq.out2)={0.303972+3.911812*unit_v} v(VSET)={0.303972+4.487901*unit_v}
+.ic v(xdut.xbq.out1)={0.599997+1.360179*unit_v} v(xdut.xbq.out2)={0.303306+3.908681*unit_v} v(VSET)={0.303306+4.487873*unit_v}
 + v(xdut.xbq.sum1)=0.6 v(xdut.xbq.sum2)=0.6
 
 .control

@@ -89,6 +89,18 @@ def block_parameters(folder, header, netlist, temperature):
     for name in ("ota1_gain", "ota2_gain", "ota1_ugf_hz", "ota2_ugf_hz"):
         values[name] = found[name]
 
+    # THE RC OVER ONE PH1 WINDOW, OTA2 HOLDING OUT2
+    window_deck, window_names = decks.ph1_window(header, netlist, measured["i_all"], out2_top, values["ph1_s"])
+    found = spice.printed(spice.run(folder, "ph1_window", window_deck), window_names)
+    window = decks.window_ohm(found, values["ph1_s"], values["filter_f"] + decks.LOAD_F)
+    values["ota2_hold_ohm"] = window - values["filter_ohm"]
+    values["sum2_f"] = decks.sum2_capacitance(found, values["ci2_f"])
+
+    # WHAT PH2 LEAVES UNDONE
+    out2_rest = values["coff_f"] / values["cfb_f"] * decks.VCM
+    settling_deck, settling_names = decks.ph2_settling(header, netlist, out2_rest, values["ph2_s"])
+    values.update(decks.left_undone(spice.printed(spice.run(folder, "ph2_settling", settling_deck), settling_names)))
+
     # OTA1 NOISE IN PH1
     # The switches and rdac are left out, because noise.py draws their sampled noise as kT/C.
     noise_log = spice.run(folder, "ota1_noise", decks.ota1_noise(header, netlist, measured["i_all"], out2_top))
@@ -157,6 +169,10 @@ def block_figures(parameters):
         "unit_spread_pct": 100 * (currents.max() - currents.min()) / currents.mean(),
         "rdac_kohm": 1e-3 * parameters.rdac_ohm,
         "filter_tau_us": 1e6 * vset_filter.time_constant(parameters),
+        "ota2_hold_kohm": 1e-3 * parameters.ota2_hold_ohm,
+        "ph2_left1_pct": 100 * parameters.ph2_left1,
+        "ph2_left2_pct": 100 * parameters.ph2_left2,
+        "dip_left_pct": 100 * parameters.dip_left,
         "ph2_delay_ns": 1e9 * parameters.ph2_delay_s,
     }
 

@@ -35,7 +35,9 @@ def share(parameters):
 
 
 def transfer_time_constants(parameters):
-    """Closed-loop settling of each integrator in PH2: its OTA at feedback factor beta, then the switches."""
+    """Closed-loop settling of each integrator in PH2 as one pole: its OTA at feedback factor beta,
+    then the switches. The network takes what PH2 leaves undone from the block run instead, since
+    the transistors' settling overshoots; these time constants only shape OUT2 inside PH2."""
     p = parameters
     branches = (p.cin_f, p.cfb_f, p.cd_f, p.coff_f)
     beta1 = p.ci1_f / summing_node_f(p)
@@ -55,8 +57,8 @@ def network(parameters, offsets=(0.0, 0.0)):
     """
     p = parameters
     offset1, offset2 = offsets
-    tau1, tau2 = transfer_time_constants(p)
-    left1, left2 = math.exp(-p.ph2_s / tau1), math.exp(-p.ph2_s / tau2)
+    # PART OF EACH MOVE THAT PH2 LEAVES UNDONE, from the block run (negative where the output overshoots)
+    left1, left2 = p.ph2_left1, p.ph2_left2
     csum = summing_node_f(p)
 
     # OUT1 IN PH1
@@ -67,33 +69,67 @@ def network(parameters, offsets=(0.0, 0.0)):
 
     # SECOND INTEGRATOR
     # (CI2 + (CC + CI2)/A2) y2' = CC v + CI2 (1 + 1/A2) y2 + CC o2
+    # What PH2 leaves undone on OUT2 is on OUT2 when CFB takes its charge. Of CI2's charge it moves
+    # only the part that SUM2, not yet back at its rest, strands on CC: CC over all of SUM2's node.
+    def second(left):
+        noise = (1 - left) / gain2
+        from_v = p.cc_f * noise
+        row = from_v * kept + np.array([0.0, (1 - left) * p.ci2_f * (1 + 1 / p.ota2_gain) / gain2 + left])
+        return noise, from_v, row, from_v * shift + p.cc_f * offset2 * noise, from_v * couple
+
     gain2 = p.ci2_f + (p.cc_f + p.ci2_f) / p.ota2_gain
-    noise2 = (1 - left2) / gain2
-    from_v2 = p.cc_f * noise2
-    row2 = from_v2 * kept + np.array([0.0, (1 - left2) * p.ci2_f * (1 + 1 / p.ota2_gain) / gain2 + left2])
-    constant2 = from_v2 * shift + p.cc_f * offset2 * noise2
-    sample2 = from_v2 * couple
+    stranded = p.cc_f / (p.ci2_f + p.cc_f + p.sum2_f)
+    noise2, _, row2, constant2, sample2 = second(stranded * left2)
+    seen_noise2, _, seen2, seen_constant2, seen_sample2 = second(left2)
 
     # FIRST INTEGRATOR
-    # (CI1 + CD + Csum/A1) y1' = CI1 v + CIN d - CFB y2' + COFF VCM + Csum o1/(1 + A1) - Csum s
+    # (CI1 + CD + Csum/A1) y1' = CI1 v + CIN d - CFB OUT2 + COFF VCM + Csum o1/(1 + A1) - Csum s
     # OUT1 starts PH2 from v, so the part left unsettled keeps v rather than y1.
     gain1 = p.ci1_f + p.cd_f + csum / p.ota1_gain
     noise1 = (1 - left1) / gain1
     from_v1 = p.ci1_f * noise1 + left1
-    row1 = from_v1 * kept - p.cfb_f * noise1 * row2
+    row1 = from_v1 * kept - p.cfb_f * noise1 * seen2
     input1 = p.cin_f * noise1
-    constant1 = (from_v1 * shift - p.cfb_f * noise1 * constant2
+    constant1 = (from_v1 * shift - p.cfb_f * noise1 * seen_constant2
                  + noise1 * (p.coff_f * p.vcm_v + csum * offset1 / (1 + p.ota1_gain)))
-    sample1 = from_v1 * couple - p.cfb_f * noise1 * sample2 - csum * noise1
+    sample1 = from_v1 * couple - p.cfb_f * noise1 * seen_sample2 - csum * noise1
 
     return Network(
         matrix=np.array([row1, row2]),
         input=np.array([input1, 0.0]),
         constant=np.array([constant1, constant2]),
-        noise=np.array([[noise1, -p.cfb_f * noise1 * noise2], [0.0, noise2]]),
+        noise=np.array([[noise1, -p.cfb_f * noise1 * seen_noise2], [0.0, noise2]]),
         sample=np.array([sample1, sample2]),
         clock_hz=p.clock_hz,
         vcm_v=p.vcm_v,
+    )
+
+
+def with_rc(net, parameters, decay, divider):
+    """The biquad and the RC together, the state (y1, y2, VSET at the end of PH1), all about VCM.
+
+    In PH1 VSET moves from its last value toward the OUT2 that CI2 holds, keeping decay of the
+    distance. OTA2's output then sits under that OUT2 by divider times OUT2's distance from VSET,
+    the dip, and the following PH2 leaves dip_left of it on OUT2 when CFB takes its charge. The dip
+    moves OUT1 only: CI2's charge is untouched by it.
+    """
+    p = parameters
+    noise1 = net.noise[0, 0]
+    # y1' gains -CFB noise1 times the dip's remainder, -dip_left * dip, with
+    # dip = divider * (y2 - VSET at the end of PH1) = divider * decay * (y2 - VSET before)
+    dip_gain = p.cfb_f * noise1 * p.dip_left * divider * decay
+    matrix = np.zeros((3, 3))
+    matrix[:2, :2] = net.matrix
+    matrix[0, 1:] += dip_gain * np.array([1.0, -1.0])
+    matrix[2] = [0.0, 1 - decay, decay]
+    return Network(
+        matrix=matrix,
+        input=np.append(net.input, 0.0),
+        constant=np.append(net.constant, 0.0),
+        noise=np.vstack([net.noise, np.zeros((1, 2))]),
+        sample=np.append(net.sample, 0.0),
+        clock_hz=net.clock_hz,
+        vcm_v=net.vcm_v,
     )
 
 
@@ -120,7 +156,7 @@ def f0_and_q(net):
 
 def dc_state(net, dac_v):
     d = dac_v - net.vcm_v
-    return np.linalg.solve(np.eye(2) - net.matrix, net.input * d + net.constant)
+    return np.linalg.solve(np.eye(len(net.input)) - net.matrix, net.input * d + net.constant)
 
 
 def dc_output(net, dac_v):
@@ -129,7 +165,7 @@ def dc_output(net, dac_v):
 
 
 def run(net, dac_v, state=None, charges=None, samples=None):
-    """States (y1, y2) after each PH2, for the DAC node sampled in each PH1.
+    """States (y1, y2, and VSET where the network has the RC) after each PH2, for the DAC node sampled in each PH1.
 
     charges: optional (cycles, 2) noise charges into SUM1 and SUM2 in each cycle.
     samples: optional (cycles,) noise voltages on SUM1 as PH1 opens.
@@ -141,7 +177,7 @@ def run(net, dac_v, state=None, charges=None, samples=None):
         drive = drive + np.asarray(charges) @ net.noise.T
     if samples is not None:
         drive = drive + np.outer(samples, net.sample)
-    states = np.empty((d.size, 2))
+    states = np.empty((d.size, len(net.input)))
     matrix = net.matrix
     for index in range(d.size):
         x = matrix @ x + drive[index]

@@ -11,6 +11,14 @@ FINAL_WINDOW = 2e-6           # at the end of the run
 CLOCK_RISE = 250e-9           # first CLK rise; CLK falls on every multiple of the period
 
 
+def network(parameters, offsets=(0.0, 0.0)):
+    """The biquad with the RC that it drives in PH1, the state (y1, y2, VSET)."""
+    p = parameters
+    decay = np.exp(-p.ph1_s / vset_filter.time_constant(p))
+    divider = p.ota2_hold_ohm / (p.filter_ohm + p.ota2_hold_ohm)
+    return biquad.with_rc(biquad.network(p, offsets), p, decay, divider)
+
+
 def step(parameters, step_s, stop_s, before_a, after_a, grid_s=2e-9):
     """VSET for a bench current into rdac that steps at a falling CLK edge, from rest.
 
@@ -23,7 +31,7 @@ def step(parameters, step_s, stop_s, before_a, after_a, grid_s=2e-9):
     currents = np.where(falls >= step_s - 1e-3 * period, after_a, before_a)
     node = currents * p.rdac_ohm
 
-    net = biquad.network(p)
+    net = network(p)
     states = biquad.run(net, dac.sampled(p, node), state=biquad.dc_state(net, node[0]))
     rest = biquad.dc_output(net, node[0])
     out2 = p.vcm_v + states[:, 1]
@@ -67,12 +75,12 @@ def vset_samples(parameters, levels, rng, with_noise=True):
     p = parameters
     codes = modulator.second_order(levels)
     node = units.dac_voltage(p, dwa.selections(codes))
-    net = biquad.network(p)
+    net = network(p)
     charges = noise.switched_charges(p, len(codes), rng) if with_noise else None
     samples = noise.ota1_samples(p, len(codes), rng) if with_noise else None
     states = biquad.run(net, dac.sampled(p, node), charges=charges, samples=samples)
-    out2 = p.vcm_v + states[:, 1]
-    return vset_filter.sampled(out2, p.ph1_s, vset_filter.time_constant(p), out2[0])
+    # VSET just before each OUT2 update, that is at the end of each PH1
+    return p.vcm_v + states[:, 2]
 
 
 def sndr(parameters, rng, level_db=-6.0, tone_hz=3e3, count=2 ** 16, lead=4096, band_hz=10e3):

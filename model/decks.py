@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from model import spice
@@ -258,6 +259,72 @@ print ota2_ugf_hz
     return deck, ["ota1_gain", "ota2_gain", "ota1_ugf_hz", "ota2_ugf_hz", "ota1_out_v", "ota2_out_v"]
 
 
+def ph1_window(header, netlist, rdac_current, out2_level, ph1_s, drop_v=0.1):
+    """OTA2 holding OUT2 through CI2 while PH1 joins the RC for one PH1 window: the RC's charge.
+
+    In PH1 the RC draws its current from OTA2, whose output then sits below the state that CI2
+    holds by about that current over gm and the feedback factor, which OTA2's own input capacitance
+    on SUM2 makes small. The RC's time constant over the window therefore counts OTA2's output
+    resistance as well as its resistor and switch. That resistance rises with frequency, so it is
+    read over the window itself rather than at one AC frequency: VSET starts drop_v under OUT2, PH1
+    rises at 10 ns and stays high for ph1_s, and the deck prints OUT2 and VSET as PH1 rises and VSET
+    as the window ends, with SUM2 at both times. PH1E is high from the start, so that OTA1 and the
+    summing nodes rest.
+    """
+    deck = head("model: the RC joined to OUT2 for one PH1 window, OTA2 holding OUT2", header, netlist, biquad=True)
+    deck += supplies()
+    phases = held_phase(1).replace("VPH1 PH1 0 {vddd}", "VPH1 PH1 0 pwl(0 0 10n 0 10.1n {vddd})")
+    phases = phases.replace("VPH1B PH1B 0 {0}", "VPH1B PH1B 0 pwl(0 {vddd} 10n {vddd} 10.1n 0)")
+    deck += f"""
+* NETWORK IN PH1, THE RC JOINED AT 10 NS
+{phases}Idac 0 DAC {rdac_current:.9g}
+Xrdac DAC 0 rdac
+{NETWORK}
+Xfilter OUT2S VSET 0 VDDD 0 vset_filter
+Xwire OA1 OUT1 OUT2 0 biquad_wire
+Cgate VSET 0 {LOAD_F:g}
+Lout1 OUT1 VCM 1e9
+
+* OTAS: OTA1 in unity gain, OTA2 holding OUT2 through CI2 with SUM2 floating
+Xota1 VCM SUM1 OA1 VBN VBNC VBPO VBPCO VDDA 0 ota
+Xota2 VCM SUM2 OUT2 VBN VBNC VBPO VBPCO VDDA 0 ota2
+.ic v(SUM2)={VCM:g} v(OUT2)={out2_level:.9g} v(OUT2S)={out2_level - drop_v:.9g} v(VSET)={out2_level - drop_v:.9g}
+
+.control
+tran 0.5n {10e-9 + ph1_s + 10e-9:.9g}
+meas tran window_out2_v find v(OUT2) at=10n
+meas tran window_start_v find v(VSET) at=10n
+meas tran window_end_v find v(VSET) at={10e-9 + ph1_s:.9g}
+meas tran window_sum2_v find v(SUM2) at=10n
+meas tran dip_out2_v find v(OUT2) at={10e-9 + ph1_s:.9g}
+meas tran dip_sum2_v find v(SUM2) at={10e-9 + ph1_s:.9g}
+print window_out2_v window_start_v window_end_v
+print window_sum2_v dip_out2_v dip_sum2_v
+.endc
+.end
+"""
+    return deck, ["window_out2_v", "window_start_v", "window_end_v", "window_sum2_v", "dip_out2_v", "dip_sum2_v"]
+
+
+def sum2_capacitance(found, ci2_f):
+    """SUM2's capacitance beyond CI2, from the dips of OUT2 and SUM2 as OTA2 feeds the RC: SUM2's
+    node keeps its charge, so SUM2 moves by CI2 / (CI2 + C) of OUT2's move."""
+    out2 = found["dip_out2_v"] - found["window_out2_v"]
+    sum2 = found["dip_sum2_v"] - found["window_sum2_v"]
+    if out2 > -1e-3 or not out2 < sum2 < 0:
+        raise spice.SpiceError(f"OUT2 and SUM2 did not dip together in the PH1 window: {out2:g} V and {sum2:g} V")
+    return ci2_f * (out2 / sum2 - 1)
+
+
+def window_ohm(found, ph1_s, capacitance_f):
+    """The RC's resistance over the PH1 window, from VSET's approach to the held OUT2."""
+    before = found["window_out2_v"] - found["window_start_v"]
+    after = found["window_out2_v"] - found["window_end_v"]
+    if not 0 < after < before:
+        raise spice.SpiceError(f"VSET did not approach OUT2 over the PH1 window: {before:g} V, then {after:g} V")
+    return ph1_s / (capacitance_f * math.log(before / after))
+
+
 def ota1_noise(header, netlist, rdac_current, out2_level):
     """OTA1 in unity gain through the network held in PH1: noise on SUM1, which PH1 samples.
 
@@ -345,6 +412,100 @@ print ph1_s
 .end
 """
     return deck, ["ph2_delay_s", "ph2_s", "ph1_s"]
+
+
+# SETTLING IN PH2
+
+def ph2_settling(header, netlist, out2_rest, ph2_s, drop_v=0.1, out1_move_v=0.1):
+    """Three biquads through one PH1 and then a PH2 that is held: what each PH2 leaves undone.
+
+    CLK is high for 0.5 us, low for one PH1 and then high to the end, so that the second PH2 runs
+    on until both integrators have finished. Every biquad starts at the level-0 rest.
+    - A and B: level 0, B's VSET drop_v under OUT2. In PH1 the RC pulls B's OUT2 down through OTA2's
+      output resistance; OUT2's distance from A's at the end of PH1 and at the end of a PH2 of
+      ph2_s gives the part of that dip that CFB still sees.
+    - C: level 8 on the DAC node and OUT1 out1_move_v above its rest, so that in PH2 OUT1 takes
+      CIN's charge and OUT2 CC's. Each output's distance from its final value at the end of the
+      PH2, over its distance as the PH2 began, is the part left undone, negative where the output
+      overshoots.
+    """
+    deck = head("model: what a PH2 leaves undone of the integrators' moves and of the PH1 dip", header, netlist, biquad=True)
+    deck += f"""
+* SUPPLIES AND REFERENCES
+Vdda vdda_src 0 {{vdd}}
+Rvdda vdda_src VDDA 1
+Vddd vddd_src 0 {{vddd}}
+Rvddd vddd_src VDDD 1
+Iref IREF 0 {IREF:g}
+Vvcm vcm_src 0 {VCM:g}
+Rvcm vcm_src VCM 50
+Xbias IREF VBP VBPC VBN VBNC VBPO VBPCO VDDA 0 bias_mirror
+
+* CLOCK: PH2, one PH1, then PH2 held
+Vclk clk_src 0 pwl(0 {{vddd}} 0.5u {{vddd}} 0.5005u 0 0.75u 0 0.7505u {{vddd}})
+Rclk clk_src CLK 50
+"""
+    for name, current in (("a", 0.0), ("b", 0.0), ("c", STEP_A)):
+        deck += f"""
+* BIQUAD {name.upper()}
+Idac_{name} 0 dac_{name} {current:g}
+Xload_{name} dac_{name} 0 rdac
+XCWD_{name} dac_{name} 0 cparasitic C={DAC_NODE_F:g}
+X{name} dac_{name} VCM CLK 0 vset_{name} clkl_{name} ph1_{name} VBN VBNC VBPO VBPCO VDDA VDDD 0 biquad
+Cload_{name} vset_{name} 0 {LOAD_F:g}
+Xdrv_{name} 0 ph1_{name} go_{name} gd_{name} VDDD 0 latch_driver m={UNITS}
+"""
+    vset = {"a": out2_rest, "b": out2_rest - drop_v, "c": out2_rest}
+    out1 = {"a": VCM, "b": VCM, "c": VCM + out1_move_v}
+    deck += "\n* START AT THE LEVEL-0 REST\n"
+    for name in "abc":
+        deck += (f".ic v(x{name}.out1)={out1[name]:.6f} v(x{name}.out2)={out2_rest:.6f} v(vset_{name})={vset[name]:.6f}"
+                 f" v(x{name}.sum1)={VCM:g} v(x{name}.sum2)={VCM:g}\n")
+    deck += f"""
+.control
+save v(vddd_src) v(xa.ph2) v(ph1_a) v(xa.out2) v(xb.out2) v(xc.out1) v(xc.out2)
+tran 1n 3u
+let half = 0.5*v(vddd_src)[0]
+meas tran t_ph1_fall when v(ph1_a)=$&half fall=1 td=0.6u
+meas tran t_ph2_rise when v(xa.ph2)=$&half rise=1 td=0.6u
+let t_start = t_ph2_rise - 2e-9
+let t_end = t_ph2_rise + {ph2_s:.9g}
+meas tran dip_a_v find v(xa.out2) at=$&t_ph1_fall
+meas tran dip_b_v find v(xb.out2) at=$&t_ph1_fall
+meas tran end_a_v find v(xa.out2) at=$&t_end
+meas tran end_b_v find v(xb.out2) at=$&t_end
+meas tran start1_v find v(xc.out1) at=$&t_start
+meas tran end1_v find v(xc.out1) at=$&t_end
+meas tran final1_v find v(xc.out1) at=2.99u
+meas tran start2_v find v(xc.out2) at=$&t_start
+meas tran end2_v find v(xc.out2) at=$&t_end
+meas tran final2_v find v(xc.out2) at=2.99u
+print dip_a_v dip_b_v end_a_v end_b_v
+print start1_v end1_v final1_v start2_v end2_v final2_v
+.endc
+.end
+"""
+    names = ["dip_a_v", "dip_b_v", "end_a_v", "end_b_v",
+             "start1_v", "end1_v", "final1_v", "start2_v", "end2_v", "final2_v"]
+    return deck, names
+
+
+def left_undone(found, least_v=1e-3):
+    """Signed parts left at the end of PH2: of OUT1's move, of OUT2's move and of the PH1 dip."""
+    parts = {}
+    for key, start, end, final in (("ph2_left1", "start1_v", "end1_v", "final1_v"),
+                                   ("ph2_left2", "start2_v", "end2_v", "final2_v"),
+                                   ("dip_left", "dip_a_v", "end_a_v", None)):
+        if final is None:
+            moved = found["dip_b_v"] - found["dip_a_v"]
+            left = found["end_b_v"] - found["end_a_v"]
+        else:
+            moved = found[start] - found[final]
+            left = found[end] - found[final]
+        if abs(moved) < least_v:
+            raise spice.SpiceError(f"{key}: the output moved by {moved:g} V only, too little to read what is left")
+        parts[key] = left / moved
+    return parts
 
 
 # TRANSISTOR STEP

@@ -41,13 +41,18 @@ class Parameters:
     cl2_f: float
     out1_wire_f: float            # wire on OUT1, from biquad_wire
     transfer_switch_ohm: float    # worst transmission gate at its own voltage
+    ph2_left1: float              # part of OUT1's move that PH2 leaves undone, negative past it
+    ph2_left2: float              # the same for OUT2
+    dip_left: float               # part of OUT2's dip at the end of PH1 left at the end of PH2
 
     # OTAS
     ota1_gain: float
     ota1_ugf_hz: float
     ota2_gain: float
+    sum2_f: float                 # on SUM2 beyond CI2 in PH1, mostly OTA2's input pair
     ota2_ugf_hz: float
     ota1_sampled_noise_v: float   # rms on SUM1 in unity gain in PH1, from .noise
+    ota2_hold_ohm: float          # the RC's resistance over a PH1 window beyond filter_ohm: OTA2 holding OUT2
 
     # VSET FILTER
     filter_ohm: float             # the RC's resistor and its PH1 switch
@@ -81,11 +86,16 @@ RANGES = {
     "cl2_f": (0.0, 10e-12),
     "out1_wire_f": (0.0, 1e-12),
     "transfer_switch_ohm": (10.0, 1e5),
+    "ph2_left1": (-0.5, 0.5),
+    "ph2_left2": (-0.5, 0.5),
+    "dip_left": (-0.5, 0.5),
     "ota1_gain": (10.0, 1e8),
     "ota1_ugf_hz": (1e5, 1e10),
     "ota2_gain": (10.0, 1e8),
+    "sum2_f": (0.0, 10e-12),
     "ota2_ugf_hz": (1e5, 1e10),
     "ota1_sampled_noise_v": (1e-6, 5e-3),
+    "ota2_hold_ohm": (10.0, 1e6),
     "filter_ohm": (5e3, 500e3),
     "filter_f": (0.5e-12, 50e-12),
     "load_f": (0.0, 20e-12),

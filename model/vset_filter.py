@@ -2,7 +2,8 @@ import numpy as np
 
 
 def time_constant(parameters):
-    return parameters.filter_ohm * (parameters.filter_f + parameters.load_f)
+    """The RC in PH1: its resistor and switch, and OTA2's output resistance as it holds OUT2."""
+    return (parameters.filter_ohm + parameters.ota2_hold_ohm) * (parameters.filter_f + parameters.load_f)
 
 
 def response(time, source, tau, start, joined=None):

@@ -22,8 +22,8 @@ def typical(**changes):
         rdac_ohm=5e3, dac_node_f=100e-15, sample_switch_ohm=3e3,
         cin_f=11.5 ** 2 * UM2, cfb_f=11.5 ** 2 * UM2, cd_f=13.72 ** 2 * UM2, coff_f=8.12 ** 2 * UM2,
         ci1_f=21.7 ** 2 * UM2, cc_f=11.5 ** 2 * UM2, ci2_f=17.65 ** 2 * UM2, cl1_f=1e-12, cl2_f=2e-12, cs1_f=0.5e-12,
-        out1_wire_f=20e-15, transfer_switch_ohm=10.0, ota1_gain=1e8, ota1_ugf_hz=1e10, ota2_gain=1e8,
-        ota2_ugf_hz=1e10, ota1_sampled_noise_v=150e-6, filter_ohm=50e3, filter_f=7.5e-12, load_f=2e-12)
+        out1_wire_f=20e-15, transfer_switch_ohm=10.0, ph2_left1=0.0, ph2_left2=0.0, dip_left=0.0, sum2_f=1e-12, ota1_gain=1e8, ota1_ugf_hz=1e10, ota2_gain=1e8,
+        ota2_ugf_hz=1e10, ota1_sampled_noise_v=150e-6, ota2_hold_ohm=12e3, filter_ohm=50e3, filter_f=7.5e-12, load_f=2e-12)
     values.update(changes)
     return values
 
@@ -129,20 +129,53 @@ def test_offsets_move_the_rest_level_by_their_gains():
 
 
 def test_out1_starts_ph2_from_its_shared_level():
-    # with OTA1 far too slow, OUT1 stays where CC left it in PH1
-    p = dataclasses.replace(params.load(typical()), ota1_ugf_hz=1.0)
+    # with nothing done in PH2, OUT1 stays where CC left it in PH1
+    p = dataclasses.replace(params.load(typical()), ph2_left1=1.0)
     net = biquad.network(p)
     assert net.matrix[0, 0] == pytest.approx(out1_share(p), rel=1e-5)
     assert net.input[0] == pytest.approx(0, abs=1e-5)
 
 
-def test_incomplete_settling_leaves_part_of_each_move():
-    p = params.load(typical(ota2_ugf_hz=2e6))
-    tau2 = biquad.transfer_time_constants(p)[1]
-    net = biquad.network(p)
+@pytest.mark.parametrize("left", [0.3, -0.05])
+def test_out2_left_undone_reaches_cfb_in_full_and_ci2_by_the_stranded_share(left):
+    p = params.load(typical(ph2_left2=left))
     quick = biquad.network(params.load(typical()))
-    moved = net.matrix[1, 0] / quick.matrix[1, 0]
-    assert moved == pytest.approx(1 - math.exp(-p.ph2_s / tau2), rel=1e-6)
+    net = biquad.network(p)
+    stranded = p.cc_f / (p.ci2_f + p.cc_f + p.sum2_f)
+    assert net.matrix[1, 0] / quick.matrix[1, 0] == pytest.approx(1 - stranded * left, rel=1e-9)
+    # y1 takes -CFB/(CI1 + CD) of what OUT2 shows, which lacks left of CC's move
+    gain1 = p.ci1_f + p.cd_f + biquad.summing_node_f(p) / p.ota1_gain
+    cc_move = p.cc_f * biquad.share(p) / (p.ci2_f + (p.cc_f + p.ci2_f) / p.ota2_gain)
+    assert net.matrix[0, 0] - quick.matrix[0, 0] == pytest.approx(p.cfb_f / gain1 * cc_move * left, rel=1e-9)
+
+
+def test_out1_left_undone_keeps_its_ph1_level():
+    p = params.load(typical(ph2_left1=0.2))
+    quick = params.load(typical())
+    # the y1 row for a level step: input moves by (1 - left)
+    assert biquad.network(p).input[0] == pytest.approx(0.8 * biquad.network(quick).input[0], rel=1e-12)
+
+
+def test_the_rc_joins_the_state_and_the_dip_reaches_out1():
+    p = params.load(typical(dip_left=-0.1))
+    net = biquad.network(p)
+    joined = biquad.with_rc(net, p, decay=0.6, divider=0.2)
+    assert joined.matrix.shape == (3, 3)
+    assert joined.matrix[1] == pytest.approx(np.append(net.matrix[1], 0.0))
+    assert joined.matrix[2] == pytest.approx([0.0, 0.4, 0.6])
+    gain1 = p.ci1_f + p.cd_f + biquad.summing_node_f(p) / p.ota1_gain
+    step = p.cfb_f / gain1 * -0.1 * 0.2 * 0.6
+    assert joined.matrix[0] == pytest.approx(net.matrix[0].tolist() + [0.0] + np.array([0.0, step, -step]), rel=1e-12)
+    rest = biquad.dc_state(joined, 0.3)
+    assert rest[2] == pytest.approx(rest[1], rel=1e-12)
+    assert rest[:2] == pytest.approx(biquad.dc_state(net, 0.3), rel=1e-9)
+
+
+def test_the_chain_decays_vset_over_ph1_through_the_rc_and_ota2():
+    p = params.load(typical(dip_left=-0.1))
+    joined = chain.network(p)
+    tau = (p.filter_ohm + p.ota2_hold_ohm) * (p.filter_f + p.load_f)
+    assert joined.matrix[2, 2] == pytest.approx(math.exp(-p.ph1_s / tau), rel=1e-12)
 
 
 # DAC NODE
@@ -250,6 +283,85 @@ def test_sampled_filter_decays_over_the_joined_time_only():
     vset = vset_filter.sampled([1.0, 1.0, 1.0], 0.25e-6, tau, 0.0)
     remaining = math.exp(-0.25e-6 / tau)
     assert vset == pytest.approx([0.0, 1 - remaining, 1 - remaining ** 2])
+
+
+def test_the_rc_counts_ota2_holding_out2_in_series():
+    p = params.load(typical())
+    assert vset_filter.time_constant(p) == pytest.approx((50e3 + 12e3) * 9.5e-12, rel=1e-12)
+    stiff = params.load(typical(ota2_hold_ohm=10.0))
+    assert vset_filter.time_constant(p) - vset_filter.time_constant(stiff) == pytest.approx(11990 * 9.5e-12, rel=1e-9)
+
+
+def test_the_ph1_window_deck_joins_the_rc_as_ph1_rises():
+    deck, names = decks.ph1_window("h.spice", "n.spice", 80e-6, 0.75, 230e-9)
+    assert names == ["window_out2_v", "window_start_v", "window_end_v", "window_sum2_v", "dip_out2_v", "dip_sum2_v"]
+    lines = deck.splitlines()
+    assert "VPH1 PH1 0 pwl(0 0 10n 0 10.1n {vddd})" in lines
+    assert "VPH1B PH1B 0 pwl(0 {vddd} 10n {vddd} 10.1n 0)" in lines
+    assert "VPH1E PH1E 0 {vddd}" in lines and "VPH2 PH2 0 {0}" in lines
+    assert ".ic v(SUM2)=0.6 v(OUT2)=0.75 v(OUT2S)=0.65 v(VSET)=0.65" in lines
+    assert "meas tran window_end_v find v(VSET) at=2.4e-07" in lines
+
+
+@pytest.mark.parametrize("ohm", [20e3, 80e3])
+def test_the_window_resistance_comes_back_from_an_rc_approach(ohm):
+    capacitance, window = 10e-12, 230e-9
+    found = {"window_out2_v": 0.75, "window_start_v": 0.65,
+             "window_end_v": 0.75 - 0.1 * math.exp(-window / (ohm * capacitance))}
+    assert decks.window_ohm(found, window, capacitance) == pytest.approx(ohm, rel=1e-9)
+
+
+@pytest.mark.parametrize("end", [0.64, 0.75, 0.76])
+def test_a_window_where_vset_does_not_approach_out2_fails(end):
+    found = {"window_out2_v": 0.75, "window_start_v": 0.65, "window_end_v": end}
+    with pytest.raises(SpiceError):
+        decks.window_ohm(found, 230e-9, 10e-12)
+
+
+@pytest.mark.parametrize("extra", [0.5e-12, 2e-12])
+def test_sum2_capacitance_comes_back_from_the_two_dips(extra):
+    ci2 = 0.5e-12
+    found = {"window_out2_v": 0.75, "dip_out2_v": 0.73, "window_sum2_v": 0.6,
+             "dip_sum2_v": 0.6 - 0.02 * ci2 / (ci2 + extra)}
+    assert decks.sum2_capacitance(found, ci2) == pytest.approx(extra, rel=1e-9)
+
+
+@pytest.mark.parametrize("dips", [(0.75, 0.6), (0.73, 0.61), (0.73, 0.57)])
+def test_dips_that_do_not_go_together_fail(dips):
+    found = {"window_out2_v": 0.75, "dip_out2_v": dips[0], "window_sum2_v": 0.6, "dip_sum2_v": dips[1]}
+    with pytest.raises(SpiceError):
+        decks.sum2_capacitance(found, 0.5e-12)
+
+
+def settling_run(left1, left2, dip):
+    return {"start1_v": 0.70, "final1_v": 0.75, "end1_v": 0.75 + left1 * -0.05,
+            "start2_v": 0.30, "final2_v": 0.34, "end2_v": 0.34 + left2 * -0.04,
+            "dip_a_v": 0.3035, "dip_b_v": 0.2835, "end_a_v": 0.3020, "end_b_v": 0.3020 + dip * -0.02}
+
+
+@pytest.mark.parametrize("parts", [(0.02, -0.03, -0.07), (-0.013, 0.05, 0.1)])
+def test_what_ph2_leaves_undone_is_read_with_its_sign(parts):
+    found = decks.left_undone(settling_run(*parts))
+    assert [found["ph2_left1"], found["ph2_left2"], found["dip_left"]] == pytest.approx(list(parts), abs=1e-12)
+
+
+def test_a_settling_run_where_nothing_moved_fails():
+    run = settling_run(0.0, 0.0, 0.0)
+    run["dip_b_v"] = run["dip_a_v"]
+    with pytest.raises(SpiceError):
+        decks.left_undone(run)
+    with pytest.raises(KeyError):
+        decks.left_undone({key: value for key, value in settling_run(0, 0, 0).items() if key != "end2_v"})
+
+
+def test_the_settling_deck_holds_ph2_after_one_ph1():
+    deck, names = decks.ph2_settling("h.spice", "n.spice", 0.303, 230e-9)
+    lines = deck.splitlines()
+    assert "Vclk clk_src 0 pwl(0 {vddd} 0.5u {vddd} 0.5005u 0 0.75u 0 0.7505u {vddd})" in lines
+    assert "let t_end = t_ph2_rise + 2.3e-07" in lines
+    assert "Idac_c 0 dac_c 8e-05" in lines and "Idac_a 0 dac_a 0" in lines
+    assert any(line.startswith(".ic v(xb.out1)=0.600000 v(xb.out2)=0.303000 v(vset_b)=0.203000") for line in lines)
+    assert len(names) == 10
 
 
 def test_ph1_steps_fill_ph1_inside_the_low_half_of_clk():

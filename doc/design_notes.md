@@ -203,11 +203,25 @@ The whole `.ci/run` of commit 906fd8f (clean clone, 40 minutes, 273 CPU-minutes)
 
 Both stability items stand on signoff/pending as stability_crossed.
 
-**The model no longer agrees on the step at ss_hot.** The whole `.ci/run` of commit 11c29e3 fails the model_agreement row at ss_hot with 35.0% (15% allowed), where it read 3.23% before the PH1 tap. The transistor step of the model bench settles in 10.10 us there and the model in 13.64 us, while the other corners agree within 3.1%. The full-chain step bench shows the same: settle_us is 10.63 us at ss_hot and 13.5 to 14.0 us elsewhere.
+**The model no longer agreed on the step at ss_hot.** The whole `.ci/run` of commit 11c29e3 failed the model_agreement row at ss_hot with 35.0% (15% allowed), where it read 3.23% before the PH1 tap. The transistor step of the model bench settled in 10.10 us there and the model in 13.64 us, while the other corners agreed within 3.1%. The settle time counts the last exit from a band of 0.5% of the step (2.24 mV at ss_hot). The transistors' VSET overshot by 1.66 mV and settled before its overshoot, the model's by 8.5 mV and after it, so the row compared two times on either side of that jump.
 
-- With the tap, VSET follows OUT2 through an effective time constant of about 1.05 us at tt and 1.57 us at ss_hot (read from the step bench's VSET against OUT2 between 16 and 18 us), about 11% longer at ss_hot than the model's 1.41 us.
-- OUT2 overshoots its final value by about 15 mV at tt and at ss_hot, but VSET by 6.7 mV at tt and by only 1.66 mV at ss_hot. The settle time counts the last exit from a band of 0.5% of the step (2.23 mV at ss_hot), so the transistor settles before the overshoot, whereas the model's VSET overshoots by 8.5 mV and settles after it. The row compares two times on either side of that jump.
-- Scaling the model's filter resistance by 1.1 to 1.3 moves its ss_hot settle time by at most 0.5 us, so the filter's time constant alone does not explain the gap. The part of OUT2's overshoot that VSET loses at ss_hot was not traced.
+We traced it on the model bench's own transistor step at ss_hot, with OUT1, OUT2, SUM1, SUM2 and PH1 saved (a scratch copy of its deck; runs in /tmp/ag). The transistors' level-0 rest was not the cause: the same deck with 9 us of level 0 before the step still settles in 10.10 us with 1.66 mV of overshoot. Three things the model left out were:
+
+- **OTA2's output resistance in PH1.** In PH1 the RC draws its current from OTA2, which holds OUT2 through CI2 alone. OTA2's input pair (54 by 6 um, for its offset) puts about 1.2 pF on SUM2, so the feedback factor is about 0.3 and OTA2's closed-loop output resistance is about 1/(0.3 gm). OUT2 dipped by up to 20 mV in each PH1 of the step, and SUM2 by 6 mV. Over a PH1 window VSET's approach gives 80 to 84 kohm for the RC against the model's 63.4 kohm. An AC probe gives 15.5 kohm for OTA2 at 100 kHz, rising to 18 kohm at 1 MHz, so the model now reads the resistance over one PH1 window. A block run joins the RC 0.1 V under a held OUT2 for one PH1 (deck `ph1_window`), and the RC's resistance over the window less filter_ohm is ota2_hold_ohm: 12.8 kohm at tt, 17.0 at ss_hot and 18.4 at ff_hot.
+- **The PH2 settling overshoots.** The model took each integrator's PH2 as one pole and left exp(-PH2/tau) of each move undone, 2.2% for OTA1 at ss_hot. A block run (deck `ph2_settling`, the biquad through one PH1 into a held PH2) shows that both outputs overshoot: at ss_hot OUT1 ends PH2 1.3% past its final value and OUT2 2.9% past it. The model now takes these signed parts from that run. OUT2's part reaches CFB in full, but CI2 only by the share that SUM2, not yet back at its rest, strands on CC, CC / (CI2 + CC + C_SUM2). C_SUM2 is read from the dips of OUT2 and SUM2 in the window run.
+- **The dip reaches OUT1.** The same block run starts one biquad with VSET 0.1 V under OUT2. At ss_hot the PH2 after that PH1 leaves -7.3% of OUT2's dip at its end (OTA2 overshoots as it recovers), and CFB takes it. The dip is the RC's divider times OUT2's distance from VSET, so it adds a term in VSET to the first integrator, and the model's chain now runs the biquad and the RC as one state (y1, y2, VSET).
+
+With these the model bench (`signoff sim signoff/ranked_vset.toml model --corner CORNER` on the tree of this change, runs in /tmp/ag/m3) reads:
+
+| corner | settle_error_pct | settle_us | model_settle_us | ota2_hold_kohm | ph2_left1 | ph2_left2 | dip_left | biquad_q | sndr_db |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.03 | 13.524 | 13.520 | 12.81 | -0.33% | 0.12% | -3.0% | 0.6928 | 56.96 |
+| ss_cold | 2.29 | 13.527 | 13.217 | 10.87 | -0.17% | -0.44% | -3.3% | 0.6923 | 58.06 |
+| ss_hot | 4.09 | 10.104 | 9.691 | 17.04 | -1.33% | -2.90% | -7.3% | 0.6872 | 56.60 |
+| ff_cold | 2.49 | 13.513 | 13.177 | 10.78 | -0.69% | 1.23% | -0.75% | 0.6936 | 57.08 |
+| ff_hot | 3.47 | 13.519 | 13.051 | 18.41 | -4.83% | -0.47% | -5.4% | 0.6829 | 54.76 |
+
+The two block runs add about 70 CPU-seconds to the model bench and to model_biquad at each corner. The ripple and psrr decks' starting state (scripts/precharge.py at tt) was written again from these parameters. OTA2's output resistance also stands in the circuit: at ss_hot it lengthens VSET's time constant by a quarter over the resistor and switch alone. The RC's corners still come from its resistor, which the rppd corners move by 10%.
 
 **Under mismatch on attempt 2.** `make mismatch` on commit 79d67cb runs the 30 samples at tt and level 4 and at ss_hot and level 0, now the point of the largest systematic error (doc/mismatch.md). Every sample meets 5 mV at both. The worst is -2.11 mV at tt (sigma 0.68 mV, against 0.82 mV before the PH1 tap) and -3.03 mV at ss_hot (mean -1.41 mV, sigma 0.78 mV).
 
