@@ -166,7 +166,7 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 
 ## Behavioural model
 
-The `model` package runs the chain once a clock cycle: a second-order modulator (error feedback, NTF (1 - z^-1)^2, nine levels with clamping), the DWA pointer, the eight unit currents with their output conductance into rdac, the DAC node sampled in PH1 with the charge that CIN brings back from VCM, the discrete-time biquad with each OTA's finite gain and incomplete settling in PH2, and the VSET filter. kT/C noise is drawn with a fixed seed for every switched branch in both phases, so its noise figures are an estimate from those terms, not a noise simulation of the clocked circuit.
+The `model` package runs the chain once a clock cycle: a second-order modulator (error feedback, NTF (1 - z^-1)^2, nine levels with clamping), the DWA pointer, the eight unit currents with their output conductance into rdac, the DAC node sampled in PH1 with the charge that CIN brings back from VCM, the discrete-time biquad with each OTA's finite gain and the part of each move that PH2 leaves undone, and the VSET filter, which PH1 joins to OUT2 through OTA2's own output resistance. The RC's current pulls OUT2 down in PH1, and the part of that dip still on OUT2 at the end of the next PH2 reaches the first integrator through CFB, so the chain runs the biquad and the RC as one state. kT/C noise is drawn with a fixed seed for every switched branch in both phases, so its noise figures are an estimate from those terms, not a noise simulation of the clocked circuit.
 
 The command bench `python3 -m model.bench` (bench `model`) takes every parameter from its own block simulations at the corner, through signoff's header and netlist, and writes them to `parameters.json` in its run folder. A missing, non-numeric, infinite or out-of-range parameter stops the bench.
 
@@ -178,6 +178,8 @@ The command bench `python3 -m model.bench` (bench `model`) takes every parameter
 | vset_filter resistance, switch on-resistance | operating points with 1 mV across each, at its working level |
 | OTA DC gain and unity-gain frequency | AC with each OTA open above DC, its PH2 load in place and OTA2 at its level-8 output |
 | phase timing | one cycle of clock_gen with the switch gates and the eight latch drivers (one instance of m=8) |
+| the RC's resistance over a PH1 window, SUM2's capacitance | the network in PH1 with OTA2 holding OUT2 through CI2, the RC joined 0.1 V under OUT2 for one PH1; the resistance past the resistor and switch is OTA2's |
+| what PH2 leaves undone | three biquads through one PH1 into a held PH2: OUT1's and OUT2's moves (signed, negative where the output overshoots) and the part of the PH1 dip left on OUT2 |
 
 The bench then runs the biquad alone as the set-point bench builds it, with the eight latch drivers on PH1 as one instance of m=8 (they share every net there), its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. The .ci/run of commit 9ff1f2a gave these figures on the schematic with the extracted array (sndr_db and OTA1's sampled noise are from the model, the noise an estimate from .noise):
 

@@ -2,7 +2,7 @@
 
 The locked corners pair slow MOS with the low supply and fast MOS with the high one, and move the resistors and capacitors with the MOS. Here we run each block's shortest bench at the crossings that the specification's ranges allow (supply 1.08 to 1.32 V, -40 to 125 C), with the figures of the project's rows judged against those rows. As in the sign-off, unit_array is simulated from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. There is no mismatch in these runs.
 
-This file is written by scripts/crossed_table.py, which `make crossed` runs (on commit 7908ee8). The crossings and benches are in sweeps/crossed.toml, and the limits are those of the rows of the same name in signoff/ranked_vset.toml. The runs are kept in build/crossed/blocks and build/crossed/chain.
+This file is written by scripts/crossed_table.py, which `make crossed` runs (on commit 8f551b4). The crossings and benches are in sweeps/crossed.toml, and the limits are those of the rows of the same name in signoff/ranked_vset.toml. The runs are kept in build/crossed/blocks and build/crossed/chain.
 
 ## Crossings
 
@@ -37,7 +37,7 @@ Benches driver, atest, ota_loop, vset_filter and clock run at every crossing. '(
 | ss_hot_1v32 | 0 | 0.01841 | 65.27 | 0.4716 | 0.5852 | 5.691 |
 | ff_cold_1v08 | 0 | 0.002335 | 61.97 | 0.3071 | 0.3974 | 3.981 |
 | ff_hot_1v08 | 0 | 0.04412 | 62.1 | 0.3164 | 0.4094 | 5.373 |
-| sf_cold | 0 | 0.001669 | run failed | 0.3786 | 0.4789 | 4.137 |
+| sf_cold | 0 | 0.001669 | 63.94 | 0.3786 | 0.4789 | 4.137 |
 | sf_hot | 0 | 0.02067 | 64.38 | 0.3902 | 0.4934 | 5.565 |
 | fs_cold | 0 | 0.001512 | 62.83 | 0.3786 | 0.4789 | 4.11 |
 | fs_hot | 0 | 0.03002 | 63.06 | 0.3902 | 0.4934 | 5.549 |
@@ -56,8 +56,8 @@ Benches ripple and psrr run at ss_cold_bcs and ff_cold_1v08 only, because each r
 
 | crossing | ripple (at most 3 mV) | psrr (at least 30 dB) |
 |---|---|---|
-| ss_cold_bcs | 1.203 | 35.97 |
-| ff_cold_1v08 | 1.663 | 34.37 |
+| ss_cold_bcs | 1.183 | 35.86 |
+| ff_cold_1v08 | 1.67 | 34.28 |
 
 ## Misses
 
@@ -65,4 +65,4 @@ Benches ripple and psrr run at ss_cold_bcs and ff_cold_1v08 only, because each r
 
 ## Failed runs
 
-- ota_loop at sf_cold: the run failed (ngspice: ERROR: loop ota2_ph1 has no unity-gain crossing, ERROR: loop ota2_ph1 has no phase at its unity-gain frequency and 7 more; see build/crossed/blocks/spec/ota_loop/sf_cold/run.log)
+None.

@@ -41,7 +41,7 @@ ranked-vset is a nine-level oversampled reference DAC that sets the VSET input o
 | CODE | changes at the falling edge of CLK |
 | VSET load | 0 to 2 pF, under 1 nA |
 
-The five corners of every table pair the process with the supply and temperature: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C), with the resistor, capacitor and bipolar models at their worst or best case to match. doc/crossed.md gives the shortest benches at the crossed corners and ripple and psrr at two of them (`make crossed` on commit 7908ee8, schematic with the extracted array). The stability bench reads 58.73 deg at ss_cold_bcs and did not solve its operating point at sf_cold.
+The five corners of every table pair the process with the supply and temperature: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C), with the resistor, capacitor and bipolar models at their worst or best case to match. doc/crossed.md gives the shortest benches at the crossed corners and ripple and psrr at two of them (`make crossed` on commit 8f551b4, schematic with the extracted array). The stability bench reads 58.73 deg at ss_cold_bcs, under its 60 deg, and 61.81 deg or more at every other crossing.
 
 ## Figures
 

@@ -198,7 +198,7 @@ The whole `.ci/run` of commit 906fd8f (clean clone, 40 minutes, 273 CPU-minutes)
 - psrr reads 35.97 dB at ss_cold_bcs and 34.37 dB at ff_cold_1v08, against 34.9 and 34.1 dB, and ripple 1.20 and 1.66 mV, against 1.25 and 1.61 mV. With the locked corners (35.33 dB at ff_cold in the psrr deck) the supply rejection is back above 34 dB wherever it was run, because the PH1 tap keeps the 1.5 MHz kick on OUT2 out of VSET.
 - The stability bench misses at ss_cold_bcs with 58.73 deg, OTA1's unity-gain loop in ph1, against 67.29 deg before. The smaller unity-gain gate of attempt 1 adds its resistance to that loop, and the best-case capacitors leave less load to dominate it. At the locked corners the same loop reads 62.9 deg at ss_cold and 73.8 deg or more elsewhere.
 - OTA2's ph2 loop lost margin to the PH1 tap, which leaves the RC off OTA2 in ph2: 61.41 deg at ff_cold, 61.74 at ff_hot, 63.94 at tt and 65.89 at ss_hot (`signoff sim signoff/ranked_vset.toml ota_loop`, runs in /tmp/s21/loop_all), and 61.8 to 62.1 deg at the 1.08 V ff crossings.
-- The stability bench did not solve its operating point at sf_cold. Every fallback failed and the transient operating point left OTA2 at its rail (1.18 V) in every copy, so no loop of OTA2 crossed unity gain. The 24-copy deck's operating point is fragile; at ss_cold its RC first floated in ph2 and the run did not finish in 10 minutes until the RC got OUT2's DC level through 1 GH. The deck now sets OTA2's output and the RC to VCM with `.nodeset`. A scratch run of that deck at sf_cold solved at once and read 63.94 deg (OTA2 in ph2), and ss_cold still reads 62.86 deg, but doc/crossed.md was not run again with it.
+- The stability bench did not solve its operating point at sf_cold. Every fallback failed and the transient operating point left OTA2 at its rail (1.18 V) in every copy, so no loop of OTA2 crossed unity gain. The 24-copy deck's operating point is fragile; at ss_cold its RC first floated in ph2 and the run did not finish in 10 minutes until the RC got OUT2's DC level through 1 GH. The deck now sets OTA2's output and the RC to VCM with `.nodeset`. A scratch run of that deck at sf_cold solved at once and read 63.94 deg (OTA2 in ph2), and ss_cold still reads 62.86 deg. `make crossed` on commit 8f551b4 (doc/crossed.md) confirms 63.94 deg at sf_cold and 58.73 deg at ss_cold_bcs, and reads psrr 35.86 and 34.28 dB and ripple 1.18 and 1.67 mV at ss_cold_bcs and ff_cold_1v08 (35.97, 34.37, 1.20 and 1.66 on 7908ee8; the chain decks' starting state had been written again from the model in between).
 - The unity-gain gate's resistance is what costs the ph1 loop at ss_cold_bcs. At the same channel charge its resistance falls with the square of its length, so a gate at the kit's shortest 0.13 um would give back that margin. It was not tried, because it moves the charge split that sets the set-point.
 
 Both stability items stand on signoff/pending as stability_crossed.
