@@ -30,7 +30,7 @@ def environment():
 
 
 def block_parameters(folder, header, netlist, temperature):
-    """Every model parameter from the block simulations at this corner."""
+    """Every model parameter from the block simulations at this corner, and the runs, which the step joins."""
     text = netlist.read_text()
     network = spice.devices(text, "sc_network")
     network_caps = [device for device in network if device[2] == "cap_cmim"]
@@ -41,12 +41,13 @@ def block_parameters(folder, header, netlist, temperature):
     if unknown:
         raise SpiceError(f"sc_network holds capacitors that the model does not know: {', '.join(unknown)}")
 
+    runs = decks.Runs(folder, header, netlist)
+
     # CAPACITORS AND UNITS
-    caps_deck, cap_names = decks.capacitors(header, netlist, network_caps, filter_caps)
-    units_deck, unit_names = decks.units(header, netlist)
-    caps_log = spice.run(folder, "caps", caps_deck)
-    units_log = spice.run(folder, "units", units_deck)
-    found = spice.printed(caps_log, cap_names)
+    cap_lines = decks.capacitor_lines(network_caps, filter_caps)
+    decks.check_placed("caps", cap_lines.values(), decks.is_capacitor)
+    found = spice.printed(runs.run("caps"), list(cap_lines))
+    measured = spice.printed(runs.run("units"), decks.PRINTED["units"])
     values = {}
     for instance, name in CAPACITORS.items():
         if f"c_{instance}" not in found:
@@ -54,7 +55,6 @@ def block_parameters(folder, header, netlist, temperature):
         values[name] = found[f"c_{instance}"]
     values["filter_f"] = sum(value for key, value in found.items() if key.startswith("cf_"))
     values["out1_wire_f"] = spice.wire_capacitance(decks.BIQUAD.read_text(), "biquad_wire", "OUT1")
-    measured = spice.printed(units_log, unit_names)
     alone = [measured[f"i_unit{unit}"] for unit in range(UNITS)]
     levels = [measured[f"v_unit{unit}"] for unit in range(UNITS)]
     values["unit_currents_a"] = alone
@@ -65,52 +65,45 @@ def block_parameters(folder, header, netlist, temperature):
     # Working levels at full scale: the DAC node with every unit on and OUT2 above it by the offset.
     top = measured["v_all"]
     out2_top = top + values["coff_f"] / values["cfb_f"] * decks.VCM
-    node_levels = {"DAC": top, "VCM": decks.VCM, "SUM1": decks.VCM, "SUM2": decks.VCM, "OUT1": decks.VCM,
-                   "OA1": decks.VCM, "OUT2": out2_top, "VSS": 0.0}
+    level8 = {"rdac_current": measured["i_all"], "out2_level": out2_top}
     groups = decks.switch_groups(network)
-    unknown = sorted({outer for _inner, outer, _phase in groups} - set(node_levels))
-    if unknown:
-        raise SpiceError(f"sc_network switches to {', '.join(unknown)}, which has no working level")
-    resistors_deck, resistor_names = decks.resistors(header, netlist, groups, node_levels, measured["i_all"], out2_top)
-    clock_deck, clock_names = decks.clock(header, netlist, out2_top)
-    resistors_log = spice.run(folder, "resistors", resistors_deck)
-    clock_log = spice.run(folder, "clock", clock_deck)
-    found = spice.printed(resistors_log, resistor_names)
+    decks.check_placed("resistors", decks.switch_lines(groups), decks.is_switch)
+    resistors_log = runs.run("resistors", dac_level=top, **level8)
+    clock_log = runs.run("clock", out2_level=out2_top)
+    found = spice.printed(resistors_log, ["rdac_ohm", "filter_ohm", *(decks.switch_name(*group) for group in groups)])
     values["rdac_ohm"] = found.pop("rdac_ohm")
     output_switch = filter_switch(groups)
     values["filter_ohm"] = found.pop("filter_ohm") + found.pop(decks.switch_name(*output_switch))
     transfer = {group: devices for group, devices in groups.items() if group != output_switch}
     values["sample_switch_ohm"], values["transfer_switch_ohm"] = switch_resistances(transfer, found)
-    values.update(spice.printed(clock_log, clock_names))
+    values.update(spice.printed(clock_log, decks.PRINTED["clock"]))
 
     # OTAS
-    otas_deck, ota_names = decks.otas(header, netlist, measured["i_all"], out2_top)
-    found = spice.printed(spice.run(folder, "otas", otas_deck), ota_names)
+    found = spice.printed(runs.run("otas", **level8), decks.PRINTED["otas"])
     for name in ("ota1_gain", "ota2_gain", "ota1_ugf_hz", "ota2_ugf_hz"):
         values[name] = found[name]
 
     # THE RC OVER ONE PH1 WINDOW, OTA2 HOLDING OUT2
-    window_deck, window_names = decks.ph1_window(header, netlist, measured["i_all"], out2_top, values["ph1_s"])
-    found = spice.printed(spice.run(folder, "ph1_window", window_deck), window_names)
+    found = spice.printed(runs.run("ph1_window", ph1_width=values["ph1_s"], **level8), decks.PRINTED["ph1_window"])
     window = decks.window_ohm(found, values["ph1_s"], values["filter_f"] + decks.LOAD_F)
     values["ota2_hold_ohm"] = window - values["filter_ohm"]
     values["sum2_f"] = decks.sum2_capacitance(found, values["ci2_f"])
 
     # WHAT PH2 LEAVES UNDONE
     out2_rest = values["coff_f"] / values["cfb_f"] * decks.VCM
-    settling_deck, settling_names = decks.ph2_settling(header, netlist, out2_rest, values["ph2_s"])
-    values.update(decks.left_undone(spice.printed(spice.run(folder, "ph2_settling", settling_deck), settling_names)))
+    settling_log = runs.run("ph2_settling", out2_level0=round(out2_rest, 6), ph2_width=values["ph2_s"])
+    values.update(decks.left_undone(spice.printed(settling_log, decks.PRINTED["ph2_settling"])))
 
     # OTA1 NOISE IN PH1
     # The switches and rdac are left out, because noise.py draws their sampled noise as kT/C.
-    noise_log = spice.run(folder, "ota1_noise", decks.ota1_noise(header, netlist, measured["i_all"], out2_top))
+    noise_log = runs.run("ota1_noise", **level8)
     values["ota1_sampled_noise_v"] = amplifier_noise(spice.noise_sources(noise_log))
 
     # BENCH CONDITIONS
     values.update(temperature_c=temperature, vcm_v=decks.VCM, clock_hz=decks.CLOCK_HZ,
                   dac_node_f=decks.DAC_NODE_F, load_f=decks.LOAD_F)
     params.save_mapping(values, folder / "parameters.json")
-    return params.load_file(folder / "parameters.json")
+    return params.load_file(folder / "parameters.json"), runs
 
 
 def filter_switch(groups):
@@ -178,12 +171,13 @@ def block_figures(parameters):
 
 
 def loop_figures(folder, header, netlist, temperature, seed):
-    return block_figures(block_parameters(folder, header, netlist, temperature))
+    return block_figures(block_parameters(folder, header, netlist, temperature)[0])
 
 
 def figures(folder, header, netlist, temperature, seed):
-    parameters = block_parameters(folder, header, netlist, temperature)
-    process = spice.start(folder, "step", decks.step(header, netlist, rest_state(parameters)))
+    parameters, runs = block_parameters(folder, header, netlist, temperature)
+    rest = {f"ic_{node}": round(level, 6) for node, level in rest_state(parameters).items()}
+    process = runs.start("step", **rest)
     try:
         # MODEL, while the transistors run
         time, vset = chain.step(parameters, decks.STEP_S, decks.STOP_S, 0.0, decks.STEP_A)

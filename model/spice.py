@@ -30,12 +30,13 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def start(folder, name, deck):
-    """Write NAME.sp in the folder and start ngspice on it in batch mode; the log is NAME.log."""
+def start(folder, name, deck, variables):
+    """Start ngspice in batch mode on a deck, in the folder and with the environment variables that
+    its includes name; the log is NAME.log in the folder."""
     folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
     log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, env={**os.environ, **variables})
     log.close()
     return process
 
@@ -49,10 +50,6 @@ def finish(folder, name, process):
         reason = failure.group(0).strip() if failure else f"ngspice exited with {code}"
         raise SpiceError(f"{name}: {reason} (see {Path(folder) / (name + '.log')})")
     return text
-
-
-def run(folder, name, deck):
-    return finish(folder, name, start(folder, name, deck))
 
 
 def printed(text, names):

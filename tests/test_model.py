@@ -1,6 +1,8 @@
 import dataclasses
 import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -292,17 +294,6 @@ def test_the_rc_counts_ota2_holding_out2_in_series():
     assert vset_filter.time_constant(p) - vset_filter.time_constant(stiff) == pytest.approx(11990 * 9.5e-12, rel=1e-9)
 
 
-def test_the_ph1_window_deck_joins_the_rc_as_ph1_rises():
-    deck, names = decks.ph1_window("h.spice", "n.spice", 80e-6, 0.75, 230e-9)
-    assert names == ["window_out2_v", "window_start_v", "window_end_v", "window_sum2_v", "dip_out2_v", "dip_sum2_v"]
-    lines = deck.splitlines()
-    assert "VPH1 PH1 0 pwl(0 0 10n 0 10.1n {vddd})" in lines
-    assert "VPH1B PH1B 0 pwl(0 {vddd} 10n {vddd} 10.1n 0)" in lines
-    assert "VPH1E PH1E 0 {vddd}" in lines and "VPH2 PH2 0 {0}" in lines
-    assert ".ic v(SUM2)=0.6 v(OUT2)=0.75 v(OUT2S)=0.65 v(VSET)=0.65" in lines
-    assert "meas tran window_end_v find v(VSET) at=2.4e-07" in lines
-
-
 @pytest.mark.parametrize("ohm", [20e3, 80e3])
 def test_the_window_resistance_comes_back_from_an_rc_approach(ohm):
     capacitance, window = 10e-12, 230e-9
@@ -352,16 +343,6 @@ def test_a_settling_run_where_nothing_moved_fails():
         decks.left_undone(run)
     with pytest.raises(KeyError):
         decks.left_undone({key: value for key, value in settling_run(0, 0, 0).items() if key != "end2_v"})
-
-
-def test_the_settling_deck_holds_ph2_after_one_ph1():
-    deck, names = decks.ph2_settling("h.spice", "n.spice", 0.303, 230e-9)
-    lines = deck.splitlines()
-    assert "Vclk clk_src 0 pwl(0 {vddd} 0.5u {vddd} 0.5005u 0 0.75u 0 0.7505u {vddd})" in lines
-    assert "let t_end = t_ph2_rise + 2.3e-07" in lines
-    assert "Idac_c 0 dac_c 8e-05" in lines and "Idac_a 0 dac_a 0" in lines
-    assert any(line.startswith(".ic v(xb.out1)=0.600000 v(xb.out2)=0.303000 v(vset_b)=0.203000") for line in lines)
-    assert len(names) == 10
 
 
 def test_ph1_steps_fill_ph1_inside_the_low_half_of_clk():
@@ -502,9 +483,16 @@ def test_a_switch_that_joins_no_port_fails():
         decks.switch_groups(spice.devices(stray, "sc_network"))
 
 
-def test_the_network_line_takes_every_port_in_order():
+def test_the_network_lines_of_the_decks_take_every_port_in_order():
     header = NETLIST.splitlines()[1].split()
-    assert decks.NETWORK.split() == ["Xnetwork", *header[2:-1], "0", "sc_network"]
+    assert list(decks.NETWORK_PORTS) == header[2:]
+    found = 0
+    for path in sorted(decks.DECKS.glob("*.sp")):
+        for line in path.read_text().splitlines():
+            if line.startswith("Xnetwork "):
+                assert line.split() == ["Xnetwork", *header[2:-1], "0", "sc_network"], path.name
+                found += 1
+    assert found == 4
 
 
 def test_the_filter_switch_must_be_there_once():
@@ -580,6 +568,231 @@ def test_amplifier_noise_needs_both_sides():
         bench.amplifier_noise({"n.xnetwork.xmnug.nsg13_lv_nmos_idid": 1e-4})
     with pytest.raises(SpiceError):
         bench.amplifier_noise({"n.xota1.xm1.nsg13_lv_nmos_idid": 1e-4})
+
+
+# MODEL DECKS
+
+DECK_NAMES = ("caps", "units", "resistors", "clock", "otas", "ph1_window", "ph2_settling", "ota1_noise", "step")
+TAKEN = {"caps": [], "units": [], "resistors": ["rdac_current", "dac_level", "out2_level"], "clock": ["out2_level"],
+         "otas": ["rdac_current", "out2_level"], "ph1_window": ["rdac_current", "out2_level", "ph1_width"],
+         "ph2_settling": ["out2_level0", "ph2_width"], "ota1_noise": ["rdac_current", "out2_level"],
+         "step": ["ic_out1", "ic_out2", "ic_vset", "ic_sum1", "ic_sum2"]}
+
+
+def deck_text(name):
+    return decks.deck(name).read_text()
+
+
+def test_every_model_deck_is_there_and_no_other():
+    assert sorted(path.stem for path in decks.DECKS.glob("*.sp")) == sorted(DECK_NAMES)
+    with pytest.raises(SpiceError):
+        decks.deck("no_such_deck")
+
+
+@pytest.mark.parametrize("name", DECK_NAMES)
+def test_a_model_deck_has_a_title_and_includes_the_kit_and_the_cells(name):
+    lines = deck_text(name).splitlines()
+    assert lines[0].startswith("* model: ")
+    assert lines[1:3] == [".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST"]
+    assert lines[-1] == ".end"
+    biquad = ".include ../../netlist/biquad.spice" in lines
+    assert biquad == (name in ("otas", "ph1_window", "ph2_settling", "ota1_noise", "step"))
+    for line in lines:
+        if line.startswith(".include ") and "$" not in line:
+            assert (decks.DECKS / line.split()[1]).resolve().is_file(), line
+
+
+@pytest.mark.parametrize("name", DECK_NAMES)
+def test_a_model_deck_takes_the_conditions_that_the_bench_writes(name):
+    assert decks.taken(deck_text(name)) == TAKEN[name]
+
+
+@pytest.mark.parametrize("name", [name for name in decks.PRINTED])
+def test_a_model_deck_prints_what_the_bench_reads(name):
+    printed = set()
+    for line in deck_text(name).splitlines():
+        words = line.split()
+        if words and words[0] == "print":
+            # the units deck prints inside a loop over the units
+            printed.update(word.replace("$unit", str(unit)) for word in words[1:] for unit in range(dwa.UNITS))
+    assert set(decks.PRINTED[name]) <= printed
+
+
+def test_the_decks_hold_the_bench_conditions_of_the_model():
+    step = deck_text("step")
+    assert "Idac 0 DAC pwl(0 0 2.5e-06 0 2.5005e-06 8e-05)" in step
+    assert (decks.STEP_S, decks.STEP_A) == (2.5e-6, 80e-6)
+    assert "tran 4n 2e-05" in step and decks.STOP_S == 20e-6
+    assert "XCWD DAC VSS cparasitic C=1e-13" in step and decks.DAC_NODE_F == 1e-13
+    assert "Vclk clk_src 0 pulse(0 {vddd} 250n 0.5n 0.5n 249.5n 500n)" in step and decks.CLOCK_HZ == 2e6
+    for name in ("otas", "ph1_window", "ota1_noise", "step"):
+        text = deck_text(name)
+        assert re.search(r"(?m)^C(gate|load) VSET 0 2e-12$", text) and decks.LOAD_F == 2e-12
+        assert "Vvcm vcm_src 0 0.6\n" in text and decks.VCM == 0.6
+    resistors = deck_text("resistors")
+    assert "Vfout fout 0 {out2_level - 1m}" in resistors and decks.PROBE_V == 1e-3
+    assert resistors.count("= 0.001/abs(i(va_ron_") == resistors.count("\nVa_ron_") == 17
+
+
+def test_the_window_and_ph2_end_follow_the_measured_widths():
+    window = deck_text("ph1_window")
+    assert ".csparam window_end={10n + ph1_width}" in window
+    assert window.count("at=window_end") == 3
+    assert "VPH1 PH1 0 pwl(0 0 10n 0 10.1n {vddd})" in window
+    assert ".ic v(SUM2)=0.6 v(OUT2)={out2_level} v(OUT2S)={out2_level - 0.1} v(VSET)={out2_level - 0.1}" in window
+    settling = deck_text("ph2_settling")
+    assert "let t_end = t_ph2_rise + ph2_width" in settling
+    assert "v(vset_b)={out2_level0 - 0.1}" in settling
+
+
+def test_conditions_are_written_as_params_that_ngspice_reads():
+    text = decks.conditions_text({"rdac_current": 7.99911084e-05, "out2_level": 0.703033878123, "ph1_width": 2.400549e-07})
+    assert text == ".param rdac_current=7.99911084e-05\n.param out2_level=0.703033878\n.param ph1_width=2.400549e-07\n"
+    for value in (float("nan"), float("inf"), "0.7", None, True):
+        with pytest.raises(SpiceError):
+            decks.conditions_text({"out2_level": value})
+
+
+@pytest.mark.parametrize("text", [
+    "* t\n.param out2_level=0.7\n",
+    "* t\n.include $SIGNOFF_DIR/conditions.spice\n.param out2_level=0.7\n",
+    "* t\n.param 0.7\n.include $SIGNOFF_DIR/conditions.spice\n"])
+def test_a_deck_whose_conditions_cannot_be_read_fails(text):
+    with pytest.raises(SpiceError):
+        decks.taken(text)
+
+
+class Started:
+    def __init__(self):
+        self.runs = []
+
+    def __call__(self, folder, name, deck, variables):
+        self.runs.append((name, (Path(folder) / decks.CONDITIONS).read_text(), dict(variables)))
+        return name
+
+
+def test_a_run_writes_every_condition_given_so_far(tmp_path, monkeypatch):
+    started = Started()
+    monkeypatch.setattr(spice, "start", started)
+    runs = decks.Runs(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    runs.start("caps")
+    runs.start("clock", out2_level=0.703033878)
+    runs.start("ph2_settling", out2_level0=0.3033, ph2_width=2.400064e-07)
+    assert [name for name, *_ in started.runs] == ["caps", "clock", "ph2_settling"]
+    assert started.runs[0][1] == "\n"
+    assert started.runs[2][1] == ".param out2_level=0.703033878\n.param out2_level0=0.3033\n.param ph2_width=2.400064e-07\n"
+    assert started.runs[2][2]["SIGNOFF_DIR"] == str(tmp_path.resolve())
+
+
+@pytest.mark.parametrize("conditions", [
+    {}, {"out2_level": 0.7, "ph1_width": 2.4e-7}, {"out2_lvl": 0.7}, {"out2_level": float("nan")}, {"out2_level": "0.7"}])
+def test_a_run_with_a_missing_extra_or_garbled_condition_fails(tmp_path, monkeypatch, conditions):
+    started = Started()
+    monkeypatch.setattr(spice, "start", started)
+    runs = decks.Runs(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    with pytest.raises(SpiceError):
+        runs.start("clock", **conditions)
+    assert not started.runs
+
+
+def test_a_condition_given_twice_must_not_change(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "start", Started())
+    runs = decks.Runs(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    runs.start("clock", out2_level=0.703)
+    runs.start("otas", rdac_current=8e-5, out2_level=0.703)
+    with pytest.raises(SpiceError):
+        runs.start("ota1_noise", rdac_current=8e-5, out2_level=0.704)
+
+
+def test_the_switch_lines_of_the_netlist_are_those_of_the_resistors_deck():
+    groups = decks.switch_groups(spice.devices(NETLIST, "sc_network"))
+    lines = decks.switch_lines(groups)
+    assert "XMNIN_ron_tin_dac_ph1 a_ron_tin_dac_ph1 VDDD b_ron_tin_dac_ph1 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1" in lines
+    assert "XMPOS_ron_out2s_out2_ph1 b_ron_out2s_out2_ph1 0 a_ron_out2s_out2_ph1 VDDD sg13_lv_pmos w=2u l=0.3u ng=1 m=1" in lines
+    deck = deck_text("resistors")
+    for instance in ("XMNIN", "XMNOS", "XMPOS"):
+        line = next(line for line in lines if line.startswith(f"{instance}_"))
+        assert line in deck.splitlines()
+    assert len(decks.placed(deck, decks.is_switch)) == 32
+
+
+def test_a_deck_that_differs_from_the_netlist_is_found():
+    groups = decks.switch_groups(spice.devices(NETLIST, "sc_network"))
+    lines = decks.switch_lines(groups)
+    deck = "* t\n" + "\n".join(lines) + "\nXrdac a 0 rdac\n.end\n"
+    assert decks.differences(deck, lines, decks.is_switch) == ([], [])
+    wider = deck.replace("sg13_lv_nmos w=1u l=0.5u", "sg13_lv_nmos w=2u l=0.5u")
+    missing, extra = decks.differences(wider, lines, decks.is_switch)
+    assert len(missing) == len(extra) == 1 and "w=2u" in extra[0]
+    short = deck.replace(lines[0] + "\n", "")
+    assert decks.differences(short, lines, decks.is_switch) == ([" ".join(lines[0].split()).lower()], [])
+
+
+def test_the_capacitors_of_the_netlist_are_those_of_the_caps_deck():
+    caps = [device for device in spice.devices(NETLIST, "sc_network") if device[2] == "cap_cmim"]
+    lines = decks.capacitor_lines(caps, [("XC1", ["OUT", "VSS"], "cap_cmim", "w=50e-6 l=50e-6 m=1")])
+    assert lines == {"c_xcin": "Xc_xcin p_c_xcin 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1",
+                     "cf_xc1": "Xcf_xc1 p_cf_xc1 0 cap_cmim w=50e-6 l=50e-6 m=1"}
+    deck = deck_text("caps")
+    assert decks.differences(deck, lines.values(), decks.is_capacitor)[0] == []
+    assert len(decks.placed(deck, decks.is_capacitor)) == 12
+
+
+BENCH_NETLIST = """.subckt sc_network DAC VCM SUM1 OUT1 OA1 SUM2 OUT2 OUT2S PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD VSS
+XMNIN TIN PH1 DAC VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XMNB1S B1 PH2E SUM1 VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+XMNOS OUT2 PH1 OUT2S VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+""" + "".join(f"XC{name.upper()} A B cap_cmim w=10e-6 l=10e-6 m=1\n" for name in
+              ("in", "fb", "d", "off", "i1", "c", "i2", "l1", "l2", "s1")) + """.ends sc_network
+.subckt vset_filter IN OUT VSS VDDD VSUB
+XC1 OUT VSS cap_cmim w=50e-6 l=50e-6 m=1
+.ends vset_filter
+"""
+
+
+def bench_logs():
+    caps = {f"c_xc{name}": value for name, value in
+            (("in", 200e-15), ("fb", 200e-15), ("d", 285e-15), ("off", 100e-15), ("i1", 710e-15), ("c", 200e-15),
+             ("i2", 470e-15), ("l1", 1e-12), ("l2", 2e-12), ("s1", 0.5e-12))}
+    units = {**{f"i_unit{unit}": 10e-6 for unit in range(8)}, **{f"v_unit{unit}": 0.05 for unit in range(8)},
+             "i_all": 80e-6, "v_all": 0.4}
+    values = {
+        "caps": {**caps, "cf_xc1": 7.5e-12},
+        "units": units,
+        "resistors": {"rdac_ohm": 5e3, "filter_ohm": 50e3, "ron_tin_dac_ph1": 3e3, "ron_b1_sum1_ph2e": 9e3,
+                      "ron_out2s_out2_ph1": 5e3},
+        "clock": {"ph2_delay_s": 20e-9, "ph2_s": 240e-9, "ph1_s": 230e-9},
+        "otas": {"ota1_gain": 7e4, "ota2_gain": 1e5, "ota1_ugf_hz": 19e6, "ota2_ugf_hz": 9e6, "ota1_out_v": 0.6,
+                 "ota2_out_v": 0.7},
+        "ph1_window": {"window_out2_v": 0.7, "window_start_v": 0.6, "window_end_v": 0.7 - 0.1 * math.exp(-230e-9 / (67e3 * 9.5e-12)),
+                       "window_sum2_v": 0.6, "dip_out2_v": 0.68, "dip_sum2_v": 0.59},
+        "ph2_settling": settling_run(-0.003, 0.001, -0.03),
+    }
+    logs = {name: "".join(f"{key} = {value!r}\n" for key, value in found.items()) for name, found in values.items()}
+    return {**logs, "ota1_noise": NOISE_LOG}
+
+
+def test_the_bench_writes_the_conditions_from_the_block_runs(tmp_path, monkeypatch):
+    started = Started()
+    monkeypatch.setattr(spice, "start", started)
+    monkeypatch.setattr(spice, "finish", lambda folder, name, process: bench_logs()[name])
+    monkeypatch.setattr(decks, "check_placed", lambda *arguments: None)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BENCH_NETLIST)
+    parameters, _runs = bench.block_parameters(tmp_path, tmp_path / "header.spice", netlist, 27.0)
+    assert [name for name, *_ in started.runs] == list(DECK_NAMES[:-1])
+    conditions = dict(line.removeprefix(".param ").split("=") for line in started.runs[-1][1].splitlines())
+    assert {name: float(value) for name, value in conditions.items()} == pytest.approx({
+        "rdac_current": 80e-6, "dac_level": 0.4, "out2_level": 0.4 + 0.5 * 0.6, "ph1_width": 230e-9,
+        "ph2_width": 240e-9, "out2_level0": 0.3}, rel=1e-12)
+    for name, text, _variables in started.runs:
+        given = {line.split("=")[0].removeprefix(".param ") for line in text.splitlines()}
+        assert set(decks.taken(deck_text(name))) <= given, name
+    assert parameters.filter_ohm == pytest.approx(55e3)
+    assert parameters.ota2_hold_ohm == pytest.approx(12e3, rel=1e-9)
+    assert (parameters.sample_switch_ohm, parameters.transfer_switch_ohm) == (3e3, 9e3)
+    assert parameters.ota1_sampled_noise_v == pytest.approx(math.hypot(3e-4, 1e-9), rel=1e-9)
+    assert parameters.ph2_left1 == pytest.approx(-0.003)
 
 
 # COMMAND BENCH
