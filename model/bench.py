@@ -44,9 +44,8 @@ def block_parameters(folder, header, netlist, temperature):
     runs = decks.Runs(folder, header, netlist)
 
     # CAPACITORS AND UNITS
-    cap_lines = decks.capacitor_lines(network_caps, filter_caps)
-    decks.check_placed("caps", cap_lines.values(), decks.is_capacitor)
-    found = spice.printed(runs.run("caps"), list(cap_lines))
+    sizes, cap_names = decks.capacitor_sizes(network_caps, filter_caps)
+    found = spice.printed(runs.run("caps", **sizes), cap_names)
     measured = spice.printed(runs.run("units"), decks.PRINTED["units"])
     values = {}
     for instance, name in CAPACITORS.items():

@@ -90,9 +90,10 @@ class Runs:
         wanted = taken(path.read_text())
         missing = sorted(set(wanted) - set(conditions))
         unused = sorted(set(conditions) - set(wanted))
-        if missing or unused:
-            raise spice.SpiceError(f"{path.name} takes {', '.join(wanted) or 'no condition'}; "
-                                   f"given {', '.join(sorted(conditions)) or 'none'}")
+        if missing:
+            raise spice.SpiceError(f"{path.name} takes {', '.join(missing)}, which the bench does not give")
+        if unused:
+            raise spice.SpiceError(f"{path.name} does not take {', '.join(unused)}")
         text = conditions_text({**self.given, **conditions})
         for key, value in conditions.items():
             if key in self.given and self.given[key] != value:
@@ -105,7 +106,7 @@ class Runs:
         return spice.finish(self.folder, name, self.start(name, **conditions))
 
 
-# DEVICES OF THE NETLIST IN THE DECKS
+# DEVICES OF THE NETLIST
 
 def placed(text, chosen):
     """Device lines of a deck, continuation lines joined and spaces made single, for which
@@ -140,18 +141,19 @@ def check_placed(name, expected, chosen):
                                f"and holds {'; '.join(extra) or 'nothing more'}")
 
 
-def capacitor_lines(network_caps, filter_caps):
-    """Each cap_cmim of sc_network (c_) and vset_filter (cf_) as caps.sp places it, by its printed name."""
-    lines = {}
+def capacitor_sizes(network_caps, filter_caps):
+    """w, l and m of each cap_cmim of sc_network (c_) and vset_filter (cf_), as caps.sp takes them,
+    and the names under which it prints their capacitances."""
+    sizes, names = {}, []
     for prefix, caps in (("c", network_caps), ("cf", filter_caps)):
         for instance, _nodes, _model, parameters in caps:
             name = f"{prefix}_{instance.lower()}"
-            lines[name] = f"X{name} p_{name} 0 cap_cmim {parameters}"
-    return lines
-
-
-def is_capacitor(_instance, model):
-    return model.lower() == "cap_cmim"
+            values = {key.lower(): value for key, value in (word.split("=", 1) for word in parameters.split())}
+            if sorted(values) != ["l", "m", "w"]:
+                raise spice.SpiceError(f"{instance}: caps.sp sets w, l and m of a cap_cmim, not {parameters}")
+            sizes.update({f"{name}_{key}": spice.number(values[key]) for key in ("w", "l", "m")})
+            names.append(name)
+    return sizes, names
 
 
 # RESISTORS AND SWITCHES

@@ -573,7 +573,8 @@ def test_amplifier_noise_needs_both_sides():
 # MODEL DECKS
 
 DECK_NAMES = ("caps", "units", "resistors", "clock", "otas", "ph1_window", "ph2_settling", "ota1_noise", "step")
-TAKEN = {"caps": [], "units": [], "resistors": ["rdac_current", "dac_level", "out2_level"], "clock": ["out2_level"],
+CAPS = ("c_xcin", "c_xcfb", "c_xcd", "c_xcoff", "c_xci1", "c_xcc", "c_xci2", "c_xcl2", "c_xcl1", "c_xcs1", "cf_xc1", "cf_xc2")
+TAKEN = {"caps": [f"{name}_{size}" for name in CAPS for size in "wlm"], "units": [], "resistors": ["rdac_current", "dac_level", "out2_level"], "clock": ["out2_level"],
          "otas": ["rdac_current", "out2_level"], "ph1_window": ["rdac_current", "out2_level", "ph1_width"],
          "ph2_settling": ["out2_level0", "ph2_width"], "ota1_noise": ["rdac_current", "out2_level"],
          "step": ["ic_out1", "ic_out2", "ic_vset", "ic_sum1", "ic_sum2"]}
@@ -675,10 +676,10 @@ def test_a_run_writes_every_condition_given_so_far(tmp_path, monkeypatch):
     started = Started()
     monkeypatch.setattr(spice, "start", started)
     runs = decks.Runs(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
-    runs.start("caps")
+    runs.start("units")
     runs.start("clock", out2_level=0.703033878)
     runs.start("ph2_settling", out2_level0=0.3033, ph2_width=2.400064e-07)
-    assert [name for name, *_ in started.runs] == ["caps", "clock", "ph2_settling"]
+    assert [name for name, *_ in started.runs] == ["units", "clock", "ph2_settling"]
     assert started.runs[0][1] == "\n"
     assert started.runs[2][1] == ".param out2_level=0.703033878\n.param out2_level0=0.3033\n.param ph2_width=2.400064e-07\n"
     assert started.runs[2][2]["SIGNOFF_DIR"] == str(tmp_path.resolve())
@@ -728,14 +729,32 @@ def test_a_deck_that_differs_from_the_netlist_is_found():
     assert decks.differences(short, lines, decks.is_switch) == ([" ".join(lines[0].split()).lower()], [])
 
 
-def test_the_capacitors_of_the_netlist_are_those_of_the_caps_deck():
+def test_the_caps_deck_takes_the_sizes_of_the_netlist():
     caps = [device for device in spice.devices(NETLIST, "sc_network") if device[2] == "cap_cmim"]
-    lines = decks.capacitor_lines(caps, [("XC1", ["OUT", "VSS"], "cap_cmim", "w=50e-6 l=50e-6 m=1")])
-    assert lines == {"c_xcin": "Xc_xcin p_c_xcin 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1",
-                     "cf_xc1": "Xcf_xc1 p_cf_xc1 0 cap_cmim w=50e-6 l=50e-6 m=1"}
-    deck = deck_text("caps")
-    assert decks.differences(deck, lines.values(), decks.is_capacitor)[0] == []
-    assert len(decks.placed(deck, decks.is_capacitor)) == 12
+    sizes, names = decks.capacitor_sizes(caps, [("XC1", ["OUT", "VSS"], "cap_cmim", "w=50e-6 l=50e-6 m=2")])
+    assert names == ["c_xcin", "cf_xc1"]
+    assert sizes == pytest.approx({"c_xcin_w": 11.5e-6, "c_xcin_l": 11.5e-6, "c_xcin_m": 1,
+                                   "cf_xc1_w": 50e-6, "cf_xc1_l": 50e-6, "cf_xc1_m": 2}, rel=1e-12)
+    assert "Xc_xcd p_c_xcd 0 cap_cmim w={c_xcd_w} l={c_xcd_l} m={c_xcd_m}" in deck_text("caps").splitlines()
+
+
+@pytest.mark.parametrize("parameters", ["w=11.5e-6 l=11.5e-6", "w=11.5e-6 l=11.5e-6 m=1 mf=2", "w=1.1.5e-6 l=11.5e-6 m=1"])
+def test_a_capacitor_that_the_caps_deck_cannot_size_fails(parameters):
+    with pytest.raises(SpiceError):
+        decks.capacitor_sizes([("XCIN", ["B1", "TIN"], "cap_cmim", parameters)], [])
+
+
+def test_a_netlist_with_another_capacitor_fails_before_the_run(tmp_path, monkeypatch):
+    started = Started()
+    monkeypatch.setattr(spice, "start", started)
+    runs = decks.Runs(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    sizes = {f"{name}_{size}": 1e-5 for name in CAPS for size in "wl"} | {f"{name}_m": 1 for name in CAPS}
+    with pytest.raises(SpiceError, match="c_xcx_w"):
+        runs.start("caps", **sizes, c_xcx_w=1e-5, c_xcx_l=1e-5, c_xcx_m=1)
+    del sizes["c_xcd_w"]
+    with pytest.raises(SpiceError, match="c_xcd_w"):
+        runs.start("caps", **sizes)
+    assert not started.runs
 
 
 BENCH_NETLIST = """.subckt sc_network DAC VCM SUM1 OUT1 OA1 SUM2 OUT2 OUT2S PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB VDDD VSS
@@ -746,6 +765,7 @@ XMNOS OUT2 PH1 OUT2S VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
               ("in", "fb", "d", "off", "i1", "c", "i2", "l1", "l2", "s1")) + """.ends sc_network
 .subckt vset_filter IN OUT VSS VDDD VSUB
 XC1 OUT VSS cap_cmim w=50e-6 l=50e-6 m=1
+XC2 OUT VSS cap_cmim w=50e-6 l=50e-6 m=1
 .ends vset_filter
 """
 
@@ -757,7 +777,7 @@ def bench_logs():
     units = {**{f"i_unit{unit}": 10e-6 for unit in range(8)}, **{f"v_unit{unit}": 0.05 for unit in range(8)},
              "i_all": 80e-6, "v_all": 0.4}
     values = {
-        "caps": {**caps, "cf_xc1": 7.5e-12},
+        "caps": {**caps, "cf_xc1": 3.75e-12, "cf_xc2": 3.75e-12},
         "units": units,
         "resistors": {"rdac_ohm": 5e3, "filter_ohm": 50e3, "ron_tin_dac_ph1": 3e3, "ron_b1_sum1_ph2e": 9e3,
                       "ron_out2s_out2_ph1": 5e3},
@@ -782,7 +802,8 @@ def test_the_bench_writes_the_conditions_from_the_block_runs(tmp_path, monkeypat
     parameters, _runs = bench.block_parameters(tmp_path, tmp_path / "header.spice", netlist, 27.0)
     assert [name for name, *_ in started.runs] == list(DECK_NAMES[:-1])
     conditions = dict(line.removeprefix(".param ").split("=") for line in started.runs[-1][1].splitlines())
-    assert {name: float(value) for name, value in conditions.items()} == pytest.approx({
+    assert float(conditions.pop("c_xcd_w")) == pytest.approx(10e-6, rel=1e-12)
+    assert {name: float(value) for name, value in conditions.items() if not name.startswith(CAPS)} == pytest.approx({
         "rdac_current": 80e-6, "dac_level": 0.4, "out2_level": 0.4 + 0.5 * 0.6, "ph1_width": 230e-9,
         "ph2_width": 240e-9, "out2_level0": 0.3}, rel=1e-12)
     for name, text, _variables in started.runs:
