@@ -181,7 +181,7 @@ The command bench `python3 -m model.bench` (bench `model`) takes every parameter
 | the RC's resistance over a PH1 window, SUM2's capacitance | the network in PH1 with OTA2 holding OUT2 through CI2, the RC joined 0.1 V under OUT2 for one PH1; the resistance past the resistor and switch is OTA2's |
 | what PH2 leaves undone | three biquads through one PH1 into a held PH2: OUT1's and OUT2's moves (signed, negative where the output overshoots) and the part of the PH1 dip left on OUT2 |
 
-Each block simulation is a plain ngspice deck in benches/model/: caps, units, resistors, clock, otas, ph1_window (the RC over one PH1 width with OTA2 holding OUT2), ph2_settling (what a PH2 leaves undone), ota1_noise and step. They include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and the values that the bench derives between runs (the all-on current, the DAC node and OUT2 at level 8, the PH1 and PH2 widths, OUT2 at level 0 and the model's rest state for the step) from `$SIGNOFF_DIR/conditions.spice`, which the bench writes into its run folder; the .param lines before that include are the defaults. caps.sp and resistors.sp place every cap_cmim and switch as the netlist sizes them, and the bench stops when the netlist's devices differ from the deck's. To rerun a deck by hand in a run folder, which holds header.spice, cells.spice and conditions.spice: `SIGNOFF_DIR=$PWD SIGNOFF_HEADER=$PWD/header.spice SIGNOFF_NETLIST=$PWD/cells.spice ngspice -b ROOT/benches/model/otas.sp`. Elsewhere an empty conditions.spice leaves the defaults.
+Each block simulation is a plain ngspice deck in benches/model/: caps, units, resistors, clock, otas, ph1_window (the RC over one PH1 width with OTA2 holding OUT2), ph2_settling (what a PH2 leaves undone), ota1_noise and step. They include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and the values that the bench derives between runs (the all-on current, the DAC node and OUT2 at level 8, the PH1 and PH2 widths, OUT2 at level 0 and the model's rest state for the step) from `$SIGNOFF_DIR/conditions.spice`, which the bench writes into its run folder; the .param lines before that include are the defaults. caps.sp takes the size of each cap_cmim from the same file, and stops the bench when the netlist holds a capacitor that it does not place, or lacks one. resistors.sp places every switch of sc_network as the netlist draws it, and the bench stops when the two differ. To rerun a deck by hand in a run folder, which holds header.spice, cells.spice and conditions.spice: `SIGNOFF_DIR=$PWD SIGNOFF_HEADER=$PWD/header.spice SIGNOFF_NETLIST=$PWD/cells.spice ngspice -b ROOT/benches/model/otas.sp`. Elsewhere an empty conditions.spice leaves the defaults.
 
 The bench then runs the biquad alone as the set-point bench builds it, with the eight latch drivers on PH1 as one instance of m=8 (they share every net there), its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. The .ci/run of commit 9ff1f2a gave these figures on the schematic with the extracted array (sndr_db and OTA1's sampled noise are from the model, the noise an estimate from .noise):
 
