@@ -437,7 +437,7 @@ sndr_db printed the same six digits at every corner (61.966, 64.195, 62.079, 61.
 - **The transistor step is cut to 20 us.** The step lands at 2.5 us and the final level is the mean over the last 2 us, about 15.5 us after the step, while the envelope of the Q 0.69 response still decays with about 2.2 us. On the model at tt the cut moves the settling time from 12.30 us (a run 30 us past the step) to 12.50 us. The transistor figure and the model's are read over the same windows, so the cut enters both alike.
 - **The model leaves out the switches' charge.** On the transistors it lifts VSET by 1.1 mV at level 0 and 0.3 mV at level 8 at tt (0.3013 V and 0.6999 V against the model's 0.3003 V and 0.6996 V), 0.2% of the step, which the settling comparison takes as a small change of the band.
 - **The settling terms are small.** At tt the DAC node settles with 2.1 ns in a 240 ns PH1, and the first integrator with 31 ns (OTA and switches) in a 240 ns PH2, which leaves 4e-4 of each move; the second leaves 4e-6. The model keeps these terms, but at these values the biquad's response is set by its capacitor ratios.
-- **The block decks are plain files, and a .param moves their last bit.** The model bench's block simulations are the decks in benches/model, and the bench writes what it derives between them (the level-8 current and levels, the phase widths, the level-0 rest, the capacitor sizes) to conditions.spice in its run folder. ngspice hands a .param to the device as numparam's 17-digit text, which its parser can read one unit in the last place away from the same number written out: the clock deck at ss_hot gives ph1_s = 230.6717 ns with `Vout2 out2_src 0 0.751174241` and 230.6671 ns with `{0.751174241}`, and the transistor step at tt settles in 13.5240 or 13.5233 us with its .ic values written out or in braces. The clock transient and the step carry that bit to about 2e-5 and 5e-5 of their figures, settle_error_pct at tt from 0.0317% to 0.0263%; the OTA gains moved by about 1e-6, and the capacitances, currents, resistances and noise not at all. Each old deck with only those numbers put in braces gives the new figures to the last digit, so the decks did not change; a difference of that size between two runs is the solver's, not the design's.
+- **The block decks are plain files, and a .param moves their last bit.** The model bench's block simulations are the decks in benches/model, and the bench writes what it derives between them (the level-8 current and levels, the phase widths, the level-0 rest, the capacitor sizes) to conditions.spice in its run folder. ngspice hands a .param to the device as numparam's 17-digit text, which its parser can read one unit in the last place away from the same number written out: the clock deck at ss_hot gives ph1_s = 230.6717 ns with `Vout2 out2_src 0 0.751174241` and 230.6671 ns with `{0.751174241}`, and the transistor step at tt settles in 13.5240 or 13.5233 us with its .ic values written out or in braces. The clock transient and the step carry that bit to about 2e-5 and 5e-5 of their figures, settle_error_pct at tt from 0.0317% to 0.0263%; the OTA gains moved by about 1e-6, filter_ohm at ss_hot by 2e-10, and the capacitances, unit currents, switches and noise not at all. Each old deck with only those numbers put in braces gives the new figures to the last digit, so the decks did not change; a difference of that size between two runs is the solver's, not the design's.
 
 ### First integrator with correlated double sampling
 
