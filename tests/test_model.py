@@ -672,6 +672,39 @@ class Started:
         return name
 
 
+CONDITIONED = """* conditions over defaults
+.param out2_level=0.703
+.include $SIGNOFF_DIR/conditions.spice
+.csparam out2_vector={out2_level}
+Vout2 out2 0 {out2_level - 1m}
+Rout2 out2 0 1k
+.control
+set numdgt=10
+op
+let probe = v(out2)
+print probe
+print out2_vector
+.endc
+.end
+"""
+
+
+def test_ngspice_takes_the_conditions_over_the_defaults(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(CONDITIONED)
+    variables = {"SIGNOFF_DIR": str(tmp_path)}
+    (tmp_path / decks.CONDITIONS).write_text(decks.conditions_text({"out2_level": 0.751174241}))
+    log = spice.finish(tmp_path, "deck", spice.start(tmp_path, "deck", deck, variables))
+    assert spice.printed(log, ["probe", "out2_vector"]) == pytest.approx({"probe": 0.750174241, "out2_vector": 0.751174241},
+                                                                         rel=1e-9)
+    (tmp_path / decks.CONDITIONS).write_text(".param out2_level=0.7.5\n")
+    with pytest.raises(SpiceError):
+        spice.finish(tmp_path, "deck", spice.start(tmp_path, "deck", deck, variables))
+    (tmp_path / decks.CONDITIONS).unlink()
+    with pytest.raises(SpiceError):
+        spice.finish(tmp_path, "deck", spice.start(tmp_path, "deck", deck, variables))
+
+
 def test_a_run_writes_every_condition_given_so_far(tmp_path, monkeypatch):
     started = Started()
     monkeypatch.setattr(spice, "start", started)
