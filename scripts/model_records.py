@@ -141,8 +141,9 @@ def write(parameters, figures, samples, failed, mismatch_error):
     lines += [
         "The behavioural model (the `model` package) runs the chain once a cycle: a second-order modulator with "
         "error feedback, NTF (1 - z^-1)^2 and a nine-level quantizer, the DWA pointer, the eight unit currents into "
-        "rdac, the DAC node sampled in PH1, the discrete-time biquad with both OTAs' finite gain and incomplete "
-        "settling, and the VSET filter. kT/C noise is drawn for every switched branch in both phases, so the noise "
+        "rdac, the DAC node sampled in PH1, the discrete-time biquad with both OTAs' finite gain and what PH2 "
+        "leaves undone of each move, and the VSET filter, which PH1 joins to OUT2 through OTA2's output "
+        "resistance. kT/C noise is drawn for every switched branch in both phases, so the noise "
         "figures below are an estimate from those terms alone, not a noise simulation of the clocked circuit.",
         "",
         f"This file is written by scripts/model_records.py, which `make model-records` runs. The model's parameters "
