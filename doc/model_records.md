@@ -1,6 +1,6 @@
 # Behavioural model records
 
-The behavioural model (the `model` package) runs the chain once a cycle: a second-order modulator with error feedback, NTF (1 - z^-1)^2 and a nine-level quantizer, the DWA pointer, the eight unit currents into rdac, the DAC node sampled in PH1, the discrete-time biquad with both OTAs' finite gain and incomplete settling, and the VSET filter. kT/C noise is drawn for every switched branch in both phases, so the noise figures below are an estimate from those terms alone, not a noise simulation of the clocked circuit.
+The behavioural model (the `model` package) runs the chain once a cycle: a second-order modulator with error feedback, NTF (1 - z^-1)^2 and a nine-level quantizer, the DWA pointer, the eight unit currents into rdac, the DAC node sampled in PH1, the discrete-time biquad with both OTAs' finite gain and what PH2 leaves undone of each move, and the VSET filter, which PH1 joins to OUT2 through OTA2's output resistance. kT/C noise is drawn for every switched branch in both phases, so the noise figures below are an estimate from those terms alone, not a noise simulation of the clocked circuit.
 
 This file is written by scripts/model_records.py, which `make model-records` runs. The model's parameters come from the block simulations of one `signoff sim signoff/ranked_vset.toml model --corner tt` made by the same script (build/model_records/model/spec/model/tt/parameters.json), on the schematic with the extracted unit array. doc/model_spectrum.png, drawn by scripts/plot_model_spectrum.py from the same parameters, shows the in-band spectrum at -6 dBFS.
 
@@ -8,12 +8,12 @@ That run printed:
 
 | figure | value |
 |---|---|
-| settle_us | 13.26 |
-| model_settle_us | 12.51 |
-| settle_error_pct | 5.674 |
-| sndr_db | 57.01 |
-| biquad_q | 0.6934 |
-| biquad_f0_khz | 98.6 |
+| settle_us | 13.52 |
+| model_settle_us | 13.52 |
+| settle_error_pct | 0.02625 |
+| sndr_db | 56.96 |
+| biquad_q | 0.6928 |
+| biquad_f0_khz | 98.83 |
 
 ## SNDR against input level
 
@@ -21,7 +21,7 @@ A sine near 3 kHz on an FFT bin, 2^16 cycles after 4096 cycles of lead-in, VSET 
 
 | level (dBFS) | SNDR, units as simulated (dB) | SNDR, units of mismatch sample 17 (dB) |
 |---|---|---|
-| -60 | 3.2 | 3.2 |
+| -60 | 3.1 | 3.1 |
 | -40 | 23.0 | 23.0 |
 | -20 | 43.0 | 43.0 |
 | -10 | 53.0 | 53.0 |
