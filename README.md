@@ -15,25 +15,25 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating c
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner except model_agreement at ss_hot, which reads 35.04% against 15% in this run, so the run ends SIGNOFF FAIL (design notes, Systematic set-point over corners and levels). The stretch row sndr reads 54.81 to 58.13 dB over the corners, under its 60 dB, since the model counts OTA1's noise sampled in ph1 (an estimate from .noise), and gates nothing.
+Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner, and the run ends SIGNOFF OPEN on the two listed driver faults. The stretch row sndr reads 54.76 to 58.06 dB over the corners, under its 60 dB, since the model counts OTA1's noise sampled in ph1 (an estimate from .noise), and gates nothing.
 
 <!-- results: made by scripts/results_table.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 11c29e3`.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit f774d8e`.
 
 | row | figure | limit | tt | bench | from |
 |---|---|---|---|---|---|
-| ripple | vset_ripple_mv | at most 3 mV | 1.419 | ripple | schematic, extracted array |
+| ripple | vset_ripple_mv | at most 3 mV | 1.408 | ripple | schematic, extracted array |
 | settle | settle_us | at most 20 us | 13.59 | step | schematic, extracted array |
-| psrr | psrr_db | at least 30 dB | 37.4 | psrr | schematic, extracted array |
+| psrr | psrr_db | at least 30 dB | 37.25 | psrr | schematic, extracted array |
 | unit_sigma | unit_sigma_pct | at most 0.5 % | 0.293, 30 samples | unit_match | schematic, extracted array |
 | atest | atest_error_pct | at most 0.2 % | 0.003744, 30 samples | atest | schematic, extracted array |
 | inl | inl_mv | at most 2 mV | 0.4353 | levels | schematic, extracted array |
 | power | power_mw | at most 0.4 mW | 0.2421 | power | schematic, extracted array |
-| sndr (stretch) | sndr_db | at least 60 dB | 56.97 (miss) | model | model |
+| sndr (stretch) | sndr_db | at least 60 dB | 56.96 (miss) | model | model |
 | function_typ | vset_error_mv | at most 10 mV | 0.8794 | step | schematic, extracted array |
 | function | vset_track_mv | at most 5 mV | 1.891 | step | schematic, extracted array |
 | stability | phase_margin_deg | at least 60 deg | 63.94 | ota_loop | schematic |
-| model_agreement | settle_error_pct | at most 15 % | 2.167 | model | model |
+| model_agreement | settle_error_pct | at most 15 % | 0.02625 | model | model |
 | logic_bench | failures | at most 0 | 0 | logic | RTL |
 | logic_reset | unknown_outputs | at most 0 | 0 | logic | RTL |
 | slack_slow | slack_slow_ns | at least 0 ns | 0.8773 | flow | routed logic |
@@ -44,7 +44,7 @@ From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 11c29e3`.
 | filter_tau_unloaded | tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3823 | vset_filter | schematic |
 | filter_tau_loaded | tau_loaded_us | at least 0.3, at most 0.6 us | 0.4835 | vset_filter | schematic |
 | nonoverlap | nonoverlap_min_ns | at least 2 ns | 4.728 | clock | schematic |
-| biquad_q | biquad_q | at least 0.65, at most 0.75 | 0.6934 | model_biquad | model |
+| biquad_q | biquad_q | at least 0.65, at most 0.75 | 0.6928 | model_biquad | model |
 <!-- end of results -->
 
 ![VSET step at tt](doc/vset_step.png)
@@ -117,7 +117,7 @@ The decks that read steady-state figures start after the start-up interval has p
 | flow | routed logic | 48 cycles |
 
 <!-- ci time -->
-The last whole run of `.ci/run`, in a clean clone of commit 11c29e3 with an empty HOME on this 8-core 2.0 GHz Xeon, took 2279 s of wall time and 244.5 CPU-minutes (242.8 user and 1.7 system, every process it started). It exited with 2: `signoff/ranked_vset.toml` ended SIGNOFF FAIL, spec 21 of 22, because model_agreement read 35.04% at ss_hot against 15% (design notes, Systematic set-point over corners and levels), with the two listed driver faults open, and `signoff/unit_array.toml` ended SIGNOFF PASS. The share of the full-chain decks was not measured in this run: their run folders are prepared when the run starts, so their file times overstate it. The run before it, of commit 23478bd, took 2299 s and 261.6 CPU-minutes and ended SIGNOFF OPEN. The wall time and the whole run's 320 CPU-minutes are met.
+The last whole run of `.ci/run`, in a clean clone of commit f774d8e with an empty HOME on this 8-core 2.0 GHz Xeon, took 2485 s of wall time and 284.3 CPU-minutes (282.5 user and 1.8 system, every process it started). It exited with 0: `signoff/ranked_vset.toml` ended SIGNOFF OPEN, spec 22 of 22, with the two listed driver faults open, and `signoff/unit_array.toml` ended SIGNOFF PASS. The model bench took 280 to 315 CPU-seconds a corner and model_biquad 55 to 81, against about 185 and 20 before the two block runs that the model now takes (design notes, Systematic set-point over corners and levels). The share of the full-chain decks was not measured in this run: their run folders are prepared when the run starts, so their file times overstate it. The run before it, of commit 11c29e3, took 2279 s and 244.5 CPU-minutes and ended SIGNOFF FAIL on model_agreement at ss_hot. The wall time and the whole run's 320 CPU-minutes are met.
 <!-- end of ci time -->
 
 ## Ports
@@ -183,21 +183,23 @@ The command bench `python3 -m model.bench` (bench `model`) takes every parameter
 
 Each block simulation is a plain ngspice deck in benches/model/: caps, units, resistors, clock, otas, ph1_window (the RC over one PH1 width with OTA2 holding OUT2), ph2_settling (what a PH2 leaves undone), ota1_noise and step. They include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and the values that the bench derives between runs (the all-on current, the DAC node and OUT2 at level 8, the PH1 and PH2 widths, OUT2 at level 0 and the model's rest state for the step) from `$SIGNOFF_DIR/conditions.spice`, which the bench writes into its run folder; the .param lines before that include are the defaults. caps.sp takes the size of each cap_cmim from the same file, and stops the bench when the netlist holds a capacitor that it does not place, or lacks one. resistors.sp places every switch of sc_network as the netlist draws it, and the bench stops when the two differ. To rerun a deck by hand in a run folder, which holds header.spice, cells.spice and conditions.spice: `SIGNOFF_DIR=$PWD SIGNOFF_HEADER=$PWD/header.spice SIGNOFF_NETLIST=$PWD/cells.spice ngspice -b ROOT/benches/model/otas.sp`. Elsewhere an empty conditions.spice leaves the defaults.
 
-The bench then runs the biquad alone as the set-point bench builds it, with the eight latch drivers on PH1 as one instance of m=8 (they share every net there), its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. The .ci/run of commit 9ff1f2a gave these figures on the schematic with the extracted array (sndr_db and OTA1's sampled noise are from the model, the noise an estimate from .noise):
+The bench then runs the biquad alone as the set-point bench builds it, with the eight latch drivers on PH1 as one instance of m=8 (they share every net there), its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. The .ci/run of commit f774d8e gave these figures on the schematic with the extracted array (sndr_db and OTA1's sampled noise are from the model, the noise an estimate from .noise):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| settle_us (transistors) | 13.26 | 13.32 | 12.76 |
-| model_settle_us | 12.51 | 12.89 | 12.38 |
-| settle_error_pct (model_agreement, at most 15%) | 5.67 | 3.24 | 3.01 |
-| biquad_q (project row, 0.65 to 0.75; model_biquad prints the same) | 0.693 | 0.695 | 0.694 |
-| biquad_f0_khz | 98.6 | 97.0 | 98.7 |
-| sndr_db (stretch, at least 60 dB) | 57.01 | 56.69 | 57.13 |
-| ota1_gain_db, ota1_ugf_mhz | 97.1, 19.3 | 86.8, 12.9 | 100.8, 27.2 |
-| ota2_gain_db, ota2_ugf_mhz | 100.0, 9.3 | 88.4, 6.3 | 102.5, 12.5 |
-| ota1_sampled_noise_uv (estimate from .noise) | 112.9 | 134.8 | 97.1 |
+| settle_us (transistors) | 13.52 | 10.10 | 13.51 |
+| model_settle_us | 13.52 | 9.69 | 13.18 |
+| settle_error_pct (model_agreement, at most 15%) | 0.03 | 4.09 | 2.49 |
+| biquad_q (project row, 0.65 to 0.75; model_biquad prints the same) | 0.693 | 0.687 | 0.694 |
+| biquad_f0_khz | 98.8 | 99.6 | 99.0 |
+| sndr_db (stretch, at least 60 dB) | 56.96 | 56.60 | 57.08 |
+| ota1_gain_db, ota1_ugf_mhz | 97.1, 19.3 | 86.9, 12.9 | 100.8, 27.2 |
+| ota2_gain_db, ota2_ugf_mhz | 100.3, 9.4 | 88.3, 6.4 | 102.7, 12.7 |
+| ota2_hold_kohm (OTA2 holding OUT2 over a PH1 window) | 12.8 | 17.0 | 10.8 |
+| PH2 left undone of OUT1's and OUT2's moves, of the PH1 dip | -0.33%, 0.12%, -3.0% | -1.33%, -2.90%, -7.3% | -0.69%, 1.23%, -0.75% |
+| ota1_sampled_noise_uv (estimate from .noise) | 113.8 | 136.0 | 97.9 |
 
-One bench run at tt used 232 CPU-seconds in the .ci/run of commit 9ff1f2a (219 to 253 at the five corners), nearly all of it in the transistor step. The project row biquad_q reads its figure from a second command bench, model_biquad (`python3 -m model.bench biquad`), which runs the same block simulations and the model's biquad without the step, in 15 to 21 CPU-seconds a corner (the same run), so that the planted fault small_damping_cap, which signoff reruns at the five corners one after another, stays short. sndr_db is taken at -6 dBFS near 3 kHz over 2^16 cycles (Hann window, 3 bins left out above DC and on each side of the tone). `make model-records` (outside CI) writes doc/model_records.md, with SNDR against level, DWA tones and unit errors under mismatch, and the datasheet's spectrum, doc/model_spectrum.png.
+The transistors at ss_hot settle before VSET's overshoot leaves the 0.5% band, and the model agrees there only because it takes OTA2's output resistance in PH1, the signed remainders of PH2 and the dip's remainder on OUT1 (design notes, Systematic set-point over corners and levels). One bench run took 280 to 315 CPU-seconds in that run, most of it in the transistor step and about 70 in the two block runs of PH1 and PH2. The project row biquad_q reads its figure from a second command bench, model_biquad (`python3 -m model.bench biquad`), which runs the same block simulations and the model's biquad without the step, in 55 to 81 CPU-seconds a corner (the same run), so that the planted fault small_damping_cap, which signoff reruns at the five corners one after another, stays under two CPU-minutes a corner. sndr_db is taken at -6 dBFS near 3 kHz over 2^16 cycles (Hann window, 3 bins left out above DC and on each side of the tone). `make model-records` (outside CI) writes doc/model_records.md, with SNDR against level, DWA tones and unit errors under mismatch, and the datasheet's spectrum, doc/model_spectrum.png.
 
 ## Layout of the repository
 
