@@ -430,6 +430,7 @@ sndr_db printed the same six digits at every corner (61.966, 64.195, 62.079, 61.
   - The model's clock run at reltol 3e-3: 2.1 s, but ph2_delay moved by 1.3 ns at tt (20.09 to 18.79 ns).
 - **The fifth whole run.** The `.ci/run` of commit 150d1bd (clean clone, empty HOME, 8-core 2.0 GHz Xeon) took 2174 s and 265 CPU-minutes (263.1 user, 1.8 system). Its full-chain runs took 206.5 CPU-minutes for 428 us, 29 CPU-seconds a microsecond: step 72.3, levels 71.9, ripple 43.5, psrr 13.6 and power 5.2, with the same decks as the run of 1f6502b. Everything else took about 58.5 CPU-minutes: the model bench 18.6 (36.4 before), atest 8.1, unit_match 3.8, ota_loop 3.3, the flow 2.4, the driver bench 2.2, model_biquad 1.3 (3.1), the clock bench 1.1 (3.1), the planted faults 12.9 (small_boost_cap 5.1, weak_pulldown 2.9, swapped_driver_sizes 2.5, small_damping_cap 2.4), the drawn array's configuration 4.3, and the build and pytest the rest. small_damping_cap moved biquad_q to 1.163 to 1.182 at the five corners, in 12 to 19 CPU-seconds a corner. Every figure of the results table (doc/results.md, every row at every corner) equals that of the run of 1f6502b except model_agreement and nonoverlap, whose figures are in the table above. `signoff/ranked_vset.toml` ended SIGNOFF OPEN with the two listed driver faults, and `signoff/unit_array.toml` SIGNOFF PASS. Every part of the budget is met: 36 of 60 minutes, 265 of 320 CPU-minutes, 206.5 of 240 CPU-minutes and 428 of 450 us for the decks, and 58.5 of 80 CPU-minutes for everything else, so a run 15% slower, as that of f414130 was, would still fit.
 - **The sixth whole run.** The `.ci/run` of commit f1c87a3, which changed only comments and documents after 150d1bd, took 2068 s and 247 CPU-minutes (245.2 user, 1.8 system) on the same kind of machine: 189 CPU-minutes for the full-chain runs (26.5 CPU-seconds a microsecond) and about 58 for everything else. Every figure of the results table equals that of the run of 150d1bd, and both configurations ended as there.
+- **The whole run with the model's two block runs.** The `.ci/run` of commit f774d8e, the first with the PH1 window and PH2 settling runs in the model, took 2485 s and 284.3 CPU-minutes (282.5 user, 1.8 system), against 2279 s and 244.5 CPU-minutes for 11c29e3. The model bench took 280 to 315 CPU-seconds a corner (25 CPU-minutes at five corners) and model_biquad 55 to 81, so the model, model_biquad and the small_damping_cap fault, which reruns model_biquad at the five corners, add about 15 CPU-minutes between them. The rest of the rise was not split by bench. The budget's 320 CPU-minutes and 60 minutes still hold.
 
 ## Behavioural model
 

@@ -2,7 +2,7 @@
 
 The set-point bench (benches/setpoint.sp) runs without mismatch at levels 0, 4 and 8 at each corner of signoff/ranked_vset.limits.toml. The DAC node is fed ten microamperes a unit from the bench into rdac. vset_offset_mv is VSET less the DAC node less 0.3 V averaged over the last 8 clock cycles of 72 (32 to 36 us), and vset_drift_mv is its change from the 8 cycles before. What is left without mismatch comes from the charges that the switches leave on SUM1, B1 and OUT1 and from the OTAs' finite gain, and the set-point budget holds it within 1 mV at every level and corner.
 
-This file is written by scripts/systematic_table.py, which `make systematic` runs (signoff sim of sweeps/systematic.toml with --at level=0,4,8 on commit 82e1060, runs in build/systematic/runs). Every figure is from the schematic with estimated wire loads.
+This file is written by scripts/systematic_table.py, which `make systematic` runs (signoff sim of sweeps/systematic.toml with --at level=0,4,8 on commit f774d8e, runs in build/systematic/runs). Every figure is from the schematic with estimated wire loads.
 
 ## Result
 
