@@ -49,7 +49,7 @@ From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit f774d8e`.
 
 ![VSET step at tt](doc/vset_step.png)
 
-The plot is the step bench at tt from the .ci/run of commit 11c29e3 (schematic with the extracted array). The run starts from an operating point with the biquad 10 mV below level 0, holds level 0 until 9 us and then level 8. VSET settles to 0.5% in 13.6 us and overshoots to 0.707 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
+The plot is the step bench at tt from the .ci/run of commit f774d8e (schematic with the extracted array). The run starts from an operating point with the biquad 10 mV below level 0, holds level 0 until 9 us and then level 8. VSET settles to 0.5% in 13.6 us and overshoots to 0.707 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
 
 ## Layout
 
@@ -80,7 +80,7 @@ The bench prints failures and unknown_outputs for the rows logic_bench and logic
 
 `make flow` runs `scripts/flow.py`, which takes `rtl/dwa.sv` through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/` and writes everything under `build/flow`. The routed database is then timed in two OpenROAD sessions, one with the kit's slow library (1.08 V, 125 C) and one with its fast library (1.32 V, -40 C). Each reads the flow's own RC extraction of the final database and applies 5% early and late derates. The script prints the three figures of the flow bench:
 
-| figure | what it is | CI run of 11c29e3 |
+| figure | what it is | CI run of f774d8e |
 |---|---|---|
 | slack_slow_ns | worst setup, hold, recovery or removal slack at the slow library | 0.8773 |
 | slack_fast_ns | the same at the fast library | 0.2502 |

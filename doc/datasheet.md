@@ -48,22 +48,22 @@ The five corners of every table pair the process with the supply and temperature
 Every row of the specification and of the project, as judged by `signoff run signoff/ranked_vset.toml`. The column "from" says what was simulated: the model (the behavioural model in Python, its parameters taken from block simulations of the same corner), the schematic (transistor level, with estimated wire loads), the schematic with the unit array extracted from its layout (capacitance only), the RTL (Icarus) or the routed logic (OpenROAD, timed with a 5% derate). unit_sigma is also judged on the drawn array alone by `signoff run signoff/unit_array.toml`, with its DRC and LVS.
 
 <!-- figures: made by scripts/datasheet.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 11c29e3`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit f774d8e`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
 
 | row | figure | limit | least | typical | greatest | status | from |
 |---|---|---|---|---|---|---|---|
-| ripple | ripple.vset_ripple_mv | at most 3 mV | 1.395 | 1.419 | 2.192 | met | schematic, extracted array |
+| ripple | ripple.vset_ripple_mv | at most 3 mV | 1.38 | 1.408 | 2.192 | met | schematic, extracted array |
 | settle | step.settle_us | at most 20 us | 10.63 | 13.59 | 14.01 | met | schematic, extracted array |
-| psrr | psrr.psrr_db | at least 30 dB | 35.13 | 37.4 | 40.61 | met | schematic, extracted array |
+| psrr | psrr.psrr_db | at least 30 dB | 35.03 | 37.25 | 40.4 | met | schematic, extracted array |
 | unit_sigma | unit_match.unit_sigma_pct | at most 0.5 % | 0.07572 | 0.1939 | 0.293 | met | schematic, extracted array |
 | atest | atest.atest_error_pct | at most 0.2 % | 0.001455 | 0.002523 | 0.003744 | met | schematic, extracted array |
 | inl | levels.inl_mv | at most 2 mV | 0.1217 | 0.4353 | 1.129 | met | schematic, extracted array |
 | power | power.power_mw | at most 0.4 mW | 0.2421 | 0.2421 | 0.2421 | met | schematic, extracted array |
-| sndr (stretch) | model.sndr_db | at least 60 dB | 54.81 | 56.97 | 58.13 | missed | model |
+| sndr (stretch) | model.sndr_db | at least 60 dB | 54.76 | 56.96 | 58.06 | missed | model |
 | function_typ | step.vset_error_mv | at most 10 mV | 0.8794 | 0.8794 | 0.8794 | met | schematic, extracted array |
 | function | step.vset_track_mv | at most 5 mV | 0.6164 | 1.891 | 2.802 | met | schematic, extracted array |
 | stability | ota_loop.phase_margin_deg | at least 60 deg | 61.41 | 63.94 | 65.89 | met | schematic |
-| model_agreement | model.settle_error_pct | at most 15 % | 1.528 | 2.167 | 35.04 | missed | model |
+| model_agreement | model.settle_error_pct | at most 15 % | 0.02625 | 0.02625 | 4.087 | met | model |
 | logic_bench | logic.failures | at most 0 | 0 | 0 | 0 | met | RTL |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 | 0 | 0 | met | RTL |
 | slack_slow | flow.slack_slow_ns | at least 0 ns | 0.8773 | 0.8773 | 0.8773 | met | routed logic |
@@ -74,7 +74,7 @@ From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 11c29e3`. L
 | filter_tau_unloaded | vset_filter.tau_unloaded_us | at least 0.3, at most 0.6 us | 0.3071 | 0.3823 | 0.4716 | met | schematic |
 | filter_tau_loaded | vset_filter.tau_loaded_us | at least 0.3, at most 0.6 us | 0.3974 | 0.4835 | 0.5852 | met | schematic |
 | nonoverlap | clock.nonoverlap_min_ns | at least 2 ns | 3.033 | 4.728 | 8.001 | met | schematic |
-| biquad_q | model_biquad.biquad_q | at least 0.65, at most 0.75 | 0.6934 | 0.6934 | 0.7023 | met | model |
+| biquad_q | model_biquad.biquad_q | at least 0.65, at most 0.75 | 0.6829 | 0.6928 | 0.6936 | met | model |
 <!-- end of figures -->
 
 The noise in the SNDR figure is an estimate from the model's kT/C terms, drawn as seeded samples for every switched capacitor at the corner's temperature. ngspice has no periodic noise analysis, and its devices are silent in a transient run, so no transistor run gives the noise of the clocked circuit.
@@ -134,7 +134,7 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 The two supplies may come up in either order, and RST_N must rise after both are valid. From reset until 48 clock cycles (24 us) after RST_N rises, the logic holds every unit on its dump, whatever CODE does, and a switch holds VSET at VSS. Then the units follow CODE and VSET rises through its RC to the biquad's output. We ran the whole chain with the product logic at tt and at ss_cold in both orders, with code 8 at the pins from the start. The supply that comes first ramps at 0 us, the other at 6 us, and RST_N is released 1 us after the second. IREF, VCM and ATEST follow VDDA, while CLK, RST_N and CODE follow VDDD.
 
 <!-- sequence: made by scripts/datasheet.py -->
-From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on commit 82e1060, runs in `build/sequence/runs`), schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. The second supply ramps 6 us after the first and RST_N rises 1 us after it.
+From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on commit 32b0995, runs in `build/sequence/runs`), schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. The second supply ramps 6 us after the first and RST_N rises 1 us after it.
 
 | figure | tt, VDDA first | tt, VDDD first | ss_cold, VDDA first | ss_cold, VDDD first | unit |
 |---|---|---|---|---|---|
@@ -171,5 +171,5 @@ From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on co
 ## Known limits
 
 - The set-point under mismatch. Over 30 fixed-seed samples, VSET less the DAC node less 0.3 V has a worst sample of -2.11 mV at tt and level 4 (sigma 0.68 mV) and -3.03 mV at ss_hot and level 0 (sigma 0.78 mV), the point of the largest systematic error, against 5 mV for the function row (doc/mismatch.md, `make mismatch` on commit 79d67cb, schematic). The first integrator cancels OTA1's offset by correlated double sampling, and what is left comes mostly from OTA2 (0.374 mV of offset sigma, with a gain of about 1.2 to VSET in the fit of doc/mismatch.md at tt) and from capacitor and switch mismatch.
-- The systematic set-point. Without mismatch the set-point bench reads -1.21 to +1.19 mV over the five corners at levels 0, 4 and 8 (doc/systematic.md, `make systematic` on commit 82e1060, schematic), more than the 1 mV that the design budgets for the charges that the switches leave. About 0.6 mV of it either way is the bench reference's own level term, because the DAC node's mean carries the charge that CIN brings back each cycle while the biquad samples the settled node. The rest is a temperature part of about 1.2 mV at 1.08 V from OTA1's unity-gain gate.
+- The systematic set-point. Without mismatch the set-point bench reads -1.21 to +1.19 mV over the five corners at levels 0, 4 and 8 (doc/systematic.md, `make systematic` on commit f774d8e, schematic), more than the 1 mV that the design budgets for the charges that the switches leave. About 0.6 mV of it either way is the bench reference's own level term, because the DAC node's mean carries the charge that CIN brings back each cycle while the biquad samples the settled node. The rest is a temperature part of about 1.2 mV at 1.08 V from OTA1's unity-gain gate.
 - The stretch SNDR misses its 60 dB at every corner on the model, because OTA1's broadband noise sampled in ph1 is counted as well as the kT/C of the branches (doc/results.md). It is reached on the model with the switched capacitors about 1.6 times larger and CL1 on OA1, but that network spread the set-point over 4.3 mV without mismatch, so it is not taken.
