@@ -6,7 +6,7 @@ vset_offset_mv is VSET less the DAC node less 0.3 V, each averaged over the last
 
 ## tt at level 4
 
-This file is written by scripts/mismatch_table.py, which `make mismatch` runs (signoff sim of sweeps/mismatch.toml with --corner tt --samples 30 --at level=4 on commit 79d67cb, runs in build/mismatch/tt_level4). Every figure is from the schematic with estimated wire loads.
+This file is written by scripts/mismatch_table.py, which `make mismatch` runs (signoff sim of sweeps/mismatch.toml with --corner tt --samples 30 --at level=4 on commit 8f199ab, runs in build/mismatch/tt_level4). Every figure is from the schematic with estimated wire loads.
 
 ### Result
 
@@ -64,7 +64,7 @@ None.
 
 ## ss_hot at level 0
 
-This file is written by scripts/mismatch_table.py, which `make mismatch` runs (signoff sim of sweeps/mismatch.toml with --corner ss_hot --samples 30 --at level=0 on commit 79d67cb, runs in build/mismatch/ss_hot_level0). Every figure is from the schematic with estimated wire loads.
+This file is written by scripts/mismatch_table.py, which `make mismatch` runs (signoff sim of sweeps/mismatch.toml with --corner ss_hot --samples 30 --at level=0 on commit 8f199ab with uncommitted changes, runs in build/mismatch/ss_hot_level0). Every figure is from the schematic with estimated wire loads.
 
 ### Result
 
