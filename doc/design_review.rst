@@ -145,7 +145,7 @@ The plan was read against the specification before any circuit was built. Its ca
    * - P3
      - The set-point under mismatch ran at tt only, where the systematic part is smallest.
      - serious
-     - The 30 fixed-seed samples also run at the corner and level with the largest systematic error, read from the runs of ``make systematic``. On the landed network (commit 79d67cb) that is ss_hot at level 0 (-1.21 mV), where every sample meets 5 mV: the worst is -3.03 mV, with a mean of -1.41 mV and a sigma of 0.78 mV. At tt and level 4 the worst is -2.11 mV (sigma 0.68 mV).
+     - The 30 fixed-seed samples also run at the corner and level with the largest systematic error, read from the runs of ``make systematic``. On the landed network (commit 8f199ab, the same figures as on 79d67cb) that is ss_hot at level 0 (-1.21 mV), where every sample meets 5 mV: the worst is -3.03 mV, with a mean of -1.41 mV and a sigma of 0.78 mV. At tt and level 4 the worst is -2.11 mV (sigma 0.68 mV).
      - ``make mismatch``, recorded in doc/mismatch.md.
    * - P4
      - The stretch SNDR reads 54.85 to 58.28 dB once OTA1's noise sampled in ph1 is counted, and the one sizing that reached 60 dB on the model lost the set-point at ff_cold and ss_hot.

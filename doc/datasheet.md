@@ -170,6 +170,6 @@ From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on co
 
 ## Known limits
 
-- The set-point under mismatch. Over 30 fixed-seed samples, VSET less the DAC node less 0.3 V has a worst sample of -2.11 mV at tt and level 4 (sigma 0.68 mV) and -3.03 mV at ss_hot and level 0 (sigma 0.78 mV), the point of the largest systematic error, against 5 mV for the function row (doc/mismatch.md, `make mismatch` on commit 79d67cb, schematic). The first integrator cancels OTA1's offset by correlated double sampling, and what is left comes mostly from OTA2 (0.374 mV of offset sigma, with a gain of about 1.2 to VSET in the fit of doc/mismatch.md at tt) and from capacitor and switch mismatch.
+- The set-point under mismatch. Over 30 fixed-seed samples, VSET less the DAC node less 0.3 V has a worst sample of -2.11 mV at tt and level 4 (sigma 0.68 mV) and -3.03 mV at ss_hot and level 0 (sigma 0.78 mV), the point of the largest systematic error, against 5 mV for the function row (doc/mismatch.md, `make mismatch` on commit 8f199ab, schematic). The first integrator cancels OTA1's offset by correlated double sampling, and what is left comes mostly from OTA2 (0.374 mV of offset sigma, with a gain of about 1.2 to VSET in the fit of doc/mismatch.md at tt) and from capacitor and switch mismatch.
 - The systematic set-point. Without mismatch the set-point bench reads -1.21 to +1.19 mV over the five corners at levels 0, 4 and 8 (doc/systematic.md, `make systematic` on commit f774d8e, schematic), more than the 1 mV that the design budgets for the charges that the switches leave. About 0.6 mV of it either way is the bench reference's own level term, because the DAC node's mean carries the charge that CIN brings back each cycle while the biquad samples the settled node. The rest is a temperature part of about 1.2 mV at 1.08 V from OTA1's unity-gain gate.
 - The stretch SNDR misses its 60 dB at every corner on the model, because OTA1's broadband noise sampled in ph1 is counted as well as the kT/C of the branches (doc/results.md). It is reached on the model with the switched capacitors about 1.6 times larger and CL1 on OA1, but that network spread the set-point over 4.3 mV without mismatch, so it is not taken.
