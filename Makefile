@@ -110,12 +110,12 @@ mismatch: setup all
 systematic: setup all
 	python3 -m scripts.systematic_table --cores $(SWEEP_CORES)
 
-# both supply orders at power-up with the product logic, whole chain at tt and ss_cold (50 us,
-# about 40 CPU-minutes each)
+# both supply orders at power-up with the product logic, whole chain at tt, ss_cold and ff_hot
+# (50 us, about 40 CPU-minutes each)
 sequence: setup all
 	@mkdir -p build/sequence
 	python3 -c 'from pathlib import Path; from scripts.sweep_runs import source_commit; Path("build/sequence/runs.commit").write_text(source_commit() + "\n")'
-	signoff sim sweeps/sequence.toml sequence_analog_first sequence_logic_first -j 4 --out build/sequence/runs
+	signoff sim sweeps/sequence.toml sequence_analog_first sequence_logic_first -j 6 --out build/sequence/runs
 
 # the datasheet's tables and plots, from a whole sign-off run (its spec folder) and the sequencing runs
 RUN ?= build/signoff/ranked_vset/spec

@@ -17,7 +17,7 @@ SEQUENCES = {
     "sequence_analog_first": "VDDA first",
     "sequence_logic_first": "VDDD first",
 }
-SEQUENCE_CORNERS = ("tt", "ss_cold")
+SEQUENCE_CORNERS = ("tt", "ss_cold", "ff_hot")
 SEQUENCE_FIGURES = [
     ("vset_absent_v", "VSET, mean while one supply is absent", "V"),
     ("vset_absent_max_v", "VSET, highest while one supply is absent", "V"),
@@ -105,7 +105,7 @@ def sequence_table(folder):
     found, failed = sequence_runs(folder)
     keys = [(corner, name) for corner in SEQUENCE_CORNERS for name in SEQUENCES]
     lines = [
-        f"From `signoff sim sweeps/sequence.toml` at {' and '.join(SEQUENCE_CORNERS)} (`make sequence` on commit {commit}, runs in `{folder}`), "
+        f"From `signoff sim sweeps/sequence.toml` at {', '.join(SEQUENCE_CORNERS[:-1])} and {SEQUENCE_CORNERS[-1]} (`make sequence` on commit {commit}, runs in `{folder}`), "
         "schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. "
         "The second supply ramps 6 us after the first and RST_N rises 1 us after it.",
         "",

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from measure import post, waves
-from scripts import plot_vset
+from scripts import datasheet, plot_vset
 
 SIZE = (6.4, 3.4)
 DPI = 80
@@ -107,7 +107,7 @@ def main(arguments):
         psrr(options.run / "psrr" / "tt", "doc/psrr_tones.png", f"VSET with 50 mV at 1.5 MHz on VDDA, {where}")
         levels(options.run / "levels" / "tt", "doc/dac_levels.png", f"DAC-node levels 0 to 8, {where}")
         sequence({f"{order}, {corner}": options.sequence / "spec" / bench / corner
-                  for corner in ("tt", "ss_cold")
+                  for corner in datasheet.SEQUENCE_CORNERS
                   for bench, order in (("sequence_analog_first", "VDDA first, VDDD from 6 us"), ("sequence_logic_first", "VDDD first, VDDA from 6 us"))},
                  "doc/sequence.png", "power-up, code 8, product logic (interval 48 cycles), extracted array")
     except (OSError, waves.MeasureError) as error:

@@ -86,9 +86,10 @@ def test_sequencing_figures_are_read_from_the_post_log(tmp_path):
     table, failed = datasheet.sequence_table(tmp_path)
     assert list(failed) == [("ss_cold", "sequence_logic_first")]
     valid = [figure for figure, _, _ in datasheet.SEQUENCE_FIGURES].index("vset_valid_us")
-    assert f"| {valid + 0.5:g} | {valid + 0.5:g} | {valid + 0.5:g} | run failed | us |" in table
+    assert f"| {valid + 0.5:g} | {valid + 0.5:g} | {valid + 0.5:g} | run failed | {valid + 0.5:g} | {valid + 0.5:g} | us |" in table
     assert "`make sequence` on commit abc1234," in table
-    assert "| figure | tt, VDDA first | tt, VDDD first | ss_cold, VDDA first | ss_cold, VDDD first | unit |" in table
+    assert ("| figure | tt, VDDA first | tt, VDDD first | ss_cold, VDDA first | ss_cold, VDDD first | "
+            "ff_hot, VDDA first | ff_hot, VDDD first | unit |") in table
 
 
 def test_sequencing_runs_without_their_commit_fail(tmp_path):
