@@ -95,7 +95,7 @@ layout-png: layout
 # that could not be made fails the target.
 SWEEP_CORES ?= 2
 
-.PHONY: crossed mismatch systematic sequence datasheet
+.PHONY: crossed mismatch systematic sequence iref datasheet
 
 crossed: setup all
 	python3 -m scripts.crossed_table --cores $(SWEEP_CORES)
@@ -116,6 +116,11 @@ sequence: setup all
 	@mkdir -p build/sequence
 	python3 -c 'from pathlib import Path; from scripts.sweep_runs import source_commit; Path("build/sequence/runs.commit").write_text(source_commit() + "\n")'
 	signoff sim sweeps/sequence.toml sequence_analog_first sequence_logic_first -j 6 --out build/sequence/runs
+
+# the psrr bench with 0 and 1 pF from the IREF pin to VSS at every corner, and 3 pF at tt (11 runs
+# of about 3 CPU-minutes)
+iref: setup all
+	python3 -m scripts.iref_table --cores $(SWEEP_CORES)
 
 # the datasheet's tables and plots, from a whole sign-off run (its spec folder) and the sequencing runs
 RUN ?= build/signoff/ranked_vset/spec

@@ -1,5 +1,7 @@
 * psrr: code 4, 50 mV at 1.5 MHz on VDDA, VSET with no external load
 .param vdd=1.2 vddd=1.2 release=100n
+* capacitance from the IREF pin to VSS, in pF: none for the psrr row; make iref runs 0, 1 and 3 pF
+.param c_iref_pf=0
 .include netlist/ranked_vset.spice
 .include netlist/dwa_logic_cosim.spice
 .include netlist/dwa_rtl_no_interval.spice
@@ -16,6 +18,7 @@
 Vdda vdda_dc 0 {vdd}
 Vripple vdda_src vdda_dc sin(0 0.05 1.5meg)
 Vddd vddd_src 0 {vddd}
+Ciref IREF 0 {c_iref_pf*1p}
 
 Vc0 c0_src 0 0
 Vc1 c1_src 0 0

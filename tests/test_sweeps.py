@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from scripts import crossed_table, mismatch_table, sweep_runs, systematic_table
+from scripts import crossed_table, iref_table, mismatch_table, sweep_runs, systematic_table
 from scripts.sweep_runs import SweepError
 
 ROWS = [
@@ -164,7 +164,7 @@ def test_sweeps_simulate_what_the_sign_off_simulates():
     # The set-point bench holds no unit array, so the mismatch sweep needs no [[cell]] for it, and the
     # offset bench holds only the OTA and its bias.
     shared = {"sweeps/crossed.toml": ["library", "spice", "cell"], "sweeps/mismatch.toml": ["library", "spice"],
-              "sweeps/ota_offset.toml": ["spice"]}
+              "sweeps/ota_offset.toml": ["spice"], "sweeps/iref.toml": ["library", "spice", "cell"]}
     for path, keys in shared.items():
         sweep = tomllib.loads(Path(path).read_text())
         for key in keys:
@@ -173,6 +173,9 @@ def test_sweeps_simulate_what_the_sign_off_simulates():
             if bench["name"] in benches:
                 assert bench == benches[bench["name"]], f"{path}: {bench['name']}"
     crossed_table.recorded_rows(sweep_runs.load_config(crossed_table.CONFIG), sweep_runs.load_config(crossed_table.SIGN_OFF))
+    iref_table.judged_rows(sweep_runs.load_config(iref_table.CONFIG), sweep_runs.load_config(iref_table.SIGN_OFF))
+    limits = tomllib.loads(Path("signoff/ranked_vset.limits.toml").read_text())
+    assert sweep_runs.load_config(iref_table.CONFIG)["corner"] == limits["corner"]
 
 
 # SET-POINT UNDER MISMATCH
@@ -478,3 +481,76 @@ def test_a_level_that_the_sweep_never_printed_fails(tmp_path):
     assert list(values) == [("tt", 0)] and len(failed) == 2
     with pytest.raises(SweepError):
         systematic_table.collect("", tmp_path, ["tt"])
+
+
+# CAPACITANCE ON THE IREF PIN
+
+PSRR = {"name": "psrr", "figure": "psrr.psrr_db", "min": 30, "unit": "dB"}
+IREF_ROWS = [(PSRR, 0.0), ({**PSRR, "name": "psrr_iref_1pf", "at": {"c_iref_pf": 1}}, 1.0)]
+
+
+def write_psrr(root, corner, pf, psrr_db, tones=(380.0, 686.0)):
+    log = f"psrr_db = {psrr_db}\nvset_1p5mhz_uv = {tones[0]}\nvset_0p5mhz_uv = {tones[1]}\n"
+    return write_run(root, "psrr", iref_table.point(corner, pf), post_log=log)
+
+
+def printed_psrr(points):
+    return "".join(f"psrr {iref_table.point(corner, pf)}: psrr_db=37\n" for corner, pf in points)
+
+
+def test_a_capacitance_is_named_as_signoff_names_it():
+    assert iref_table.point("ss_hot", 1) == "ss_hot c_iref_pf=1.0"
+    assert sweep_runs.folder_name(iref_table.point("tt", 0)) == "tt_c_iref_pf_0.0"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_rejection_is_found_in_either_order(tmp_path, order):
+    corners = ["tt", "ss_hot"][::order]
+    for corner, value in zip(corners, (41.5, 33.25)):
+        write_psrr(tmp_path, corner, 1.0, value)
+    values, failed = iref_table.collect(printed_psrr([(corner, 1.0) for corner in corners]), tmp_path, corners, [1.0])
+    assert failed == {}
+    assert iref_table.least(values, 1.0) == (corners[1], 33.25)
+    assert iref_table.least(values, 0.0) is None
+
+
+def test_known_figures_and_a_miss_are_written(tmp_path):
+    points = [("tt", 0.0), ("tt", 1.0)]
+    write_psrr(tmp_path, "tt", 0.0, 37.25, (380.3, 686.1))
+    write_psrr(tmp_path, "tt", 1.0, 28.5, (940.0, 1925.0))
+    values, failed = iref_table.collect(printed_psrr(points), tmp_path, ["tt"], [0.0, 1.0])
+    text = iref_table.document(IREF_ROWS, ["tt"], values, failed, {("tt", 3.0): values[("tt", 1.0)]}, "abc1234")
+    assert "| tt | 37.25 (380, 686) | 28.50 (940, 1925) (miss) |" in text
+    assert "the least rejection is 37.25 dB at tt, which meets the row (at least 30 dB)" in text
+    assert "the least rejection is 28.50 dB at tt, which misses the row (at least 30 dB)" in text
+    assert "psrr_db is 28.50 (940, 1925), which misses the psrr row" in text
+    assert "on commit abc1234" in text
+
+
+@pytest.mark.parametrize("log", ["psrr_db = x\n", "", "psrr_db = 37\n"])
+def test_a_garbled_or_missing_psrr_figure_fails(tmp_path, log):
+    write_run(tmp_path, "psrr", iref_table.point("tt", 1.0), post_log=log)
+    values, failed = iref_table.collect(printed_psrr([("tt", 1.0)]), tmp_path, ["tt"], [1.0])
+    assert values == {} and list(failed) == [("tt", 1.0)]
+    assert "| tt | run failed |" in iref_table.document(IREF_ROWS[1:], ["tt"], values, failed, {})
+
+
+def test_a_failed_or_unprinted_psrr_run_fails(tmp_path):
+    write_psrr(tmp_path, "tt", 1.0, 40)
+    write_run(tmp_path, "psrr", iref_table.point("ff_hot", 1.0), run_log="Error: timestep too small\n", post_log="psrr_db = 40\n")
+    values, failed = iref_table.collect(printed_psrr([("ff_hot", 1.0)]), tmp_path, ["tt", "ff_hot"], [1.0])
+    assert values == {} and sorted(failed) == [("ff_hot", 1.0), ("tt", 1.0)]
+    with pytest.raises(SweepError):
+        iref_table.collect("", tmp_path, ["tt"], [1.0])
+
+
+@pytest.mark.parametrize("row", [{**PSRR, "min": 29.5}, {**PSRR, "figure": "ripple.vset_ripple_mv"}, {k: v for k, v in PSRR.items() if k != "min"}])
+def test_an_eased_or_other_row_cannot_stand_for_psrr(row):
+    with pytest.raises(SweepError):
+        iref_table.judged_rows({"spec": [{**row, "at": {"c_iref_pf": 1}}]}, {"spec": [PSRR]})
+
+
+def test_a_row_without_its_capacitance_fails():
+    with pytest.raises(SweepError):
+        iref_table.judged_rows({"spec": [PSRR]}, {"spec": [PSRR]})
+    assert iref_table.judged_rows({"spec": [IREF_ROWS[1][0]]}, {"spec": [PSRR]}) == [(IREF_ROWS[1][0], 1.0)]
