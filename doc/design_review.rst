@@ -152,3 +152,8 @@ The plan was read against the specification before any circuit was built. Its ca
      - minor (stretch row)
      - A fourth attempt, on the PH1 tap of case P2, took every switched capacitor about 1.6 times larger with CL1 on OA1 and the dummies sized again. It reached 60.44 to 64.79 dB on the model with Q 0.687 to 0.693, but the set-point spread over 4.31 mV without mismatch, and no gate size moved the 1.32 V corners' cold against hot part. It is not landed, and sndr_stretch stays on ``signoff/pending`` with the landed network's figures (design notes, Sampled noise of the first integrator).
      - the sndr row at every corner (model bench).
+   * - P5
+     - The psrr bench left IREF bare; 3 pF there carries VDDA ripple into every unit: 28.3 dB at tt.
+     - serious
+     - At most 1 pF on IREF, in the operating conditions.
+     - ``make iref`` (doc/iref.md): 36.55 dB or more with 1 pF.

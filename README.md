@@ -127,7 +127,7 @@ The last whole run of `.ci/run`, in a clean clone of commit f774d8e with an empt
 | VDDA | supply | 1.08 to 1.32 V | bias, unit cells, OTAs |
 | VDDD | supply | 1.08 to 1.32 V | DWA logic, latch drivers, clock generator, switch gates |
 | VSS | ground | 0 V | one ground for both supplies |
-| IREF | input | 10 uA sunk by the tester | bias reference |
+| IREF | input | 10 uA sunk by the tester, with at most 1 pF from the pin to VSS (datasheet, Operating conditions) | bias reference |
 | VCM | input | 0.6 V | OTA reference and offset branch |
 | CLK | input | 2 MHz, 50% | phases, logic clock and latch timing |
 | RST_N | input | active low | pointer to 0, every unit to its dump |
@@ -214,6 +214,6 @@ The transistors at ss_hot settle before VSET's overshoot leaves the 0.5% band, a
 | `measure/` | post scripts that turn bench output into figures |
 | `model/` | the behavioural model and its command bench |
 | `signoff/` | the sign-off configurations (the whole IP, and the drawn array alone), the locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI: crossed corners, the set-point under mismatch and without it over corners and levels, supply sequencing, the offset of one OTA, the demo |
+| `sweeps/` | configurations of the runs outside CI: crossed corners, the set-point under mismatch and without it over corners and levels, supply sequencing, capacitance on the IREF pin, the offset of one OTA, the demo |
 | `tests/` | pytest tests of the measurement code and the model, test cases and the planted faults |
-| `doc/` | the datasheet, design review, design notes, results over corners, crossed corners, the set-point under mismatch and its systematic part, the model's records, and the plots |
+| `doc/` | the datasheet, design review, design notes, results over corners, crossed corners, the set-point under mismatch and its systematic part, the capacitance on the IREF pin, the model's records, and the plots |

@@ -35,11 +35,13 @@ ranked-vset is a nine-level oversampled reference DAC that sets the VSET input o
 |---|---|
 | VDDA, VDDD | 1.08 to 1.32 V, independent |
 | temperature | -40 to 125 C |
-| IREF | 10 uA from a source that stays out of saturation down to 0.6 V below VDDA |
+| IREF | a 10 uA sink that stays out of saturation down to 0.6 V below VDDA, with at most 1 pF from the pin to VSS |
 | VCM | 0.6 V from a source of 50 ohm or less |
 | CLK | 2 MHz, 50% duty cycle, VDDD swing |
 | CODE | changes at the falling edge of CLK |
 | VSET load | 0 to 2 pF, under 1 nA |
+
+More capacitance on the IREF pin carries VDDA ripple into the unit currents, because the pin follows VDDA and the capacitance draws its current from the reference: with 3 pF the psrr row reads 28.29 dB at tt, under its 30 dB. With 1 pF it reads 36.55 dB or more at every corner, and with nothing on the pin 35.03 dB or more (doc/iref.md, `make iref` on commit 1a9fd27, schematic with the extracted array). A value between 0 and 1 pF was not run; since each tone at VSET is the sum of the supply's own path and a part in proportion to the capacitance, it should read no less than the worse of the two ends.
 
 The five corners of every table pair the process with the supply and temperature: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C), with the resistor, capacitor and bipolar models at their worst or best case to match. doc/crossed.md gives the shortest benches at the crossed corners and ripple and psrr at two of them (`make crossed` on commit 8f551b4, schematic with the extracted array). The stability bench reads 58.73 deg at ss_cold_bcs, under its 60 deg, and 61.81 deg or more at every other crossing.
 
