@@ -44,17 +44,8 @@ def collect(text, folder, corners, capacitances):
     values, failed = {}, {}
     for corner in corners:
         for pf in capacitances:
-            run = Path(folder) / "spec" / BENCH / sweep_runs.folder_name(point(corner, pf))
             try:
-                fault = outcomes.get((BENCH, point(corner, pf)))
-                if fault is None:
-                    raise SweepError(f"the sweep printed nothing for {BENCH} at {point(corner, pf)}")
-                if fault:
-                    raise SweepError(fault)
-                error = sweep_runs.first_error(run)
-                if error:
-                    raise SweepError(error)
-                values[(corner, pf)] = {name: sweep_runs.printed(run, name) for name in FIGURES}
+                values[(corner, pf)] = sweep_runs.run_figures(outcomes, folder, BENCH, point(corner, pf), FIGURES)
             except SweepError as error:
                 failed[(corner, pf)] = str(error)
     return values, failed

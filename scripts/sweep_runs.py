@@ -92,6 +92,20 @@ def first_error(folder):
     return ""
 
 
+def run_figures(outcomes, folder, bench, point, names):
+    """{name: value} of one run of a sweep, or a SweepError with the reason that it gave none."""
+    fault = outcomes.get((bench, point))
+    if fault is None:
+        raise SweepError(f"the sweep printed nothing for {bench} at {point}")
+    if fault:
+        raise SweepError(fault)
+    run = Path(folder) / "spec" / bench / folder_name(point)
+    error = first_error(run)
+    if error:
+        raise SweepError(error)
+    return {name: printed(run, name) for name in names}
+
+
 def source_commit():
     """The commit that a sweep simulates, and whether tracked files differ from it."""
     try:

@@ -26,20 +26,10 @@ def collect(text, folder, corners):
     values, failed = {}, {}
     for corner in corners:
         for level in LEVELS:
-            key = (corner, level)
-            run = Path(folder) / "spec" / BENCH / sweep_runs.folder_name(point(corner, level))
             try:
-                fault = outcomes.get((BENCH, point(corner, level)))
-                if fault is None:
-                    raise SweepError(f"the sweep printed nothing for {BENCH} at {point(corner, level)}")
-                if fault:
-                    raise SweepError(fault)
-                error = sweep_runs.first_error(run)
-                if error:
-                    raise SweepError(error)
-                values[key] = {name: sweep_runs.printed(run, name) for name in FIGURES}
+                values[(corner, level)] = sweep_runs.run_figures(outcomes, folder, BENCH, point(corner, level), FIGURES)
             except SweepError as error:
-                failed[key] = str(error)
+                failed[(corner, level)] = str(error)
     return values, failed
 
 
