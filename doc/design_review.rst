@@ -135,8 +135,8 @@ The plan was read against the specification before any circuit was built. Its ca
    * - P1
      - With VDDD first and VDDA 6 us later, RST_N released 1 us after that with code 8, VSET peaks at 0.895 V against its final 0.70 V, because the VDDA ramp leaves both integrators far from rest while the clock runs. A buck that follows VSET overshoots its load's highest supply by about 28%.
      - serious
-     - dwa holds level 0 for a start-up interval of 48 clock edges after RST_N rises, whatever CODE does, and VSET is held at VSS through it. The interval is a parameter, the product value runs in the logic bench, the reset test, the flow and the sequencing decks, and the steady-state decks run a build with it at 0.
-     - the logic_bench row (the interval to the edge after every reset) with the planted fault short_startup; ``make sequence``, both supply orders at tt and ss_cold, recorded in the datasheet's sequencing section. With VDDD first at tt the integrators alone took VSET to 0.812 V during the interval, so a HOLD output of dwa, set by reset and cleared with the first code, now closes a switch from VSET to VSS through the interval, and the logic bench and the reset test check hold at every edge. On commit 82e1060 VSET stays under 43 mV through the interval and peaks at the step's own peak in all four runs (design notes, Start-up interval).
+     - dwa holds level 0 for a start-up interval of 48 clock edges after RST_N rises, whatever CODE does, and VSET is held near VSS through it. The interval is a parameter, the product value runs in the logic bench, the reset test, the flow and the sequencing decks, and the steady-state decks run a build with it at 0.
+     - the logic_bench row (the interval to the edge after every reset) with the planted fault short_startup; ``make sequence``, both supply orders at tt, ss_cold and ff_hot, recorded in the datasheet's sequencing section. With VDDD first at tt the integrators alone took VSET to 0.812 V during the interval, so a HOLD output of dwa, set by reset and cleared with the first code, now closes a switch from VSET to VSS through the interval, and the logic bench and the reset test check hold at every edge. On commit 20da743 VSET stays under 43 mV through the interval at tt and ss_cold and under 57 mV at ff_hot, and peaks at the step's own peak in all six runs (design notes, Start-up interval).
    * - P2
      - ``make systematic`` read -2.35 to +3.52 mV against the set-point budget's 1 mV line, and the function row read 3.52 mV at ff_hot.
      - serious

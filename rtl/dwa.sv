@@ -11,7 +11,7 @@ module dwa #(
     input  logic [2:0] test_sel,
     output logic [7:0] unit_on,
     output logic [7:0] unit_test,
-    output logic       hold        // VSET held at VSS through the start-up interval
+    output logic       hold        // VSET held near VSS through the start-up interval
 );
 
     // One bit at least, so that a build with no interval still elaborates

@@ -65,7 +65,7 @@ The unit array is drawn by `layout/unit_array.tcl`, one Magic script, and signed
 - The 49th edge is the first to register CODE, and from there the pointer runs as before.
 - Test mode works as usual during the interval, and the unit under test is off as well.
 - RST_N low at any time clears the count, and the interval starts again when it rises.
-- The output hold is high from reset to the 49th edge, which clears it. It closes the switch in vset_filter that holds VSET at VSS, so the integrators' own start-up never reaches VSET. A build with the interval at 0 ties hold low, even in reset.
+- The output hold is high from reset to the 49th edge, which clears it. It closes the switch in vset_filter that holds VSET near VSS, so the integrators' own start-up never reaches VSET. A build with the interval at 0 ties hold low, even in reset.
 
 The Makefile builds the RTL twice for d_cosim: `build/rtl/dwa_cosim.vvp` at the product value, named by `netlist/dwa_rtl_product.spice`, and `build/rtl/dwa_cosim_no_interval.vvp` with the interval at 0 (`iverilog -P dwa_cosim.STARTUP_CYCLES=0`), named by `netlist/dwa_rtl_no_interval.spice`. A deck includes `netlist/dwa_logic_cosim.spice` and one of the two. The gate netlist of the power deck, `build/netlist/dwa_gates_no_interval.spice`, is synthesized with the interval at 0 (`read_slang -G STARTUP_CYCLES=0`, because read_slang elaborates as it reads and Yosys then refuses `chparam`). The logic bench, the reset test and the flow run the product value.
 

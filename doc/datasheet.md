@@ -114,7 +114,7 @@ The unit array as drawn by `layout/unit_array.tcl`: 32 M1 segments in a 4 by 8 c
 | mode | pins | behaviour |
 |---|---|---|
 | normal | RST_N high, TEST_EN low | at each rising CLKL edge, units p to p+n-1 (mod 8) turn on for level n, and p becomes p+n mod 8; codes 9 to 15 act as 8 |
-| reset | RST_N low | the pointer and every unit_on and unit_test bit clear at once, without a clock; the units go to their dumps when the latches next open in PH1, and VSET then settles to 0.3 V like a step to level 0 |
+| reset | RST_N low | the pointer and every unit_on and unit_test bit clear at once, without a clock; the units go to their dumps when the latches next open in PH1, and the hold switch holds VSET near VSS from reset until 48 clock cycles after RST_N rises, when VSET rises through its RC to the biquad's output |
 | test | TEST_EN high | unit TEST_SEL is taken out of the DWA set and its current is steered to ATEST, which the tester holds at 0.2 V; the other seven units go on as in normal mode, so the DAC node carries one unit less whenever the pointer would have picked the unit under test |
 
 The logic is judged by `signoff run` on the RTL: a self-checking Icarus bench drives every code from every pointer position, random streams, reset mid-stream and test mode changing while running, and compares every cycle with the model's DWA rule; a reset test checks that no output is unknown after reset, before the first clock and from any state.
@@ -133,7 +133,7 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 
 ## Power-up and supply sequencing
 
-The two supplies may come up in either order, and RST_N must rise after both are valid. From reset until 48 clock cycles (24 us) after RST_N rises, the logic holds every unit on its dump, whatever CODE does, and a switch holds VSET at VSS. Then the units follow CODE and VSET rises through its RC to the biquad's output. We ran the whole chain with the product logic at tt and at ss_cold in both orders, with code 8 at the pins from the start. The supply that comes first ramps at 0 us, the other at 6 us, and RST_N is released 1 us after the second. IREF, VCM and ATEST follow VDDA, while CLK, RST_N and CODE follow VDDD.
+The two supplies may come up in either order, and RST_N must rise after both are valid. From reset until 48 clock cycles (24 us) after RST_N rises, the logic holds every unit on its dump, whatever CODE does, and a switch holds VSET near VSS. Then the units follow CODE and VSET rises through its RC to the biquad's output. We ran the whole chain with the product logic at tt, ss_cold and ff_hot in both orders, with code 8 at the pins from the start. The supply that comes first ramps at 0 us, the other at 6 us, and RST_N is released 1 us after the second. IREF, VCM and ATEST follow VDDA, while CLK, RST_N and CODE follow VDDD.
 
 <!-- sequence: made by scripts/datasheet.py -->
 From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on commit 32b0995, runs in `build/sequence/runs`), schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. The second supply ramps 6 us after the first and RST_N rises 1 us after it.
@@ -157,9 +157,9 @@ From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on co
 
 ![Supply sequencing](sequence.png)
 
-- **VDDA up, VDDD absent.** The DAC node rests near 0.43 V, which is the whole array current in rdac, and rises to about 0.94 V for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped, HOLD has no supply, and the biquad holds whatever it last took in, so VSET can drift as high as 0.6 V (0.599 V at tt, under 1 mV at ss_cold). A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 210 uA, and 20 nA flow from the circuit into the unpowered VDDD rail.
-- **VDDD up, VDDA absent.** Nothing flows in the analog blocks and VSET stays at ground (1 mV at most). VDDD draws a few uA for the clock generator and the logic.
-- **Both up, RST_N released.** VSET is held at VSS from reset through the start-up interval and stays under 43 mV in every run, whichever supply came first, so the integrators' own start-up from the state that the supply ramps left never reaches it. The DAC node stays at level 0 for 24.5 us after RST_N is released, and VSET then makes the level 0 to 8 step, which peaks at 0.707 V at tt and 0.741 V at ss_cold and settles within 2 mV 38.0 us after RST_N. The step's own peak is the highest VSET after RST_N in every run.
+- **VDDA up, VDDD absent.** The DAC node rests near 0.43 V (0.38 V at ff_hot), which is the whole array current in rdac, and rises to about 0.94 V (0.69 V at ff_hot) for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped, HOLD has no supply, and the biquad holds whatever it last took in, so VSET can drift as high as 0.6 V (0.599 V at tt, 0.591 V at ff_hot, under 1 mV at ss_cold). A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 207 to 211 uA. Current flows from the circuit into the unpowered VDDD rail: 27 nA at tt and 17.7 uA at ff_hot.
+- **VDDD up, VDDA absent.** Nothing flows in the analog blocks and VSET stays at ground (1 mV at most). VDDD draws 3.0 to 6.6 uA for the clock generator and the logic.
+- **Both up, RST_N released.** The hold switch holds VSET near VSS from reset through the start-up interval, so the integrators' own start-up from the state that the supply ramps left never reaches it. VSET stays under 43 mV in the four runs at tt and ss_cold, and rises higher at the fast, hot corner: 38 mV at ff_hot with VDDA first and 57 mV with VDDD first. The DAC node stays at level 0 for 24.5 us after RST_N is released, and VSET then makes the level 0 to 8 step, which peaks at 0.707 V at tt, 0.741 V at ss_cold and 0.674 V at ff_hot, and settles within 2 mV 37.8 to 38.0 us after RST_N. The step's own peak is the highest VSET after RST_N in every run.
 
 ## What was not run
 

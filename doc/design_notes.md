@@ -235,7 +235,7 @@ The biquad has no reset and its clock runs as soon as VDDD is up, so with VDDD f
 - **Yosys refused the parameter after read_slang.** `chparam -set STARTUP_CYCLES 0 dwa` stopped with "Module `dwa' is used with parameters but is not parametric!", because read_slang elaborates the design as it reads it. The power deck's gate netlist is built with `read_slang rtl/dwa.sv --top dwa -G STARTUP_CYCLES=0` instead, and Icarus takes `-P dwa_cosim.STARTUP_CYCLES=0`.
 - **A threshold on the DAC node ended the interval at the first PH1.** While the interval holds level 0, the sampling branch still kicks the empty DAC node by up to 0.29 V for about 3.5 ns at each PH1 (3 us smoke runs of the sequencing decks). The sequence post takes the interval's end where the node first rises through half its final level and stays there on average over a quarter cycle, and its test signal carries such kicks.
 - **The interval alone does not bound VSET with VDDD first.** `make sequence` on commit 53e8a99 (product logic, both orders at tt and ss_cold, runs in build/sequence/runs) holds the DAC node at level 0 for 24.5 us after RST_N in every run. With VDDA first VSET stays under 0.595 V (tt) and 0.307 V (ss_cold) during the interval, and its highest value after RST_N is the level 0 to 8 step's own peak, 0.718 V at tt and 0.755 V at ss_cold. With VDDD first at tt, however, VSET rises from 0.03 V at RST_N to 0.812 V at 9.8 us while the DAC node is still empty, and settles to 0.30 V only after about 18 us. The integrators come up from the state that the running clock left in them while VDDA was absent, and the biquad's own response to that state overshoots, whatever the code. The bound of the step's peak (0.7185 V) plus 5 mV is missed by 88 mV. At ss_cold, the slower OTAs keep the same transient to 0.561 V, inside the bound. The fix must act on VSET or on the integrators during the interval: a switch that holds VSET at VSS until the interval ends (its leakage into the filter's 51 kohm must stay under a few nA at ff_hot), or reset switches across CI1 and CI2 driven by the same logic output.
-- **VSET is held at VSS through the interval.** dwa has a registered output, hold, which reset sets and the edge that registers the first code clears. A build with no interval ties it low, even in reset, because the steady-state decks start after the interval. HOLD closes the series NMOS pair of vset_filter from VSET to VSS (see Systematic set-point, attempt 2, for why a single NMOS would not do), so the start-up of the integrators never reaches VSET. Once HOLD falls, VSET rises through the RC to the biquad's level. The logic bench compares hold with the model at every edge, and the reset test checks it in reset, through the interval and in the build with no interval. With the new checks short_startup gives 2007 failures. `make sequence` on commit 82e1060, and again on 32b0995 with the same figures (product logic, both orders at tt and ss_cold, runs in build/sequence/runs), holds VSET under 43 mV through the interval in all four runs (29 and 43 mV at tt with VDDA and VDDD first, 16 and 25 mV at ss_cold), and VSET's highest value after RST_N is the level 0 to 8 step's own peak, 0.707 V at tt and 0.741 V at ss_cold. Every run meets the bound.
+- **VSET is held near VSS through the interval.** dwa has a registered output, hold, which reset sets and the edge that registers the first code clears. A build with no interval ties it low, even in reset, because the steady-state decks start after the interval. HOLD closes the series NMOS pair of vset_filter from VSET to VSS (see Systematic set-point, attempt 2, for why a single NMOS would not do), so the start-up of the integrators never reaches VSET. Once HOLD falls, VSET rises through the RC to the biquad's level. The logic bench compares hold with the model at every edge, and the reset test checks it in reset, through the interval and in the build with no interval. With the new checks short_startup gives 2007 failures. `make sequence` on commit 82e1060, and again on 32b0995 with the same figures (product logic, both orders at tt and ss_cold, runs in build/sequence/runs), holds VSET under 43 mV through the interval in all four runs (29 and 43 mV at tt with VDDA and VDDD first, 16 and 25 mV at ss_cold), and VSET's highest value after RST_N is the level 0 to 8 step's own peak, 0.707 V at tt and 0.741 V at ss_cold. Every run meets the bound. `make sequence` on commit 20da743 also runs ff_hot, with the same figures at tt and ss_cold: there VSET reaches 38 mV with VDDA first and 57 mV with VDDD first while hold is high, and both runs meet the bound.
 
 ## Full chain
 
