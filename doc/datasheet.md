@@ -50,7 +50,7 @@ The five corners of every table pair the process with the supply and temperature
 Every row of the specification and of the project, as judged by `signoff run signoff/ranked_vset.toml`. The column "from" says what was simulated: the model (the behavioural model in Python, its parameters taken from block simulations of the same corner), the schematic (transistor level, with estimated wire loads), the schematic with the unit array extracted from its layout (capacitance only), the RTL (Icarus) or the routed logic (OpenROAD, timed with a 5% derate). unit_sigma is also judged on the drawn array alone by `signoff run signoff/unit_array.toml`, with its DRC and LVS.
 
 <!-- figures: made by scripts/datasheet.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit f774d8e`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit df41e47`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
 
 | row | figure | limit | least | typical | greatest | status | from |
 |---|---|---|---|---|---|---|---|
@@ -136,28 +136,28 @@ The units switch one cycle after CODE changes, and VSET starts to move about 1.3
 The two supplies may come up in either order, and RST_N must rise after both are valid. From reset until 48 clock cycles (24 us) after RST_N rises, the logic holds every unit on its dump, whatever CODE does, and a switch holds VSET near VSS. Then the units follow CODE and VSET rises through its RC to the biquad's output. We ran the whole chain with the product logic at tt, ss_cold and ff_hot in both orders, with code 8 at the pins from the start. The supply that comes first ramps at 0 us, the other at 6 us, and RST_N is released 1 us after the second. IREF, VCM and ATEST follow VDDA, while CLK, RST_N and CODE follow VDDD.
 
 <!-- sequence: made by scripts/datasheet.py -->
-From `signoff sim sweeps/sequence.toml` at tt and ss_cold (`make sequence` on commit 32b0995, runs in `build/sequence/runs`), schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. The second supply ramps 6 us after the first and RST_N rises 1 us after it.
+From `signoff sim sweeps/sequence.toml` at tt, ss_cold and ff_hot (`make sequence` on commit 20da743, runs in `build/sequence/runs`), schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. The second supply ramps 6 us after the first and RST_N rises 1 us after it.
 
-| figure | tt, VDDA first | tt, VDDD first | ss_cold, VDDA first | ss_cold, VDDD first | unit |
-|---|---|---|---|---|---|
-| VSET, mean while one supply is absent | 0.4811 | 6.818e-06 | 0.0002109 | 4.231e-06 | V |
-| VSET, highest while one supply is absent | 0.5991 | 0.000415 | 0.0003017 | 0.0002382 | V |
-| DAC node, mean while one supply is absent | 0.436 | 2.444e-05 | 0.4812 | 2.058e-05 | V |
-| DAC node, highest while one supply is absent | 0.9489 | 0.02364 | 0.8767 | 0.01674 | V |
-| VDDA current while one supply is absent | 210 | 0.0003525 | 207 | 0.0001101 | uA |
-| VDDD current while one supply is absent | -0.02716 | 3.602 | 0.0008305 | 3.028 | uA |
-| DAC node leaves level 0, from the release of RST_N | 24.52 | 24.52 | 24.53 | 24.53 | us |
-| VSET, highest while the start-up interval holds level 0 | 0.02915 | 0.04264 | 0.01596 | 0.02464 | V |
-| VSET, highest in the level 0 to 8 step after the interval | 0.7069 | 0.7069 | 0.7415 | 0.7415 | V |
-| VSET, highest after RST_N is released | 0.7069 | 0.7069 | 0.7415 | 0.7415 | V |
-| Bound (step peak plus 5 mV) less the highest VSET after RST_N | 5 | 5 | 5 | 5 | mV |
-| VSET within 2 mV of its final value, from the release of RST_N | 38.02 | 38.02 | 38.03 | 38.03 | us |
-| VSET, final (code 8) | 0.7004 | 0.7004 | 0.7369 | 0.7369 | V |
+| figure | tt, VDDA first | tt, VDDD first | ss_cold, VDDA first | ss_cold, VDDD first | ff_hot, VDDA first | ff_hot, VDDD first | unit |
+|---|---|---|---|---|---|---|---|
+| VSET, mean while one supply is absent | 0.4811 | 6.818e-06 | 0.0002109 | 4.231e-06 | 0.5741 | 2.898e-05 | V |
+| VSET, highest while one supply is absent | 0.5991 | 0.000415 | 0.0003017 | 0.0002382 | 0.5908 | 0.0006022 | V |
+| DAC node, mean while one supply is absent | 0.436 | 2.444e-05 | 0.4812 | 2.058e-05 | 0.3826 | 3.447e-05 | V |
+| DAC node, highest while one supply is absent | 0.9489 | 0.02364 | 0.8767 | 0.01674 | 0.6876 | 0.0329 | V |
+| VDDA current while one supply is absent | 210 | 0.0003525 | 207 | 0.0001101 | 210.9 | 0.0003061 | uA |
+| VDDD current while one supply is absent | -0.02716 | 3.602 | 0.0008305 | 3.028 | -17.68 | 6.597 | uA |
+| DAC node leaves level 0, from the release of RST_N | 24.52 | 24.52 | 24.53 | 24.53 | 24.52 | 24.52 | us |
+| VSET, highest while the start-up interval holds level 0 | 0.02915 | 0.04264 | 0.01596 | 0.02464 | 0.03772 | 0.05694 | V |
+| VSET, highest in the level 0 to 8 step after the interval | 0.7069 | 0.7069 | 0.7415 | 0.7415 | 0.6745 | 0.6745 | V |
+| VSET, highest after RST_N is released | 0.7069 | 0.7069 | 0.7415 | 0.7415 | 0.6745 | 0.6745 | V |
+| Bound (step peak plus 5 mV) less the highest VSET after RST_N | 5 | 5 | 5 | 5 | 5 | 5 | mV |
+| VSET within 2 mV of its final value, from the release of RST_N | 38.02 | 38.02 | 38.03 | 38.03 | 37.76 | 37.76 | us |
+| VSET, final (code 8) | 0.7004 | 0.7004 | 0.7369 | 0.7369 | 0.6684 | 0.6684 | V |
 <!-- end of sequence -->
 
 ![Supply sequencing](sequence.png)
 
-- **VDDA up, VDDD absent.** The DAC node rests near 0.43 V (0.38 V at ff_hot), which is the whole array current in rdac, and rises to about 0.94 V (0.69 V at ff_hot) for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped, HOLD has no supply, and the biquad holds whatever it last took in, so VSET can drift as high as 0.6 V (0.599 V at tt, 0.591 V at ff_hot, under 1 mV at ss_cold). A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 207 to 211 uA. Current flows from the circuit into the unpowered VDDD rail: 27 nA at tt and 17.7 uA at ff_hot.
+- **VDDA up, VDDD absent.** The DAC node rests near 0.43 V (0.38 V at ff_hot), which is the whole array current in rdac, and at tt rises to about 0.94 V for a moment while the bias mirror starts. With VDDD absent the latch drivers cannot raise either switch gate of a unit, and the dump steering, gated from VDDD, stays off. The clock is stopped, HOLD has no supply, and the biquad holds whatever it last took in, so VSET can drift as high as 0.6 V (0.599 V at tt, 0.591 V at ff_hot, under 1 mV at ss_cold). A converter that follows VSET in this state regulates to the wrong level, so it must stay disabled until VSET is valid. VDDA draws 207 to 211 uA. Current flows from the circuit into the unpowered VDDD rail: 27 nA at tt and 17.7 uA at ff_hot.
 - **VDDD up, VDDA absent.** Nothing flows in the analog blocks and VSET stays at ground (1 mV at most). VDDD draws 3.0 to 6.6 uA for the clock generator and the logic.
 - **Both up, RST_N released.** The hold switch holds VSET near VSS from reset through the start-up interval, so the integrators' own start-up from the state that the supply ramps left never reaches it. VSET stays under 43 mV in the four runs at tt and ss_cold, and rises higher at the fast, hot corner: 38 mV at ff_hot with VDDA first and 57 mV with VDDD first. The DAC node stays at level 0 for 24.5 us after RST_N is released, and VSET then makes the level 0 to 8 step, which peaks at 0.707 V at tt, 0.741 V at ss_cold and 0.674 V at ff_hot, and settles within 2 mV 37.8 to 38.0 us after RST_N. The step's own peak is the highest VSET after RST_N in every run.
 

@@ -1,12 +1,12 @@
 # Results over corners
 
-Made by scripts/results_table.py from the values of `signoff run signoff/ranked_vset.toml, in the .ci/run of commit f774d8e`. The transistor figures are from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. The model's rows come from the behavioural model with its parameters from block simulations at each corner, the logic's from the RTL in Icarus and from the routed logic. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet, which is on `signoff/pending`, or whose run gave no value at that corner.
+Made by scripts/results_table.py from the values of `signoff run signoff/ranked_vset.toml, in the .ci/run of commit df41e47`. The transistor figures are from the schematic, with the unit array extracted from its layout (capacitance only) in every bench that holds it. The model's rows come from the behavioural model with its parameters from block simulations at each corner, the logic's from the RTL in Icarus and from the routed logic. Rows with samples are the worst of 30 fixed-seed mismatch samples at tt. A blank cell is a corner at which the row is not judged. 'not run' marks a row whose bench is not built yet, which is on `signoff/pending`, or whose run gave no value at that corner.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | ripple | ripple.vset_ripple_mv | at most 3 mV | 1.408 | 1.38 | 1.681 | 2.192 | 1.863 |
 | settle | step.settle_us | at most 20 us | 13.59 | 13.53 | 10.63 | 14.01 | 13.52 |
-| psrr | psrr.psrr_db | at least 30 dB | 37.25 | 40.4 | 39.41 | 35.2 | 35.03 |
+| psrr | psrr.psrr_db | at least 30 dB | 37.25 | 40.4 | 39.4 | 35.2 | 35.03 |
 | unit_sigma | unit_match.unit_sigma_pct | at most 0.5 % | 0.293, 30 samples |  |  |  |  |
 | atest | atest.atest_error_pct | at most 0.2 % | 0.003744, 30 samples |  |  |  |  |
 | inl | levels.inl_mv | at most 2 mV | 0.4353 | 0.9344 | 1.129 | 0.1217 | 0.2266 |
