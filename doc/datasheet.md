@@ -168,7 +168,8 @@ From `signoff sim sweeps/sequence.toml` at tt, ss_cold and ff_hot (`make sequenc
 - The whole chain extracted. Only the unit array is drawn and extracted; every other block is simulated as a schematic with estimated wire loads.
 - Resistance of the drawn array's wiring. The extraction is capacitance only.
 - ESD, latch-up and the pad ring. The IP has no pads of its own.
-- Supply sequencing at corners other than tt and ss_cold.
+- Supply sequencing at ss_hot and ff_cold; it runs at tt, ss_cold and ff_hot.
+- Capacitance on the IREF pin other than 0, 1 and 3 pF, and 3 pF at corners other than tt (doc/iref.md).
 
 ## Known limits
 
