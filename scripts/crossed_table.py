@@ -82,10 +82,6 @@ def worst_crossings(results, pairs, crossings, count=2):
     return chosen[:count]
 
 
-def listing(names):
-    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
-
-
 def cell_text(value, row):
     if isinstance(value, SweepError):
         return "no value"
@@ -152,7 +148,7 @@ def document(config, pairs, results, block_benches, chain_crossings, chain_reaso
         "",
         "## Block benches",
         "",
-        f"Benches {listing(block_benches)} run at every crossing. '(miss)' marks a figure outside its limit, and 'run failed' a run that gave no figures.",
+        f"Benches {sweep_runs.listing(block_benches)} run at every crossing. '(miss)' marks a figure outside its limit, and 'run failed' a run that gave no figures.",
         "",
         *table(results, pairs, crossings, block_benches),
         "",
@@ -161,7 +157,7 @@ def document(config, pairs, results, block_benches, chain_crossings, chain_reaso
     ]
     if chain_crossings:
         lines += [
-            f"Benches {listing(CHAIN_BENCHES)} run at {listing(chain_crossings)} only, because each run costs several CPU-minutes. {chain_reason}",
+            f"Benches {sweep_runs.listing(CHAIN_BENCHES)} run at {sweep_runs.listing(chain_crossings)} only, because each run costs several CPU-minutes. {chain_reason}",
             "",
             *table(results, pairs, chain_crossings, CHAIN_BENCHES),
         ]

@@ -105,7 +105,7 @@ def sequence_table(folder):
     found, failed = sequence_runs(folder)
     keys = [(corner, name) for corner in SEQUENCE_CORNERS for name in SEQUENCES]
     lines = [
-        f"From `signoff sim sweeps/sequence.toml` at {', '.join(SEQUENCE_CORNERS[:-1])} and {SEQUENCE_CORNERS[-1]} (`make sequence` on commit {commit}, runs in `{folder}`), "
+        f"From `signoff sim sweeps/sequence.toml` at {sweep_runs.listing(SEQUENCE_CORNERS)} (`make sequence` on commit {commit}, runs in `{folder}`), "
         "schematic with the extracted array, code 8, 2 pF on VSET, the product logic with its start-up interval of 48 cycles. "
         "The second supply ramps 6 us after the first and RST_N rises 1 us after it.",
         "",

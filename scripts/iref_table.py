@@ -40,15 +40,8 @@ def judged_rows(config, sign_off):
 
 def collect(text, folder, corners, capacitances):
     """{(corner, pF): {figure: value}} for the runs that gave figures, and {(corner, pF): reason} for the others."""
-    outcomes = sweep_runs.read_outcomes(text)
-    values, failed = {}, {}
-    for corner in corners:
-        for pf in capacitances:
-            try:
-                values[(corner, pf)] = sweep_runs.run_figures(outcomes, folder, BENCH, point(corner, pf), FIGURES)
-            except SweepError as error:
-                failed[(corner, pf)] = str(error)
-    return values, failed
+    keys = [(corner, pf) for corner in corners for pf in capacitances]
+    return sweep_runs.collect_runs(sweep_runs.read_outcomes(text), folder, BENCH, keys, lambda key: point(*key), FIGURES)
 
 
 def least(values, pf):

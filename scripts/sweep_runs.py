@@ -92,6 +92,11 @@ def first_error(folder):
     return ""
 
 
+def listing(names):
+    """'a, b and c' of a list of names."""
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+
+
 def run_figures(outcomes, folder, bench, point, names):
     """{name: value} of one run of a sweep, or a SweepError with the reason that it gave none."""
     fault = outcomes.get((bench, point))
@@ -104,6 +109,17 @@ def run_figures(outcomes, folder, bench, point, names):
     if error:
         raise SweepError(error)
     return {name: printed(run, name) for name in names}
+
+
+def collect_runs(outcomes, folder, bench, keys, point, names):
+    """{key: {name: value}} for the runs that gave figures, and {key: reason} for the others; point(key) names a run."""
+    values, failed = {}, {}
+    for key in keys:
+        try:
+            values[key] = run_figures(outcomes, folder, bench, point(key), names)
+        except SweepError as error:
+            failed[key] = str(error)
+    return values, failed
 
 
 def source_commit():

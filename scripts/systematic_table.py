@@ -22,15 +22,8 @@ def point(corner, level):
 
 def collect(text, folder, corners):
     """{(corner, level): {figure: value}} for the runs that gave figures, and {(corner, level): reason} for the others."""
-    outcomes = sweep_runs.read_outcomes(text)
-    values, failed = {}, {}
-    for corner in corners:
-        for level in LEVELS:
-            try:
-                values[(corner, level)] = sweep_runs.run_figures(outcomes, folder, BENCH, point(corner, level), FIGURES)
-            except SweepError as error:
-                failed[(corner, level)] = str(error)
-    return values, failed
+    keys = [(corner, level) for corner in corners for level in LEVELS]
+    return sweep_runs.collect_runs(sweep_runs.read_outcomes(text), folder, BENCH, keys, lambda key: point(*key), FIGURES)
 
 
 def worst(values):
