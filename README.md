@@ -18,7 +18,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating c
 Figures at the typical corner (tt, 1.2 V, 27 C) from one whole run of `signoff run signoff/ranked_vset.toml` in a clean clone. The transistor benches simulate the schematic with the unit array extracted from its layout (capacitance only) in every bench that holds it, and the column "from" says what each row simulates. The bench column names the bench that made each figure. `doc/results.md` gives each row at each corner, the datasheet gives least, typical and greatest, and `signoff/pending` lists what is open. Every binding row is met at every corner, and the run ends SIGNOFF OPEN on the two listed driver faults. The stretch row sndr reads 54.76 to 58.06 dB over the corners, under its 60 dB, since the model counts OTA1's noise sampled in ph1 (an estimate from .noise), and gates nothing.
 
 <!-- results: made by scripts/results_table.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit df41e47`.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 6816ffe`.
 
 | row | figure | limit | tt | bench | from |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit df41e47`.
 
 ![VSET step at tt](doc/vset_step.png)
 
-The plot is the step bench at tt from the .ci/run of commit df41e47 (schematic with the extracted array). The run starts from an operating point with the biquad 10 mV below level 0, holds level 0 until 9 us and then level 8. VSET settles to 0.5% in 13.6 us and overshoots to 0.707 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
+The plot is the step bench at tt from the .ci/run of commit 6816ffe (schematic with the extracted array). The run starts from an operating point with the biquad 10 mV below level 0, holds level 0 until 9 us and then level 8. VSET settles to 0.5% in 13.6 us and overshoots to 0.707 V. The spikes on the DAC node are the sampling branch's charge at the start of each PH1, which has decayed long before the sample is taken.
 
 ## Layout
 
@@ -80,7 +80,7 @@ The bench prints failures and unknown_outputs for the rows logic_bench and logic
 
 `make flow` runs `scripts/flow.py`, which takes `rtl/dwa.sv` through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) with the configuration in `flow/` and writes everything under `build/flow`. The routed database is then timed in two OpenROAD sessions, one with the kit's slow library (1.08 V, 125 C) and one with its fast library (1.32 V, -40 C). Each reads the flow's own RC extraction of the final database and applies 5% early and late derates. The script prints the three figures of the flow bench:
 
-| figure | what it is | CI run of df41e47 |
+| figure | what it is | CI run of 6816ffe |
 |---|---|---|
 | slack_slow_ns | worst setup, hold, recovery or removal slack at the slow library | 0.8773 |
 | slack_fast_ns | the same at the fast library | 0.2502 |
@@ -117,7 +117,7 @@ The decks that read steady-state figures start after the start-up interval has p
 | flow | routed logic | 48 cycles |
 
 <!-- ci time -->
-The last whole run of `.ci/run`, in a clean clone of commit df41e47 with an empty HOME, ran on an 8-core AMD EPYC at 2.45 GHz, not on the 2.0 GHz Xeon of the runs before. It took 1391 s of wall time and 159.9 CPU-minutes (158.6 user and 1.4 system, every process it started) and exited with 0: `signoff/ranked_vset.toml` ended SIGNOFF OPEN, spec 22 of 22, with the two listed driver faults open, and `signoff/unit_array.toml` ended SIGNOFF PASS. The last run on the 2.0 GHz Xeon, of commit f774d8e, took 2485 s and 284.3 CPU-minutes. What CI runs has changed since then only by a capacitor of 0 F on IREF in the psrr deck, a comment in rtl/dwa.sv, and the sweep scripts and their tests, so a run on that machine should take about as long; it was not run there. Both runs meet the wall time and the whole run's 320 CPU-minutes; the share of the full-chain decks was not measured in either, because their run folders are prepared when the run starts and their file times overstate it.
+The last whole run of `.ci/run`, in a clean clone of commit 6816ffe with an empty HOME, ran on an 8-core AMD EPYC at 2.45 GHz, not on the 2.0 GHz Xeon of the runs before. It took 1087 s of wall time and 120.9 CPU-minutes (119.9 user and 1.0 system, every process it started) and exited with 0: `signoff/ranked_vset.toml` ended SIGNOFF OPEN, spec 22 of 22, with the two listed driver faults open, and `signoff/unit_array.toml` ended SIGNOFF PASS. The run of commit df41e47 before it, on the same machine, took 1391 s and 159.9 CPU-minutes with the same figures. The last run on the 2.0 GHz Xeon, of commit f774d8e, took 2485 s and 284.3 CPU-minutes. What CI runs has changed since then only by a capacitor of 0 F on IREF in the psrr deck, a comment in rtl/dwa.sv, and the sweep scripts and their tests, so a run on that machine should take about as long; it was not run there. Every run meets the wall time and the whole run's 320 CPU-minutes; the share of the full-chain decks was not measured in any, because their run folders are prepared when the run starts and their file times overstate it.
 <!-- end of ci time -->
 
 ## Ports
@@ -183,7 +183,7 @@ The command bench `python3 -m model.bench` (bench `model`) takes every parameter
 
 Each block simulation is a plain ngspice deck in benches/model/: caps, units, resistors, clock, otas, ph1_window (the RC over one PH1 width with OTA2 holding OUT2), ph2_settling (what a PH2 leaves undone), ota1_noise and step. They include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and the values that the bench derives between runs (the all-on current, the DAC node and OUT2 at level 8, the PH1 and PH2 widths, OUT2 at level 0 and the model's rest state for the step) from `$SIGNOFF_DIR/conditions.spice`, which the bench writes into its run folder; the .param lines before that include are the defaults. caps.sp takes the size of each cap_cmim from the same file, and stops the bench when the netlist holds a capacitor that it does not place, or lacks one. resistors.sp places every switch of sc_network as the netlist draws it, and the bench stops when the two differ. To rerun a deck by hand in a run folder, which holds header.spice, cells.spice and conditions.spice: `SIGNOFF_DIR=$PWD SIGNOFF_HEADER=$PWD/header.spice SIGNOFF_NETLIST=$PWD/cells.spice ngspice -b ROOT/benches/model/otas.sp`. Elsewhere an empty conditions.spice leaves the defaults.
 
-The bench then runs the biquad alone as the set-point bench builds it, with the eight latch drivers on PH1 as one instance of m=8 (they share every net there), its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. The .ci/run of commit df41e47 gave these figures on the schematic with the extracted array (sndr_db and OTA1's sampled noise are from the model, the noise an estimate from .noise):
+The bench then runs the biquad alone as the set-point bench builds it, with the eight latch drivers on PH1 as one instance of m=8 (they share every net there), its bench current stepping from 0 to 80 uA at the falling CLK edge at 2.5 us, for 20 us, and the model's step at the same instant. Both settling times are read by the step bench's measure with a 0.5% band, the initial level averaged over the last 1 us before the step and the final level over the last 2 us of the run. The .ci/run of commit 6816ffe gave these figures on the schematic with the extracted array (sndr_db and OTA1's sampled noise are from the model, the noise an estimate from .noise):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

@@ -50,7 +50,7 @@ The five corners of every table pair the process with the supply and temperature
 Every row of the specification and of the project, as judged by `signoff run signoff/ranked_vset.toml`. The column "from" says what was simulated: the model (the behavioural model in Python, its parameters taken from block simulations of the same corner), the schematic (transistor level, with estimated wire loads), the schematic with the unit array extracted from its layout (capacitance only), the RTL (Icarus) or the routed logic (OpenROAD, timed with a 5% derate). unit_sigma is also judged on the drawn array alone by `signoff run signoff/unit_array.toml`, with its DRC and LVS.
 
 <!-- figures: made by scripts/datasheet.py -->
-From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit df41e47`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
+From `signoff run signoff/ranked_vset.toml, in the .ci/run of commit 6816ffe`. Least and greatest are over the corners at which the row is judged (tt, ss_cold, ss_hot, ff_cold, ff_hot unless the row names fewer), or over the 30 fixed-seed mismatch samples at tt for a row with samples, whose typical value is then their mean. A stretch row gates nothing.
 
 | row | figure | limit | least | typical | greatest | status | from |
 |---|---|---|---|---|---|---|---|
